@@ -6,9 +6,11 @@ macrostrobe segment bench: delay against tap and fine code
 
 vsup vdd 0 {vdd}
 
-* 125 MHz clock through 50 ohm and a kit buffer. Only the first two edges are
-* measured, because the deck starts from its operating point.
-vclk clk 0 pulse(0 {vdd} 0.3n 60p 60p 3.94n 8n)
+* One 3 ns pulse through 50 ohm and a kit buffer. Only its two edges are
+* measured, because the deck starts from its operating point; 3 ns is longer
+* than the longest delay at the slow corner, so the output rises before the
+* input falls, and the run stops 3 ns after the fall.
+vclk clk 0 pulse(0 {vdd} 0.3n 60p 60p 2.94n 8n)
 rclk clk clkr 50
 xdrv clkr 0 0 vdd vdd din sky130_fd_sc_hd__clkbuf_4
 cdin din 0 4f
@@ -80,7 +82,7 @@ while k < 128
     let j = j + 1
   end
 
-  tran 10p 8n 0 20p
+  tran 10p 6.3n 0 20p
   let vm = 0.5 * level
   let tr = 1
   let tf = 1
