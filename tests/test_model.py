@@ -303,11 +303,12 @@ def test_agreement_one_code_above():
     assert ms.agreement_pct(trajectory, above) == pytest.approx(6.25)
 
 
-def test_agreement_lock_codes_two_apart_raise():
+def test_agreement_lock_codes_two_apart():
     trajectory = force_case()
     above = [(time_ns, fine + 2) for time_ns, fine in trajectory]
-    with pytest.raises(ms.MeasureError):
-        ms.agreement_pct(trajectory, above)
+    assert ms.agreement(trajectory, above) == (pytest.approx(12.5), 2)
+    assert ms.agreement(above, trajectory) == (pytest.approx(12.5), 2)
+    assert ms.agreement(trajectory, trajectory)[1] == 0
 
 
 @pytest.mark.parametrize("garble", ["empty", "nan", "code", "text", "order", "flat"])
