@@ -15,7 +15,7 @@ module loop_harness #(
     output logic       locked,
     output logic       out_of_range
 );
-    logic       rst_n = 1'b0;
+    logic       rst_n;
     logic       reg_we = 1'b0;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
@@ -27,15 +27,24 @@ module loop_harness #(
         .tap_sel, .fine, .iref_en, .trim_i, .trim_tc, .locked, .out_of_range
     );
 
-    // bring-up writes, one a logic cycle, set up on the falling edge
+    // Reset from time zero. An assignment in an initial block is a falling edge at
+    // time zero, so the reset values reach the outputs before the first clock edge
+    // and the analog lines never pass through a default level.
+    initial rst_n = 1'b0;
+
+    // bring-up writes, one a logic cycle, set up on the falling edge; the first
+    // write goes with the release of reset, since the register bus samples it
+    // on the next rising edge, when reset is already high
     always @(negedge ctl_clk) begin
         step <= step + 1;
         reg_we <= 1'b0;
         case (step)
-            0: rst_n <= 1'b1;
-            1: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd3; reg_wdata <= 8'(PRESET_TAP); end
-            2: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd4; reg_wdata <= 8'(PRESET_FINE); end
-            3: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= 8'b0000_0011; end
+            0: begin
+                rst_n <= 1'b1;
+                if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd3; reg_wdata <= 8'(PRESET_TAP); end
+            end
+            1: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd4; reg_wdata <= 8'(PRESET_FINE); end
+            2: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= 8'b0000_0011; end
             default: ;
         endcase
     end

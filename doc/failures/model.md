@@ -24,3 +24,7 @@ These come from the blocks measured, not from the model, and are listed so the f
 |---|---|---|
 | ss | lock_time_800 | no lock. The walk crosses between (tap 0, fine 50) and (tap 1, fine 50), but tap 0 reaches only 274 ps at code 63, about 43 ps above code 50 (231 ps), against a 117 ps coarse step and the 312.5 ps needed. The fine search ends at code 63 and out_of_range rises. |
 | ff | all model rows | not measured. At code 63 the segment passes no 800 MHz edge (output stays between 1.63 and 1.91 V at tap 0, 1.89 V at tap 9), so the table can't be filled. |
+
+## The loop run's logic lines started at zero
+
+With the reset levels held by `.ic` on the buffered lines inside the core, the loop run at tt (`make loop`, run "lines held at the operating point" in `doc/loop_runs.md`) still saw the slave delay at code 0 grow from 217 to 361 ps within 50 ns, and took a false lock at codes 29 and 28 before climbing to 44 and 45 (the slave delay peaked at 590 ps at code 26 near 100 ns). A 40 ns probe of the same deck, saving the lines, showed why: `.ic` cannot hold the lines that the XSPICE bridges drive, so `en`, `tap0`, `ti4` and `tt3` sat at 0 V at the operating point, and the logic drove nothing until its first clock edge at 0.73 ns, because the harness declared its reset with an initialiser, which is no edge. The buffered enable and trims therefore fell to 0 V for about 0.7 ns after time zero, and the reference took more than 150 ns to recover: the fine stages' bias node moved from 0.586 V to 0.445 V by 39 ns. The harness now asserts reset in an initial block, which is an edge at time zero, so the reset values reach the lines within 0.1 ns; a 30 ns probe then held the slave delay at code 0 within 216 to 220 ps. The first register write now goes with the release of reset, which brings the force 10 ns earlier.
