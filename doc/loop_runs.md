@@ -1,11 +1,14 @@
 # Transistor loop runs
 
-The loop run is the whole transistor deck of `model/macrostrobe.py` (function `run_transistor_loop`): every block of `cells/` on transistors at 800 MHz, sixteen sampler loads and the route on the strobe, and `dll_ctrl` in d_cosim under Icarus, started by `force` at the lock tap and 16 fine codes below the lock code, for 600 ns. The runs below were made outside sign-off with the same deck, at tt (1.8 V, 25 °C, schematic), and a header and netlist written by hand in place of the ones that sign-off writes.
+The loop run is the whole transistor deck of `model/macrostrobe.py` (function `run_transistor_loop`): every block of `cells/` on transistors at 800 MHz, sixteen sampler loads and the route on the strobe, and `dll_ctrl` in d_cosim under Icarus, started by `force` at the lock tap and 16 fine codes below the lock code. The first two runs below were made outside sign-off with the same deck, at tt (1.8 V, 25 °C, schematic), and a header and netlist written by hand in place of the ones that sign-off writes, for 600 ns. The last three are `make loop CORNER=tt` (`signoff sim` of the loop bench at tt, schematic), started from the model's lock code at tt less 16, and stopped 27 updates after the force; the bench now stops 29 updates after it (see the last section).
 
 | Run | Blocks | Start | CPU | Result |
 |---|---|---|---|---|
 | first cut | first-cut fine stage, C2MOS detector flops | tap 1, fine 34 | 48.1 min | did not hold lock; see below |
 | reworked fine stage | DAC fine stage, TSPC detector flops | tap 0, fine 29 | 43.0 min | lock at code 47 and 48 from 520 ns, held to 600 ns, after a false early lock; see below |
+| lines held at the operating point | as above, segment tables biased from the reference, `.ic` on every line the logic drives | tap 0, fine 26 | 35.4 min, beside two other runs | lock at 44 and 45 from 530 ns to 590 ns, after a false lock at 170 ns; `locked` = 0 because lock was not held from its first rise |
+| logic reset from time zero | as above, harness asserts reset at time zero | tap 0, fine 26 | 35.9 min | lock at 44 and 45 from 460.7 ns, held to 580 ns |
+| xtrtol 7 | as above, `set xtrtol=7` | tap 0, fine 26 | 25.5 min | lock at 44 and 45 from 460.7 ns, held to 580 ns |
 
 ## First cut
 
@@ -15,9 +18,17 @@ The fine code climbed one code every update from 34 to 50, reversed twice (50, 4
 
 The code went 29, 30, 29, 30: the second vote after the force read late at code 30, where the master is about 1000 ps and should read early. Those two reversals declared lock at 110 ns, and the loss rule dropped it at 170 ns as the code climbed. The code then climbed one code an update to 48, dithered between 47 and 48, and lock rose again at 520 ns and held to the end of the run (three updates). The cause was found after the run: the logic's outputs are unknown at the operating point, so the reference enable was low there and the reference only started after time zero. A 100 ns probe of the deck showed the master line passing no edge in its first 100 ns and the detector reading late throughout. The reference therefore settled while the loop was already tracking, and in full2 that moved every delay during the first votes. The deck now holds the reference enable and the reset tap at the operating point (`.ic` on the buffered lines inside the core); a 12 ns probe then showed the bias at 0.51 to 0.57 V from time zero and the master passing edges. The whole run has not been repeated with that change. After 520 ns the slave's rising delay was 315 to 323 ps and its falling delay 355 to 366 ps, so the quarter-cycle error over both edges is 54.4 ps, and the supply power was 7.34 mW. The walk of that version of the logic had no point at fine 25; the force path does not use the walk.
 
+## Lines held at the operating point, and the logic's reset from time zero
+
+The segment tables of the model are now measured with the segment biased by the reference at its reset trims, and the deck puts `.ic` on every line that the logic drives. The model then locked at codes 42 and 43 at tt, so the force started at fine 26. The run still took a false lock: the code went 26 to 29, back to 28, up to 31 (lock declared at 170 ns and lost at 230 ns), then climbed to 45 and locked at 44 and 45 from 530 ns. The slave delay at code 0 grew from 217 to 361 ps in the 40 ns before the force, peaked at 590 ps near 100 ns and settled after 180 ns. The cause was the logic's lines, which sat at 0 V until the harness's first clock edge; it is written up with its fix in `doc/failures/model.md`. With the harness asserting reset at time zero, the next run climbed one code every update from 26 (force at 40.7 ns) to 45, turned at 44, and declared lock at 460.7 ns at 44 and 45, dithering between them to the end of the run. `set xtrtol=7` left that trajectory unchanged to the code.
+
+Figures of the xtrtol 7 run over the locked window (460.7 to 580 ns): the slave's rising delay 312.7 to 319.4 ps and its falling delay 345.4 to 352.6 ps against T/4 = 312.5 ps, so the quarter-cycle error over both edges is 40.1 ps (design review L1, the falling edge); supply power 9.00 mW, analog only; agreement with the model 0% over the approach (both runs climb one code an update), and lock codes 44 and 45 against the model's 42 and 43, a difference of 2 against the project's row of 1. The loop was at lock for only six updates before the 580 ns stop, because the transistors locked two codes further than the model; the bench now allows five updates for the lock instead of three, which stops at 620 ns.
+
 ## CPU time
 
 The first cut took 48.1 CPU minutes for 600 ns, of which about 2 minutes were ngspice's subcircuit and parameter expansion. Short runs of 40 ns with the TSPC detector measured 3.6 s of analysis a simulated nanosecond with a 10 ps step limit; a 20 ps limit took longer (more rejected steps), and trtol = 10 changed nothing. KLU cut the analysis time by a factor of three against the default sparse solver, and device bypass by another 20%. Those settings are in the deck.
+
+XSPICE devices make ngspice cut the truncation-error tolerance trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the log), which is why an explicit trtol changed nothing; the control variable `xtrtol` sets it back. On 30 ns probes of the deck at tt from the same start, `xtrtol=7` took 13,742 Newton iterations against 18,721 and moved the slave delays by -1.1 to +0.5 ps; `xtrtol=7` with a 20 ps step limit took 9,134 iterations but moved them by up to 6.8 ps, so the step limit stays at 10 ps. `reltol` of 1.5e-3 and 2e-3 cut the iterations by 17% and 24% and moved the delays by up to 0.7 and 1.0 ps; it stays at the default. The whole run at tt then took 25.5 CPU minutes for 580 ns (xtrtol 7 run), of which about 2 minutes are subcircuit and parameter expansion and half a minute the operating point. The same run without `xtrtol` took 35.9 minutes. Times on this machine varied by up to half between runs of the same deck, so each figure is from one run.
 
 ## Plots
 
