@@ -32,4 +32,4 @@ XSPICE devices make ngspice cut the truncation-error tolerance trtol from 7 to 1
 
 ## Plots
 
-`doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`) from the reworked run's log, and `doc/tuning_curves.png` by the same script from the segment tables that the sign-off run's model bench measured at tt.
+`doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from the xtrtol 7 run's log, and `doc/tuning_curves.png` by the same script from the segment tables, biased from the reference, that `make model` measured at tt.
