@@ -24,7 +24,7 @@ Every figure is from the schematic (no layout is drawn yet) unless it says model
 | Segment delay, tap 9 fine 63 | ≥ 510 ps | 1160 ps worst (ff, -40 °C) | segment bench, sign-off run | met |
 | Fine range in coarse steps | ≥ 3 | 3.46 (ss, 125 °C) to 6.04 | segment bench, sign-off run | met |
 | Quarter error from mismatch, 3σ | ≤ 15 ps | 14.3 ps | mismatch bench, 30 seeds, tt, sign-off run | met |
-| Loop lock on transistors, tt | locked | locked at codes 44 and 45 from 460.7 ns, held to 580 ns, from 16 codes away | loop bench, `make loop`, 800 MHz, tt (xtrtol 7 run) | met |
+| Loop lock on transistors, tt | locked | locked at codes 44 and 45 from 460.7 ns, held to 580 ns, from 16 codes away | loop bench, `make loop`, 800 MHz, tt (xtrtol 7 run); the same in CI's sign-off run | met |
 | Quarter-cycle error, 800 MHz | ≤ 20 ps | 40.1 ps over both slave edges (rising edge within 6.9 ps, falling edge 33 to 40 ps late) | loop bench, `make loop`, tt | missed |
 | Model against transistors | ≤ 20% | 0% over the approach at tt | loop bench, `make loop`, tt | met at tt; ss and ff open |
 | Lock codes, model against transistors | ≤ 1 code | 2 codes (44 and 45 against 42 and 43) | loop bench, `make loop`, tt | missed |
@@ -41,7 +41,7 @@ Every figure is from the schematic (no layout is drawn yet) unless it says model
 | Logic bench | 0 failures, ≥ 6 cases | 0 of 15 | cocotb and Icarus | met |
 | Logic setup and hold slack, routed | ≥ 0 ns | 0.488 and 0.239 ns, 0 violations | flow, sky130hd slow and fast, 5% derate | met |
 
-The transistor loop run at tt took 25.5 CPU minutes for 580 ns (`make loop`, xtrtol 7 run), against a budget of 20 and a limit of 30; the whole loop bench, with its segment tables, detector offset and model cases, took 34.4 minutes (`doc/loop_runs.md`). Open rows and parts not built yet are listed in `signoff/pending`.
+The transistor loop run at tt took 25.5 CPU minutes for 580 ns (`make loop`, xtrtol 7 run), against a budget of 20 and a limit of 30; the whole loop bench, with its segment tables, detector offset and model cases, took 34.4 minutes (`doc/loop_runs.md`). In the sign-off run of CI on a clean clone the same bench at tt ran 620 ns, locked from 460.7 ns and held to the end, with 27.6 CPU minutes for the transistor run beside the other benches; that whole CI run took 43.2 minutes on eight cores and 182.6 CPU minutes (user plus system of `time bash .ci/run`). Open rows and parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 
