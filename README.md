@@ -41,7 +41,7 @@ Every figure is from the schematic (no layout is drawn yet) unless it says model
 | Logic bench | 0 failures, ≥ 6 cases | 0 of 15 | cocotb and Icarus | met |
 | Logic setup and hold slack, routed | ≥ 0 ns | 0.488 and 0.239 ns, 0 violations | flow, sky130hd slow and fast, 5% derate | met |
 
-The transistor loop run at tt took 25.5 CPU minutes for 580 ns (`make loop`, xtrtol 7 run), against a budget of 20 and a limit of 30; the whole loop bench, with its segment tables, detector offset and model cases, took 34.4 minutes (`doc/loop_runs.md`). In the sign-off run of CI on a clean clone the same bench at tt ran 620 ns, locked from 460.7 ns and held to the end, with 27.6 CPU minutes for the transistor run beside the other benches; that whole CI run took 43.2 minutes on eight cores and 182.6 CPU minutes (user plus system of `time bash .ci/run`). Open rows and parts not built yet are listed in `signoff/pending`.
+The transistor loop run at tt took 25.5 CPU minutes for 580 ns (`make loop`, xtrtol 7 run), against a budget of 20 and a limit of 30; the whole loop bench, with its segment tables, detector offset and model cases, took 34.4 minutes (`doc/loop_runs.md`). In the sign-off run of CI on a clean clone the same bench at tt ran 620 ns, locked from 460.7 ns and held to the end, with 28.0 CPU minutes for the transistor run beside the other benches; that whole CI run took 41.7 minutes on eight cores and 184.6 CPU minutes (user plus system of `time bash .ci/run`), and ended at SIGNOFF OPEN for both configurations. Open rows and parts not built yet are listed in `signoff/pending`.
 
 ## Set-up and use
 

@@ -24,6 +24,10 @@ The segment tables of the model are now measured with the segment biased by the 
 
 Figures of the xtrtol 7 run over the locked window (460.7 to 580 ns): the slave's rising delay 312.7 to 319.4 ps and its falling delay 345.4 to 352.6 ps against T/4 = 312.5 ps, so the quarter-cycle error over both edges is 40.1 ps (design review L1, the falling edge); supply power 9.00 mW, analog only; agreement with the model 0% over the approach (both runs climb one code an update), and lock codes 44 and 45 against the model's 42 and 43, a difference of 2 against the project's row of 1. The loop was at lock for only six updates before the 580 ns stop, because the transistors locked two codes further than the model; the bench now allows five updates for the lock instead of three, which stops at 620 ns.
 
+## The fast corner in CI
+
+In the first CI sign-off run of this landing (clean clone, ff, 1.89 V, -40 °C, schematic), the model locked at tap 0, fine 54, so the force started at 38. The transistor code rose to 41, fell one code an update to 35, took a false lock at 240 ns, lost it at 300 ns and then climbed one code an update to 54 by 600 ns without a second lock, so the bench voided its figures. The first rise and fall look like the early disturbance found at tt, but at ff it has not been probed yet. In the same run the tt bench ran 620 ns, locked from 460.7 ns and held to the end, with 27.6 CPU minutes for the transistor run.
+
 ## CPU time
 
 The first cut took 48.1 CPU minutes for 600 ns, of which about 2 minutes were ngspice's subcircuit and parameter expansion. Short runs of 40 ns with the TSPC detector measured 3.6 s of analysis a simulated nanosecond with a 10 ps step limit; a 20 ps limit took longer (more rejected steps), and trtol = 10 changed nothing. KLU cut the analysis time by a factor of three against the default sparse solver, and device bypass by another 20%. Those settings are in the deck.
