@@ -449,9 +449,11 @@ aword [ctl_clk {bus("w", 8)}] [dctl {bus("dw", 8)}] to_logic
 alogic [dctl {bus("dw", 8)}] [{to_lines} dlocked drange] harness
 alines [{to_lines}] [{bus("tap", 10)} {bus("code", 6)} en {bus("ti", 5)} {bus("tt", 4)}] to_analog
 
-* The logic's outputs are unknown at the operating point, so every line it
-* drives is held there at its reset level. Without this the reference starts
-* only after time zero and settles for 150 ns while the loop already tracks.
+* The logic's outputs reach the bridges only after the operating point, so the
+* buffered lines inside the core are held there at their reset levels. Without
+* this the reference starts only after time zero and settles for 150 ns while
+* the loop already tracks. The .ic on the bridged lines themselves has no
+* effect: the bridges hold them at 0 V until the logic's reset reaches them.
 {reset_levels(vdd)}
 
 .options method=trap klu bypass=1
