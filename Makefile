@@ -2,7 +2,7 @@
 CONFIG := signoff/macrostrobe.toml
 CORNER ?= tt
 
-.PHONY: model loop logic flow test unit signoff plots clean
+.PHONY: model loop logic flow test unit signoff crossings plots clean
 
 # tables and the model's lock from reset, both rates
 model:
@@ -25,6 +25,19 @@ test: unit logic
 
 signoff:
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := iref segment codestep wordgap harm path
+crossings:
+	mkdir -p build
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/macrostrobe.toml $$bench --corner $$corner -j 1 \
+	      --out build/crossings/$$bench-$$corner > build/crossings-$$bench-$$corner.log 2>&1 \
+	      || echo "crossing $$bench $$corner: failed"; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
-macrostrobe iref bench: temperature error after TC trim, settling from enable
+macrostrobe iref bench: temperature error after TC trim, bring-up current code, settling from enable and after a trim step
 
 .include ../cells/iref.sp
+.include ../cells/seg.sp
 
 vsup vdd 0 {vdd}
 
@@ -8,40 +9,40 @@ vsup vdd 0 {vdd}
 ven enp 0 dc {vdd} pwl(0 0 100n 0 100.08n {vdd})
 ren enp en 50
 
-* trims at reset codes (current 16, TC 8)
-vti0 ti0 0 0
-vti1 ti1 0 0
-vti2 ti2 0 0
-vti3 ti3 0 0
-vti4 ti4 0 {vdd}
-vtt0 tt0 0 0
-vtt1 tt1 0 0
-vtt2 tt2 0 0
-vtt3 tt3 0 {vdd}
+* trims at reset codes (current 16, TC 8), current code stepped to 17 at 2.1 us
+vti0 ti0 0 dc 0 pwl(0 0 2.1u 0 2.1001u {vdd})
+vti1 ti1 0 dc 0
+vti2 ti2 0 dc 0
+vti3 ti3 0 dc 0
+vti4 ti4 0 dc {vdd}
+vtt0 tt0 0 dc 0
+vtt1 tt1 0 dc 0
+vtt2 tt2 0 dc 0
+vtt3 tt3 0 dc {vdd}
 
 xdut en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 ib1 ib2 ib3 ib4 ib5 vdd 0 iref
 
-* segment bias inputs: diode, decoupling and route
-.subckt iref_load ibias vss
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xcbias ibias vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-cbias ibias vss 6f
-.ends iref_load
+* every output on a fine stage's bias input, input low and fine code 0
+* The fine stage stands in for its segment, because the search's ops took 5 s
+* each with five whole segments and 0.4 s with their fine stages. The stages
+* have their own supply, so power_uw is the reference's alone.
+vload vdd_load 0 {vdd}
+vfine_in fine_in 0 0
+vmeas ib1 ib1m 0
+xfine1 fine_in fine_out1 0 0 0 0 0 0 ib1m vdd_load 0 seg_fine
+xfine2 fine_in fine_out2 0 0 0 0 0 0 ib2 vdd_load 0 seg_fine
+xfine3 fine_in fine_out3 0 0 0 0 0 0 ib3 vdd_load 0 seg_fine
+xfine4 fine_in fine_out4 0 0 0 0 0 0 ib4 vdd_load 0 seg_fine
+xfine5 fine_in fine_out5 0 0 0 0 0 0 ib5 vdd_load 0 seg_fine
 
-* output 1 is measured in the diode drain alone, because trap rings in the
-* current of the decoupling capacitor
-vmeas ib1 ib1d 0
-xdiode1 ib1d ib1 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.0 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=3
-xcbias1 ib1 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-cbias1 ib1 0 6f
-xload2 ib2 0 iref_load
-xload3 ib3 0 iref_load
-xload4 ib4 0 iref_load
-xload5 ib5 0 iref_load
+* simulator temperature, read back after the trim searches
+btemper temper_now 0 v=temper
 
 .control
 set num_threads=1
-option method=trap
+* Gear, because with trap the meter read the ringing current of the fine
+* stage's gate capacitance as a 7% error that decayed over microseconds.
+option method=gear
 
 * operating point at the corner, reset trims
 op
@@ -49,60 +50,185 @@ let supply = v(vdd)
 let ib_ua = i(vmeas) * 1e6
 let power_uw = -i(vsup) * supply * 1e6
 set supplyv = "$&supply"
+let corner = v(temper_now)
+set cornert = "$&corner"
 echo "ib_ua = $&ib_ua"
 echo "power_uw = $&power_uw"
 
-* TC code search, -40 to 125 C in 5 degree steps
-* The search runs before the transient, because a dc sweep started after it
+* The searches run before the transient, because a dc sweep started after it
 * converged to a wrong state (3.5 times the current). Loop state is kept in
-* shell variables, because every dc run opens a new plot.
+* shell variables, because every op opens a new plot.
+
+* TC code search at current code 16, the bias include's own: one op at 25 C and
+* at each end, and a code stops once it cannot beat the best one so far
 set best = 1000
 set bestcode = -1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level0 = ($code % 2) * $supplyv
-  let level1 = (floor($code / 2) % 2) * $supplyv
-  let level2 = (floor($code / 4) % 2) * $supplyv
-  let level3 = (floor($code / 8) % 2) * $supplyv
-  alter vtt0 dc = $&level0
-  alter vtt1 dc = $&level1
-  alter vtt2 dc = $&level2
-  alter vtt3 dc = $&level3
-  dc temp -40 125 5
-  let it = i(vmeas)
-  let error = vecmax(abs(it - it[13])) / abs(it[13]) * 100
-  echo "TC code $code: $&error %"
-  if error < $best
-    set best = "$&error"
+foreach code 8 7 9 6 10 5 11 4 12 3 13 2 14 1 15 0
+  let level = ($code % 2) * $supplyv
+  alter vtt0 dc = $&level
+  let level = (floor($code / 2) % 2) * $supplyv
+  alter vtt1 dc = $&level
+  let level = (floor($code / 4) % 2) * $supplyv
+  alter vtt2 dc = $&level
+  let level = (floor($code / 8) % 2) * $supplyv
+  alter vtt3 dc = $&level
+  set worst = 0
+  set whole = 1
+  foreach temperature 25 -40 125
+    option temp=$temperature
+    op
+    let it = i(vmeas)
+    if $temperature eq 25
+      set i25 = "$&it"
+    end
+    let error = abs(it - $i25) / abs($i25) * 100
+    if error gt $worst
+      set worst = "$&error"
+    end
+    let lost = ($worst gt $best) or ($worst eq $best and $code gt $bestcode)
+    if lost
+      set whole = 0
+      break
+    end
+  end
+  if $whole eq 1
+    echo "TC code $code: $worst %"
+    set best = $worst
     set bestcode = $code
+    set best_i25 = $i25
+  else
+    echo "TC code $code: over $worst %, stopped"
   end
 end
 echo "tc_code = $bestcode"
-echo "tc_error_pct = $best"
 
-* settling from enable, reset trims again
+* error of the chosen code over the whole range in 5 C steps
+let level = ($bestcode % 2) * $supplyv
+alter vtt0 dc = $&level
+let level = (floor($bestcode / 2) % 2) * $supplyv
+alter vtt1 dc = $&level
+let level = (floor($bestcode / 4) % 2) * $supplyv
+alter vtt2 dc = $&level
+let level = (floor($bestcode / 8) % 2) * $supplyv
+alter vtt3 dc = $&level
+set worst = 0
+foreach temperature -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+  option temp=$temperature
+  op
+  let it = i(vmeas)
+  let error = abs(it - $best_i25) / abs($best_i25) * 100
+  if error gt $worst
+    set worst = "$&error"
+  end
+end
+echo "tc_error_pct = $worst"
+
+* current code search at 25 C and the chosen TC code, as in the bias include
+let level = ($bestcode % 2) * $supplyv
+alter vtt0 dc = $&level
+let level = (floor($bestcode / 2) % 2) * $supplyv
+alter vtt1 dc = $&level
+let level = (floor($bestcode / 4) % 2) * $supplyv
+alter vtt2 dc = $&level
+let level = (floor($bestcode / 8) % 2) * $supplyv
+alter vtt3 dc = $&level
+* target from the bias include, ib1 at tt, 25 C and the reset trims
+set target = 9.798e-6
+option temp=25
+let start = floor(30 * $target / $best_i25 - 14 + 0.5)
+if start lt 0
+  let start = 0
+end
+if start gt 31
+  let start = 31
+end
+set icode = "$&start"
+set gap = 1
+set direction = 0
+set walking = 1
+while $walking eq 1
+  let level = ($icode % 2) * $supplyv
+  alter vti0 dc = $&level
+  let level = (floor($icode / 2) % 2) * $supplyv
+  alter vti1 dc = $&level
+  let level = (floor($icode / 4) % 2) * $supplyv
+  alter vti2 dc = $&level
+  let level = (floor($icode / 8) % 2) * $supplyv
+  alter vti3 dc = $&level
+  let level = (floor($icode / 16) % 2) * $supplyv
+  alter vti4 dc = $&level
+  op
+  let it = i(vmeas)
+  let error = abs(it - $target)
+  if error lt $gap
+    set gap = "$&error"
+    set pick = $icode
+  end
+  let side = 2 * (it lt $target) - 1
+  if $direction eq 0
+    set direction = "$&side"
+  end
+  let next = $icode + $direction
+  let walking = (side eq $direction) and (next ge 0) and (next le 31)
+  set walking = "$&walking"
+  set icode = "$&next"
+end
+echo "trim_i_code = $pick"
+
+* reset trims and the corner temperature again for the transient
+alter vti0 dc = 0
+alter vti1 dc = 0
+alter vti2 dc = 0
+alter vti3 dc = 0
+alter vti4 dc = $supplyv
 alter vtt0 dc = 0
 alter vtt1 dc = 0
 alter vtt2 dc = 0
 alter vtt3 dc = $supplyv
+option temp=$cornert
+op
+let now = v(temper_now)
+if abs(now - $cornert) gt 0.01
+  echo "Error: the trim search left the temperature at $&now C, not $cornert C"
+end
+
+* settling from enable, then after the current code steps from 16 to 17 at 2.1 us
 let half = $supplyv / 2
 set halfv = "$&half"
-tran 0.5n 2.1u 0 1n
+tran 0.5n 3.1u 0 1n
 meas tran ten when v(en) = $halfv rise=1
 let ib = i(vmeas)
-let tail = time ge 1.9u
-let final = mean(ib * tail) / mean(tail)
-let late = abs(ib - final) gt (0.01 * abs(final))
+let tstep = 2.1u
+let before = (time ge 1.9u) and (time lt tstep)
+let final = mean(ib * before) / mean(before)
+let late = (abs(ib - final) gt (0.01 * abs(final))) and (time lt tstep)
 let tlate = vecmax(late * time)
 * A reference that never settles (or never starts) prints the window it was
 * given, a lower bound that fails the row, rather than no figure at all.
 let started = abs(final) gt 1u
 if tlate > 1.8u | started = 0
-  let settle_ns = (2.1u - ten) * 1e9
-  echo "note: ib1 did not settle within 1% in the run, settle_ns is the window (a lower bound)"
+  let settle_ns = (tstep - ten) * 1e9
+  echo "note: ib1 did not settle within 1% before the trim step, settle_ns is the window (a lower bound)"
   echo "settle_ns = $&settle_ns"
 else
   let settle_ns = (tlate - ten) * 1e9
   echo "settle_ns = $&settle_ns"
+end
+
+* A step that moves ib1 by less than 2% is no test of the 1% band, so it also
+* prints its window.
+let after = time ge 2.9u
+let stepped = mean(ib * after) / mean(after)
+let late = (abs(ib - stepped) gt (0.01 * abs(stepped))) and (time ge tstep)
+let tlate = vecmax(late * time)
+let moved = abs(stepped - final) gt (0.02 * abs(final))
+if tlate > 2.8u | moved = 0 | started = 0
+  let trim_step_ns = (3.1u - tstep) * 1e9
+  echo "note: ib1 did not settle within 1% after the trim step, trim_step_ns is the window (a lower bound)"
+  echo "trim_step_ns = $&trim_step_ns"
+else
+  let trim_step_ns = (tlate - tstep) * 1e9
+  echo "trim_step_ns = $&trim_step_ns"
 end
 
 .endc

@@ -1,48 +1,59 @@
-macrostrobe mismatch bench: slave segment against a quarter of the master line
+macrostrobe mismatch bench: slave segment against a quarter of the master line, biased from the reference
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/seg.sp
 .include ../cells/seg_input_load.sp
 .include ../cells/rep.sp
+.include bias_reset.inc
+
+.param target=1250p
+.csparam target={target}
+.csparam supply_level={vdd}
 
 vsup vdd 0 {vdd}
 
-* strobe through 50 ohm and a kit buffer into master and slave
-vclk clk 0 pulse(0 {vdd} 0.3n 60p 60p 2.94n 6n)
+* strobe through 50 ohm and a kit buffer into master, slave and the reference replica
+vclk clk 0 pulse(0 {vdd} 0.1n 60p 60p 1.6n 6n)
 rclk clk clkr 50
 xdrv clkr 0 0 vdd vdd din sky130_fd_sc_hd__clkbuf_4
 cdin din 0 8f
+xrref din pdref vdd 0 rep
+cpdref pdref 0 10f
 
-* codes: tap 0, fine 38 (100110), the 800 MHz lock at tt. The walk reads early
-* at (tap 0, fine 21) and late at (tap 1, fine 21), and the master spans 1250 ps
-* between codes 37 and 38 (schematic, this deck with --samples 0: 1255.2 ps at
-* code 38, 1285.4 ps at code 40).
-vhi hi 0 {vdd}
+* codes, shared by all five segments
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vf0 f0 0 0
+vf1 f1 0 0
+vf2 f2 0 0
+vf3 f3 0 0
+vf4 f4 0 0
+vf5 f5 0 0
 
-* one 10 uA bias a segment, as from the reference mirror
-iib1 vdd ib1 10u
-iib2 vdd ib2 10u
-iib3 vdd ib3 10u
-iib4 vdd ib4 10u
-iib5 vdd ib5 10u
-
-* master line, each segment loaded by the next and a replica
-xm1 din m1 hi 0 0 0 0 0 0 0 0 0 0 hi hi 0 0 hi ib1 vdd 0 seg
+* master line on ib1 to ib4, each segment loaded by the next and a replica
+xm1 din m1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg
 xr1 m1 r1 vdd 0 rep
 cm1 m1 0 5f
-xm2 m1 m2 hi 0 0 0 0 0 0 0 0 0 0 hi hi 0 0 hi ib2 vdd 0 seg
+xm2 m1 m2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib2 vdd 0 seg
 xr2 m2 r2 vdd 0 rep
 cm2 m2 0 5f
-xm3 m2 m3 hi 0 0 0 0 0 0 0 0 0 0 hi hi 0 0 hi ib3 vdd 0 seg
+xm3 m2 m3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib3 vdd 0 seg
 xr3 m3 r3 vdd 0 rep
 cm3 m3 0 5f
-xm4 m3 m4 hi 0 0 0 0 0 0 0 0 0 0 hi hi 0 0 hi ib4 vdd 0 seg
+xm4 m3 m4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib4 vdd 0 seg
 xr4 m4 r4 vdd 0 rep
 cm4 m4 0 5f
 xd4 m4 vdd 0 seg_input_load
 
-* slave, loaded by a replica for the obuf first stage and a dummy segment input
-xs5 din s5 hi 0 0 0 0 0 0 0 0 0 0 hi hi 0 0 hi ib5 vdd 0 seg
+* slave on ib5, loaded by a replica for the obuf first stage and a dummy segment input
+xs5 din s5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib5 vdd 0 seg
 xr5 s5 r5 vdd 0 rep
 cs5 s5 0 5f
 xd5 s5 vdd 0 seg_input_load
@@ -54,21 +65,108 @@ cr3 r3 0 5f
 cr4 r4 0 5f
 cr5 r5 0 5f
 
+.options method=trap
+
 .control
 set num_threads=1
-option method=trap
-tran 10p 5.8n 0 20p
-let vm = 0.5 * v(vdd)[0]
+
+let level = supply_level
+let vm = level / 2
+
+* Lock codes of this sample. As the loop's walk does, the tap is the last one
+* whose fine code 0 puts the master's rising edge before 1250 ps, then the fine
+* code is halved down at that tap. Each probe is a short run that only asks
+* whether m4 has risen by then, so no measure can miss its crossing.
+let lowtap = 0
+let hightap = 10
+let lowfine = 0
+let highfine = 64
+let count = 0
+while count < 10
+  if count < 4
+    let tap = floor((lowtap + hightap) / 2)
+    let fine = 0
+  else
+    let tap = lowtap
+    let fine = floor((lowfine + highfine) / 2)
+  end
+  let j = 0
+  while j < 10
+    let lvl = 0
+    if j = tap
+      let lvl = level
+    end
+    alter vsel$&j dc = $&lvl
+    let j = j + 1
+  end
+  let j = 0
+  while j < 6
+    let lvl = level * (floor(fine / 2^j) - 2 * floor(fine / 2^(j + 1)))
+    alter vf$&j dc = $&lvl
+    let j = j + 1
+  end
+  let short = 0.3n + target + 0.1n
+  tran 10p $&short 0 20p
+  meas tran inrise when v(din)=$&vm rise=1
+  let probe = inrise + target
+  meas tran atprobe find v(m4) at=$&probe
+  let early = atprobe gt vm
+  if count < 4
+    if early
+      let lowtap = tap
+    else
+      let hightap = tap
+    end
+  else
+    if early
+      let lowfine = fine
+    else
+      let highfine = fine
+    end
+  end
+  destroy all
+  let count = count + 1
+end
+
+* The search leaves lowfine as the last code whose master rises before
+* 1250 ps, one fine step from the crossing, which is where the loop dithers.
+* The 1.6 ns pulse lets the master's falling edge out by 3.4 ns.
+let j = 0
+while j < 6
+  let lvl = level * (floor(lowfine / 2^j) - 2 * floor(lowfine / 2^(j + 1)))
+  alter vf$&j dc = $&lvl
+  let j = j + 1
+end
+tran 10p 3.6n 0 20p
 meas tran mr trig v(din) val=$&vm rise=1 targ v(m4) val=$&vm rise=1
 meas tran mf trig v(din) val=$&vm fall=1 targ v(m4) val=$&vm fall=1
 meas tran sr trig v(din) val=$&vm rise=1 targ v(s5) val=$&vm rise=1
 meas tran sf trig v(din) val=$&vm fall=1 targ v(s5) val=$&vm fall=1
-let master = 0.5e12 * (mr + mf)
-let slave = 0.5e12 * (sr + sf)
-let qerr = slave - master / 4
-echo "master_ps = $&master"
-echo "slave_ps = $&slave"
-echo "quarter_error_ps = $&qerr"
+let master_rise_ps = 1e12 * mr
+let master_fall_ps = 1e12 * mf
+let slave_rise_ps = 1e12 * sr
+let slave_fall_ps = 1e12 * sf
+let target_ps = 1e12 * target
+echo "mismatch: lock codes tap $&lowtap fine $&lowfine"
+if abs(master_rise_ps - target_ps) > 40
+  echo "mismatch: no code puts the master within 40 ps of 1250 ps"
+  quit 1
+end
+
+* Both edges are taken against the master's rising edge, the one the loop locks.
+let quarter_error_rise_ps = slave_rise_ps - master_rise_ps / 4
+let quarter_error_fall_ps = slave_fall_ps - master_rise_ps / 4
+let quarter_error_ps = quarter_error_rise_ps
+if abs(quarter_error_fall_ps) > abs(quarter_error_rise_ps)
+  let quarter_error_ps = quarter_error_fall_ps
+end
+echo "master_ps = $&master_rise_ps"
+echo "master_fall_ps = $&master_fall_ps"
+echo "slave_rise_ps = $&slave_rise_ps"
+echo "slave_fall_ps = $&slave_fall_ps"
+echo "quarter_error_rise_ps = $&quarter_error_rise_ps"
+echo "quarter_error_fall_ps = $&quarter_error_fall_ps"
+echo "quarter_error_ps = $&quarter_error_ps"
 .endc
 
 .end

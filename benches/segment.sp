@@ -1,71 +1,43 @@
-macrostrobe segment bench: delay against tap and fine code
+macrostrobe segment bench: delay at the codes the rows and the model need
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/seg.sp
+.include ../cells/seg_input_load.sp
 .include ../cells/rep.sp
-
-vsup vdd 0 {vdd}
-
-* One 3 ns pulse through 50 ohm and a kit buffer. Only its two edges are
-* measured, because the deck starts from its operating point; 3 ns is longer
-* than the longest delay at the slow corner, so the output rises before the
-* input falls, and the run stops 3 ns after the fall.
-vclk clk 0 pulse(0 {vdd} 0.3n 60p 60p 2.94n 8n)
-rclk clk clkr 50
-xdrv clkr 0 0 vdd vdd din sky130_fd_sc_hd__clkbuf_4
-cdin din 0 4f
-
-* codes, set from the control block
-vsel0 sel0 0 0
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vsel3 sel3 0 0
-vsel4 sel4 0 0
-vsel5 sel5 0 0
-vsel6 sel6 0 0
-vsel7 sel7 0 0
-vsel8 sel8 0 0
-vsel9 sel9 0 0
-vf0 f0 0 0
-vf1 f1 0 0
-vf2 f2 0 0
-vf3 f3 0 0
-vf4 f4 0 0
-vf5 f5 0 0
-
-iib vdd ib 10u
-xdut din dout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+ f0 f1 f2 f3 f4 f5 ib vdd 0 seg
-
-* loads as in the line: next segment input, replica, route
-cdout dout 0 5f
-xrep dout rout vdd 0 rep
-crout rout 0 5f
-iibl vdd ibl 10u
-xnext dout nout vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ibl vdd 0 seg
-cnout nout 0 5f
+.include ../cells/iref.sp
+.include segment_common.inc
 
 .control
 set num_threads=1
 option method=trap
 
-* supply level for the code sources
+* supply level for the code sources, kept in a shell variable across plots
 op
 let vop = v(vdd)
 set supply = "$&vop"
 destroy all
 let level = $supply
+let vm = 0.5 * level
 
-* every code at tap 0, then every code at tap 9
-let delay0 = 0 * vector(64)
-let delay9 = 0 * vector(64)
-let skew = 0 * vector(128)
-
+* points: taps 0 and 9, each at codes 0, 31, 32, 49, 50, 62 and 63
+* Codes 49 and 50 give the largest step the 800 MHz lock can sit on, because
+* the fine search keeps the lock below the walk code (50) and steps grow with
+* the code. 31 and 32 cover the carry through five bits.
+let codes = vector(7)
+let codes[0] = 0
+let codes[1] = 31
+let codes[2] = 32
+let codes[3] = 49
+let codes[4] = 50
+let codes[5] = 62
+let codes[6] = 63
+let rise = vector(14)
+let fall = vector(14)
 let bad = 0
+
 let k = 0
-while k < 128
-  let tap = 9 * floor(k / 64)
-  let code = k - 64 * floor(k / 64)
+while k < 14
+  let tap = 9 * floor(k / 7)
+  let code = codes[k - 7 * floor(k / 7)]
   let j = 0
   while j < 10
     let lvl = 0
@@ -82,93 +54,111 @@ while k < 128
     let j = j + 1
   end
 
-  tran 10p 6.3n 0 20p
-  let vm = 0.5 * level
-  let tr = 1
-  let tf = 1
+  tran 10p 9.3n 0 20p
+  let tr = -1
+  let tf = -1
   meas tran tr trig v(din) val=$&vm rise=1 targ v(dout) val=$&vm rise=1
-  meas tran tf trig v(din) val=$&vm fall=1 targ v(dout) val=$&vm fall=1
-  if tr > 0.999 | tf > 0.999
+  meas tran tf trig v(din) val=$&vm fall=2 targ v(dout) val=$&vm fall=2
+  if tr <= 0 | tf <= 0
     let bad = 1
   end
-  let point = 0.5e12 * (tr + tf)
-  if tap = 0
-    let delay0[code] = point
-  else
-    let delay9[code] = point
-  end
-  let skew[k] = 1e12 * (tr - tf)
-  echo "point tap $&tap code $&code: rise $&tr fall $&tf"
+  let rise[k] = 1e12 * tr
+  let fall[k] = 1e12 * tf
+  let rnow = rise[k]
+  let fnow = fall[k]
+  echo "point tap $&tap code $&code: rise $&rnow ps, fall $&fnow ps"
   destroy all
   let k = k + 1
 end
 
-* a failed measure leaves the figures unprinted, so the rows fail
-if bad > 0
-  echo "ERROR: a delay measure failed"
-else
-  let dmin = delay0[0]
-  let dmax = delay9[63]
-  let coarse = (delay9[50] - delay0[50]) / 9
-  let range0 = delay0[63] - delay0[0]
-  let range9 = delay9[63] - delay9[0]
-  let frange = range0
-  if range9 < range0
-    let frange = range9
-  end
-  let span = frange / coarse
-  let above0 = delay0[63] - delay0[50]
-  let above9 = delay9[63] - delay9[50]
-  let above = above0
-  if above9 < above0
-    let above = above9
-  end
-  let abovesteps = above / coarse
+* rows on the worse edge
+let dmin = rise[0]
+if fall[0] > dmin
+  let dmin = fall[0]
+end
+let dmax = rise[13]
+if fall[13] < dmax
+  let dmax = fall[13]
+end
 
-  * steps in the lock window, and monotonicity over every code
-  let stepmax = 0
-  let lockstep = 0
-  let monotonic = 1
-  let n = 0
-  while n < 63
-    let step0 = delay0[n + 1] - delay0[n]
-    let step9 = delay9[n + 1] - delay9[n]
-    if step0 < 0 | step9 < 0
+* coarse step from the walk code, the larger of the two edges
+let coarse_r = (rise[11] - rise[4]) / 9
+let coarse_f = (fall[11] - fall[4]) / 9
+let coarse = coarse_r
+if coarse_f > coarse
+  let coarse = coarse_f
+end
+
+* fine range, the smaller over both taps and edges
+let frange = rise[6] - rise[0]
+if fall[6] - fall[0] < frange
+  let frange = fall[6] - fall[0]
+end
+if rise[13] - rise[7] < frange
+  let frange = rise[13] - rise[7]
+end
+if fall[13] - fall[7] < frange
+  let frange = fall[13] - fall[7]
+end
+let span = frange / coarse
+
+* steps at the top codes and below the walk code, monotonic over every point
+let stepmax = 0
+let lockstep = 0
+let monotonic = 1
+let n = 0
+while n < 14
+  if n - 7 * floor(n / 7) > 0
+    let stepr = rise[n] - rise[n - 1]
+    let stepf = fall[n] - fall[n - 1]
+    if stepr <= 0 | stepf <= 0
       let monotonic = 0
     end
-    if n >= 50
-      if abs(step0) > stepmax
-        let stepmax = abs(step0)
+    if n - 7 * floor(n / 7) = 4
+      if stepr > lockstep
+        let lockstep = stepr
       end
-      if abs(step0) > lockstep
-        let lockstep = abs(step0)
-      end
-      if abs(step9) > lockstep
-        let lockstep = abs(step9)
+      if stepf > lockstep
+        let lockstep = stepf
       end
     end
-    let n = n + 1
-  end
-
-  let skewmax = skew[0]
-  let n = 1
-  while n < 128
-    if abs(skew[n]) > abs(skewmax)
-      let skewmax = skew[n]
+    if n - 7 * floor(n / 7) = 6
+      if stepr > stepmax
+        let stepmax = stepr
+      end
+      if stepf > stepmax
+        let stepmax = stepf
+      end
     end
-    let n = n + 1
   end
-  echo "delay_min_ps = $&dmin"
-  echo "delay_max_ps = $&dmax"
-  echo "coarse_step_ps = $&coarse"
-  echo "fine_range_ps = $&frange"
-  echo "fine_span_steps = $&span"
-  echo "fine_step_max_ps = $&stepmax"
-  echo "fine_above_walk_steps = $&abovesteps"
-  echo "lock_step_max_ps = $&lockstep"
-  echo "monotonic = $&monotonic"
-  echo "edge_skew_ps = $&skewmax"
+  let n = n + 1
 end
+
+* rise minus fall at codes 0, 50 and 63 of both taps
+let skew = rise[0] - fall[0]
+foreach n 4 6 7 11 13
+  if abs(rise[$n] - fall[$n]) > abs(skew)
+    let skew = rise[$n] - fall[$n]
+  end
+end
+let skewmag = abs(skew)
+
+* a failed measure leaves every figure unprinted, so the rows fail
+if bad > 0
+  echo "ERROR: a delay measure failed"
+  quit 1
+end
+
+echo "delay_min_ps = $&dmin"
+echo "delay_max_ps = $&dmax"
+echo "coarse_step_ps = $&coarse"
+echo "fine_range_ps = $&frange"
+echo "fine_span_steps = $&span"
+echo "fine_step_max_ps = $&stepmax"
+echo "lock_step_max_ps = $&lockstep"
+echo "monotonic = $&monotonic"
+echo "edge_skew_ps = $&skewmag"
+echo "edge_skew_signed_ps = $&skew"
 .endc
 
 .end

@@ -1,6 +1,8 @@
 * wordgap: rx, pd and div8 word timing at 533 and 800 MHz, and the detector offset
 
 .include ../cells/rx.sp
+.include ../cells/rep.sp
+.include ../cells/seg_input_load.sp
 .include ../cells/pd.sp
 .include ../cells/div8.sp
 
@@ -8,8 +10,8 @@
 .param tb = 1.25n
 .param tedge = 75p
 .param tref = 300p
-.param skew = 100p
-.param sweep0 = 15p
+.param skew = 200p
+.param sweep0 = 10p
 .param sweepstep = 0.4p
 .csparam tb = {tb}
 .csparam tref = {tref}
@@ -23,16 +25,48 @@ vsup vdd 0 {vdd}
 vpdb vdd_pdb 0 {vdd}
 vdivb vdd_divb 0 {vdd}
 
+* Each detector sees its inputs as in the core: ref through a replica on the
+* receiver's clk, which also drives two segment inputs and its route, and clk
+* through a replica on a segment-4 output, driven here by a kit buffer and
+* loaded by a dummy segment input. pdref carries harm's reference inverter and
+* pdclk its copy.
+.subckt detector_inputs ref4 clkin pdclk pdref vdd vss
+xrref clkin pdref vdd vss rep
+xs1 clkin vdd vss seg_input_load
+xs5 clkin vdd vss seg_input_load
+xbuf ref4 vss vss vdd vdd m4 sky130_fd_sc_hd__clkbuf_4
+xrclk m4 pdclk vdd vss rep
+xd4 m4 vdd vss seg_input_load
+cm4 m4 vss 5f
+xhrn hr pdref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhrp hr pdref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+chr hr vss 5f
+xhcn hc pdclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhcp hc pdclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+chc hc vss 5f
+.ends detector_inputs
+
+* The logic's clock as its registers see it: the routed logic's tree is a
+* clkbuf_16 at the ctl_clk pin driving eight clkbuf_16 leaves, about 110 fF with
+* their route, and each leaf drives about 13 flop clock pins, about 70 fF. One
+* leaf is modelled, the other seven by their share of the root's load.
+.subckt logic_clock ctl leaf vdd vss
+xroot ctl vss vss vdd vdd root sky130_fd_sc_hd__clkbuf_16
+croot root vss 105f
+xleaf root vss vss vdd vdd leaf sky130_fd_sc_hd__clkbuf_16
+cleaf leaf vss 70f
+.ends logic_clock
+
 * 533 MHz receiver, divider and detector
 vpada pada_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {ta/2-tedge} {ta})
 rpada pada_s pada 50
 xrxa pada clka rclka vdd 0 rx
-cclka clka 0 40f ; seg1, seg5 and rep inputs, rx carries its own route
 xdiva rclka ctla loada vdd 0 div8
 cloada loada 0 5f ; route to pd
-xbufa ctla ctla_tree vdd 0 logic_clkbuf
-cctla ctla 0 50f ; logic clock route and six codereg clock inputs of five segments
+cctla ctla 0 50f ; ctl_clk route to the logic and six codereg clock inputs of five segments
+xtreea ctla rega vdd 0 logic_clock
 xpda pclka prefa rclka loada wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 vdd 0 pd
+xina pcsa clka pclka prefa vdd 0 detector_inputs
 cwa0 wa0 0 8f
 cwa1 wa1 0 8f
 cwa2 wa2 0 8f
@@ -42,27 +76,27 @@ cwa5 wa5 0 8f
 cwa6 wa6 0 8f
 cwa7 wa7 0 8f
 
-* The master copy runs +100, +100, -100 ps against ref in a three-cycle pattern, so the
-* decisions go 1, 1, 0 and every word differs from the one before it.
-vrefa prefa_s 0 pulse(0 {vdd} {tref} {tedge} {tedge} {ta/2-tedge} {ta})
-rrefa prefa_s prefa 50
-vclka pclka_s 0 pwl(0 0
+* The master copy runs +200, +200, -200 ps against the receiver's edge in a
+* three-cycle pattern, so the decisions go 1, 1, 0 and every word differs from
+* the one before it. 200 ps covers the receiver's delay against the kit buffer's
+* at every corner.
+vclka pcsa_s 0 pwl(0 0
 + {tref+skew} 0 {tref+skew+tedge} {vdd} {tref+skew+ta/2} {vdd} {tref+skew+ta/2+tedge} 0
 + {ta+tref+skew} 0 {ta+tref+skew+tedge} {vdd} {ta+tref+skew+ta/2} {vdd} {ta+tref+skew+ta/2+tedge} 0
 + {2*ta+tref-skew} 0 {2*ta+tref-skew+tedge} {vdd} {2*ta+tref-skew+ta/2} {vdd} {2*ta+tref-skew+ta/2+tedge} 0
 + {3*ta} 0) r=0
-rclka pclka_s pclka 50
+rclka pcsa_s pcsa 50
 
 * 800 MHz receiver, divider and detector
 vpadb padb_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {tb/2-tedge} {tb})
 rpadb padb_s padb 50
 xrxb padb clkb rclkb vdd 0 rx
-cclkb clkb 0 40f
 xdivb rclkb ctlb loadb vdd_divb 0 div8
 cloadb loadb 0 5f
-xbufb ctlb ctlb_tree vdd 0 logic_clkbuf
 cctlb ctlb 0 50f
+xtreeb ctlb regb vdd 0 logic_clock
 xpdb pclkb prefb rclkb loadb wb0 wb1 wb2 wb3 wb4 wb5 wb6 wb7 vdd_pdb 0 pd
+xinb pcsb clkb pclkb prefb vdd 0 detector_inputs
 cwb0 wb0 0 8f
 cwb1 wb1 0 8f
 cwb2 wb2 0 8f
@@ -72,70 +106,68 @@ cwb5 wb5 0 8f
 cwb6 wb6 0 8f
 cwb7 wb7 0 8f
 
-vrefb prefb_s 0 pulse(0 {vdd} {tref} {tedge} {tedge} {tb/2-tedge} {tb})
-rrefb prefb_s prefb 50
-vclkb pclkb_s 0 pwl(0 0
+vclkb pcsb_s 0 pwl(0 0
 + {tref+skew} 0 {tref+skew+tedge} {vdd} {tref+skew+tb/2} {vdd} {tref+skew+tb/2+tedge} 0
 + {tb+tref+skew} 0 {tb+tref+skew+tedge} {vdd} {tb+tref+skew+tb/2} {vdd} {tb+tref+skew+tb/2+tedge} 0
 + {2*tb+tref-skew} 0 {2*tb+tref-skew+tedge} {vdd} {2*tb+tref-skew+tb/2} {vdd} {2*tb+tref-skew+tb/2+tedge} 0
 + {3*tb} 0) r=0
-rclkb pclkb_s pclkb 50
+rclkb pcsb_s pcsb 50
 
 * Offset sweep at 800 MHz. The master copy runs 0.4 ps a cycle slower (or faster) than ref,
-* so the skew walks up from -15 ps (or down from +15 ps) through the decision threshold
-* within the 100 ns run.
-* Each sweep detector has its own sources so that the two inputs see equal drive.
+* so the skew walks up from -10 ps (or down from +10 ps) through the decision threshold
+* within the run. Both inputs of a sweep detector come through the same path
+* (kit buffer, node with a dummy segment input, replica, harm's inverter), so the
+* figure is the detector's own offset.
+.subckt sweep_input in out vdd vss
+xbuf in vss vss vdd vdd node sky130_fd_sc_hd__clkbuf_4
+xd node vdd vss seg_input_load
+cnode node vss 5f
+xrep node out vdd vss rep
+xhn h out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhp h out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+ch h vss 5f
+.ends sweep_input
+
 vrclks rclks_s 0 pulse(0 {vdd} 150p {tedge} {tedge} {tb/2-tedge} {tb})
 rrclks rclks_s rclks 50
 vrefu prefu_s 0 pulse(0 {vdd} {tref} {tedge} {tedge} {tb/2-tedge} {tb})
-rrefu prefu_s prefu 50
+rrefu prefu_s prefu_r 50
+xirefu prefu_r prefu vdd 0 sweep_input
 vclku pclku_s 0 pulse(0 {vdd} {tref-sweep0} {tedge} {tedge} {tb/2-tedge} {tb+sweepstep})
-rclku pclku_s pclku 50
+rclku pclku_s pclku_r 50
+xiclku pclku_r pclku vdd 0 sweep_input
 xpdu pclku prefu rclks 0 wu0 wu1 wu2 wu3 wu4 wu5 wu6 wu7 vdd 0 pd
 vrefd prefd_s 0 pulse(0 {vdd} {tref} {tedge} {tedge} {tb/2-tedge} {tb})
-rrefd prefd_s prefd 50
+rrefd prefd_s prefd_r 50
+xirefd prefd_r prefd vdd 0 sweep_input
 vclkd pclkd_s 0 pulse(0 {vdd} {tref+sweep0} {tedge} {tedge} {tb/2-tedge} {tb-sweepstep})
-rclkd pclkd_s pclkd 50
+rclkd pclkd_s pclkd_r 50
+xiclkd pclkd_r pclkd vdd 0 sweep_input
 xpdd pclkd prefd rclks 0 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 vdd 0 pd
-
-* logic clock root buffer, as sky130_fd_sc_hd__clkbuf_4
-.subckt logic_clkbuf a x vdd vss
-xp0 ai a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-xn0 ai a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp1 x ai vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-xp2 x ai vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-xp3 x ai vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-xp4 x ai vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-xn1 x ai vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xn2 x ai vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xn3 x ai vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xn4 x ai vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-cx x vss 60f ; first level of the logic clock tree
-.ends logic_clkbuf
 
 .control
 set num_threads=1
-save v(vdd) v(ctla) v(ctlb) v(loada) v(loadb) v(xpdu.late) v(xpdd.late) i(vpdb) i(vdivb)
+save v(vdd) v(rega) v(regb) v(loada) v(loadb) v(xpdu.late) v(xpdd.late) i(vpdb) i(vdivb)
 save v(wa0) v(wa1) v(wa2) v(wa3) v(wa4) v(wa5) v(wa6) v(wa7)
 save v(wb0) v(wb1) v(wb2) v(wb3) v(wb4) v(wb5) v(wb6) v(wb7)
-tran 5p 100n 0 20p
+tran 5p 70n 0 20p
 
 let np = length(time)
 let half = v(vdd)[np-1]/2
 let gapmin = vector(2)
 let ri = 0
 
-* word changes against the ctl_clk rises that follow them
+* word changes against the ctl_clk rises at the logic's flops that follow them
 foreach r a b
   meas tran tload when v(load$r)=$&half rise=1
-  let above = v(ctl$r) gt half
+  let above = v(reg$r) gt half
   let step = above[1,np-1] - above[0,np-2]
   let nrise = floor(mean(step gt 0.5)*(np-1) + 0.5)
   let crise = vector(nrise)
   let c = 0
   while c lt nrise
     let nth = c + 1
-    meas tran tedge when v(ctl$r)=$&half rise=$&nth
+    meas tran tedge when v(reg$r)=$&half rise=$&nth
     let crise[c] = tedge
     let c = c + 1
   end
@@ -187,8 +219,8 @@ let offset_rise = -sweep0 + nup*sweepstep - sweepstep/2
 let offset_fall = sweep0 - ndn*sweepstep + sweepstep/2
 
 * pd and div8 power at 800 MHz, after start-up
-meas tran ipd avg i(vpdb) from=40n to=100n
-meas tran idiv avg i(vdivb) from=40n to=100n
+meas tran ipd avg i(vpdb) from=30n to=70n
+meas tran idiv avg i(vdivb) from=30n to=70n
 
 let gap_533_ns = gapmin[0]*1e9
 let gap_800_ns = gapmin[1]*1e9

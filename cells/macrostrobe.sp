@@ -1,7 +1,7 @@
 * macrostrobe analog core: receiver, master and slave lines, detector, divider, reference
 * The blocks themselves come from the sign-off netlist or their own files; this level only wires them.
 
-.subckt macrostrobe pad strobe ctl_clk w0 w1 w2 w3 w4 w5 w6 w7
+.subckt macrostrobe pad strobe ctl_clk w0 w1 w2 w3 w4 w5 w6 w7 harm0 harm1
 + en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9
 + code0 code1 code2 code3 code4 code5 vdd vss
@@ -90,4 +90,11 @@ xrref clk pdref vdd vss rep
 * detector and divider
 xpd pdclk pdref rclk load w0 w1 w2 w3 w4 w5 w6 w7 vdd vss pd
 xdiv rclk ctl_clk load vdd vss div8
+
+* harmonic check on segment 2's spare replica, read by the logic at the minimum-delay point
+xharm r2 pdref harm0 harm1 vdd vss harm
+* harm's reference inverter copied on pdclk, so both detector inputs keep equal loads
+xmhdn hdum pdclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhdp hdum pdclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+chdum hdum vss 2f
 .ends

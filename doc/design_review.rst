@@ -84,3 +84,90 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - ``segment`` bench (monotonic, fine_span) and the ``loop`` bench at the typical corner.
 
 Checked and found sound in the same reading: the detector's sign and the false point at T/2, the fine search at the kept tap, the fast corner's reach at 533 MHz, the walk at 533 MHz at every corner and at 800 MHz at the typical and fast corners, NAND delay drift over temperature, power, the mismatch budget with an A_VT of about 5.5 mV um, the duty budget, and the reference's error over temperature after trim.
+
+Review of the first closed loop
+-------------------------------
+
+The landed design was reviewed again after its first closed loop on transistors, by reading the cells, benches, logic, model and notes, with one short segment run at the slow corner and a whole CI run on a clean clone. Rows 15 to 23 are the faults it found, rows 24 to 28 come from a second reading of the plan's changes. The figures that the tests give now are in the README's table and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 15
+     - Typical corner, 800 MHz loop. The slave's falling edge ran about 45 ps behind its rising edge, so the quarter-cycle error over both edges was 54 ps, and rise minus fall reached -70 to +97 ps over the corners at tap 9. The fine stage starved the fall with an nfet tail and the rise with a pfet tail, and each coarse cell's forward and return NANDs differed in size and load.
+     - breaks quarter error and duty
+     - Forward and return NANDs are now equal in size and load, so the coarse line cancels its own skew to a few picoseconds. The fine stage is to pass both edges through identical n-starved falls on a true and a complement path, recombined by a latch (row 25).
+     - ``segment`` bench prints ``edge_skew_ps`` at taps 0 and 9, codes 0, 50 and 63, both temperature ends (project row ``edge_skew``, ±3 ps); quarter error over both edges from the ``loop`` bench.
+   * - 16
+     - Slow and fast corners. Every segment bench and the model's tables used an ideal 10 uA, while the reference gives 7.0 uA at ss and 13.6 uA at ff at its reset trims, and its current trim could not reach 10 uA at ss.
+     - breaks segment_delay_min and model agreement
+     - Every bench that holds a segment takes its bias from the reference cell. The bias include finds the trims as bring-up would, the current code nearest the typical corner's current at 25 C and the TC code of the reference bench's own search, and every bench prints ``ib_ua``. The trim range now spans 0.47 to 1.5 times the reset current. The mismatch bench, which runs at the typical corner alone, holds the reset codes, where that search lands.
+     - ``iref`` bench prints ``trim_i_code`` at each corner; ``segment``, ``path``, ``codestep``, ``harm``, ``mismatch`` and ``model`` print ``ib_ua`` and the trims.
+   * - 17
+     - Loop run at tt and ff. The logic's outputs were unknown at the operating point, so the trims sat low and the reference was still settling at the force, and the ff loop took a false lock and lost it.
+     - breaks loop_lock and agreement
+     - The harness drives the logic's reset values from time zero at the bring-up trims, every buffered line inside the core has its initial level, and the run prints when ib1 to ib5 came within 1% of their final value and when the force came.
+     - ``loop`` bench prints ``bias_settle_ns`` and ``force_ns`` and fails when the force comes first.
+   * - 18
+     - Typical corner power. 7.34 mW of analog power plus 3.72 mW for the logic is over 10 mW. The logic computed its next state three times to meet setup on the late word (1,439 cells).
+     - breaks power
+     - The word's majority is registered on ``ctl_clk`` and two words are skipped after each code change (row 26), which leaves 868 cells. The power row counts the logic from OpenSTA's ``report_power`` on the routed logic with the activity of the loop run's own logic.
+     - ``loop`` bench prints ``power_analog_mw``, ``power_logic_mw`` and their sum ``power_mw``; ``flow`` bench.
+   * - 19
+     - Typical corner mismatch. The bench gave each segment an ideal source while each segment's bias comes through its own output mirror, and it averaged the rise and fall errors.
+     - breaks quarter_mismatch
+     - The reference with its output mirrors is in the bench, every multiplied device carries ``mult``, the mirror units are 0.5/3 for about 0.6% current sigma, and the rising and falling errors are printed apart with the worse held. The codes are those at which each sample's own master spans 1250 ps.
+     - ``mismatch`` bench, 30 samples at tt.
+   * - 20
+     - Slow corner after extraction. The minimum master can pass T at 800 MHz, and then the walk finds early then late at 2T and locks with the slave near T/2.
+     - breaks lock and range_flag
+     - A harmonic check samples the detector reference with segment 2's spare replica output on both edges (row 24) and the logic raises the flag and stops the walk when a master lies between T and 2T. The minimum-delay target is 220 ps at ss (row 27).
+     - ``harm`` bench (``harm_below``, ``harm_above``, ``harm_duty``); model cases above the range at every corner; logic case ``above_range``.
+   * - 21
+     - 533 MHz at every corner. With the walk code at 50 the fine search ran over codes 50 to 63 of the lower tap, where the fine steps are 10 to 45 ps.
+     - likely breaks quarter placement at 533 MHz
+     - The lock-landing rule of the plan's sequencer: one vote at (late tap, fine 0) sends the search below the walk code at the upper tap when it reads early, so the lock lands where steps are small.
+     - ``model`` bench prints ``fine_step_at_lock_533_ps``, ``fine_step_at_lock_800_ps`` and the room below the lock at both rates and every corner; logic cases ``lock_landing_early_branch`` and ``lock_landing_late_branch``.
+   * - 22
+     - Every corner, tracking. A fine code step moved the segment's edge 120 to 183 ps outside the two codes' delays, because a switching DAC leg shares its drain charge with vn.
+     - breaks strobe placement on every update
+     - Off legs into a dump held at vn's level with dummy switches, or cascoded legs (row 28).
+     - ``codestep`` bench on LSB-only steps at the lock codes (40 to 41, 44 to 45) and on the carries 15 to 16 and 31 to 32; project row ``code_step``.
+   * - 23
+     - Slow corner. The 150 MHz below-range case refused to run because the longest master reached 6.6 ns.
+     - range_flag unmeasured
+     - Both range rates come from the bench's own tables at each corner: below the range the highest whole MHz whose period exceeds 1.1 times the longest master, above it the lowest whose period lies 5% or more below the shortest master.
+     - ``model`` bench at every corner prints ``below_range_mhz`` and ``above_range_mhz``.
+   * - 24
+     - The harmonic check sampled on segment 2's rising edge alone switches at 2·duty·T. With a 46% reference an in-range master is flagged, and with a 54% one an input above the range passes and locks at 2T.
+     - breaks range_flag and lock
+     - Two samples, one on each edge of segment 2's replica output, switch at 2·D·T and 2·(1−D)·T. Where they disagree the first main vote decides.
+     - ``harm`` bench with the reference at 46% and 54%; model cases at 800 MHz and above the range at 46% and 54% duty.
+   * - 25
+     - Starving both sides of each inverter leaves each ramp ending near a different threshold, about 6 ps of skew for every 10 mV of offset, against the ±3 ps row.
+     - breaks the rise-minus-fall row
+     - True and complement n-starved paths recombined by a latch, so both edges pass identical circuits.
+     - ``segment`` bench ``edge_skew_ps`` at every corner and both temperature ends.
+   * - 26
+     - Registering the word adds a cycle, so with one skipped word each vote reads the previous point, the walk stops one point late and tracking dithers over three codes.
+     - breaks lock placement
+     - Two words are skipped after each code change. An update now takes three logic cycles instead of two, which costs about 200 input cycles of lock time and makes the loop run longer.
+     - logic bench lock cases; the loop run's dither at lock.
+   * - 27
+     - A 230 ps minimum times 1.25 for extraction is 287.5 ps, above 280, and the rise-minus-fall budget sat under a ±5 ps row.
+     - breaks segment_delay_min after extraction
+     - Target at most 220 ps on the schematic, itemised by stage in ``doc/segment_budget.md``; rise minus fall within ±3 ps.
+     - ``segment`` bench at ss; the extracted segment in the layout's configuration.
+   * - 28
+     - A dump that drifts more than about 4 mV from vn, or a switch's own channel charge on an LSB-only step, still moves vn beyond the 1 ps row, and an always-on DAC draws 72 units a segment.
+     - breaks code_step and power
+     - A regulated dump with at most 2 mV of offset and dummy switches, or cascoded legs, with the unit current chosen with the power budget.
+     - ``codestep`` bench; ``power`` row.
+
+The review also found measurements that did not report what their names said, each fixed in its bench: duty is now the worst over taps 0 and 9 at codes 0 and 63, the mismatch bench runs at each sample's own lock codes, the lock-window step is taken at the codes the loop locks on, the reference bench loads each output with a fine stage's bias input and times a trim step (``trim_step_ns``), the model votes on words as the detector and divider form them, the word gap is taken at the logic's clock with the detector fed through replicas, and every ``m=N`` carries ``mult=N``.

@@ -12,7 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-import macrostrobe as ms  # noqa: E402
+import loop_model  # noqa: E402
+import transistor_loop  # noqa: E402
 
 
 def tuning_curves(run_dir, out):
@@ -20,7 +21,7 @@ def tuning_curves(run_dir, out):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for tap, curve in sorted(tables["fine_ps"].items(), key=lambda item: int(item[0])):
         axis.plot(range(len(curve)), curve, label=f"tap {tap}")
-    axis.axvline(ms.WALK_FINE, color="grey", linestyle=":", label="walk code")
+    axis.axvline(loop_model.WALK_FINE, color="grey", linestyle=":", label="walk code")
     axis.set_xlabel("fine code")
     axis.set_ylabel("segment delay (ps)")
     axis.set_title(f"Segment delay, schematic, {run_dir.name}")
@@ -30,7 +31,7 @@ def tuning_curves(run_dir, out):
 
 
 def lock_transient(run_dir, out):
-    records = ms.parse_trace((run_dir / "loop.log").read_text())
+    records = transistor_loop.parse_trace((run_dir / "loop.log").read_text())
     times = [record["time_ns"] for record in records]
     codes = [record["fine"] for record in records]
     locked = [record["locked"] for record in records]

@@ -19,11 +19,6 @@ export PLACE_DENSITY = 0.55
 # left to ABC
 export ADDER_MAP_FILE :=
 
-# The word vote is synthesized on its own, because ABC would otherwise fold it
-# into the next-state logic and lengthen the paths from word. The name is the
-# one that slang gives the instance's module.
-export SYNTH_KEEP_MODULES = dll_ctrl_vote$$dll_ctrl.vote
-
 # Repair margins
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1

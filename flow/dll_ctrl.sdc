@@ -25,6 +25,10 @@ set_input_delay -clock ctl_clk -min 0.5 $host_inputs
 set_input_delay -clock ctl_clk -max [expr {0.5 * $period + 0.5}] [get_ports {word[*]}]
 set_input_delay -clock ctl_clk -min [expr {0.5 * $period - 0.5}] [get_ports {word[*]}]
 
+# harm comes from segment 2's sampler on the input clock and enters through a
+# two-flop synchroniser, so it has no timing relation to ctl_clk
+set_false_path -from [get_ports {harm[*]}]
+
 set other_outputs [get_ports {reg_rdata[*] tap_sel[*] iref_en trim_i[*] trim_tc[*] locked out_of_range}]
 set_output_delay -clock ctl_clk -max [expr {0.3 * $period}] $other_outputs
 set_output_delay -clock ctl_clk -min 0.0 $other_outputs

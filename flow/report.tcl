@@ -11,8 +11,13 @@ puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 
-# Power at the clock's own rate with the default activity
-report_power
+# Power with the switching of a tracking run, where one is given
+if {[info exists ::env(DLL_ACTIVITY_VCD)]} {
+  read_vcd -scope $::env(DLL_ACTIVITY_SCOPE) $::env(DLL_ACTIVITY_VCD)
+  report_activity_annotation
+  source $::env(DLL_ACTIVITY_TCL)
+  report_power
+}
 
 # Cells and footprint, filler and taps left out
 set block [ord::get_db_block]

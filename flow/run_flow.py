@@ -1,22 +1,26 @@
 #!/usr/bin/env python3
 """Places and routes dll_ctrl with the stock flow and prints its slack, violations and power."""
 
+import argparse
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
+
+import activity
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
-BUILD = ROOT / "build" / "flow"
+SDC = FLOW_DIR / "dll_ctrl.sdc"
 RTL = ROOT / "rtl" / "dll_ctrl.sv"
+LOGIC_BENCH = ROOT / "tb" / "run_logic.py"
 PLATFORM = "sky130hd"
 DESIGN = "dll_ctrl"
 NUM_CORES = 2
-FLOW_TIMEOUT_S = 900
 
 LIBERTY_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNER_LIBERTY = {
@@ -34,6 +38,24 @@ class ReportError(Exception):
     pass
 
 
+def clock_period_s(sdc_text):
+    found = re.findall(rf"^set period {NUMBER}\s*$", sdc_text, re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"expected one 'set period' in the constraints, found {len(found)}")
+    period_ns = float(found[0])
+    if period_ns <= 0:
+        raise ReportError(f"clock period {period_ns} ns")
+    return period_ns * 1e-9
+
+
+def scope_path(text):
+    """Scope names from either a dotted or a slashed path."""
+    names = [name for name in re.split(r"[./]", text) if name]
+    if not names:
+        raise ReportError(f"empty scope '{text}'")
+    return names
+
+
 def parse_figure(text, name):
     found = re.findall(rf"^{name} = {NUMBER}\s*$", text, re.MULTILINE)
     if len(found) != 1:
@@ -46,6 +68,19 @@ def parse_power_w(text):
     if len(found) != 1:
         raise ReportError(f"expected one power total, found {len(found)}")
     return float(found[0][3])
+
+
+def parse_activity(text):
+    """Pins that OpenSTA's VCD reader annotated, and all pins, from report_activity_annotation."""
+    counts = {}
+    for source in ("vcd", "unannotated"):
+        found = re.findall(rf"^{source}\s+(\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ReportError(f"expected one '{source}' line in the activity annotation, found {len(found)}")
+        counts[source] = int(found[0])
+    if counts["vcd"] == 0:
+        raise ReportError("the VCD annotated no pin")
+    return counts["vcd"], counts["vcd"] + counts["unannotated"]
 
 
 def worst_slack(by_corner):
@@ -72,13 +107,9 @@ def fail(message):
     sys.exit(1)
 
 
-def run(command, log, env=None, timeout=None):
+def run(command, log, cwd, env=None):
     with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT,
-                                    env=env, timeout=timeout, cwd=BUILD)
-        except subprocess.TimeoutExpired:
-            fail(f"{command[0]} ran past {timeout} s, see {log}")
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=cwd)
     if result.returncode != 0:
         tail = log.read_text().splitlines()[-20:]
         print("\n".join(tail), file=sys.stderr)
@@ -86,7 +117,7 @@ def run(command, log, env=None, timeout=None):
     return log.read_text()
 
 
-def build():
+def build(work, cores, activity_vcd, activity_scope):
     for variable in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(variable):
             fail(f"{variable} is not set")
@@ -96,41 +127,81 @@ def build():
         fail(f"{RTL} is missing")
 
     # Fresh build, so that no old result can be read
-    shutil.rmtree(BUILD, ignore_errors=True)
-    BUILD.mkdir(parents=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
-    # SystemVerilog to plain Verilog for the flow, hierarchy kept for SYNTH_KEEP_MODULES
-    netlist = BUILD / f"{DESIGN}.v"
+    # Activity of a tracking run, made here unless one is given
+    if activity_vcd is None:
+        activity_vcd = work / "tracking.vcd"
+        run([sys.executable, str(LOGIC_BENCH), "--build", str(work / "logic"), "--activity-vcd", str(activity_vcd)],
+            work / "activity.log", cwd=work)
+    elif not activity_vcd.is_file():
+        fail(f"{activity_vcd} is missing")
+
+    # Register and net activity by name; OpenSTA's own VCD reader sets only the ports
+    try:
+        scope = scope_path(activity_scope)
+        nets, seconds = activity.read_activity(activity_vcd, scope)
+        tcl = activity.annotation_tcl(nets, seconds, clock_period_s(SDC.read_text()))
+    except (activity.ActivityError, ReportError) as error:
+        fail(f"activity from {activity_vcd}: {error}")
+    activity_tcl = work / "activity.tcl"
+    activity_tcl.write_text(tcl)
+
+    # SystemVerilog to plain Verilog for the flow
+    netlist = work / f"{DESIGN}.v"
     run(["yosys", "-q", "-p",
-         f"read_slang {RTL} --top {DESIGN} --keep-hierarchy; proc; opt_clean; write_verilog -noattr {netlist}"],
-        BUILD / "convert.log")
+         f"read_slang {RTL} --top {DESIGN}; proc; opt_clean; write_verilog -noattr {netlist}"],
+        work / "convert.log", cwd=work)
 
     # Stock flow
-    env = dict(os.environ, DLL_BUILD_DIR=str(BUILD), DLL_FLOW_DIR=str(FLOW_DIR))
+    env = dict(os.environ, DLL_BUILD_DIR=str(work), DLL_FLOW_DIR=str(FLOW_DIR))
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
-         f"WORK_HOME={BUILD}", f"NUM_CORES={NUM_CORES}"],
-        BUILD / "flow.log", env=env, timeout=FLOW_TIMEOUT_S)
-    results = BUILD / "results" / PLATFORM / DESIGN / "base"
+         f"WORK_HOME={work}", f"NUM_CORES={cores}"],
+        work / "flow.log", cwd=work, env=env)
+    results = work / "results" / PLATFORM / DESIGN / "base"
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             fail(f"the flow left no {name}")
 
-    # One corner a session, as sign-off times it
+    # One corner a session, as sign-off times it; power at the typical corner only
     reports = {}
     for corner, liberty in CORNER_LIBERTY.items():
         corner_env = dict(env, DLL_LIBERTY=str(liberty_dir / liberty), DLL_RESULTS=str(results))
+        if corner == "typical":
+            corner_env.update(DLL_ACTIVITY_VCD=str(activity_vcd), DLL_ACTIVITY_SCOPE="/".join(scope),
+                              DLL_ACTIVITY_TCL=str(activity_tcl))
         reports[corner] = run(["openroad", "-exit", "-no_init", "-no_splash",
                                str(FLOW_DIR / "report.tcl")],
-                              BUILD / f"sta_{corner}.log", env=corner_env)
+                              work / f"sta_{corner}.log", cwd=work, env=corner_env)
 
-    route_metrics = BUILD / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
+    route_metrics = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
     if not route_metrics.is_file():
         fail("the flow left no routing metrics")
     return reports, json.loads(route_metrics.read_text())
 
 
 def main():
-    reports, metrics = build()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--power-vcd", type=Path,
+                        help="activity of a dll_ctrl instance from another run, in place of the tracking case")
+    parser.add_argument("--power-scope", default=DESIGN, help="that instance's scope in the VCD")
+    parser.add_argument("--cores", type=int, default=NUM_CORES)
+    parser.add_argument("--work", type=Path, help="work folder, emptied first")
+    args = parser.parse_args()
+
+    # A run for another bench's VCD gets a folder of its own, so it never
+    # clears the flow bench's folder while that runs beside it
+    if args.work is not None:
+        work = args.work.resolve()
+    elif args.power_vcd is not None:
+        (ROOT / "build").mkdir(exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix="flow-power-", dir=ROOT / "build"))
+    else:
+        work = ROOT / "build" / "flow"
+    power_vcd = args.power_vcd.resolve() if args.power_vcd is not None else None
+
+    reports, metrics = build(work, args.cores, power_vcd, args.power_scope)
     try:
         setup = {c: parse_figure(reports[c], "setup_slack_ns") for c in ("slow", "fast")}
         hold = {c: parse_figure(reports[c], "hold_slack_ns") for c in ("slow", "fast")}
@@ -140,6 +211,10 @@ def main():
         cells = parse_figure(typical, "cells")
         cell_area = parse_figure(typical, "cell_area_um2")
         area = parse_figure(typical, "area_um2")
+        annotated, pins = parse_activity(typical)
+        activity_nets = parse_figure(typical, "activity_nets")
+        if activity_nets < 1:
+            raise ReportError("no net of the dump matched the routed netlist")
         power_mw = 1e3 * parse_power_w(typical)
     except ReportError as error:
         fail(str(error))
@@ -155,6 +230,11 @@ def main():
     print(f"cells = {int(cells)}")
     print(f"cell_area_um2 = {cell_area:.1f}")
     print(f"area_um2 = {area:.1f}")
+    print(f"activity_pins_annotated = {annotated}")
+    print(f"activity_pins = {pins}")
+    print(f"activity_nets = {int(activity_nets)}")
+    # The flow bench's figure is power_mw, the loop bench reads logic_power_mw
+    print(f"power_mw = {power_mw:.4f}")
     print(f"logic_power_mw = {power_mw:.4f}")
 
 

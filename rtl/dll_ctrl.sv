@@ -2,19 +2,24 @@
 
 // Loop logic of the read-strobe DLL. After reset we wait for the reference, load
 // the trims, then walk the master delay up from its minimum until the detector
-// goes from early to late, and bisect the fine code between those two points.
-// Tracking then moves the fine code one step per majority vote of eight decisions,
-// and `locked` follows the reversals of those steps.
+// goes from early to late, and bisect the fine code next to that crossing. At the
+// first walk point a second pair of samples on segment 2 tells a master below T
+// from one between T and 2T, so the walk never climbs to a harmonic. Tracking then
+// moves the fine code one step per majority vote of eight decisions, and `locked`
+// follows the reversals of those steps.
 module dll_ctrl #(
     parameter int WALK_FINE_LOW = 25,
     parameter int WALK_FINE = 50,
     parameter int WALK_FINE_HIGH = 57,
     parameter int WAIT_CYCLES = 64,
-    parameter int SETTLE_CYCLES = 50
+    parameter int SETTLE_CYCLES = 50,
+    parameter int TRIM_I_RESET = 16,
+    parameter int TRIM_TC_RESET = 8
 ) (
     input  logic       ctl_clk,
     input  logic       rst_n,
     input  logic [7:0] word,
+    input  logic [1:0] harm,
     input  logic       reg_we,
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -36,6 +41,7 @@ module dll_ctrl #(
     localparam logic [3:0] S_FINE  = 4'd4;
     localparam logic [3:0] S_TRACK = 4'd5;
     localparam logic [3:0] S_STOP  = 4'd6;
+    localparam logic [3:0] S_LAND  = 4'd7;
 
     localparam logic [3:0] LAST_WALK_POINT = 4'd13;
     localparam logic [3:0] LAST_TAP = 4'd9;
@@ -46,6 +52,10 @@ module dll_ctrl #(
     localparam logic [2:0] A_TAP     = 3'd3;
     localparam logic [2:0] A_FINE    = 3'd4;
     localparam logic [2:0] A_STATUS  = 3'd5;
+
+    // A vote reads a word loaded two logic cycles after the code change: the
+    // registered vote adds one cycle to the word register's own.
+    localparam logic [1:0] SKIP_WORDS = 2'd2;
 
     // Walk points in rising delay
     // The extra point at WALK_FINE_LOW splits the climb from code 0 to the walk
@@ -81,8 +91,8 @@ module dll_ctrl #(
             run <= 1'b1;
             hold <= 1'b0;
             force_request <= 1'b0;
-            trim_i_value <= 5'd16;
-            trim_tc_value <= 4'd8;
+            trim_i_value <= 5'(TRIM_I_RESET);
+            trim_tc_value <= 4'(TRIM_TC_RESET);
             tap_value <= 4'd0;
             fine_value <= 6'd0;
         end else begin
@@ -104,15 +114,53 @@ module dll_ctrl #(
         end
     end
 
+    // Word vote
+    // The word settles half a cycle before the capture edge, so only its majority
+    // is taken in that half cycle and registered; the sequencer reads it a cycle
+    // later from the flops.
+    logic [3:0] ones;
+    logic       vote_late, vote_early;
+
+    always_comb begin
+        ones = 4'd0;
+        for (int i = 0; i < 8; i++)
+            ones = ones + 4'(word[i]);
+    end
+
+    always_ff @(posedge ctl_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            vote_late <= 1'b0;
+            vote_early <= 1'b0;
+        end else begin
+            vote_late <= ones > 4'd4;
+            vote_early <= ones < 4'd4;
+        end
+    end
+
+    // Harmonic samples
+    // harm comes from segment 2's own sampler and is not timed to ctl_clk. It is
+    // static while the codes hold and is read only after the skipped words, so
+    // two flops are enough.
+    logic [1:0] harm_meta, harm_sync;
+
+    always_ff @(posedge ctl_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            harm_meta <= 2'b00;
+            harm_sync <= 2'b00;
+        end else begin
+            harm_meta <= harm;
+            harm_sync <= harm_meta;
+        end
+    end
+
     // Sequencer state
     logic [3:0] state, state_next;
     logic [6:0] count, count_next;
-    logic       skip, skip_next;
+    logic [1:0] skip, skip_next;
     logic       seen_early, seen_early_next;
     logic [3:0] walk_index, walk_index_next;
     logic [6:0] low, low_next, high, high_next;
     logic [3:0] tap, tap_next;
-    logic [9:0] tap_sel_next;
     logic [5:0] fine_next;
     logic       locked_next, out_of_range_next;
     logic       moved, moved_next;
@@ -120,251 +168,225 @@ module dll_ctrl #(
     logic [1:0] reversals, reversals_next;
     logic [2:0] run_length, run_length_next;
 
-    // The word settles only half a cycle before the capture edge. We therefore
-    // work out every register's next value for each vote outcome from registered
-    // state alone, and the vote on the word only selects among them at the end.
-    // The vote sits in its own module, which the flow keeps as a hierarchy
-    // boundary, because ABC would otherwise merge it back into the deep logic.
-    localparam int TIE = 0;
-    localparam int LATE = 1;
-    localparam int EARLY = 2;
-    localparam int STEP_BITS = 60;
+    logic       late, early, voted;
+    logic       harmonic;
+    logic [6:0] search_low, search_high, middle;
+    logic       want_up, at_limit, reversal;
 
-    wire [2:0][STEP_BITS-1:0] step;
+    assign late = vote_late;
+    assign early = vote_early;
+    assign voted = late || early;
 
-    for (genvar outcome = 0; outcome < 3; outcome++) begin : vote_outcome
-        wire late = (outcome == LATE);
-        wire early = (outcome == EARLY);
+    // The master lies between T and 2T when both samples say so, or when they
+    // disagree (master within about 8% of T) and the detector reads late.
+    assign harmonic = (harm_sync == 2'b00) || (harm_sync != 2'b11 && late);
 
-        logic [3:0] state_next;
-        logic [6:0] count_next;
-        logic       skip_next;
-        logic       seen_early_next;
-        logic [3:0] walk_index_next;
-        logic [6:0] low_next, high_next;
-        logic [3:0] tap_next;
-        logic [5:0] fine_next;
-        logic       locked_next, out_of_range_next;
-        logic       moved_next;
-        logic       last_up_next;
-        logic [1:0] reversals_next;
-        logic [2:0] run_length_next;
+    always_comb begin
+        state_next = state;
+        count_next = count;
+        skip_next = skip;
+        seen_early_next = seen_early;
+        walk_index_next = walk_index;
+        low_next = low;
+        high_next = high;
+        tap_next = tap;
+        fine_next = fine;
+        locked_next = locked;
+        out_of_range_next = out_of_range;
+        moved_next = moved;
+        last_up_next = last_up;
+        reversals_next = reversals;
+        run_length_next = run_length;
 
-        // Scratch values for the fine search and tracking
-        logic [6:0] search_low, search_high, middle;
-        logic [5:0] middle_code, high_code;
-        logic       want_up, at_limit, reversal;
+        search_low = low;
+        search_high = high;
+        middle = 7'd0;
+        want_up = 1'b0;
+        at_limit = 1'b0;
+        reversal = 1'b0;
 
-        always_comb begin
-            state_next = state;
-            count_next = count;
-            skip_next = skip;
-            seen_early_next = seen_early;
-            walk_index_next = walk_index;
-            low_next = low;
-            high_next = high;
-            tap_next = tap;
-            fine_next = fine;
-            locked_next = locked;
-            out_of_range_next = out_of_range;
-            moved_next = moved;
-            last_up_next = last_up;
-            reversals_next = reversals;
-            run_length_next = run_length;
+        if (!run) begin
+            state_next = S_IDLE;
+            locked_next = 1'b0;
 
-            search_low = low;
-            search_high = high;
-            middle = 7'd0;
-            middle_code = 6'd0;
-            high_code = 6'd0;
-            want_up = 1'b0;
-            at_limit = 1'b0;
-            reversal = 1'b0;
+        end else if (force_request) begin
+            // Forced start from the TAP and FINE values
+            state_next = S_TRACK;
+            tap_next = tap_value;
+            fine_next = fine_value;
+            skip_next = SKIP_WORDS;
+            locked_next = 1'b0;
+            out_of_range_next = 1'b0;
+            moved_next = 1'b0;
+            reversals_next = 2'd0;
+            run_length_next = 3'd0;
 
-            if (!run) begin
-                state_next = S_IDLE;
-                locked_next = 1'b0;
+        end else if (!hold) begin
+            case (state)
+                S_IDLE: begin
+                    state_next = S_WAIT;
+                    count_next = 7'd0;
+                    out_of_range_next = 1'b0;
+                end
 
-            end else if (force_request) begin
-                // Forced start from the TAP and FINE values
-                state_next = S_TRACK;
-                tap_next = tap_value;
-                fine_next = fine_value;
-                skip_next = 1'b1;
-                locked_next = 1'b0;
-                out_of_range_next = 1'b0;
-                moved_next = 1'b0;
-                reversals_next = 2'd0;
-                run_length_next = 3'd0;
-
-            end else if (!hold) begin
-                case (state)
-                    S_IDLE: begin
-                        state_next = S_WAIT;
+                S_WAIT: begin
+                    count_next = count + 7'd1;
+                    if (count == 7'(WAIT_CYCLES - 1)) begin
+                        state_next = S_TRIM;
                         count_next = 7'd0;
-                        out_of_range_next = 1'b0;
                     end
+                end
 
-                    S_WAIT: begin
-                        count_next = count + 7'd1;
-                        if (count == 7'(WAIT_CYCLES - 1)) begin
-                            state_next = S_TRIM;
-                            count_next = 7'd0;
-                        end
+                // One cycle to load the trims, then let the reference settle
+                S_TRIM: begin
+                    count_next = count + 7'd1;
+                    if (count == 7'(SETTLE_CYCLES)) begin
+                        state_next = S_WALK;
+                        walk_index_next = 4'd0;
+                        seen_early_next = 1'b0;
+                        tap_next = walk_tap(4'd0);
+                        fine_next = walk_fine(4'd0);
+                        skip_next = SKIP_WORDS;
                     end
+                end
 
-                    // One cycle to load the trims, then let the reference settle
-                    S_TRIM: begin
-                        count_next = count + 7'd1;
-                        if (count == 7'(SETTLE_CYCLES)) begin
-                            state_next = S_WALK;
-                            walk_index_next = 4'd0;
-                            seen_early_next = 1'b0;
-                            tap_next = walk_tap(4'd0);
-                            fine_next = walk_fine(4'd0);
-                            skip_next = 1'b1;
-                        end
-                    end
-
-                    // Walk up from the minimum delay
-                    S_WALK: begin
-                        if (skip) begin
-                            skip_next = 1'b0;
-                        end else if (late && seen_early) begin
-                            // Crossing at T lies between the previous point and this one
+                // Walk up from the minimum delay
+                S_WALK: begin
+                    if (skip != 2'd0) begin
+                        skip_next = skip - 2'd1;
+                    end else if (walk_index == 4'd0 && harmonic) begin
+                        state_next = S_STOP;
+                        out_of_range_next = 1'b1;
+                    end else if (late && seen_early) begin
+                        // Crossing at T lies between the previous point and this one
+                        if (walk_tap(walk_index - 4'd1) == tap) begin
                             state_next = S_FINE;
-                            tap_next = walk_tap(walk_index - 4'd1);
                             search_low = {1'b0, walk_fine(walk_index - 4'd1)};
-                            if (walk_tap(walk_index - 4'd1) == walk_tap(walk_index))
-                                search_high = {1'b0, walk_fine(walk_index)};
-                            else
-                                search_high = 7'd64;
+                            search_high = {1'b0, fine};
                             low_next = search_low;
                             high_next = search_high;
                             middle = (search_low + search_high) >> 1;
-                            middle_code = 6'(middle);
-                            fine_next = middle_code;
-                            skip_next = 1'b1;
-                        end else if (late || early) begin
-                            if (early)
-                                seen_early_next = 1'b1;
-                            if (walk_index == LAST_WALK_POINT) begin
-                                state_next = S_STOP;
-                                out_of_range_next = 1'b1;
-                            end else begin
-                                walk_index_next = walk_index + 4'd1;
-                                tap_next = walk_tap(walk_index + 4'd1);
-                                fine_next = walk_fine(walk_index + 4'd1);
-                                skip_next = 1'b1;
-                            end
+                            fine_next = 6'(middle);
+                        end else begin
+                            state_next = S_LAND;
+                            fine_next = 6'd0;
+                        end
+                        skip_next = SKIP_WORDS;
+                    end else if (voted) begin
+                        if (early)
+                            seen_early_next = 1'b1;
+                        if (walk_index == LAST_WALK_POINT) begin
+                            state_next = S_STOP;
+                            out_of_range_next = 1'b1;
+                        end else begin
+                            walk_index_next = walk_index + 4'd1;
+                            tap_next = walk_tap(walk_index + 4'd1);
+                            fine_next = walk_fine(walk_index + 4'd1);
+                            skip_next = SKIP_WORDS;
                         end
                     end
+                end
 
-                    // Bisect the fine code. A high bound of 64 stands for a code above
-                    // the range, so ending on it means code 63 was still early.
-                    S_FINE: begin
-                        if (skip) begin
-                            skip_next = 1'b0;
-                        end else if (late || early) begin
-                            if (late)
-                                search_high = {1'b0, fine};
-                            else
-                                search_low = {1'b0, fine};
-                            low_next = search_low;
-                            high_next = search_high;
-                            if (search_high - search_low <= 7'd1) begin
-                                state_next = S_TRACK;
-                                moved_next = 1'b0;
+                // One vote at (late tap, fine 0) picks the tap whose codes are
+                // searched, so the lock lands below the walk code where it can
+                S_LAND: begin
+                    if (skip != 2'd0) begin
+                        skip_next = skip - 2'd1;
+                    end else if (voted) begin
+                        state_next = S_FINE;
+                        if (early) begin
+                            search_low = 7'd0;
+                            search_high = 7'(WALK_FINE);
+                        end else begin
+                            tap_next = tap - 4'd1;
+                            search_low = 7'(WALK_FINE);
+                            search_high = 7'd64;
+                        end
+                        low_next = search_low;
+                        high_next = search_high;
+                        middle = (search_low + search_high) >> 1;
+                        fine_next = 6'(middle);
+                        skip_next = SKIP_WORDS;
+                    end
+                end
+
+                // Bisect the fine code. A high bound of 64 stands for a code above
+                // the range, so ending on it means code 63 was still early.
+                S_FINE: begin
+                    if (skip != 2'd0) begin
+                        skip_next = skip - 2'd1;
+                    end else if (voted) begin
+                        if (late)
+                            search_high = {1'b0, fine};
+                        else
+                            search_low = {1'b0, fine};
+                        low_next = search_low;
+                        high_next = search_high;
+                        if (search_high - search_low <= 7'd1) begin
+                            state_next = S_TRACK;
+                            moved_next = 1'b0;
+                            reversals_next = 2'd0;
+                            run_length_next = 3'd0;
+                            if (search_high == 7'd64) begin
+                                out_of_range_next = 1'b1;
+                                fine_next = 6'd63;
+                            end else begin
+                                fine_next = 6'(search_high);
+                            end
+                            skip_next = (fine_next != fine) ? SKIP_WORDS : 2'd0;
+                        end else begin
+                            middle = (search_low + search_high) >> 1;
+                            fine_next = 6'(middle);
+                            skip_next = SKIP_WORDS;
+                        end
+                    end
+                end
+
+                // Track one step per vote, a tie holds
+                S_TRACK: begin
+                    if (skip != 2'd0) begin
+                        skip_next = skip - 2'd1;
+                    end else if (voted) begin
+                        want_up = early;
+                        at_limit = want_up ? (fine == 6'd63) : (fine == 6'd0);
+                        if (at_limit) begin
+                            out_of_range_next = 1'b1;
+                        end else begin
+                            fine_next = want_up ? fine + 6'd1 : fine - 6'd1;
+                            skip_next = SKIP_WORDS;
+                        end
+
+                        // A clamped request still counts as a step in its direction
+                        reversal = moved && (want_up != last_up);
+                        moved_next = 1'b1;
+                        last_up_next = want_up;
+                        if (reversal) begin
+                            run_length_next = 3'd1;
+                            if (!locked) begin
+                                reversals_next = reversals + 2'd1;
+                                if (reversals == 2'd1)
+                                    locked_next = 1'b1;
+                            end
+                        end else begin
+                            run_length_next = (run_length == 3'd4) ? 3'd4 : run_length + 3'd1;
+                            if (locked && run_length >= 3'd3) begin
+                                locked_next = 1'b0;
                                 reversals_next = 2'd0;
-                                run_length_next = 3'd0;
-                                if (search_high == 7'd64) begin
-                                    out_of_range_next = 1'b1;
-                                    fine_next = 6'd63;
-                                end else begin
-                                    high_code = 6'(search_high);
-                                    fine_next = high_code;
-                                end
-                                skip_next = (fine_next != fine);
-                            end else begin
-                                middle = (search_low + search_high) >> 1;
-                                middle_code = 6'(middle);
-                                fine_next = middle_code;
-                                skip_next = 1'b1;
                             end
                         end
                     end
+                end
 
-                    // Track one step per vote, a tie holds
-                    S_TRACK: begin
-                        if (skip) begin
-                            skip_next = 1'b0;
-                        end else if (late || early) begin
-                            want_up = early;
-                            at_limit = want_up ? (fine == 6'd63) : (fine == 6'd0);
-                            if (at_limit) begin
-                                out_of_range_next = 1'b1;
-                            end else begin
-                                fine_next = want_up ? fine + 6'd1 : fine - 6'd1;
-                                skip_next = 1'b1;
-                            end
-
-                            // A clamped request still counts as a step in its direction
-                            reversal = moved && (want_up != last_up);
-                            moved_next = 1'b1;
-                            last_up_next = want_up;
-                            if (reversal) begin
-                                run_length_next = 3'd1;
-                                if (!locked) begin
-                                    reversals_next = reversals + 2'd1;
-                                    if (reversals == 2'd1)
-                                        locked_next = 1'b1;
-                                end
-                            end else begin
-                                run_length_next = (run_length == 3'd4) ? 3'd4 : run_length + 3'd1;
-                                if (locked && run_length >= 3'd3) begin
-                                    locked_next = 1'b0;
-                                    reversals_next = 2'd0;
-                                end
-                            end
-                        end
-                    end
-
-                    default: ;
-                endcase
-            end
+                default: ;
+            endcase
         end
-
-        // Decode the tap ahead of the vote mux, to keep it off the word path
-        assign step[outcome] = {
-            state_next, count_next, skip_next, seen_early_next, walk_index_next,
-            low_next, high_next, tap_next, 10'd1 << tap_next, fine_next,
-            locked_next, out_of_range_next, moved_next, last_up_next,
-            reversals_next, run_length_next
-        };
     end
-
-    logic [STEP_BITS-1:0] chosen;
-
-    dll_ctrl_vote #(.WIDTH(STEP_BITS)) vote (
-        .word(word),
-        .tie_next(step[TIE]),
-        .late_next(step[LATE]),
-        .early_next(step[EARLY]),
-        .chosen(chosen)
-    );
-
-    assign {
-        state_next, count_next, skip_next, seen_early_next, walk_index_next,
-        low_next, high_next, tap_next, tap_sel_next, fine_next,
-        locked_next, out_of_range_next, moved_next, last_up_next,
-        reversals_next, run_length_next
-    } = chosen;
 
     always_ff @(posedge ctl_clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= S_WAIT;
             count <= 7'd0;
-            skip <= 1'b0;
+            skip <= 2'd0;
             seen_early <= 1'b0;
             walk_index <= 4'd0;
             low <= 7'd0;
@@ -388,7 +410,7 @@ module dll_ctrl #(
             high <= high_next;
             tap <= tap_next;
             // One-hot from a flop, so the select lines never glitch
-            tap_sel <= tap_sel_next;
+            tap_sel <= 10'd1 << tap_next;
             fine <= fine_next;
             locked <= locked_next;
             out_of_range <= out_of_range_next;
@@ -403,8 +425,8 @@ module dll_ctrl #(
     always_ff @(posedge ctl_clk or negedge rst_n) begin
         if (!rst_n) begin
             iref_en <= 1'b1;
-            trim_i <= 5'd16;
-            trim_tc <= 4'd8;
+            trim_i <= 5'(TRIM_I_RESET);
+            trim_tc <= 4'(TRIM_TC_RESET);
         end else begin
             iref_en <= run;
             // The trims reach the reference from the trim step on, so the reference
@@ -432,29 +454,5 @@ module dll_ctrl #(
             endcase
         end
     end
-
-endmodule
-
-// Majority vote on one detector word, selecting the next state for its outcome
-module dll_ctrl_vote #(
-    parameter int WIDTH = 60
-) (
-    input  logic [7:0]       word,
-    input  logic [WIDTH-1:0] tie_next,
-    input  logic [WIDTH-1:0] late_next,
-    input  logic [WIDTH-1:0] early_next,
-    output logic [WIDTH-1:0] chosen
-);
-
-    logic [3:0] ones;
-
-    always_comb begin
-        ones = 4'd0;
-        for (int i = 0; i < 8; i++)
-            ones = ones + 4'(word[i]);
-    end
-
-    // Five or more late decisions is late, three or fewer is early
-    assign chosen = (ones > 4'd4) ? late_next : (ones < 4'd4) ? early_next : tie_next;
 
 endmodule

@@ -10,10 +10,12 @@ module behav_blocks #(
     input  logic [9:0] tap_sel,
     input  logic [5:0] fine,
     output logic [7:0] word,
+    output logic [1:0] harm,
     output logic       ctl_clk,
     output logic       slave
 );
     logic       master = 1'b0;
+    logic       half = 1'b0;
     logic [2:0] count = 3'd0;
     logic [7:0] shift = 8'd0;
     logic       decision = 1'b0;
@@ -24,6 +26,7 @@ module behav_blocks #(
 
     initial begin
         word = 8'd0;
+        harm = 2'b11;
         ctl_clk = 1'b0;
         slave = 1'b0;
     end
@@ -43,11 +46,16 @@ module behav_blocks #(
 
     always_comb segment = segment_ps(tap_seen, fine_seen);
 
-    // master and slave lines
+    // master and slave lines, and segment 2's output
     always @(clk) begin
         master <= #((4.0 * segment + OFFSET_PS) / 1000.0) clk;
+        half <= #(2.0 * segment / 1000.0) clk;
         slave <= #(segment / 1000.0) clk;
     end
+
+    // harmonic samples: reference high at segment 2's rise, low at its fall
+    always @(posedge half) harm[0] <= clk;
+    always @(negedge half) harm[1] <= ~clk;
 
     // detector: late when the reference is already high at the master edge
     always @(posedge master) decision <= clk;

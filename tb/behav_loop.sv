@@ -18,9 +18,11 @@ module behav_loop #(
     logic [3:0] trim_tc;
     logic       out_of_range;
 
-    behav_blocks line (.clk, .tap_sel, .fine, .word, .ctl_clk, .slave);
+    logic [1:0] harm;
+
+    behav_blocks line (.clk, .tap_sel, .fine, .word, .harm, .ctl_clk, .slave);
 
     loop_harness #(.PRESET_TAP(PRESET_TAP), .PRESET_FINE(PRESET_FINE), .FORCE(FORCE)) logic_side (
-        .ctl_clk, .word, .tap_sel, .fine, .iref_en, .trim_i, .trim_tc, .locked, .out_of_range
+        .ctl_clk, .word, .harm, .tap_sel, .fine, .iref_en, .trim_i, .trim_tc, .locked, .out_of_range
     );
 endmodule

@@ -6,6 +6,7 @@ module dll_ctrl_reset_tb;
     logic       ctl_clk = 1'b0;
     logic       rst_n = 1'b1;
     logic [7:0] word = 8'h00;
+    logic [1:0] harm = 2'b11;
     logic       reg_we = 1'b0;
     logic [2:0] reg_addr = 3'd5;
     logic [7:0] reg_wdata = 8'h00;
@@ -50,6 +51,7 @@ module dll_ctrl_reset_tb;
         repeat (cycles) begin
             @(negedge ctl_clk);
             word = 8'($urandom(seed));
+            harm = 2'($urandom(seed));
             check_known(when);
         end
     endtask

@@ -3,10 +3,14 @@
 module loop_harness #(
     parameter int PRESET_TAP = 0,
     parameter int PRESET_FINE = 0,
-    parameter bit FORCE = 1
+    parameter bit FORCE = 1,
+    parameter int TRIM_I_RESET = 16,
+    parameter int TRIM_TC_RESET = 8,
+    parameter bit DUMP = 0
 ) (
     input  logic       ctl_clk,
     input  logic [7:0] word,
+    input  logic [1:0] harm,
     output logic [9:0] tap_sel,
     output logic [5:0] fine,
     output logic       iref_en,
@@ -22,10 +26,23 @@ module loop_harness #(
     logic [7:0] reg_rdata;
     int         step = 0;
 
-    dll_ctrl control (
-        .ctl_clk, .rst_n, .word, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    dll_ctrl #(.TRIM_I_RESET(TRIM_I_RESET), .TRIM_TC_RESET(TRIM_TC_RESET)) control (
+        .ctl_clk, .rst_n, .word, .harm, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .tap_sel, .fine, .iref_en, .trim_i, .trim_tc, .locked, .out_of_range
     );
+
+    // Switching of the logic for the flow's power figure, with DUMP set or on
+    // +dll_ctrl_vcd=PATH; the scope is loop_harness.control
+    string dump_path;
+
+    initial begin
+        if (!$value$plusargs("dll_ctrl_vcd=%s", dump_path) && DUMP)
+            dump_path = "dll_ctrl.vcd";
+        if (dump_path != "") begin
+            $dumpfile(dump_path);
+            $dumpvars(0, control);
+        end
+    end
 
     // Reset from time zero. An assignment in an initial block is a falling edge at
     // time zero, so the reset values reach the outputs before the first clock edge

@@ -1,15 +1,20 @@
 """Closed-loop cases for dll_ctrl against the edge-by-edge model."""
 
+import json
+from itertools import dropwhile
+from pathlib import Path
+
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from macrostrobe import WALK_FINE, WALK_FINE_LOW, LoopModel, plan_tables, run_closed_loop
 
 LOCK_LIMIT_CYCLES = 2000
+FIGURES = Path("logic_figures.json")
 
 A_CTRL, A_TRIM_I, A_TRIM_TC, A_TAP, A_FINE, A_STATUS = range(6)
 RUN, FORCE, HOLD = 0x01, 0x02, 0x04
-S_WALK, S_TRACK = 3, 5
+S_WALK, S_FINE, S_TRACK, S_STOP, S_LAND = 3, 4, 5, 6, 7
 
 RESET_VALUES = {
     "reg_rdata": 0,
@@ -23,9 +28,30 @@ RESET_VALUES = {
 }
 
 
-def make_model(rate_mhz, offset_ps=0.0):
+def make_model(rate_mhz, offset_ps=0.0, duty=0.5, tables=None):
+    tap_ps, fine_ps = tables or plan_tables()
+    return LoopModel(tap_ps, fine_ps, 1e6 / rate_mhz, offset_ps=offset_ps, duty=duty)
+
+
+def shifted_tables(min_master_ps):
+    """The plan's tables with every segment delay moved by one amount, so the minimum master is min_master_ps."""
     tap_ps, fine_ps = plan_tables()
-    return LoopModel(tap_ps, fine_ps, 1e6 / rate_mhz, offset_ps=offset_ps)
+    shift = min_master_ps / 4 - fine_ps[0][0]
+    return [value + shift for value in tap_ps], {tap: [value + shift for value in curve] for tap, curve in fine_ps.items()}
+
+
+def record_figure(name, value):
+    figures = json.loads(FIGURES.read_text()) if FIGURES.exists() else {}
+    figures[name] = value
+    FIGURES.write_text(json.dumps(figures))
+
+
+def lock_tap_of(model):
+    """Tap at which the plan's landing puts the lock: the late walk tap when its code 0 reads early."""
+    for tap in range(1, 10):
+        if model.master_ps(tap, WALK_FINE) >= model.period_ps:
+            return tap if not model.decision(tap, 0) else tap - 1
+    return None
 
 
 def onehot_tap(value):
@@ -109,6 +135,24 @@ def check_lock(model, trajectory, label):
     return record
 
 
+def check_two_code_dither(trajectory, label, records=60):
+    codes = sorted({(r["tap"], r["fine"]) for r in trajectory[-records:]})
+    assert len(codes) <= 2 and codes[-1][1] - codes[0][1] <= 1 and codes[0][0] == codes[-1][0], \
+        f"{label}: tracking visits {codes} in its last {records} logic cycles"
+
+
+async def pulse_reset(dut, width_ps):
+    """Reset asserted between clock edges; every output must hold its reset value while it is low."""
+    dut.rst_n.value = 0
+    await Timer(width_ps // 2, "ps")
+    for name, value in RESET_VALUES.items():
+        signal = getattr(dut, name).value
+        assert signal.is_resolvable, f"{name} is {signal} in reset"
+        assert int(signal) == value, f"{name} is {int(signal)} in reset, not {value}"
+    await Timer(width_ps - width_ps // 2, "ps")
+    dut.rst_n.value = 1
+
+
 async def lock_from_reset(dut, rate_mhz):
     model = make_model(rate_mhz)
     trajectory = await run_closed_loop(dut, model, 2400)
@@ -117,6 +161,8 @@ async def lock_from_reset(dut, rate_mhz):
     assert lock_rises(trajectory) == 1
     last = trajectory[-1]
     assert master_close_to_period(model, last), "master left T after lock"
+    check_two_code_dither(trajectory, f"{rate_mhz} MHz")
+    record_figure(f"lock_cycles_{rate_mhz}", record["input_cycle"])
     dut._log.info("%d MHz: locked at input cycle %d, tap %d fine %d",
                   rate_mhz, record["input_cycle"], record["tap"], record["fine"])
 
@@ -209,9 +255,18 @@ async def drift_slowdown_after_lock(dut):
 @cocotb.test()
 async def loss_of_lock(dut):
     model = make_model(800)
-    step_ns, factor = 2000.0, 0.6
+    step_ns = 2000.0
 
-    # Coarse delay drops by 40%, more than the fine range can take up
+    # Coarse delay drops by more than the fine range of the lock tap can take up,
+    # but not so far that the lock code reads below T/2, where late is right
+    lock_tap = lock_tap_of(model)
+    lock_fine = crossing_code(model, lock_tap)
+    coarse = model.tap_ps[lock_tap]
+    low = (model.period_ps / 8 - model.segment_ps(lock_tap, lock_fine) + coarse) / coarse
+    high = (model.period_ps / 4 - model.segment_ps(lock_tap, 63) + coarse) / coarse
+    assert low < high, f"no drop leaves the crossing out of reach ({low:.3f} to {high:.3f})"
+    factor = (low + high) / 2
+
     def drift(time_ns):
         return factor if time_ns >= step_ns else 1.0
 
@@ -271,8 +326,14 @@ async def walk_takes_first_late_after_early(dut):
     trajectory = await run_closed_loop(dut, model, 2400, word_override=override)
     assert seen == list(forced), f"walk visited {seen}"
     walk_end = max(index for index, r in enumerate(trajectory) if (r["tap"], r["fine"]) == (3, 50))
-    taps = {r["tap"] for r in trajectory[walk_end + 1:]}
-    assert taps == {2}, f"search and tracking used taps {sorted(taps)}, not tap 2"
+
+    # (3, 0) reads late on the model, so after the landing vote the search and
+    # tracking stay at tap 2, where the crossing lies
+    assert model.decision(3, 0)
+    codes = [(r["tap"], r["fine"]) for r in trajectory[walk_end + 1:]]
+    landing = len(codes) - len(list(dropwhile(lambda code: code == (3, 0), codes)))
+    taps = {tap for tap, fine in codes[landing:]}
+    assert landing and taps == {2}, f"landing at {codes[:landing]}, then taps {sorted(taps)}, not tap 2"
     check_lock(model, trajectory, "forced walk")
 
 
@@ -300,7 +361,7 @@ async def force_sixteen_codes_away(dut):
 @cocotb.test()
 async def detector_offset_half_step(dut):
     nominal = make_model(800)
-    lock_tap = 1
+    lock_tap = lock_tap_of(nominal)
     step_ps = nominal.fine_step_ps(lock_tap, crossing_code(nominal, lock_tap))
     shifted = make_model(800, offset_ps=0.5 * 4 * step_ps)
 
@@ -318,16 +379,18 @@ async def detector_offset_half_step(dut):
 @cocotb.test()
 async def fine_search_at_limit(dut):
     model = make_model(800)
-    S_FINE = 4
+    late_tap = lock_tap_of(model)
 
-    # Every vote in the fine search reads early, so it must end at code 63 with the flag
+    # The landing vote reads late and every search vote early, so the search at the
+    # lower tap must end at code 63 with the flag
     def override(cycle, tap, fine, word):
-        return 0x00 if int(dut.state.value) == S_FINE else None
+        state = int(dut.state.value)
+        return 0xFF if state == S_LAND else 0x00 if state == S_FINE else None
 
     trajectory = await run_closed_loop(dut, model, 1400, word_override=override)
     flagged = [r for r in trajectory if r["out_of_range"]]
     assert flagged, "out_of_range did not rise at the end of the fine search"
-    assert (flagged[0]["tap"], flagged[0]["fine"]) == (1, 63), \
+    assert (flagged[0]["tap"], flagged[0]["fine"]) == (late_tap - 1, 63), \
         f"out_of_range rose at tap {flagged[0]['tap']} fine {flagged[0]['fine']}"
     assert trajectory[-1]["out_of_range"], "out_of_range did not stay up"
 
@@ -336,24 +399,32 @@ async def fine_search_at_limit(dut):
 async def votes_ties_and_skips(dut):
     model = make_model(800)
 
-    # Walk: the skipped word and two ties must leave the first point in place
+    # Walk: the two skipped words read late and two ties follow, so the first
+    # point must stay for five records. The word of the last trim cycle is the
+    # first of the two skipped.
     walk_words = [0xFF, 0x0F, 0x55]
     walk_seen = []
 
     def walk_override(cycle, tap, fine, word):
-        if int(dut.state.value) != S_WALK:
+        state = int(dut.state.value)
+        if state == S_TRIM:
+            return 0xFF
+        if state != S_WALK:
             return None
         walk_seen.append((tap, fine))
         index = len(walk_seen) - 1
         return walk_words[index] if index < len(walk_words) else None
 
+    S_TRIM = 2
     await run_closed_loop(dut, model, 1200, word_override=walk_override)
-    assert walk_seen[:4] == [(0, 0)] * 4, f"walk codes {walk_seen[:5]}"
-    assert walk_seen[4] != (0, 0), "walk did not move on a clear vote"
+    assert walk_seen[:5] == [(0, 0)] * 5, f"walk codes {walk_seen[:6]}"
+    assert walk_seen[5] != (0, 0), "walk did not move on a clear vote"
 
-    # Tracking: skipped word after each change, ties hold, 5 of 8 is late, 3 of 8 early
+    # Tracking: ties hold, 5 of 8 is late, 3 of 8 early. After each change the
+    # last word at the old code and the first at the new one are skipped, and
+    # each of them would move the code if it were read.
     start = 40
-    track_words = [0xFF, 0x0F, 0x33, 0x1F, 0x00, 0x07, 0xFF, 0xF0, 0x0F]
+    track_words = [0xFF, 0x0F, 0x33, 0x1F, 0x00, 0x00, 0x07, 0xFF, 0xFF, 0xF0, 0x0F]
     track_seen = []
 
     def track_override(cycle, tap, fine, word):
@@ -369,7 +440,7 @@ async def votes_ties_and_skips(dut):
         (4, A_CTRL, RUN | FORCE),
     ]))
     await run_closed_loop(dut, model, 200, word_override=track_override)
-    expected = [start] * 4 + [start - 1] * 2 + [start] * 4
+    expected = [start] * 5 + [start - 1] * 3 + [start] * 4
     assert track_seen[:len(expected)] == expected, f"tracking codes {track_seen[:len(expected)]}, expected {expected}"
 
 
@@ -408,3 +479,168 @@ async def tracking_out_of_range(dut):
         assert (trajectory[-1]["tap"], trajectory[-1]["fine"]) == (tap, limit), \
             f"{label}: ended at tap {trajectory[-1]['tap']} fine {trajectory[-1]['fine']}"
         assert not any(r["locked"] for r in trajectory), f"{label}: locked rose"
+
+
+def landing_tables():
+    """A coarse step of 70 ps against 27 ps of fine delay from code 0 to the walk code, so (late tap, fine 0) reads late."""
+    def segment(tap, fine):
+        return 180.0 + 70.0 * tap + 12.0 * 72 / (72 - fine)
+
+    tap_ps = [segment(tap, WALK_FINE) for tap in range(10)]
+    return tap_ps, {tap: [segment(tap, fine) for fine in range(64)] for tap in (0, 9)}
+
+
+def states_seen(dut, log):
+    def watch(cycle, tap, fine, word):
+        log.append((int(dut.state.value), tap, fine))
+        return None
+    return watch
+
+
+async def flagged_at_first_point(dut, model, label):
+    log = []
+    trajectory = await run_closed_loop(dut, model, 2400, word_override=states_seen(dut, log))
+    assert not any(r["locked"] for r in trajectory), f"{label}: locked rose"
+    assert trajectory[-1]["out_of_range"], f"{label}: out_of_range did not rise"
+    walk_codes = {(tap, fine) for state, tap, fine in log if state in (S_WALK, S_STOP)}
+    assert walk_codes == {(0, 0)}, f"{label}: the walk went on to {sorted(walk_codes)}"
+    assert log[-1][0] == S_STOP, f"{label}: ended in state {log[-1][0]}"
+
+
+@cocotb.test()
+async def above_range(dut):
+    # Minimum master between T and 2T: an input above the range, and the slow
+    # corner once extracted (1434 ps at 800 MHz)
+    for label, model in (("1400 MHz", make_model(1400)), ("800 MHz, 1434 ps", make_model(800, tables=shifted_tables(1434)))):
+        low = model.master_ps(0, 0)
+        assert model.period_ps < low < 2 * model.period_ps, f"{label}: minimum master {low:.0f} ps"
+        assert model.harmonic_bits(0, 0) == (0, 0)
+        await flagged_at_first_point(dut, model, label)
+
+
+async def harmonic_check_at_duty(dut, duty):
+    # Plan tables, then a minimum master 4% below T and 4% above it, where the two samples disagree
+    lock = await run_closed_loop(dut, make_model(800, duty=duty), 2400)
+    check_lock(make_model(800, duty=duty), lock, f"{duty:.0%} duty")
+
+    below = make_model(800, duty=duty, tables=shifted_tables(1200))
+    assert below.harmonic_bits(0, 0) in ((0, 1), (1, 0)) and not below.decision(0, 0)
+    trajectory = await run_closed_loop(dut, below, 2400)
+    record = check_lock(below, trajectory, f"{duty:.0%} duty, 1200 ps")
+    assert record["input_cycle"] <= LOCK_LIMIT_CYCLES, f"lock took {record['input_cycle']} input cycles"
+
+    above = make_model(800, duty=duty, tables=shifted_tables(1300))
+    assert above.harmonic_bits(0, 0) in ((0, 1), (1, 0)) and above.decision(0, 0)
+    await flagged_at_first_point(dut, above, f"{duty:.0%} duty, 1300 ps")
+
+
+@cocotb.test()
+async def harmonic_duty_46(dut):
+    await harmonic_check_at_duty(dut, 0.46)
+
+
+@cocotb.test()
+async def harmonic_duty_54(dut):
+    await harmonic_check_at_duty(dut, 0.54)
+
+
+@cocotb.test()
+async def reset_during_walk(dut):
+    model = make_model(800)
+    pulse_at = []
+
+    # A short pulse between clock edges once the walk has reached tap 1
+    async def pulse_in_walk():
+        await RisingEdge(dut.rst_n)
+        cycle = 0
+        while True:
+            await FallingEdge(dut.ctl_clk)
+            if int(dut.state.value) == S_WALK and int(dut.tap_sel.value) == 0b10:
+                break
+            cycle += 1
+        await Timer(round(model.period_ps), "ps")
+        pulse_at.append(cycle)
+        await pulse_reset(dut, round(2 * model.period_ps))
+
+    cocotb.start_soon(pulse_in_walk())
+    trajectory = await run_closed_loop(dut, model, 4000)
+    assert pulse_at, "the walk never reached tap 1"
+    before, after = trajectory[:pulse_at[0] + 1], trajectory[pulse_at[0] + 1:]
+    assert not any(r["locked"] for r in before)
+    assert (after[0]["tap"], after[0]["fine"]) == (0, 0), "codes not back at the minimum after reset"
+    record = check_lock(model, after, "after reset in the walk")
+    assert lock_rises(after) == 1
+    cycles = record["input_cycle"] - after[0]["input_cycle"]
+    assert cycles <= LOCK_LIMIT_CYCLES, f"relock took {cycles} input cycles"
+
+
+@cocotb.test()
+async def force_while_tracking(dut):
+    model = make_model(800)
+    lock_tap = lock_tap_of(model)
+    start_fine = crossing_code(model, lock_tap) - 8
+    force_cycle = 240
+    cocotb.start_soon(bus_script(dut, [
+        (force_cycle, A_TAP, lock_tap),
+        (force_cycle + 1, A_FINE, start_fine),
+        (force_cycle + 2, A_CTRL, RUN | FORCE),
+    ]))
+    trajectory = await run_closed_loop(dut, model, 8 * 400)
+    before, after = trajectory[:force_cycle], trajectory[force_cycle:]
+    assert before[-1]["locked"], "not locked before the force"
+    loaded = [index for index, r in enumerate(after) if (r["tap"], r["fine"]) == (lock_tap, start_fine)]
+    assert loaded, "force did not load the codes"
+    assert not after[loaded[0]]["locked"], "locked stayed high through the force"
+    check_lock(model, after[loaded[0]:], "after the force")
+    assert lock_rises(after[loaded[0]:]) == 1
+    check_two_code_dither(trajectory, "after the force")
+
+
+@cocotb.test()
+async def lock_landing_early_branch(dut):
+    model = make_model(800)
+    late_tap = lock_tap_of(model)
+    assert model.master_ps(late_tap, WALK_FINE) > model.period_ps and not model.decision(late_tap, 0)
+    log = []
+    trajectory = await run_closed_loop(dut, model, 2400, word_override=states_seen(dut, log))
+    landing = {(tap, fine) for state, tap, fine in log if state == S_LAND}
+    assert landing == {(late_tap, 0)}, f"landing vote at {sorted(landing)}"
+    search = {(tap, fine) for state, tap, fine in log if state == S_FINE}
+    assert search and all(tap == late_tap and fine < WALK_FINE for tap, fine in search), \
+        f"search visited {sorted(search)}"
+    record = check_lock(model, trajectory, "early branch")
+    assert record["tap"] == late_tap
+
+
+@cocotb.test()
+async def lock_landing_late_branch(dut):
+    model = make_model(800, tables=landing_tables())
+    late_tap = 2
+    assert model.decision(late_tap, WALK_FINE) and model.decision(late_tap, 0)
+    assert not model.decision(late_tap - 1, WALK_FINE)
+    log = []
+    trajectory = await run_closed_loop(dut, model, 2400, word_override=states_seen(dut, log))
+    landing = {(tap, fine) for state, tap, fine in log if state == S_LAND}
+    assert landing == {(late_tap, 0)}, f"landing vote at {sorted(landing)}"
+    search = {(tap, fine) for state, tap, fine in log if state == S_FINE}
+    assert search and all(tap == late_tap - 1 and fine > WALK_FINE for tap, fine in search), \
+        f"search visited {sorted(search)}"
+    record = check_lock(model, trajectory, "late branch")
+    assert record["tap"] == late_tap - 1
+
+
+@cocotb.test()
+async def tracking_steady(dut):
+    # Long tracking from the crossing code, also the activity of the flow's power figure
+    model = make_model(800)
+    lock_tap = lock_tap_of(model)
+    cocotb.start_soon(bus_script(dut, [
+        (2, A_TAP, lock_tap),
+        (3, A_FINE, crossing_code(model, lock_tap)),
+        (4, A_CTRL, RUN | FORCE),
+    ]))
+    trajectory = await run_closed_loop(dut, model, 8 * 2000)
+    start = first_locked(trajectory)
+    check_lock(model, trajectory, "steady tracking")
+    assert lock_rises(trajectory) == 1
+    check_two_code_dither(trajectory, "steady tracking", records=len(trajectory) - start)

@@ -1,4 +1,3 @@
-import json
 import math
 import sys
 from pathlib import Path
@@ -9,23 +8,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
-import macrostrobe as ms  # noqa: E402
+import blocks  # noqa: E402
+import driver  # noqa: E402
+import loop_model as lm  # noqa: E402
+import spice  # noqa: E402
 
 
 def plan_model(rate_mhz=800, offset_ps=0.0):
-    tap_ps, fine_ps = ms.plan_tables()
-    return ms.LoopModel(tap_ps, fine_ps, ms.period_ps(rate_mhz), offset_ps)
+    tap_ps, fine_ps = lm.plan_tables()
+    return lm.LoopModel(tap_ps, fine_ps, lm.period_ps(rate_mhz), offset_ps)
 
 
 def flat_tables(fine_curve):
-    tap_ps = [300.0 + 40 * tap for tap in range(ms.TAPS)]
-    fine_ps = {tap: list(fine_curve) for tap in ms.FINE_TAPS}
+    tap_ps = [300.0 + 40 * tap for tap in range(lm.TAPS)]
+    fine_ps = {tap: list(fine_curve) for tap in lm.FINE_TAPS}
     return tap_ps, fine_ps
-
-
-def force_case():
-    case = json.loads((CASES / "model_force_800.json").read_text())
-    return [tuple(entry) for entry in case["trajectory"]]
 
 
 # Tables and segment delay
@@ -39,43 +36,43 @@ def test_plan_headline_numbers():
 
 
 def test_segment_at_walk_code_is_tap_table():
-    tap_ps, fine_ps = ms.plan_tables()
+    tap_ps, fine_ps = lm.plan_tables()
     tap_ps[4] += 7.0
-    model = ms.LoopModel(tap_ps, fine_ps, 1250.0)
-    assert model.segment_ps(4, ms.WALK_FINE) == pytest.approx(tap_ps[4])
+    model = lm.LoopModel(tap_ps, fine_ps, 1250.0)
+    assert model.segment_ps(4, lm.WALK_FINE) == pytest.approx(tap_ps[4])
 
 
 def test_fine_curve_interpolates_between_measured_taps():
-    tap_ps = [300.0] * ms.TAPS
-    fine_ps = {0: [100.0 + fine for fine in range(ms.CODES)], 9: [100.0 + 10 * fine for fine in range(ms.CODES)]}
-    model = ms.LoopModel(tap_ps, fine_ps, 1250.0)
+    tap_ps = [300.0] * lm.TAPS
+    fine_ps = {0: [100.0 + fine for fine in range(lm.CODES)], 9: [100.0 + 10 * fine for fine in range(lm.CODES)]}
+    model = lm.LoopModel(tap_ps, fine_ps, 1250.0)
     # at tap 3 the slope is 1 + (10 - 1) * 3 / 9 = 4 ps a code
     assert model.fine_step_ps(3, 10) == pytest.approx(4.0)
-    assert model.segment_ps(3, ms.WALK_FINE + 1) - 300.0 == pytest.approx(4.0)
+    assert model.segment_ps(3, lm.WALK_FINE + 1) - 300.0 == pytest.approx(4.0)
 
 
 def test_drift_scales_coarse_part():
     model = plan_model()
     model.drift = lambda time_ns: 1.1 if time_ns > 100 else 1.0
-    assert model.segment_ps(2, ms.WALK_FINE, 50) == pytest.approx(model.tap_ps[2])
-    assert model.segment_ps(2, ms.WALK_FINE, 150) == pytest.approx(1.1 * model.tap_ps[2])
+    assert model.segment_ps(2, lm.WALK_FINE, 50) == pytest.approx(model.tap_ps[2])
+    assert model.segment_ps(2, lm.WALK_FINE, 150) == pytest.approx(1.1 * model.tap_ps[2])
 
 
 @pytest.mark.parametrize("bad", [math.nan, -5.0, "310"])
 def test_bad_table_entry_raises(bad):
-    tap_ps, fine_ps = ms.plan_tables()
+    tap_ps, fine_ps = lm.plan_tables()
     fine_ps[9][17] = bad
-    with pytest.raises(ms.MeasureError):
-        ms.LoopModel(tap_ps, fine_ps, 1250.0)
+    with pytest.raises(lm.MeasureError):
+        lm.LoopModel(tap_ps, fine_ps, 1250.0)
 
 
 def test_short_table_raises():
-    tap_ps, fine_ps = ms.plan_tables()
-    with pytest.raises(ms.MeasureError):
-        ms.LoopModel(tap_ps[:9], fine_ps, 1250.0)
+    tap_ps, fine_ps = lm.plan_tables()
+    with pytest.raises(lm.MeasureError):
+        lm.LoopModel(tap_ps[:9], fine_ps, 1250.0)
     fine_ps[0] = fine_ps[0][:63]
-    with pytest.raises(ms.MeasureError):
-        ms.LoopModel(tap_ps, fine_ps, 1250.0)
+    with pytest.raises(lm.MeasureError):
+        lm.LoopModel(tap_ps, fine_ps, 1250.0)
 
 
 # Detector
@@ -101,11 +98,50 @@ def test_decision_offset_moves_the_flip():
     assert plan_model(800, offset_ps=-20.0).decision(1, 54) == 1
 
 
+def master_model(master_ps, duty, rate_mhz=800):
+    tap_ps, fine_ps = lm.plan_tables()
+    tap_ps[0] = master_ps / 4
+    return lm.LoopModel(tap_ps, fine_ps, lm.period_ps(rate_mhz), duty=duty)
+
+
+# h0 switches at 2 duty T and h1 at 2 (1 - duty) T, 1150 and 1350 ps at 800 MHz and 46% or 54%
+@pytest.mark.parametrize("duty, master, bits", [
+    (0.50, 1240.0, (1, 1)), (0.50, 1260.0, (0, 0)), (0.50, 600.0, (1, 1)), (0.50, 2400.0, (0, 0)),
+    (0.46, 1140.0, (1, 1)), (0.46, 1160.0, (0, 1)), (0.46, 1340.0, (0, 1)), (0.46, 1360.0, (0, 0)),
+    (0.54, 1140.0, (1, 1)), (0.54, 1160.0, (1, 0)), (0.54, 1340.0, (1, 0)), (0.54, 1360.0, (0, 0)),
+])
+def test_harmonic_bits_known_answers(duty, master, bits):
+    model = master_model(master, duty)
+    assert model.master_ps(0, lm.WALK_FINE) == pytest.approx(master)
+    assert model.harmonic_bits(0, lm.WALK_FINE) == bits
+
+
+def test_harmonic_bits_follow_drift():
+    model = master_model(1240.0, 0.5)
+    model.drift = lambda time_ns: 1.05 if time_ns > 100 else 1.0
+    assert model.harmonic_bits(0, lm.WALK_FINE, 50) == (1, 1)
+    assert model.harmonic_bits(0, lm.WALK_FINE, 150) == (0, 0)
+
+
+def test_decision_false_point_follows_duty():
+    # the master edge samples the reference level, so the early window starts at duty T
+    assert master_model(600.0, 0.50).decision(0, lm.WALK_FINE) == 1
+    assert master_model(600.0, 0.46).decision(0, lm.WALK_FINE) == 0
+    assert master_model(660.0, 0.54).decision(0, lm.WALK_FINE) == 1
+    assert master_model(660.0, 0.50).decision(0, lm.WALK_FINE) == 0
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0, -0.5])
+def test_bad_duty_raises(duty):
+    with pytest.raises(ValueError):
+        master_model(1000.0, duty)
+
+
 def test_decision_from_level():
-    assert ms.decision_from_level(1.75, 1.8) == 1
-    assert ms.decision_from_level(0.05, 1.8) == 0
-    with pytest.raises(ms.MeasureError):
-        ms.decision_from_level(0.9, 1.8)
+    assert blocks.decision_from_level(1.75, 1.8) == 1
+    assert blocks.decision_from_level(0.05, 1.8) == 0
+    with pytest.raises(lm.MeasureError):
+        blocks.decision_from_level(0.9, 1.8)
 
 
 def word_wave(levels, load_rises_ns, vdd=1.8):
@@ -118,41 +154,41 @@ def word_wave(levels, load_rises_ns, vdd=1.8):
 
 
 def test_word_decision():
-    assert ms.word_decision(word_wave([1.8] * 8, [5.0, 15.0, 25.0]), 1.8, 1.25) == 1
-    assert ms.word_decision(word_wave([0.0] * 8, [5.0, 15.0, 25.0]), 1.8, 1.25) == 0
+    assert blocks.word_decision(word_wave([1.8] * 8, [5.0, 15.0, 25.0]), 1.8, 1.25) == 1
+    assert blocks.word_decision(word_wave([0.0] * 8, [5.0, 15.0, 25.0]), 1.8, 1.25) == 0
 
 
 @pytest.mark.parametrize("levels, loads", [([1.8] * 7 + [0.0], [25.0]), ([1.8] * 8, []),
                                            ([1.8] * 8, [5.0]), ([0.9] * 8, [25.0])])
 def test_word_decision_garbled_raises(levels, loads):
-    with pytest.raises(ms.MeasureError):
-        ms.word_decision(word_wave(levels, loads), 1.8, 1.25)
+    with pytest.raises(lm.MeasureError):
+        blocks.word_decision(word_wave(levels, loads), 1.8, 1.25)
 
 
 def test_flip_skew_known_answer():
     points = [(skew, int(skew > 5)) for skew in range(-20, 21, 2)]
-    assert ms.flip_skew_ps(points) == pytest.approx(5.0)
-    assert ms.flip_skew_ps(list(reversed(points))) == pytest.approx(5.0)
+    assert blocks.flip_skew_ps(points) == pytest.approx(5.0)
+    assert blocks.flip_skew_ps(list(reversed(points))) == pytest.approx(5.0)
 
 
 def test_flip_skew_swapped_sign_raises():
     points = [(skew, int(skew < 5)) for skew in range(-20, 21, 2)]
-    with pytest.raises(ms.MeasureError):
-        ms.flip_skew_ps(points)
+    with pytest.raises(lm.MeasureError):
+        blocks.flip_skew_ps(points)
 
 
 @pytest.mark.parametrize("points", [[], [(0, 0)], [(-4, 0), (0, 1), (4, 0), (8, 1)], [(-4, 0), (4, 0)]])
 def test_flip_skew_garbled_raises(points):
-    with pytest.raises(ms.MeasureError):
-        ms.flip_skew_ps(points)
+    with pytest.raises(lm.MeasureError):
+        blocks.flip_skew_ps(points)
 
 
 # Waveforms
 
 def test_delay_of_synthetic_edges():
-    wave = ms.read_wrdata(CASES / "model_wrdata_good.txt")
+    wave = spice.read_wrdata(CASES / "model_wrdata_good.txt")
     # input rises at 1.0 ns and falls at 2.0 ns, output 300 ps later
-    assert ms.delay_ps(wave["time"], wave["v(in)"], wave["v(out)"], 0.9, edge=0) == pytest.approx(300.0, abs=0.5)
+    assert spice.delay_ps(wave["time"], wave["v(in)"], wave["v(out)"], 0.9, edge=0) == pytest.approx(300.0, abs=0.5)
 
 
 def pulse_train(pulses_ns, high=1.8, points=400, step_ns=0.01):
@@ -168,48 +204,48 @@ def test_delay_is_rise_to_rise():
     time, start = pulse_train([(1.0, 2.0)])
     # output rises 300 ps after the input and falls only 100 ps after it
     _, end = pulse_train([(1.3, 2.1)])
-    assert ms.delay_ps(time, start, end, 0.9) == pytest.approx(300.0, abs=0.5)
+    assert spice.delay_ps(time, start, end, 0.9) == pytest.approx(300.0, abs=0.5)
 
 
 def test_delay_pairs_edges_by_number():
     # each output edge comes 1.2 ns after its input edge, later than the next input edge
     time, start = pulse_train([(0.5, 1.0), (1.5, 2.0), (2.5, 3.0)])
     _, end = pulse_train([(1.7, 2.2), (2.7, 3.2), (3.7, 3.99)])
-    assert ms.delay_ps(time, start, end, 0.9, edge=0) == pytest.approx(1200.0, abs=0.5)
-    assert ms.delay_ps(time, start, end, 0.9, edge=1) == pytest.approx(1200.0, abs=0.5)
+    assert spice.delay_ps(time, start, end, 0.9, edge=0) == pytest.approx(1200.0, abs=0.5)
+    assert spice.delay_ps(time, start, end, 0.9, edge=1) == pytest.approx(1200.0, abs=0.5)
 
 
 def test_delay_inverted_output_raises():
     time, start = pulse_train([(1.0, 2.0)])
     end = [1.8 - level for level in pulse_train([(1.3, 2.3)])[1]]
-    with pytest.raises(ms.MeasureError):
-        ms.delay_ps(time, start, end, 0.9)
+    with pytest.raises(lm.MeasureError):
+        spice.delay_ps(time, start, end, 0.9)
 
 
 def test_delay_missing_edges_raise():
     time = [i * 10e-12 for i in range(100)]
     flat = [0.0] * 100
     rising = [1.8 if t > 0.5e-9 else 0.0 for t in time]
-    with pytest.raises(ms.MeasureError):
-        ms.delay_ps(time, flat, rising, 0.9, edge=0)
-    with pytest.raises(ms.MeasureError):
-        ms.delay_ps(time, rising, flat, 0.9, edge=0)
-    with pytest.raises(ms.MeasureError):
-        ms.delay_ps(time, rising, rising, 0.9, edge=1)
+    with pytest.raises(lm.MeasureError):
+        spice.delay_ps(time, flat, rising, 0.9, edge=0)
+    with pytest.raises(lm.MeasureError):
+        spice.delay_ps(time, rising, flat, 0.9, edge=0)
+    with pytest.raises(lm.MeasureError):
+        spice.delay_ps(time, rising, rising, 0.9, edge=1)
 
 
 def test_crossings_both_directions():
     time = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 1.0, 1.0, 0.0]
-    assert ms.crossings(time, values, 0.25) == [pytest.approx(0.25)]
-    assert ms.crossings(time, values, 0.25, rising=False) == [pytest.approx(2.75)]
+    assert spice.crossings(time, values, 0.25) == [pytest.approx(0.25)]
+    assert spice.crossings(time, values, 0.25, rising=False) == [pytest.approx(2.75)]
 
 
 @pytest.mark.parametrize("name", ["model_wrdata_empty.txt", "model_wrdata_truncated.txt",
                                   "model_wrdata_nan.txt", "model_wrdata_absent.txt"])
 def test_bad_simulator_output_raises(name):
-    with pytest.raises(ms.MeasureError):
-        ms.read_wrdata(CASES / name)
+    with pytest.raises(lm.MeasureError):
+        spice.read_wrdata(CASES / name)
 
 
 # Walk and range case
@@ -218,28 +254,103 @@ def test_walk_step_known_answer():
     # Split at fine 25, the climb to the walk code moves the master by 4 x 25 x (72/22 - 72/47) ps,
     # so the largest step at 800 MHz is one coarse step of the master, 4 x 45 ps.
     model = plan_model(800)
-    assert ms.walk_step_max_frac(model) == pytest.approx(4 * 45 / 1250)
+    assert lm.walk_step_max_frac(model) == pytest.approx(4 * 45 / 1250)
     assert model.master_ps(0, 50) - model.master_ps(0, 25) == pytest.approx(4 * 25 * (72 / 22 - 72 / 47))
 
 
 def test_walk_step_large_coarse_step():
-    tap_ps, fine_ps = ms.plan_tables()
-    tap_ps = [tap_ps[0] + 160 * tap for tap in range(ms.TAPS)]
-    model = ms.LoopModel(tap_ps, fine_ps, 1250.0)
-    assert ms.walk_step_max_frac(model) == pytest.approx(640 / 1250)
+    tap_ps, fine_ps = lm.plan_tables()
+    tap_ps = [tap_ps[0] + 160 * tap for tap in range(lm.TAPS)]
+    model = lm.LoopModel(tap_ps, fine_ps, 1250.0)
+    assert lm.walk_step_max_frac(model) == pytest.approx(640 / 1250)
 
 
 def test_walk_without_crossing_raises():
-    with pytest.raises(ms.MeasureError):
-        ms.walk_step_max_frac(plan_model(150))
+    with pytest.raises(lm.MeasureError):
+        lm.walk_step_max_frac(plan_model(150))
 
 
-def test_range_case_margin():
-    assert ms.range_case_allowed(plan_model(150))
-    # longest master 3080 ps, so 1.1 x 3080 reaches a 3300 ps period
-    model = plan_model(150)
-    model.period_ps = 3300.0
-    assert not ms.range_case_allowed(model)
+def test_range_rates_from_the_tables():
+    model = plan_model(800)
+    # longest master 3080 ps and shortest 760 ps
+    assert lm.below_range_mhz(model) == 295
+    assert 1e6 / 295 > 1.1 * 3080 > 1e6 / 296
+    assert lm.above_range_mhz(model) == 1382
+    assert 1e6 / 1382 < 760 / 1.05 < 1e6 / 1381
+
+
+def range_record(cycle, tap, fine, locked, flag):
+    return {"input_cycle": cycle, "tap": tap, "fine": fine, "locked": locked, "out_of_range": flag}
+
+
+def test_below_range_needs_the_flag_and_no_lock():
+    assert lm.below_range_holds([range_record(8, 0, 0, 0, 0), range_record(16, 9, 63, 0, 1)])
+    assert not lm.below_range_holds([range_record(8, 0, 0, 0, 0), range_record(16, 9, 63, 0, 0)])
+    assert not lm.below_range_holds([range_record(8, 2, 9, 1, 0), range_record(16, 9, 63, 0, 1)])
+    with pytest.raises(lm.MeasureError):
+        lm.below_range_holds([])
+
+
+def test_above_range_flag_or_lock_at_t():
+    model = plan_model(800)
+    # tap 1 fine 55 is a master of 1263.5 ps, tap 9 fine 63 one of 3080 ps
+    assert lm.above_range_holds(model, [range_record(8, 0, 0, 0, 0), range_record(16, 0, 0, 0, 1)])
+    assert lm.above_range_holds(model, [range_record(8, 0, 0, 0, 0), range_record(16, 1, 55, 1, 0)])
+    assert not lm.above_range_holds(model, [range_record(8, 0, 0, 0, 0), range_record(16, 0, 0, 0, 0)])
+    assert not lm.above_range_holds(model, [range_record(8, 9, 63, 1, 0), range_record(16, 9, 63, 1, 1)])
+    with pytest.raises(lm.MeasureError):
+        lm.above_range_holds(model, [])
+
+
+def steep_tables(coarse_step):
+    def segment(tap, fine):
+        return 165.0 + coarse_step * tap + 25.0 * 72 / (72 - fine)
+
+    tap_ps = [segment(tap, lm.WALK_FINE) for tap in range(lm.TAPS)]
+    return tap_ps, {tap: [segment(tap, fine) for fine in range(lm.CODES)] for tap in lm.FINE_TAPS}
+
+
+def test_fine_search_tap_three_ways():
+    # early at (1, 50), late at (2, 50), and (2, 0) is 1120 ps, early: the upper tap
+    assert lm.fine_search_tap(plan_model(800)) == 2
+    # with 135 ps coarse steps (1, 0) is 1300 ps and late, so the search stays on tap 0
+    assert lm.fine_search_tap(lm.LoopModel(*steep_tables(135.0), 1250.0)) == 0
+    # at a 2700 ps period the crossing lies between (9, 50) and (9, 57)
+    assert lm.fine_search_tap(lm.LoopModel(*lm.plan_tables(), 2700.0)) == 9
+    with pytest.raises(lm.MeasureError):
+        lm.fine_search_tap(plan_model(150))
+
+
+def test_tracking_lock_code():
+    # tap 2: code 40 gives 1245 ps and code 41 1252.1 ps
+    assert lm.tracking_lock_code(plan_model(800), 2) == 41
+    with pytest.raises(lm.MeasureError):
+        lm.tracking_lock_code(plan_model(150), 0)
+
+
+def test_figures_at_the_lock():
+    model = plan_model(800)
+    record = {"tap": 1, "fine": 55}
+    # codes 54, 55 and 56 give 310, 315.88 and 322.5 ps
+    assert lm.fine_step_at_lock_ps(model, record) == pytest.approx(1800 / 16 - 1800 / 17)
+    assert lm.room_below_lock_ps(model, record) == pytest.approx(1800 / 17 - 25.0)
+    assert lm.room_below_lock_share(model, record) == pytest.approx((1800 / 17 - 25.0) / 235.0)
+    assert lm.room_below_lock_ps(model, {"tap": 1, "fine": 10}) == pytest.approx(1800 / 62 - 25.0)
+
+
+def test_points_stand_for_missing_tables():
+    tap_ps, fine_ps = lm.plan_tables()
+    points = {(0, 0): 190.0, (3, 7): 333.0}
+    model = lm.LoopModel(tap_ps, {2: fine_ps[0]}, 1250.0, required_taps=(), points=points)
+    assert model.segment_ps(0, 0) == pytest.approx(190.0)
+    assert model.segment_ps(3, 7) == pytest.approx(333.0)
+    assert model.segment_ps(2, 0) == pytest.approx(tap_ps[2] - fine_ps[0][50] + fine_ps[0][0])
+    # a tap with no table of its own takes the nearest measured one
+    assert model.segment_ps(3, 8) == pytest.approx(tap_ps[3] - fine_ps[0][50] + fine_ps[0][8])
+    with pytest.raises(ValueError):
+        lm.LoopModel(tap_ps, {}, 1250.0, required_taps=(), points=points).segment_ps(3, 8)
+    with pytest.raises(lm.MeasureError):
+        lm.LoopModel(tap_ps, {}, 1250.0, required_taps=(), points={(0, 0): math.nan})
 
 
 # Lock rule and lock window
@@ -250,7 +361,7 @@ def test_lock_time_at_one_period():
         {"input_cycle": 100, "tap": 1, "fine": 54, "locked": 0, "out_of_range": 0},
         {"input_cycle": 108, "tap": 1, "fine": 55, "locked": 1, "out_of_range": 0},
     ]
-    assert ms.lock_cycles(model, trajectory) == 108
+    assert lm.lock_cycles(model, trajectory) == 108
 
 
 def test_harmonic_gives_no_lock_time():
@@ -258,134 +369,114 @@ def test_harmonic_gives_no_lock_time():
     model.period_ps = model.master_ps(9, 63) / 2 - 5
     trajectory = [{"input_cycle": 900, "tap": 9, "fine": 63, "locked": 1, "out_of_range": 0}]
     assert model.decision(9, 62) == 0 and model.decision(9, 63) == 1
-    assert ms.lock_cycles(model, trajectory) is None
+    assert lm.lock_cycles(model, trajectory) is None
 
 
 def test_locked_flag_alone_gives_no_lock_time():
     trajectory = [{"input_cycle": 500, "tap": 0, "fine": 0, "locked": 1, "out_of_range": 0}]
-    assert ms.lock_cycles(plan_model(800), trajectory) is None
+    assert lm.lock_cycles(plan_model(800), trajectory) is None
 
 
 def test_worst_fine_step_both_orders():
-    curve = [200.0 + 2 * fine for fine in range(ms.CODES)]
+    curve = [200.0 + 2 * fine for fine in range(lm.CODES)]
     low = list(curve)
-    for fine in range(45, ms.CODES):
+    for fine in range(45, lm.CODES):
         low[fine] += 9.0
     high = list(curve)
-    for fine in range(53, ms.CODES):
+    for fine in range(53, lm.CODES):
         high[fine] += 9.0
     # lock below the walk code sees the step at 44 to 45, lock above it the step at 52 to 53
-    assert ms.worst_fine_step_ps(ms.LoopModel(*flat_tables(low), 1250.0), 3, 40) == pytest.approx(11.0)
-    assert ms.worst_fine_step_ps(ms.LoopModel(*flat_tables(high), 1250.0), 3, 60) == pytest.approx(11.0)
-    assert ms.worst_fine_step_ps(ms.LoopModel(*flat_tables(low), 1250.0), 3, 60) == pytest.approx(2.0)
-
-
-# Transistor loop figures
-
-def test_agreement_identical_runs():
-    trajectory = force_case()
-    assert ms.agreement_pct(trajectory, trajectory) == 0.0
-
-
-@pytest.mark.parametrize("updates, expected", [(1, 6.25), (2, 12.5)])
-def test_agreement_shifted_runs(updates, expected):
-    trajectory = force_case()
-    codes = [fine for _, fine in trajectory]
-    late = codes[:1] * (2 * updates) + codes[:-2 * updates]
-    shifted = [(time_ns, fine) for (time_ns, _), fine in zip(trajectory, late)]
-    assert ms.agreement_pct(trajectory, shifted) == pytest.approx(expected)
-    assert ms.agreement_pct(shifted, trajectory) == pytest.approx(expected)
-
-
-def test_agreement_one_code_above():
-    trajectory = force_case()
-    above = [(time_ns, fine + 1) for time_ns, fine in trajectory]
-    assert ms.agreement_pct(trajectory, above) == pytest.approx(6.25)
-
-
-def test_agreement_lock_codes_two_apart():
-    trajectory = force_case()
-    above = [(time_ns, fine + 2) for time_ns, fine in trajectory]
-    assert ms.agreement(trajectory, above) == (pytest.approx(12.5), 2)
-    assert ms.agreement(above, trajectory) == (pytest.approx(12.5), 2)
-    assert ms.agreement(trajectory, trajectory)[1] == 0
-
-
-@pytest.mark.parametrize("garble", ["empty", "nan", "code", "text", "order", "flat"])
-def test_agreement_garbled_raises(garble):
-    trajectory = force_case()
-    bad = list(trajectory)
-    if garble == "empty":
-        bad = []
-    elif garble == "nan":
-        bad[5] = (math.nan, bad[5][1])
-    elif garble == "code":
-        bad[5] = (bad[5][0], 64)
-    elif garble == "text":
-        bad[5] = (bad[5][0], "45")
-    elif garble == "order":
-        bad[5], bad[6] = bad[6], bad[5]
-    else:
-        bad = [(time_ns, 38) for time_ns, _ in trajectory]
-    with pytest.raises(ms.MeasureError):
-        ms.agreement_pct(trajectory, bad)
-
-
-def test_quarter_error_both_orders():
-    period = 1250.0
-    samples = [(100.0, 310.0), (110.0, 330.0)]
-    assert ms.quarter_error_ps(samples, period, 0.0) == pytest.approx(17.5)
-    reordered = [(100.0, 330.0), (110.0, 310.0)]
-    assert ms.quarter_error_ps(reordered, period, 0.0) == pytest.approx(17.5)
-    # a short delay counts by its magnitude
-    assert ms.quarter_error_ps([(100.0, 290.0), (110.0, 313.0)], period, 0.0) == pytest.approx(22.5)
-
-
-def test_quarter_error_window_and_garble():
-    samples = [(50.0, 400.0), (100.0, 314.0)]
-    assert ms.quarter_error_ps(samples, 1250.0, 80.0) == pytest.approx(1.5)
-    with pytest.raises(ms.MeasureError):
-        ms.quarter_error_ps(samples, 1250.0, 200.0)
-    with pytest.raises(ms.MeasureError):
-        ms.quarter_error_ps([(100.0, math.nan)], 1250.0, 0.0)
-
-
-def test_power_known_answer_and_sign():
-    current = [(t, 3e-3) for t in (100.0, 200.0, 300.0)]
-    assert ms.power_mw(current, 1.8, 0.0) == pytest.approx(5.4)
-    ramp = [(100.0, 0.0), (200.0, 4e-3)]
-    assert ms.power_mw(ramp, 1.8, 0.0) == pytest.approx(3.6)
-    with pytest.raises(ms.MeasureError):
-        ms.power_mw([(t, -3e-3) for t in (100.0, 200.0)], 1.8, 0.0)
-    with pytest.raises(ms.MeasureError):
-        ms.power_mw(current, 1.8, 250.0)
-
-
-def test_locked_window():
-    assert ms.locked_since_ns([(0.0, 0), (10.0, 1), (20.0, 1)]) == 10.0
-    assert ms.locked_since_ns([(0.0, 0), (10.0, 1), (20.0, 0), (30.0, 1)]) is None
-    assert ms.locked_since_ns([(0.0, 0), (10.0, 0)]) is None
-    with pytest.raises(ms.MeasureError):
-        ms.locked_since_ns([(0.0, "x")])
+    assert lm.worst_fine_step_ps(lm.LoopModel(*flat_tables(low), 1250.0), 3, 40) == pytest.approx(11.0)
+    assert lm.worst_fine_step_ps(lm.LoopModel(*flat_tables(high), 1250.0), 3, 60) == pytest.approx(11.0)
+    assert lm.worst_fine_step_ps(lm.LoopModel(*flat_tables(low), 1250.0), 3, 60) == pytest.approx(2.0)
 
 
 # Closed-loop helpers
 
 def test_word_packs_newest_in_bit_zero():
-    assert ms.pack_word([0, 0, 0, 0, 0, 0, 0, 1]) == 0x01
-    assert ms.pack_word([1, 0, 0, 0, 0, 0, 0, 0, 0]) == 0x00
-    assert ms.pack_word([1, 1, 0, 0, 0, 0, 0, 0]) == 0xC0
+    assert driver.pack_word([0, 0, 0, 0, 0, 0, 0, 1]) == 0x01
+    assert driver.pack_word([1, 0, 0, 0, 0, 0, 0, 0, 0]) == 0x00
+    assert driver.pack_word([1, 1, 0, 0, 0, 0, 0, 0]) == 0xC0
 
 
 def test_tap_from_onehot():
-    assert ms.tap_from_onehot(0b100) == 2
-    with pytest.raises(ms.MeasureError):
-        ms.tap_from_onehot(0b110)
-    with pytest.raises(ms.MeasureError):
-        ms.tap_from_onehot(0)
+    assert driver.tap_from_onehot(0b100) == 2
+    with pytest.raises(lm.MeasureError):
+        driver.tap_from_onehot(0b110)
+    with pytest.raises(lm.MeasureError):
+        driver.tap_from_onehot(0)
 
 
-def test_force_start_needs_room():
-    assert ms.force_start({"tap": 1, "fine": 54}) == (1, 38)
-    with pytest.raises(ms.MeasureError):
-        ms.force_start({"tap": 0, "fine": 10})
+# Reference trims
+
+def test_bias_echo_known_answer():
+    bias = blocks.parse_bias((CASES / "model_bias_good.txt").read_text())
+    assert bias == {"trim_i_code": 19, "trim_tc_code": 7, "ib_ua": pytest.approx(10.035)}
+
+
+@pytest.mark.parametrize("name", ["model_bias_missing.txt", "model_bias_garbled.txt"])
+def test_bias_echo_bad_file_raises(name):
+    with pytest.raises(lm.MeasureError):
+        blocks.parse_bias((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("text", [
+    "", "trim_i_code = 32\ntrim_tc_code = 7\nib_ua = 10\n", "trim_i_code = 3\ntrim_tc_code = 16\nib_ua = 10\n",
+    "trim_i_code = 3\ntrim_tc_code = 7\nib_ua = -2.1\n", "trim_i_code = 3\ntrim_tc_code = 7\nib_ua = nan\n",
+    "trim_i_code = 3.5\ntrim_tc_code = 7\nib_ua = 10\n",
+    "trim_i_code = 3\ntrim_i_code = 4\ntrim_tc_code = 7\nib_ua = 10\n",
+])
+def test_bias_echo_out_of_range_raises(text):
+    with pytest.raises(lm.MeasureError):
+        blocks.parse_bias(text)
+
+
+# Words as the detector and divider form them
+
+def constant_master_model(master_ps, duty=0.5):
+    model = master_model(master_ps, duty)
+    return driver.WordPipeline(model, 0, lm.WALK_FINE)
+
+
+def test_word_holds_decisions_two_to_nine_cycles_old():
+    # Every edge reads late and edge 0 arrives at 1300 ps, after the fall of
+    # cycle 0 and before that of cycle 1.
+    pipeline = constant_master_model(1300.0)
+    assert pipeline.word(3) == 0x01
+    assert pipeline.word(4) == 0x03
+    assert pipeline.word(10) == 0xFF
+    assert constant_master_model(1200.0).word(10) == 0x00
+
+
+def test_word_follows_the_duty_of_the_receiver_clock():
+    # Edge 0 arrives at 580 ps, after the retiming fall of cycle 0 at 46% duty
+    # (575 ps) and before it at 54% (675 ps); the latch reads late at both.
+    assert constant_master_model(580.0, 0.46).word(2) == 0x00
+    assert constant_master_model(580.0, 0.54).word(2) == 0x01
+
+
+def test_word_after_a_code_change():
+    # tap 1: fine 54 is a 1240 ps master (early), fine 55 1263.5 ps (late)
+    model = plan_model(800)
+    pipeline = driver.WordPipeline(model, 1, 54)
+    pipeline.set_codes(20 * 1250.0, 1, 55)
+    assert [pipeline.word(cycle) for cycle in (22, 23, 24, 31)] == [0x00, 0x01, 0x03, 0xFF]
+
+
+def test_word_with_a_change_inside_an_edge():
+    # Edge 20 crosses segments 1 and 2 on fine 54 and segments 3 and 4 on fine 55,
+    # a 1251.75 ps master, which reads early against a 3 ps detector offset.
+    model = plan_model(800, offset_ps=3.0)
+    pipeline = driver.WordPipeline(model, 1, 54)
+    pipeline.set_codes(20 * 1250.0 + 400.0, 1, 55)
+    assert pipeline.arrival_ps(20) - 20 * 1250.0 == pytest.approx(2 * 310.0 + 2 * (210 + 1800 / 17))
+    assert pipeline.word(25) == 0x03
+    assert pipeline.word(26) == 0x07
+    with pytest.raises(ValueError):
+        pipeline.set_codes(100.0, 1, 54)
+
+
+def test_harm_input_packs_h0_in_bit_zero():
+    pipeline = constant_master_model(1160.0, 0.46)
+    assert pipeline.harm(5) == 0b10
+    assert constant_master_model(1160.0, 0.54).harm(5) == 0b01

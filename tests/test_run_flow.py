@@ -6,7 +6,10 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
+import activity  # noqa: E402
 import run_flow  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 POWER_REPORT = """\
 Group                  Internal  Switching    Leakage      Total
@@ -71,3 +74,62 @@ def test_route_violations_missing_or_garbled():
             "detailedroute__route__drc_errors": "0",
             "detailedroute__antenna__violating__nets": 0,
         })
+
+
+ANNOTATION_REPORT = """\
+Annotated 60 pin activities.
+vcd            60
+unannotated  3145
+"""
+
+
+def test_activity_annotation_counts():
+    assert run_flow.parse_activity(ANNOTATION_REPORT) == (60, 3205)
+
+
+def test_activity_annotation_missing_or_empty():
+    with pytest.raises(run_flow.ReportError):
+        run_flow.parse_activity("unannotated  3145\n")
+    with pytest.raises(run_flow.ReportError):
+        run_flow.parse_activity(ANNOTATION_REPORT.replace("vcd            60", "vcd            0"))
+
+
+def test_clock_period_from_constraints():
+    assert run_flow.clock_period_s("current_design x\nset period 10.0\n") == pytest.approx(10e-9)
+    with pytest.raises(run_flow.ReportError):
+        run_flow.clock_period_s("create_clock -period 10 [get_ports clk]\n")
+
+
+def test_scope_path_both_forms():
+    assert run_flow.scope_path("loop_harness.control") == ["loop_harness", "control"]
+    assert run_flow.scope_path("loop_harness/control") == ["loop_harness", "control"]
+    with pytest.raises(run_flow.ReportError):
+        run_flow.scope_path("/")
+
+
+def test_activity_known_answer():
+    # count[0] rises at 10 ns, falls at 40 and rises at 100; count[1] rises at 40
+    nets, seconds = activity.read_activity(CASES / "logic_activity_known.vcd", ["top", "dut"])
+    assert seconds == pytest.approx(100e-9)
+    assert nets["count[0]"] == (3, pytest.approx(30e-9))
+    assert nets["count[1]"] == (1, pytest.approx(60e-9))
+    assert nets["count[2]"] == (0, 0.0)
+    assert nets["flag"] == nets["flag_alias"] == (2, pytest.approx(30e-9))
+
+    # The clock above the scope, the parameter and the function's own variable are left out
+    assert set(nets) == {"count[0]", "count[1]", "count[2]", "flag", "flag_alias"}
+
+
+def test_activity_rate_per_clock_period():
+    nets, seconds = activity.read_activity(CASES / "logic_activity_known.vcd", ["top", "dut"])
+    lines = activity.annotation_tcl(nets, seconds, 10e-9).splitlines()
+    assert "annotate_net {count[0]} 0.3 0.3" in lines
+    assert "annotate_net {count[1]} 0.1 0.6" in lines
+
+
+def test_activity_missing_or_garbled():
+    for name in ("logic_activity_garbled.vcd", "logic_activity_truncated.vcd", "logic_activity_absent.vcd"):
+        with pytest.raises(activity.ActivityError):
+            activity.read_activity(CASES / name, ["top", "dut"])
+    with pytest.raises(activity.ActivityError):
+        activity.read_activity(CASES / "logic_activity_known.vcd", ["top", "other"])

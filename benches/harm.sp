@@ -1,0 +1,287 @@
+macrostrobe harmonic check bench: segment 2's replica samples the detector reference at 800 MHz
+
+.include ../cells/rx.sp
+.include ../cells/seg.sp
+.include ../cells/seg_input_load.sp
+.include ../cells/rep.sp
+.include ../cells/harm.sp
+.include bias.inc
+
+.param tper=1.25n
+.param tedge=60p
+.csparam tper={tper}
+.csparam tedge={tedge}
+
+vsup vdd 0 {vdd}
+
+* strobe through 50 ohm, duty set from the control block
+vsrc src 0 pulse(0 {vdd} {tper/4} {tedge} {tedge} {tper/2-tedge} {tper})
+rsrc src pad 50
+xrx pad clk rclk vdd 0 rx
+
+* rclk load: the pd and div8 clock input inverters
+xrpn rdck rclk 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrpp rdck rclk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+crdck rdck 0 25f
+xrdn rdiv rclk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdp rdiv rclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+crdiv rdiv 0 10f
+
+* codes, the same on both segments
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vf0 f0 0 0
+vf1 f1 0 0
+vf2 f2 0 0
+vf3 f3 0 0
+vf4 f4 0 0
+vf5 f5 0 0
+
+* first half of the master line, each segment with its replica
+xs1 clk m1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg
+xr1 m1 r1 vdd 0 rep
+xs2 m1 m2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib2 vdd 0 seg
+xr2 m2 r2 vdd 0 rep
+xs3 m2 vdd 0 seg_input_load
+
+* the other clk loads: slave input and the reference replica
+xs5 clk vdd 0 seg_input_load
+xrref clk pdref vdd 0 rep
+
+* the reference outputs of segments 3 to 5, on copies of the fine stage's diode
+xib3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xib4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xib5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* pdref load: the detector's reference input with its dummy gates
+xpdin vss_a pdref vss_b 0 sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xpdt 0 pdref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpdp1 vdd pdref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdp2 vdd pdref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdp3 vdd pdref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdp4 vdd pdref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+rpda vss_a 0 1
+rpdb vss_b 0 1
+
+* harmonic check, each output into a kit buffer as at the logic's input pins
+xharm r2 pdref h0 h1 vdd 0 harm
+xl0 h0 0 0 vdd vdd h0l sky130_fd_sc_hd__buf_1
+xl1 h1 0 0 vdd vdd h1l sky130_fd_sc_hd__buf_1
+ch0 h0 0 10f
+ch1 h1 0 10f
+
+.options method=trap
+
+.control
+set num_threads=1
+
+op
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
+let level = $supply
+let vm = level / 2
+
+* Full runs, each read at its third cycle: 0 the shortest master, 1 a master
+* near 1.5 T, 2 and 3 a master near T with a 46% and a 54% input.
+let tapof = 0 * vector(4)
+let fineof = 0 * vector(4)
+let dutyof = 0.5 + 0 * vector(4)
+let dutyof[2] = 0.46
+let dutyof[3] = 0.54
+let rdelay = 0 * vector(4)
+let fdelay = 0 * vector(4)
+let refduty = 0 * vector(4)
+let seen0 = 0 * vector(4)
+let seen1 = 0 * vector(4)
+let want0 = 0 * vector(4)
+let want1 = 0 * vector(4)
+let steady = 0 * vector(4)
+
+* Searches for runs 1 and 2. Each probe is one short run from the operating
+* point that only asks whether segment 2's first rising edge comes before
+* the target, so a probe far from it never leaves a measure without a crossing.
+* The tap is the last whose fine code 0 is early, then the fine code is halved
+* down (three probes are enough for 1.5 T, six for T).
+let target = 0 * vector(4)
+let probes = 0 * vector(4)
+let probes[1] = 3
+let probes[2] = 6
+let full = 5 * tper
+
+let run = 0
+while run < 4
+  if run = 1
+    let target[1] = 0.75 * tper
+  end
+  if run = 2
+    let target[2] = 0.5 * tper - (fdelay[0] - rdelay[0]) / 2
+  end
+  if run = 3
+    let tapof[3] = tapof[2]
+    let fineof[3] = fineof[2]
+  end
+
+  if probes[run] > 0
+    let lowtap = 0
+    let hightap = 10
+    let lowfine = 0
+    let highfine = 64
+    let count = 0
+    while count < 4 + probes[run]
+      if count < 4
+        let tap = floor((lowtap + hightap) / 2)
+        let fine = 0
+      else
+        let tap = lowtap
+        let fine = floor((lowfine + highfine) / 2)
+      end
+      let j = 0
+      while j < 10
+        let lvl = 0
+        if j = tap
+          let lvl = level
+        end
+        alter vsel$&j dc = $&lvl
+        let j = j + 1
+      end
+      let j = 0
+      while j < 6
+        let lvl = level * (floor(fine / 2^j) - 2 * floor(fine / 2^(j + 1)))
+        alter vf$&j dc = $&lvl
+        let j = j + 1
+      end
+      let width = 0.5 * tper - tedge
+      let delay = tper / 4
+      alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
+      let short = delay + target[run] + 1n
+      tran 5p $&short 0 5p
+      meas tran refrise when v(pdref)=$&vm rise=1
+      let probe = refrise + target[run]
+      meas tran atprobe find v(r2) at=$&probe
+      let early = atprobe gt vm
+      if count < 4
+        if early
+          let lowtap = tap
+        else
+          let hightap = tap
+        end
+      else
+        if early
+          let lowfine = fine
+        else
+          let highfine = fine
+        end
+      end
+      destroy all
+      let count = count + 1
+    end
+    let tapof[run] = lowtap
+    let fineof[run] = lowfine
+  end
+
+  let j = 0
+  while j < 10
+    let lvl = 0
+    if j = tapof[run]
+      let lvl = level
+    end
+    alter vsel$&j dc = $&lvl
+    let j = j + 1
+  end
+  let j = 0
+  while j < 6
+    let lvl = level * (floor(fineof[run] / 2^j) - 2 * floor(fineof[run] / 2^(j + 1)))
+    alter vf$&j dc = $&lvl
+    let j = j + 1
+  end
+  let width = dutyof[run] * tper - tedge
+  let delay = tper / 4
+  alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
+
+  tran 5p $&full 0 5p
+  meas tran refrise when v(pdref)=$&vm rise=3
+  meas tran refnext when v(pdref)=$&vm rise=4
+  meas tran reffall when v(pdref)=$&vm fall=3
+  meas tran reprise when v(r2)=$&vm rise=3
+  meas tran repfall when v(r2)=$&vm fall=3
+  let late = full - 0.05 * tper
+  let early = full - 0.55 * tper
+  meas tran h0late find v(h0) at=$&late
+  meas tran h1late find v(h1) at=$&late
+  meas tran h0early find v(h0) at=$&early
+  meas tran h1early find v(h1) at=$&early
+
+  let rdelay[run] = reprise - refrise
+  let fdelay[run] = repfall - reffall
+  let refduty[run] = (reffall - refrise) / (refnext - refrise)
+  let seen0[run] = h0late gt vm
+  let seen1[run] = h1late gt vm
+  let steady[run] = (seen0[run] eq (h0early gt vm)) and (seen1[run] eq (h1early gt vm))
+  let want0[run] = reprise lt reffall
+  let want1[run] = repfall lt refnext
+  let m = 2e12 * rdelay[run]
+  let mf = 2e12 * fdelay[run]
+  let d = 100 * refduty[run]
+  let s0 = seen0[run]
+  let s1 = seen1[run]
+  let tp = tapof[run]
+  let fc = fineof[run]
+  echo "harm: run $&run tap $&tp fine $&fc reference duty $&d % master $&m ps rising, $&mf ps falling, h0 h1 = $&s0 $&s1"
+  destroy all
+  let run = run + 1
+end
+
+* A case counts only when the master lies where the case says, the outputs hold
+* through the last cycle and they equal what the edges at the inputs say.
+let harm_below = 0
+if (rdelay[0] lt 0.45 * tper) and (fdelay[0] lt 0.45 * tper)
+  if steady[0] and seen0[0] and seen1[0] and want0[0] and want1[0]
+    let harm_below = 1
+  end
+else
+  echo "harm: the shortest master is not below T at this corner"
+end
+let harm_above = 0
+let inside = (rdelay[1] gt 0.55 * tper) and (rdelay[1] lt 0.95 * tper)
+let inside = inside and (fdelay[1] gt 0.55 * tper) and (fdelay[1] lt 0.95 * tper)
+if inside
+  if steady[1] and (seen0[1] eq 0) and (seen1[1] eq 0) and (want0[1] eq 0) and (want1[1] eq 0)
+    let harm_above = 1
+  end
+else
+  echo "harm: the long-master codes do not place the master between T and 2T"
+end
+let harm_duty = 0
+if steady[2] and steady[3]
+  if (seen0[2] eq want0[2]) and (seen1[2] eq want1[2]) and (seen0[3] eq want0[3]) and (seen1[3] eq want1[3])
+    if (seen0[2] eq 0) and (seen1[2] eq 1) and (seen0[3] eq 1) and (seen1[3] eq 0)
+      let harm_duty = 1
+    end
+  end
+end
+
+let master_below_ps = 2e12 * rdelay[0]
+let master_above_ps = 2e12 * rdelay[1]
+let master_duty_ps = 1e12 * (rdelay[2] + fdelay[2])
+let duty_46_pct = 100 * refduty[2]
+let duty_54_pct = 100 * refduty[3]
+echo "harm_below = $&harm_below"
+echo "harm_above = $&harm_above"
+echo "harm_duty = $&harm_duty"
+echo "harm_master_below_ps = $&master_below_ps"
+echo "harm_master_above_ps = $&master_above_ps"
+echo "harm_master_duty_ps = $&master_duty_ps"
+echo "harm_reference_duty_46_pct = $&duty_46_pct"
+echo "harm_reference_duty_54_pct = $&duty_54_pct"
+.endc
+
+.end

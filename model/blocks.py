@@ -1,0 +1,216 @@
+"""Block measurements for the model: reference trims, segment delay tables and detector offset."""
+
+import math
+import re
+
+from loop_model import CODES, MEASURED_FINE_TAPS, TAPS, WALK_FINE, MeasureError
+from spice import (ROOT, clock_source, code_levels, crossings, deck_head, delay_ps, read_wrdata,
+                   run_ngspice)
+
+BIAS_INCLUDE = ROOT / "benches" / "bias.inc"
+SEGMENT_RATE_MHZ = 800
+SEGMENT_STOP_NS = 3.0
+DETECTOR_RATE_MHZ = 800
+DETECTOR_CYCLES = 24
+# The offset measured 0.6 to 1.8 ps at every corner, so a bracket of 40 ps and
+# six halvings (1.25 ps) do the work of the 300 ps and nine that came first.
+OFFSET_BRACKET_PS = 40.0
+OFFSET_STEPS = 6
+WORD_BITS = 8
+TRIM_I_CODES = 32
+TRIM_TC_CODES = 16
+FINE_STAGE_DIODE = "sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6"
+BIAS_ECHO = re.compile(r"^\s*(trim_i_code|trim_tc_code|ib_ua)\s*=\s*(\S+)\s*$", re.M)
+
+
+# Reference at the bring-up trims
+
+def parse_bias(log):
+    """trim_i_code, trim_tc_code and ib_ua as the bias include echoes them."""
+    found = {}
+    for name, text in BIAS_ECHO.findall(log):
+        if name in found:
+            raise MeasureError(f"the bias include echoed {name} twice")
+        found[name] = text
+    missing = {"trim_i_code", "trim_tc_code", "ib_ua"} - set(found)
+    if missing:
+        raise MeasureError(f"the bias include did not echo {sorted(missing)}")
+    bias = {}
+    for name, limit in (("trim_i_code", TRIM_I_CODES), ("trim_tc_code", TRIM_TC_CODES)):
+        if not re.fullmatch(r"\d+", found[name]) or int(found[name]) >= limit:
+            raise MeasureError(f"{name} = {found[name]!r} is no code")
+        bias[name] = int(found[name])
+    try:
+        current = float(found["ib_ua"])
+    except ValueError:
+        raise MeasureError(f"ib_ua = {found['ib_ua']!r} is no number") from None
+    if not math.isfinite(current) or current <= 0:
+        raise MeasureError(f"ib_ua = {found['ib_ua']!r} is no current drawn by the load")
+    bias["ib_ua"] = current
+    return bias
+
+
+def bias_lines(segment_on_ib1):
+    lines = [f".include {BIAS_INCLUDE}"]
+    loaded = range(2, 6) if segment_on_ib1 else range(1, 6)
+    lines += [f"xibload{k} ib{k} ib{k} vss vss {FINE_STAGE_DIODE}" for k in loaded]
+    return "\n".join(lines)
+
+
+def measure_bias(run_dir, vdd):
+    deck = deck_head("* macrostrobe reference at the bring-up trims", vdd)
+    deck += "\n* every output on a fine-stage diode\n" + bias_lines(segment_on_ib1=False) + "\n.end\n"
+    return parse_bias(run_ngspice(run_dir, "bias", deck))
+
+
+# Segment delay
+
+def segment_deck(runs, vdd, prefix):
+    period_ns = 1e3 / SEGMENT_RATE_MHZ
+    ports = " ".join(f"sel{k}" for k in range(TAPS)) + " " + " ".join(f"f{k}" for k in range(6))
+    lines = [deck_head("* macrostrobe segment delay", vdd)]
+    lines.append(f"""* The input starts high and falls first, so the measured rising edge follows
+* a full cycle of activity, as it does in the running line.
+{clock_source("clk", "src", vdd, 0.1, period_ns, inverted=True)}
+rsrc src pad 50
+xdrive pad vss vss vdd vdd in sky130_fd_sc_hd__buf_4
+
+* segment under test, loaded by the next segment's input and a replica
+xdut in out {ports} ib1 vdd vss seg
+xnext out vdd vss seg_input_load
+xrep out rep_out vdd vss rep
+
+* reference at the bring-up trims, the other outputs on fine-stage diodes
+{bias_lines(segment_on_ib1=True)}
+""")
+    lines.append("* codes")
+    for port, level in code_levels(*runs[0], vdd).items():
+        lines.append(f"v{port} {port} 0 dc {level}")
+
+    lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit")
+    for tap, fine in runs:
+        for port, level in code_levels(tap, fine, vdd).items():
+            lines.append(f"alter v{port} dc={level}")
+        lines.append(f"tran 5p {SEGMENT_STOP_NS}n")
+        lines.append(f"wrdata {prefix}_{tap}_{fine}.txt v(in) v(out)")
+        lines.append("destroy all")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def measure_codes(run_dir, vdd, runs, name, bias):
+    """Segment delay at each (tap, fine), in one deck biased as the bias include sets it."""
+    runs = list(dict.fromkeys(runs))
+    log = run_ngspice(run_dir, name, segment_deck(runs, vdd, name))
+    trims = parse_bias(log)
+    if (trims["trim_i_code"], trims["trim_tc_code"]) != (bias["trim_i_code"], bias["trim_tc_code"]):
+        raise MeasureError(f"deck {name} biased at trims {trims}, the bias deck at {bias}")
+    delays = {}
+    for tap, fine in runs:
+        wave = read_wrdata(run_dir / f"{name}_{tap}_{fine}.txt")
+        delays[tap, fine] = delay_ps(wave["time"], wave["v(in)"], wave["v(out)"], vdd / 2)
+    return delays
+
+
+def measure_tables(run_dir, vdd, bias):
+    runs = [(tap, WALK_FINE) for tap in range(TAPS)]
+    runs += [(tap, fine) for tap in MEASURED_FINE_TAPS for fine in range(CODES)]
+    delays = measure_codes(run_dir, vdd, runs, "seg", bias)
+    tap_ps = [delays[tap, WALK_FINE] for tap in range(TAPS)]
+    fine_ps = {tap: [delays[tap, fine] for fine in range(CODES)] for tap in MEASURED_FINE_TAPS}
+    return tap_ps, fine_ps
+
+
+# Detector offset
+
+def detector_deck(name, skews_ps, vdd):
+    period_ns = 1e3 / DETECTOR_RATE_MHZ
+    start_ns = 0.5
+    outputs = "v(load) " + " ".join(f"v(w{k})" for k in range(WORD_BITS))
+    lines = [deck_head("* macrostrobe detector offset", vdd)]
+    lines.append(f"""* reference, master and receiver clocks from kit buffers behind 50 ohm
+{clock_source("ref", "src_ref", vdd, start_ns, period_ns)}
+{clock_source("clk", "src_clk", vdd, start_ns, period_ns)}
+{clock_source("rclk", "src_rclk", vdd, start_ns, period_ns)}
+rref src_ref pad_ref 50
+rclk src_clk pad_clk 50
+rrclk src_rclk pad_rclk 50
+xdrive_ref pad_ref vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_4
+xdrive_clk pad_clk vss vss vdd vdd clk_in sky130_fd_sc_hd__buf_4
+xdrive_rclk pad_rclk vss vss vdd vdd rclk sky130_fd_sc_hd__buf_4
+
+* both detector inputs through replicas, as in the loop
+xrep_ref ref_in pdref vdd vss rep
+xrep_clk clk_in pdclk vdd vss rep
+
+* detector with its own divider for load
+* The code registers on ctl_clk stand as their clock-pin and route capacitance,
+* as in the word-gap bench. As transistors they tripled the run time and set
+* no part of the offset.
+xpd pdclk pdref rclk load w0 w1 w2 w3 w4 w5 w6 w7 vdd vss pd
+xdiv rclk ctl_clk load vdd vss div8
+cctl ctl_clk vss 50f
+""")
+
+    lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit")
+    stop_ns = start_ns + DETECTOR_CYCLES * period_ns
+    width_ns = period_ns / 2 - 0.06
+    for index, skew in enumerate(skews_ps):
+        delay_ns = start_ns + skew / 1000
+        lines.append(f"alter @vclk[pulse] = [ 0 {vdd} {delay_ns:.5f}n 60p 60p {width_ns:.5f}n {period_ns:.5f}n ]")
+        lines.append(f"tran 8p {stop_ns:.4f}n")
+        lines.append(f"wrdata {name}_{index}.txt {outputs}")
+        lines.append("destroy all")
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def decision_from_level(volts, vdd):
+    if volts > 0.8 * vdd:
+        return 1
+    if volts < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"detector output at {volts:.3f} V is no logic level")
+
+
+def word_decision(wave, vdd, period_ns):
+    """Decision held in the last word loaded, once the shift register has filled."""
+    loads = crossings(wave["time"], wave["v(load)"], vdd / 2)
+    if not loads or loads[-1] < (WORD_BITS + 2) * period_ns * 1e-9:
+        raise MeasureError("no word was loaded after the shift register filled")
+    word = [decision_from_level(wave[f"v(w{k})"][-1], vdd) for k in range(WORD_BITS)]
+    if len(set(word)) != 1:
+        raise MeasureError(f"detector word {word} mixes decisions at a fixed skew")
+    return word[0]
+
+
+def detector_decisions(run_dir, name, skews_ps, vdd):
+    run_ngspice(run_dir, name, detector_deck(name, skews_ps, vdd))
+    period_ns = 1e3 / DETECTOR_RATE_MHZ
+    return [(skew, word_decision(read_wrdata(run_dir / f"{name}_{index}.txt"), vdd, period_ns))
+            for index, skew in enumerate(skews_ps)]
+
+
+def flip_skew_ps(points):
+    """Skew (clk minus ref) at which the decision goes from early (0) to late (1)."""
+    ordered = sorted(points)
+    decisions = [decision for _, decision in ordered]
+    changes = [i for i in range(1, len(ordered)) if decisions[i] != decisions[i - 1]]
+    if not ordered or decisions[0] != 0 or decisions[-1] != 1 or len(changes) != 1:
+        raise MeasureError(f"detector decisions do not flip once from early to late: {ordered}")
+    i = changes[0]
+    return (ordered[i - 1][0] + ordered[i][0]) / 2
+
+
+def measure_offset(run_dir, vdd):
+    low, high = -OFFSET_BRACKET_PS, OFFSET_BRACKET_PS
+    points = detector_decisions(run_dir, "detector_ends", [low, high], vdd)
+    flip_skew_ps(points)
+    for step in range(OFFSET_STEPS):
+        middle = (low + high) / 2
+        points += detector_decisions(run_dir, f"detector_{step}", [middle], vdd)
+        if points[-1][1]:
+            high = middle
+        else:
+            low = middle
+    return flip_skew_ps(points)

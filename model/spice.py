@@ -1,0 +1,116 @@
+"""Running ngspice decks and reading their waveforms."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from loop_model import CODES, TAPS, MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
+FAILED_RUN = re.compile(r"^\s*error|simulation\(s\) aborted|doAnalyses|cannot|no such", re.IGNORECASE | re.MULTILINE)
+
+
+def run_ngspice(run_dir, name, text):
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    failed = FAILED_RUN.search(log)
+    if result.returncode != 0 or failed:
+        reason = failed.group(0) if failed else f"exit code {result.returncode}"
+        raise MeasureError(f"ngspice run {name} failed ({reason}), see {name}.log")
+    return log
+
+
+def kit_cells(names=KIT_CELLS):
+    """The few kit standard cells that the decks use, cut out of the library to keep parsing short."""
+    text = Path(CELL_LIBRARY).read_text()
+    found = {match.group(1): match.group(0)
+             for match in re.finditer(r"^\.subckt (\S+).*?^\.ends", text, re.M | re.S) if match.group(1) in names}
+    missing = set(names) - set(found)
+    if missing:
+        raise MeasureError(f"kit cells not found: {sorted(missing)}")
+    return "\n\n".join(found[name] for name in names) + "\n"
+
+
+def deck_head(title, vdd):
+    return f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include kit_cells.sp
+.option method=trap
+vdd vdd 0 {vdd}
+vss vss 0 0
+"""
+
+
+def bus(name, count, descending=True):
+    order = reversed(range(count)) if descending else range(count)
+    return " ".join(f"{name}{k}" for k in order)
+
+
+def code_levels(tap, fine, vdd):
+    if not (0 <= tap < TAPS and 0 <= fine < CODES):
+        raise ValueError(f"code out of range: tap {tap}, fine {fine}")
+    select = {f"sel{k}": vdd if k == tap else 0.0 for k in range(TAPS)}
+    bits = {f"f{k}": vdd if fine >> k & 1 else 0.0 for k in range(6)}
+    return {**select, **bits}
+
+
+def clock_source(name, node, vdd, delay_ns, period_ns, inverted=False):
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    width_ns = period_ns / 2 - 0.06
+    return f"v{name} {node} 0 pulse({low} {high} {delay_ns:.5f}n 60p 60p {width_ns:.5f}n {period_ns:.5f}n)"
+
+
+# Waveforms
+
+def read_wrdata(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing simulator output {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path.name} holds no waveform")
+    names = lines[0]
+    columns = [[] for _ in names]
+    for fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path.name} is truncated or garbled")
+        for column, field in zip(columns, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path.name} holds {field!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path.name} holds {field!r}")
+            column.append(value)
+    return dict(zip(names, columns))
+
+
+def crossings(time, values, level, rising=True):
+    found = []
+    for i in range(1, len(values)):
+        below, above = values[i - 1] < level, values[i] >= level
+        if rising and below and above or not rising and not below and not above:
+            fraction = (level - values[i - 1]) / (values[i] - values[i - 1])
+            found.append(time[i - 1] + fraction * (time[i] - time[i - 1]))
+    return found
+
+
+def delay_ps(time, start, end, level, edge=0):
+    """Delay from the input's rising edge number `edge` to the output's rising edge of the same number."""
+    if (start[0] < level) != (end[0] < level):
+        raise MeasureError("input and output start at different levels")
+    starts, ends = crossings(time, start, level), crossings(time, end, level)
+    if len(starts) <= edge or len(ends) <= edge:
+        raise MeasureError(f"edge {edge} missing: {len(starts)} input and {len(ends)} output rising edges")
+    if ends[edge] <= starts[edge]:
+        raise MeasureError("output edge comes before its input edge")
+    return (ends[edge] - starts[edge]) * 1e12

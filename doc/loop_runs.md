@@ -1,6 +1,6 @@
 # Transistor loop runs
 
-The loop run is the whole transistor deck of `model/macrostrobe.py` (function `run_transistor_loop`): every block of `cells/` on transistors at 800 MHz, sixteen sampler loads and the route on the strobe, and `dll_ctrl` in d_cosim under Icarus, started by `force` at the lock tap and 16 fine codes below the lock code. The first two runs below were made outside sign-off with the same deck, at tt (1.8 V, 25 °C, schematic), and a header and netlist written by hand in place of the ones that sign-off writes, for 600 ns. The last three are `make loop CORNER=tt` (`signoff sim` of the loop bench at tt, schematic), started from the model's lock code at tt less 16, and stopped 27 updates after the force; the bench now stops 29 updates after it (see the last section).
+The loop run is the whole transistor deck of `model/transistor_loop.py` (function `run_transistor_loop`): every block of `cells/` on transistors at 800 MHz, sixteen sampler loads and the route on the strobe, and `dll_ctrl` in d_cosim under Icarus, started by `force` at the lock tap and 16 fine codes below the lock code. The first two runs below were made outside sign-off with the same deck, at tt (1.8 V, 25 °C, schematic), and a header and netlist written by hand in place of the ones that sign-off writes, for 600 ns. The last three are `make loop CORNER=tt` (`signoff sim` of the loop bench at tt, schematic), started from the model's lock code at tt less 16, and stopped 27 updates after the force; the bench now stops 29 updates after it (see the last section).
 
 | Run | Blocks | Start | CPU | Result |
 |---|---|---|---|---|
@@ -37,3 +37,13 @@ XSPICE devices make ngspice cut the truncation-error tolerance trtol from 7 to 1
 ## Plots
 
 `doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from the xtrtol 7 run's log, and `doc/tuning_curves.png` by the same script from the segment tables, biased from the reference, that `make model` measured at tt.
+
+## The loop bench with three-cycle updates
+
+The logic now registers the word on ctl_clk and skips two words after a code change, so one update takes three logic cycles (30 ns at 800 MHz) instead of two. The bench stops 23 updates after the force: 16 for the climb, 4 for the two reversals that declare lock with room for the transistors to lock two codes further than the model, and 3 for the locked window in which the quarter-cycle error and power are taken. That is about 730 ns of simulated time. At the 2.6 CPU seconds a simulated nanosecond of the xtrtol 7 run it will take about 32 CPU minutes, against the budget of 20 and the limit of 30, so the run is expected to exceed both until the deck gets faster or the update shorter. The runs in the table above were all made with two-cycle updates.
+
+The bench no longer measures the model's whole tables. It takes the bias at the bring-up trims from the reference include (one operating point), the detector offset (eleven short runs), the segment delay at the fourteen walk points, and the full fine table only at the tap on which the walk's crossing sends the fine search (64 codes, and a second tap's 64 codes only when the vote at the upper tap's code 0 reads late). The model lock code is the first code at that tap that reads late after an early one, and the force starts 16 codes below it. The model's own run from the force uses those tables and the measured walk points for the reset codes before the force. Against the whole tables of the model bench (148 segment runs) this leaves 78 to 142, about half the block time, which has not been timed yet.
+
+The trims that the reference include finds are compiled into the harness as its reset trims, and the buffered trim lines inside the core get the same levels as `.ic`, so the reference runs at its bring-up current from the operating point. The run saves ib1 to ib5 and prints `bias_settle_ns`, the time after which every one of those node voltages stays within 1% of its value at the end of the run, and `force_ns`, the time of the forced codes in the logic's trace. The bench fails when the force comes first. Note that the harness still forces on fixed logic cycles, so the force does not wait on the bias by itself; the check only shows whether it came late enough. The harmonic check's outputs harm0 and harm1 now reach the harness through the input bridges, in the harness's own port order. At tt the power is printed as `power_analog_mw` (supply average over the locked window), `power_logic_mw` (the flow's power with the activity of the run's own dll_ctrl) and their sum `power_mw`; at ss and ff `power_mw` is the analog part alone.
+
+This form of the bench has not been run on transistors yet.

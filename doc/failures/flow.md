@@ -31,3 +31,13 @@ None.
 ## Walk with a point at fine 25
 
 After the walk got its extra point at (tap 0, fine 25), `python3 flow/run_flow.py` gave 0.488 ns of setup slack (slow corner, fast 3.14 ns), 0.239 ns of hold slack (fast corner) and no violations, with 1439 cells on 22,889 um2 of die and 3.72 mW at 100 MHz in the typical library.
+
+## Registered vote
+
+With the word's majority registered on the capture edge, nothing but the 8-bit count and compare lies between `word` and a flop, so the vote module and its `SYNTH_KEEP_MODULES` entry were removed and the conversion no longer keeps hierarchy. `harm` is asynchronous to ctl_clk and enters through two flops, so the constraints give it a false path instead of an input delay.
+
+**Power figure from ports alone.** The first power run read the tracking case's dump with OpenSTA's `read_vcd`, which annotated 60 of 3205 pins, exactly the ports. Every register output was left to the tool's default activity. Yosys keeps the RTL names on the register output nets, so `flow/activity.py` now counts each bit's toggles and time at 1 in the dump and sets that activity on the driver of the net of the same name (110 nets in the tracking case), and OpenSTA propagates from there through the logic. The same run first failed on its own report parser, which expected two numbers on the `vcd` line of `report_activity_annotation`, while the tool prints one.
+
+**Aliases read as bits of one vector.** Icarus gives one identifier code to every alias of a net (`vote_late` and `late`). The first version of the activity reader appended both names to that code as if they were two bits, so `vote_late` read no toggles. Each alias now gets the whole code's value. This was found on the tracking dump before any power figure was taken.
+
+**Dumps silenced by the runner.** cocotb's Icarus runner passes `-none` to vvp when waves are off, which also suppressed the `$dumpvars` of the dump module (`VCD info: dumping is suppressed`). The logic bench drops that flag for the activity run alone.

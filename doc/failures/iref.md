@@ -75,3 +75,41 @@ All figures are schematic. Rows marked signoff come from `signoff sim` at the co
 | ff, 1.71 V, 125 °C | 13.30 | 9 | 1.78 | 147 | 169.4 | local copy of the ff deck |
 
 Both rows are met at every corner and crossing, and the error is under the 2% aimed for. Without the start-up device xsu the bench fails iref_settling as it must: ib1 does not settle within the run at tt and at ss, and takes 1576 ns at ff (local copies). The current before trim still spans -29% (ss) to +38% (ff) about tt. At ss the top current code (63 of 48 units) reaches only 9.3 µA, because the spread of the pfet_01v8 to lvt threshold difference (about ±13% of current) adds to that of the resistor.
+
+## Whole segments as the bench's loads
+
+To make the load follow the cell, every output of the iref bench was first put on a whole segment with its input held low. Each op of the trim search then took about 5.5 s at tt, against 0.4 s with the fine stages alone, because the coarse line's devices go through every Newton iteration too. The bias input is part of the fine stage, so every output now drives a `seg_fine` instance with its input low at fine code 0, on a supply of its own so that power_uw stays the reference's.
+
+## Trap ringing in the fine stage's gate current
+
+With the meter at the fine stage's input, ib1 alternated by about ±7% from one time step to the next under trap, decaying over microseconds, while v(ib1) stood at 0.585 V. The ringing is in the current of the diode's and the 2:1 mirror's gate capacitance, which the meter now carries. settle_ns read the 2000 ns window at tt and ss. The bench now integrates with gear, and the same tt deck settles in 108 ns.
+
+## Slow operating points in the trim search
+
+Most ops of the reference take 400 to 480 Newton iterations. The direct iteration runs out at 100 and ngspice goes on to gmin stepping, whether the temperature moved by 5 °C or 0.1 °C, and a point of a dc temp sweep costs the same. None of a larger itl1 or itl2, noopiter, rshunt or KLU cut the CPU time by more than 12%. The bare core (xm1 to xm4 and the resistor, n-well from a source) converges in 12 iterations a point, so the cause lies in how the core meets the rest of the cell, and we have not found it. In a transient the same cell converges within 4 iterations a step.
+
+The 16 dc sweeps of the earlier TC search took about 55 s of CPU at ss on the reference and five diodes alone. The search in the bias include and in the iref bench now runs one op a point, 25 °C and both ends first, and drops a code as soon as its largest departure passes the best one so far. It picks the same code with the same error as the full sweep (ss: code 6 at 1.75156% both ways) in 66 to 165 ops instead of 544. The current search starts where code 16's current scales to the target and walks until it passes it, which takes 2 to 4 ops.
+
+The include's CPU time is still large in the decks that hold many devices, because every op solves the whole deck. All figures are from ngspice on the schematic, with the bench's own control block taken out where marked.
+
+| Deck | Corner | Ops | CPU of the include |
+|---|---|---|---|
+| reference and five fine-stage diodes, as the model's bias deck (local) | tt | 69 | 10.6 s |
+| reference and five fine-stage diodes, as the model's bias deck (local) | ss | 100 | 19.6 s |
+| reference and five fine-stage diodes, as the model's bias deck (local) | ff | 162 | 28.5 s |
+| segment bench at 125 °C, its own control block taken out (local copy of the signoff deck) | ss | 101 | 63.6 s |
+| mismatch bench, sample 1, its own control block taken out (local copy of a signoff deck) | tt | 66 | 699 s |
+
+A mismatch run of 30 samples would spend about 5.8 hours in the include alone, which CI cannot carry. That bench is not run with the searching include yet.
+
+## Bring-up trims
+
+The include and the iref bench pick the trims that bring-up would set. The TC code comes first, at current code 16, and the current code is then chosen at 25 °C as the one whose ib1 is nearest 9.798 µA, the typical corner's ib1 at the reset trims. The iref bench reports ib_ua and settle_ns at the reset trims, and trim_step_ns for a step of the current code from 16 to 17 while enabled. All figures are schematic, from `signoff sim` of the iref bench and of the segment bench at the corner named.
+
+| Corner | tc_code | tc_error_pct | trim_i_code | ib_ua, reset trims | settle_ns | trim_step_ns | power_uw |
+|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 °C | 8 | 1.75 | 16 | 9.80 | 108 | 11.7 | 133.9 |
+| ss, 1.71 V, 125 °C | 6 | 1.75 | 27 | 6.98 | 248 | 17.4 | 92.1 |
+| ff, 1.89 V, -40 °C | 10 | 1.67 | 8 | 13.57 | 185 | 8.0 | 192.8 |
+
+In the segment bench at ss the include picked the same codes (current 27, TC 6) at both temperature ends and gave ib1 of 9.62 µA at -40 °C and 9.80 µA at 125 °C. At ff the best TC code leads the next one by only 0.002 points (code 10 at 1.670%, code 9 at 1.672%), about twenty times the spread we saw between decks with different loads, so two decks may still pick different codes there. Without the start-up device xsu (local copy of the tt deck) the bench prints the 2000 ns window for settle_ns and fails iref_settling as it must. The fault was not run at ss and ff.

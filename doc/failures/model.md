@@ -28,3 +28,11 @@ These come from the blocks measured, not from the model, and are listed so the f
 ## The loop run's logic lines started at zero
 
 With the reset levels held by `.ic` on the buffered lines inside the core, the loop run at tt (`make loop`, run "lines held at the operating point" in `doc/loop_runs.md`) still saw the slave delay at code 0 grow from 217 to 361 ps within 50 ns, and took a false lock at codes 29 and 28 before climbing to 44 and 45 (the slave delay peaked at 590 ps at code 26 near 100 ns). A 40 ns probe of the same deck, saving the lines, showed why: `.ic` cannot hold the lines that the XSPICE bridges drive, so `en`, `tap0`, `ti4` and `tt3` sat at 0 V at the operating point, and the logic drove nothing until its first clock edge at 0.73 ns, because the harness declared its reset with an initialiser, which is no edge. The buffered enable and trims therefore fell to 0 V for about 0.7 ns after time zero, and the reference took more than 150 ns to recover: the fine stages' bias node moved from 0.586 V to 0.445 V by 39 ns. The harness now asserts reset in an initial block, which is an edge at time zero, so the reset values reach the lines within 0.1 ns; a 30 ns probe then held the slave delay at code 0 within 216 to 220 ps. The first register write now goes with the release of reset, which brings the force 10 ns earlier.
+
+## The slow corner stopped at the 150 MHz case
+
+At ss the longest master reached 6.6 ns, so 1.1 times it passed the 150 MHz period and the bench refused the below-range case before it ran any lock case (design review L9). The bench now takes both range rates from its own tables at each corner. Below the range it runs at the highest whole MHz whose period exceeds 1.1 times the longest master, and above the range at the lowest whole MHz whose period lies below the shortest master (tap 0, fine 0) by 5% or more. At tt that is 178 MHz and 1345 MHz (model bench, schematic). Above the range the run must end with the flag raised or locked at T, and a lock anywhere else fails the case; both range rates and the 46% and 54% duty cases at 800 MHz and above the range now run at every corner.
+
+## Words that held only the newest decisions
+
+The model used to fill each word with the eight decisions up to the ctl_clk fall, all taken on the codes of the moment. The detector's shift register and the divider's `load` make the word older than that. At a `load` rise the word register takes the latch as the retiming flop saw it at the receiver-clock falls two to nine input cycles back, and the latch holds the decision of the last master edge that had arrived by then. The driver now follows each input edge through the four segments on the codes that each segment holds when the edge enters it, so a word after a code change holds decisions on the old codes, on the new ones, and from an edge that crossed the change. The unit tests hold the two-cycle age, the duty of the receiver clock and a change inside one edge to known words. With this pipeline the logic bench's drift_slowdown_after_lock case fails (locked falls during the 12% slowdown at 533 MHz), and it fails the same way with words of the newest decisions, so the pipeline is not its cause.
