@@ -199,6 +199,7 @@ def deck():
         "* Edges from 1 ns before a ctl_clk fall to 1 ns before the next are judged",
         "* against that step, because the old code is inside its interval anyway.",
         "let worst = 0",
+        f"let pairworst = vector({len(PAIRS)}) * 0",
         "let steps = 0",
         "let j = 0",
         "while j < nedge",
@@ -220,11 +221,9 @@ def deck():
         "      let lo = steady_r[new]",
         "      let hi = steady_r[old]",
         "    end",
-        "    if del_r[j] - hi > worst",
-        "      let worst = del_r[j] - hi",
-        "    end",
-        "    if lo - del_r[j] > worst",
-        "      let worst = lo - del_r[j]",
+        "    let miss = del_r[j] - hi",
+        "    if lo - del_r[j] > miss",
+        "      let miss = lo - del_r[j]",
         "    end",
         "    let lo = steady_f[old]",
         "    let hi = steady_f[new]",
@@ -232,11 +231,18 @@ def deck():
         "      let lo = steady_f[new]",
         "      let hi = steady_f[old]",
         "    end",
-        "    if del_f[j] - hi > worst",
-        "      let worst = del_f[j] - hi",
+        "    if del_f[j] - hi > miss",
+        "      let miss = del_f[j] - hi",
         "    end",
-        "    if lo - del_f[j] > worst",
-        "      let worst = lo - del_f[j]",
+        "    if lo - del_f[j] > miss",
+        "      let miss = lo - del_f[j]",
+        "    end",
+        "    if miss > worst",
+        "      let worst = miss",
+        "    end",
+        f"    let pair = floor(kr / {len(PATTERN)})",
+        "    if miss > pairworst[pair]",
+        "      let pairworst[pair] = miss",
         "    end",
         "  end",
         "  let j = j + 1",
@@ -257,6 +263,10 @@ def deck():
         "let power_uw = power * 1e6",
     ]
     names = []
+    for index, (low, high) in enumerate(PAIRS):
+        name = f"outside_{low}_{high}_ps"
+        names.append(name)
+        lines.append(f"let {name} = pairworst[{index}] * 1e12")
     for low, high in PAIRS:
         for code in (low, high):
             name = f"delay{code}_ps"

@@ -76,17 +76,26 @@ let vm = level / 2
 * Lock codes of this sample. As the loop's walk does, the tap is the last one
 * whose fine code 0 puts the master's rising edge before 1250 ps, then the fine
 * code is halved down at that tap. Each probe is a short run that only asks
-* whether m4 has risen by then, so no measure can miss its crossing.
+* whether m4 has risen by then, so no measure can miss its crossing. The taps
+* are walked up from tap 1, because the typical corner locks at tap 0 or 1 and
+* a halving from tap 5 cost two more probes a sample.
 let lowtap = 0
-let hightap = 10
 let lowfine = 0
 let highfine = 64
+let tap = 1
+let fine = 0
+let walking = 1
 let count = 0
-while count < 10
-  if count < 4
-    let tap = floor((lowtap + hightap) / 2)
-    let fine = 0
-  else
+while count < 16
+  if walking
+    if tap > 9
+      let walking = 0
+    end
+  end
+  if walking = 0
+    if highfine - lowfine < 2
+      break
+    end
     let tap = lowtap
     let fine = floor((lowfine + highfine) / 2)
   end
@@ -111,11 +120,12 @@ while count < 10
   let probe = inrise + target
   meas tran atprobe find v(m4) at=$&probe
   let early = atprobe gt vm
-  if count < 4
+  if walking
     if early
       let lowtap = tap
+      let tap = tap + 1
     else
-      let hightap = tap
+      let walking = 0
     end
   else
     if early

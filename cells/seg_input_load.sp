@@ -1,13 +1,27 @@
 * seg_input_load: what a segment input presents, for the dummy loads on segment
-* four and on the slave. Inverter A of the fine stage is copied with RA as its
-* load. The tail is left out, so the Miller charge of xn1 is slightly above the
-* real input's, whose source sits on the starved node.
+* four and on the slave. Every gate of the fine stage on its input is copied:
+* the complement inverter, the true ramp's precharge and input devices, its
+* steering pfet and the complement sense node's helper. The tail is left out,
+* so the Miller charge of the input nfet is slightly above the real input's,
+* whose source sits on the tail.
 .subckt seg_input_load in vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-* load of the next stage
-xp3 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xn3 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cmid mid vss 0.5f
+
+* complement inverter
+xcompp comp in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+xcompn comp in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+ccomp comp vss 2f
+
+* true ramp
+xpre ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xin ramp in vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+xsteer steer in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+cramp ramp vss 1f
+csteer steer vss 1f
+* weak ties, so the nodes a copied gate leaves open have a level at the operating point
+rsteer steer vss 1meg
+
+* helper on the complement sense node
+xhelp sense in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+csense sense vss 1f
+rsense sense vdd 1meg
 .ends seg_input_load

@@ -8,7 +8,9 @@ Operation
 
 Each segment is a fine stage followed by a ten-cell NAND coarse line. The tap (0 to 9) turns the edge around further along the NAND line, and each tap adds two NAND delays. The 6-bit fine code switches binary-weighted legs of a current DAC off (code 0 is the shortest delay), and the DAC current starves one transition of each clock edge. The fine stage takes its current from a peaking current reference that is trimmed to be flat over temperature, so only the coarse cells drift and tracking absorbs it.
 
-A StrongARM bang-bang detector compares the master output with the next input edge through matched replicas. One decision an input cycle goes into an eight-bit shift register, and a word register hands eight decisions at a time to the logic, which runs on the input clock divided by eight. After reset the logic waits 64 logic cycles for the reference, loads the trims, walks the tap up from the minimum delay with the fine code at 50 (one third of the fine delay range) until the detector goes from early to late, then bisects the fine code. Tracking moves the fine code by one on a majority of eight decisions, and a tie holds it. Lock is declared after two reversals, and lost after four steps in one direction.
+A StrongARM bang-bang detector compares the master output with the next input edge through matched replicas. One decision an input cycle goes into an eight-bit shift register, and a word register hands eight decisions at a time to the logic, which runs on the input clock divided by eight. The logic registers the word's majority on its clock and skips the two words after each code change, so an update takes three logic cycles and every vote is taken on the codes in use.
+
+After reset the logic waits 64 logic cycles for the reference and loads the trims. A harmonic check then reads segment 2's spare replica output against the detector's reference, once on each edge, at the minimum-delay point. If the master already lies between one and two periods there, the flag is raised and the walk never starts, so the loop cannot lock at 2T. Otherwise the walk steps the tap up from the minimum delay with the fine code at 50 (one third of the fine delay range), with one extra point at fine 25 on tap 0, until the detector goes from early to late. One vote at (late tap, fine 0) then decides where the lock lands: if it reads early, the fine code is bisected between 0 and 50 at the late tap, where the steps are small; otherwise between 50 and 63 at the tap below. Tracking moves the fine code by one on a majority of eight decisions, and a tie holds it. Lock is declared after two reversals, and lost after four steps in one direction.
 
 Ports
 -----
@@ -31,6 +33,9 @@ Ports
    * - w0..w7
      - out
      - detector word, w0 newest, 1 = late
+   * - harm0, harm1
+     - out
+     - harmonic check, sampled on the rising and the falling edge of segment 2's replica output, 1 = master below one period
    * - en, ti0..ti4, tt0..tt3
      - in
      - reference enable, current trim and TC trim
@@ -88,7 +93,31 @@ Bring-up
 3. Read STATUS until ``locked`` is set. If ``out_of_range`` is set, the clock is outside the lock range or the trims are wrong.
 4. For bring-up or test, write TAP and FINE and then CTRL with force set to start tracking from those codes.
 
-The logic's own power comes from the flow's report at 100 MHz with the default activity (3.39 mW, typical library) and is not part of the loop's power figure, because the logic runs in d_cosim there.
+The trims are set once at test. The TC trim is the code whose ib1 departs least from its 25 C value at -40 and 125 C, and the current trim the code whose ib1 at 25 C is nearest 9.80 uA, the typical corner's current at the reset codes. Every bench that holds a segment makes the same search through its bias include, and the logic's reset values are then set to the codes it finds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current trim
+     - TC trim
+     - ib1 at the corner's temperature
+   * - tt, 25 C
+     - 16
+     - 8
+     - 9.80 uA
+   * - ss, 125 C
+     - 27
+     - 6
+     - 9.80 uA
+   * - ff, -40 C
+     - 8
+     - 10
+     - 9.80 uA
+
+The codes are from the bias include's search in the segment, model and loop benches (schematic).
+
+The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the loop run's own logic (a VCD of ``dll_ctrl`` in lock). It is part of the loop bench's ``power_mw``.
 
 Results
 -------

@@ -9,8 +9,7 @@ from pathlib import Path
 from loop_model import CODES, TAPS, MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CELL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
 FAILED_RUN = re.compile(r"^\s*error|simulation\(s\) aborted|doAnalyses|cannot|no such", re.IGNORECASE | re.MULTILINE)
 
@@ -30,7 +29,9 @@ def run_ngspice(run_dir, name, text):
 
 def kit_cells(names=KIT_CELLS):
     """The few kit standard cells that the decks use, cut out of the library to keep parsing short."""
-    text = Path(CELL_LIBRARY).read_text()
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is not set, so the kit's cell library cannot be found")
+    text = (Path(os.environ["PDK_ROOT"]) / CELL_LIBRARY).read_text()
     found = {match.group(1): match.group(0)
              for match in re.finditer(r"^\.subckt (\S+).*?^\.ends", text, re.M | re.S) if match.group(1) in names}
     missing = set(names) - set(found)

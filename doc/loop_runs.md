@@ -38,12 +38,27 @@ XSPICE devices make ngspice cut the truncation-error tolerance trtol from 7 to 1
 
 `doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from the xtrtol 7 run's log, and `doc/tuning_curves.png` by the same script from the segment tables, biased from the reference, that `make model` measured at tt.
 
-## The loop bench with three-cycle updates
+## Whole approach with three-cycle updates
 
-The logic now registers the word on ctl_clk and skips two words after a code change, so one update takes three logic cycles (30 ns at 800 MHz) instead of two. The bench stops 23 updates after the force: 16 for the climb, 4 for the two reversals that declare lock with room for the transistors to lock two codes further than the model, and 3 for the locked window in which the quarter-cycle error and power are taken. That is about 730 ns of simulated time. At the 2.6 CPU seconds a simulated nanosecond of the xtrtol 7 run it will take about 32 CPU minutes, against the budget of 20 and the limit of 30, so the run is expected to exceed both until the deck gets faster or the update shorter. The runs in the table above were all made with two-cycle updates.
+The logic now registers the word on ctl_clk and skips two words after each code change, so one update takes three logic cycles (30 ns at 800 MHz) instead of two, and the whole approach from 16 codes below the lock runs 23 updates after the force, about 730 ns. These runs were made with `signoff sim` of the loop bench in that form, one corner each, before the fine stage with true and complement ramps landed (schematic, reference trims from the bias include's search).
 
-The bench no longer measures the model's whole tables. It takes the bias at the bring-up trims from the reference include (one operating point), the detector offset (eleven short runs), the segment delay at the fourteen walk points, and the full fine table only at the tap on which the walk's crossing sends the fine search (64 codes, and a second tap's 64 codes only when the vote at the upper tap's code 0 reads late). The model lock code is the first code at that tap that reads late after an early one, and the force starts 16 codes below it. The model's own run from the force uses those tables and the measured walk points for the reset codes before the force. Against the whole tables of the model bench (148 segment runs) this leaves 78 to 142, about half the block time, which has not been timed yet.
+| Corner | Trims (current, TC) | Lock code, model | Result | Transistor run CPU | Bench CPU |
+|---|---|---|---|---|---|
+| tt | 16, 8 | tap 0, fine 47 | locked from 580.7 ns, held to the end; agreement 0%, lock codes equal; quarter error 30.1 ps (falling edge); power 9.34 mW analog plus 1.32 mW logic | 55.0 min | 69.8 min |
+| ss | 27, 6 | tap 0, fine 41 | locked from 621.0 ns, held; agreement 0%, lock codes one apart; quarter error 44.1 ps; power 8.91 mW analog | 50.4 min | 60.3 min |
+| ff | 8, 10 | tap 0, fine 50 | no lock: the code climbed from 34 to 35, took a false lock, fell and climbed again; `bias_settle_ns` 705, so the reference had not settled when the force came | 55.1 min | 70.2 min |
 
-The trims that the reference include finds are compiled into the harness as its reset trims, and the buffered trim lines inside the core get the same levels as `.ic`, so the reference runs at its bring-up current from the operating point. The run saves ib1 to ib5 and prints `bias_settle_ns`, the time after which every one of those node voltages stays within 1% of its value at the end of the run, and `force_ns`, the time of the forced codes in the logic's trace. The bench fails when the force comes first. Note that the harness still forces on fixed logic cycles, so the force does not wait on the bias by itself; the check only shows whether it came late enough. The harmonic check's outputs harm0 and harm1 now reach the harness through the input bridges, in the harness's own port order. At tt the power is printed as `power_analog_mw` (supply average over the locked window), `power_logic_mw` (the flow's power with the activity of the run's own dll_ctrl) and their sum `power_mw`; at ss and ff `power_mw` is the analog part alone.
+The transistor run alone took 50 to 55 CPU minutes a corner against the specification's 30, so the loop bench now uses the specification's two-run form (next section). The slowdown against the 25.5 minutes of the xtrtol 7 run comes from the larger deck: the coarse cells now carry a dummy turn-around input and a static thermometer chain, and a 40 ns probe of the deck at tt gave 172 s of analysis (4.3 s a simulated nanosecond) and 136 s of subcircuit and parameter expansion.
 
-This form of the bench has not been run on transistors yet.
+At ff the deck's operating point puts every ib line at 0.92 V, against about 0.55 V once the reference has settled, and the lines then wander between 0.54 and 0.62 V for the whole run. The bias include's deck at the same corner and trims settles at 9.80 uA, and the iref bench at ff settles from enable in 185 ns, so the fault lies in how the loop deck's operating point is found (the `.ic` lines on the buffered trims and enable, with the bridges at their undefined level). `.nodeset` on the reference's nodes at their typical values did not move it (0.912 V in a 3 ns probe). This is open and recorded in `doc/failures/model.md`.
+
+## Two-run form
+
+The specification lets two runs stand in for the closed loop when it takes over 30 minutes a corner. The loop bench runs both at every corner and names its figures after them.
+
+| Run | What runs | Figures |
+|---|---|---|
+| approach | the edge-by-edge model with the logic in Icarus, from the force 16 codes below the model's lock code for as long as the whole transistor run was (23 updates) | `approach_locked`: the codes turn and stay within one code of the lock code |
+| hold | the whole transistor deck with the logic in d_cosim, forced to the model's lock code, for 3.5 updates after the force, and the model from the same force for the same time | `hold_locked` (the logic declares lock from its own two reversals and holds it), `agreement_pct` (largest code difference between the two runs as a share of the approach's 16 codes), `lock_code_difference` (over the last two logic cycles), `quarter_error_ps` on both slave edges and `power_mw`, both from one update after the force to the end |
+
+`locked` is 1 when both runs hold lock. At tt, before the new fine stage, the hold run locked from 130.7 ns with agreement 0%, equal codes, a quarter error of 30.4 ps and 10.74 mW (9.33 analog, 1.41 logic), in 12.6 CPU minutes for the transistor run and 26.5 for the bench, of which about 5 minutes are the flow's power run at tt.

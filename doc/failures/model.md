@@ -36,3 +36,7 @@ At ss the longest master reached 6.6 ns, so 1.1 times it passed the 150 MHz peri
 ## Words that held only the newest decisions
 
 The model used to fill each word with the eight decisions up to the ctl_clk fall, all taken on the codes of the moment. The detector's shift register and the divider's `load` make the word older than that. At a `load` rise the word register takes the latch as the retiming flop saw it at the receiver-clock falls two to nine input cycles back, and the latch holds the decision of the last master edge that had arrived by then. The driver now follows each input edge through the four segments on the codes that each segment holds when the edge enters it, so a word after a code change holds decisions on the old codes, on the new ones, and from an edge that crossed the change. The unit tests hold the two-cycle age, the duty of the receiver clock and a change inside one edge to known words. With this pipeline the logic bench's drift_slowdown_after_lock case fails (locked falls during the 12% slowdown at 533 MHz), and it fails the same way with words of the newest decisions, so the pipeline is not its cause.
+
+## The fast corner's loop deck starts with the reference off its operating point
+
+In the whole-approach run at ff (1.89 V, -40 °C, trims 8 and 10 from the bias include, schematic) every ib line sat at 0.92 V at the operating point and wandered between 0.54 and 0.62 V through the 730 ns run, so the bench reported the bias settled only at 705 ns, after the force, and the loop did not lock. The same reference settles at 9.80 uA in the bias include's deck at that corner, and from enable in 185 ns in the iref bench. A 3 ns probe of the loop deck with `.nodeset` on the reference's nodes and outputs at their typical values still started at 0.912 V, so the guess is not the cause. The operating point of the loop deck differs from the bench decks in its `.ic` lines on the buffered trims and enable and in the bridges' undefined level on the logic's lines. Not mended yet.

@@ -110,3 +110,74 @@ Most of the power is the steering. Both tails carry their current at all times (
 ## Bench supply
 
 The segment and mismatch decks set `.param vdd=1.8` themselves. Both lines are gone, so the cell supply is the corner's own. The segment figures at ss did not move when the line was removed (250.9 ps at -40 °C and 247.1 ps at 125 °C, before and after), because the corner's value is also set after the deck's own line.
+
+## Fine stage with true and complement ramps
+
+The stage now gives both input edges the same starved transition. A rising input discharges `rampt` and a falling input, through one inverter (`comp`), discharges `rampc`. The two ramp circuits are identical: a precharge pfet, an input nfet, an nfet_01v8_lvt tail on the code current and a steering pfet that carries the tail current while the ramp is idle. Each ramp ends on the threshold of its own sense inverter, and both sense inverters carry the same load. The output is recombined from the two paths. Its pull-up pfet is driven from the true path through one more inverter (`gate`), and its pull-down nfet straight from `sensec`. A helper nfet on each sense node, driven by the opposite input phase, turns one output device off before the other turns on, so `out` floats for the length of a ramp and neither output edge depends on the ramp's slope.
+
+The code DAC is kept, with a unit of 2 µA instead of 4 µA, and the `vpn` branch of the old pull-up tail is gone. An off leg now goes through a pfet on the inverted bit to a dump diode (`dump`) instead of through an nfet to vss, so a leg's drain sits at the same level on and off. Each tail takes its bias through its own res_high_po and MOS capacitor low-pass (`vnt`, `vnc`).
+
+Every figure below is schematic. "Probe" is a deck of the segment bench's source, loads and reference bias with a few points, run with plain ngspice, and "code-step probe" is the code-step bench's own deck run the same way. Both use the bench's time step (20 ps at most) unless a step is named.
+
+### Attempts
+
+| Attempt | Run | Figure | Cause and next step |
+|---|---|---|---|
+| 1. Both tails on the shared `vn`, tail 3.6 to 14 µm | Probe, ss, 125 °C, tap 0 | Tail 9 µm: worse edge 221 ps at code 0, rise minus fall −10.6, +9.9 and +23.7 ps at codes 0, 50 and 63 | Each tail re-enters saturation at the opposite edge and its kick on `vn` lands during the other path's ramp. A 10 pF ideal capacitor on `vn`, as a diagnosis only, gave −10.6, −1.0 and −0.9 ps. |
+| 2. A filtered copy of `vn` for each tail | Probe, ss, 125 °C | −11.3, −1.9, −1.4 ps | The code dependence went. The fall was slower by a constant 11 ps. |
+| 3. Output interlock by a NAND on the pull-up gate and a series nfet on `comp` in the pull-down | Probe, ss, 125 °C | −8.1, −8.5, −4.7 ps, worse edge 235 ps | Flatter but 15 ps slower, and the series nfet loaded `comp`. |
+| 4. Larger pull-down nfet | Probe, ss, 125 °C | +0.7 to −10.7 ps over the code | The sense node of the complement path then carried more load than the true one. A twin pfet load on `sensec` made it flat (−18.6 to −20.8 ps). |
+| 5. Sense stages as NOR gates with the opposite input | Probe, ss, 125 °C | Worse edge 253 ps, −14 to −28 ps | The series pfets slow both paths. |
+| 6. Helper nfets on the sense nodes, plain output devices | Probe, ss, 125 °C | Worse edge 227 ps, −15 to −20 ps | Kept. The offset is set by the pull-up width (about 11 ps a micron) and the code dependence by the `comp` inverter: with a 4 µm pfet rise minus fall moved by 9 ps from code 0 to 63, with 2.5 µm by 2.5 ps. |
+| 7. Candidate with steering pfets of 1.5 µm | Segment bench, ss | Worse edge 212.6 and 217.5 ps (−40 and 125 °C), fine span 4.85 and 3.57, rise minus fall 8.8 and −5.2 ps, lock step 16.0 and 9.8 ps | The steering pfet could not carry the code-0 tail current, the tail dropped into triode while idle and codes 0 to 16 gave nearly one delay (codes 15 and 16 both 170.8 ps in the code-step bench at tt). |
+| 8. The same on the code-step bench | Code-step bench, tt | 12.2 ps | The nfet isolation of attempt 2 had a time constant of several nanoseconds, which filtered the DAC's leg charge. |
+| 9. Steering pfets of 3 µm, isolation by 3.4 kΩ of res_high_po | Code-step probe, tt | 32.4 ps | Codes 0 to 31 now spread properly, but the shorter low-pass lets the leg charge through. |
+| 10. Isolation by 13.5 kΩ, with and without the dump diode | Code-step probe, tt; probe, ss | 16.0 ps without, 10.9 ps with the dump (40 to 41: 1.2, 44 to 45: 1.1, 15 to 16: 1.7, 31 to 32: 10.9). Rise minus fall −12.8 and −14.6 ps at code 63 | The long time constant keeps the kick of the previous edge on the tail's gate, so rise minus fall follows the code again. |
+| 11. 3.4 kΩ with the dump, dump diode 4, 3, 2.4 and 1.6 µm | Code-step probe, tt | 20.1, 17.6, 15.4 and 11.5 ps, all at 31 to 32 | The dump matches `vn` near the carry only when the diode is small. |
+| 12. Dump switches as wide as the leg switches (0.42 to 6.72 µm), dump diode 1.6 µm | Code-step probe, tt | 6.8 ps (40 to 41: 2.4, 44 to 45: 0.33, 15 to 16: 2.3, 31 to 32: 6.8) | Narrower dumps load `f5` less, so bit 5 switches with the others. |
+| 13. Attempt 12 in the segment bench | Segment bench, tt and ss | Worse edge 233.1 ps at ss, 125 °C. `monotonic` 0 at tt, −40 °C: tap 9, codes 31 and 32 gave 825.2 and 824.1 ps | The fine stage's own output rose by 0.9 ps there (probe). At 20 ps steps the coarse line adds timing noise of a few picoseconds at tap 9, which is larger than the fine step at code 31. |
+| 14. Input nfets of 3 µm, `comp` inverter 3 and 1.4 µm | Segment bench, ss, tt and ff; code-step bench, tt and ss | Worse edge 216.1 and 230.2 ps at ss. Code step 7.5 ps at tt, 5.9 ps at ss (40 to 41: 2.9 and 4.0 ps) | Larger steps at the middle codes. An operating point of the stage alone showed the nfet_01v8_lvt dumps failing at ss: with about 0.8 V of gate drive above a dump near 0.9 V, off drains rose to 1.5 to 1.6 V and their legs left saturation. |
+| 15. Dumps as pfets on the inverted bits, each as wide as the leg's own switch, inverters with a weak pull-up | Code-step probe, tt; operating point | 3.9 ps (40 to 41: 0.37, 44 to 45: 0.31, 15 to 16: 1.1, 31 to 32: 3.9); 4.2 ps with a 2.4 µm dump diode. Every leg drain sits at 1.0 to 1.25 V, on or off, at tt and both ss ends | Kept. Steady delays do not change, so the segment bench gives the figures of attempt 14 to within 0.05 ps. |
+| 16. Fixed leg of 8 units instead of 9 | Probe with the reference trimmed to its bring-up current (about 9.7 µA at ss), then the segment and code-step benches | Attempt 15 with the trimmed reference: worse edge 219.3 and 209.4 ps at ss, 125 and −40 °C, but a fine range of only 281 ps at tap 0 against a 93.8 ps coarse step at 125 °C, 3.0 steps | A stronger bias shortens the ramps. One unit less in the fixed leg widens the range by about a tenth and moves the curve by one code, with 1.4% less current at code 0. Kept. |
+
+The time step matters at this resolution. The probe at tt, −40 °C with a 4 ps step instead of 20 ps moved tap 9 by 17 ps (903.6 to 886.6 ps at code 49), gave a step of 7.4 ps from code 49 to 50 at both taps where the 20 ps step gave 0.0 at tap 9 and 3.7 ps at tap 0, and gave rise minus fall of −3.0 ps at tap 9 where the 20 ps step gave −3.1 and −10.2 ps at codes 49 and 50. So the segment bench's step figures and rise minus fall at tap 9 carry a few picoseconds of numerical error, and the bench needs a finer step before the ±3 ps budget can be judged.
+
+### Segment bench with attempt 16
+
+Schematic, `signoff sim signoff/macrostrobe.toml segment` at each corner (runs seg-ss-5, seg-tt-5 and seg-ff-5), reference at its reset trims. Rise minus fall is the signed figure of largest magnitude over taps 0 and 9 at codes 0, 50 and 63.
+
+| Corner, temperature | delay_min_ps | delay_max_ps | fine_span_steps | edge_skew_signed_ps | lock_step_max_ps | ib_ua | monotonic |
+|---|---|---|---|---|---|---|---|
+| ss, −40 °C | 216.7 | 1548.0 | 6.15 | +10.5 | 13.9 | 6.90 | 1 |
+| ss, 125 °C | 230.9 | 1498.8 | 4.55 | −5.4 | 10.6 | 6.98 | 1 |
+| tt, −40 °C | 169.7 | 1169.8 | 5.54 | −10.6 | 17.0 | 9.63 | 1 |
+| tt, 125 °C | 185.7 | 1189.2 | 4.23 | −5.0 | 6.5 | 9.68 | 1 |
+| ff, −40 °C | 138.8 | 927.7 | 4.75 | −7.7 | 6.3 | 13.57 | 1 |
+| ff, 125 °C | 154.4 | 969.7 | 3.78 | −3.8 | 6.9 | 13.56 | 1 |
+
+The stage it replaces gave 298.7 and 283.6 ps, rise minus fall of −44.5 and +54.3 ps and lock steps of 18.9 and 12.8 ps at ss in the same bench (run seg-ss-0). Attempt 15 gave the same figures within 1 ps, except for a narrower range (spans of 5.44 and 4.07 at ss) and lock steps of 14.1 and 8.5 ps at ss and 7.2 ps at tt, −40 °C (runs seg-ss-4, seg-tt-4, seg-ff-4). With a 4 ps step (probe of attempt 14, whose steady delays equal attempt 15's, taps 0 and 9, codes 0, 50 and 63) rise minus fall spans +0.9 to +5.8 ps at ss, −40 °C and −3.9 to +2.1 ps at tt, −40 °C, where the bench's 20 ps step gives +9.9 and −10.2 ps.
+
+The code-step bench now prints the worst figure of each pair as well.
+
+| Run | outside_ps | 40 to 41 | 44 to 45 | 15 to 16 | 31 to 32 |
+|---|---|---|---|---|---|
+| Code-step bench, tt, attempt 15 (cs-tt-4) | 3.90 | 0.37 | 0.31 | 1.10 | 3.90 |
+| Code-step bench, ss, attempt 15 (cs-ss-4) | 4.00 | 0.21 | 0.32 | 1.80 | 4.00 |
+| Code-step bench, tt, attempt 16 (cs-tt-5) | 4.00 | 0.30 | 0.27 | 1.20 | 4.00 |
+| Code-step bench, ss, attempt 16 (cs-ss-5) | 4.30 | 0.19 | 0.59 | 2.00 | 4.30 |
+
+The stage draws 359 µA from the supply at code 45, 644 µA at code 0 and 221 µA at code 63 at tt (operating point of the stage alone on a 10 µA bias, the bias itself excluded), against 521, 830 and 381 µA for the stage it replaces. One tail is always steered, and at code 0 it carries 3.5 times the 142 µA of the DAC.
+
+### Still missed
+
+| Quantity | Target | Attempt 16 | Run |
+|---|---|---|---|
+| Rise minus fall, taps 0 and 9 | ±3 ps | −10.6 to +10.5 ps (20 ps step), −3.9 to +5.8 ps (4 ps step, ss and tt at −40 °C) | segment bench; probe |
+| Minimum delay at ss, worse edge | 220 ps on the schematic | 216.7 ps (−40 °C), 230.9 ps (125 °C) at reset trims; 219.3 ps at 125 °C with the trimmed reference (attempt 15, probe) | segment bench, ss; probe |
+| Edge outside the old and new codes' delays | 1 ps | 4.0 ps at tt and 4.3 ps at ss, at the 31 to 32 carry; 1.2 and 2.0 ps at 15 to 16. The LSB steps at 40 to 41 and 44 to 45 are within 0.6 ps | code-step bench, tt and ss |
+| Lock step | 8 ps | 13.9 and 10.6 ps at ss, 17.0 ps at tt, −40 °C (tap 9; 11.9 ps at tap 0). With a 4 ps step the tt, −40 °C step is 8.0 ps at both taps | segment bench, ss and tt; probe |
+| Power of five segments | 2.8 mW in all | 3.2 mW for the five fine stages alone at code 45 (0.36 mA each at tt) | operating point |
+
+The coarse line's own rise minus fall differs between tap 0 and tap 9 by up to 8 ps (tt, −40 °C, in the coarse-line failure notes under Rise minus fall in the coarse line), so the fine stage alone cannot bring both taps within ±3 ps. The largest legs still move some charge onto `vn` at the carries, through the gate charge of their switches and the short overlap of the two switches of a leg, and the dump diode matches `vn` only near a few codes. Dummy switches on `vn` and a dump regulated to `vn` are the next steps. Cascoded legs would need headroom that the pfet legs do not have, because `vn` sits near 1 V at ss and code 0. Lowering `vn` means wider tails, which load the ramps. The steering costs the most current, so a smaller ramp node (the sense inverters are 3 and 1.5 µm) is where the current can come down.
+
+The input of the stage now presents 7.5 µm of pfet and 5.4 µm of nfet_01v8_lvt gate (comp, precharge, input nfet, steering pfet and the complement helper), where `seg_input_load` copies the old 6.5 µm and 2 µm. Each bit now drives its `vn` switch and a small inverter (0.42/0.5 µm pfet, 0.84 µm nfet) instead of its `vn` switch and a 0.42 µm nfet, so the code register's load is nearly unchanged.
