@@ -50,8 +50,28 @@ def parse_bias(log):
     return bias
 
 
-def bias_lines(segment_on_ib1):
-    lines = [f".include {BIAS_INCLUDE}"]
+def fixed_bias(trims):
+    """The reference at given trims, echoed as the bias include echoes its own.
+
+    Decks after the bias deck take its trims from here rather than searching
+    again, because at ff two TC codes lie within 0.01% and decks with other
+    loads on the outputs chose different ones.
+    """
+    levels = {f"ti{k}": trims["trim_i_code"] >> k & 1 for k in range(5)}
+    levels.update({f"tt{k}": trims["trim_tc_code"] >> k & 1 for k in range(4)})
+    nodesets = [line for line in BIAS_INCLUDE.read_text().splitlines() if line.startswith(".nodeset")]
+    lines = ["xbias_iref bias_en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 bias_ib1 ib2 ib3 ib4 ib5 vdd 0 iref",
+             "vbias_en bias_en 0 dc {vdd}"]
+    lines += [f"v{name} {name} 0 dc {{vdd*{bit}}}" for name, bit in levels.items()]
+    lines += ["vbias_ib1 bias_ib1 ib1 dc 0", *nodesets, ".control", "set num_threads=1", "op",
+              "let bias_ib_ua = i(vbias_ib1) * 1e6",
+              f'echo "trim_i_code = {trims["trim_i_code"]}"', f'echo "trim_tc_code = {trims["trim_tc_code"]}"',
+              'echo "ib_ua = $&bias_ib_ua"', "destroy all", ".endc"]
+    return "\n".join(lines)
+
+
+def bias_lines(segment_on_ib1, trims=None):
+    lines = [f".include {BIAS_INCLUDE}" if trims is None else fixed_bias(trims)]
     loaded = range(2, 6) if segment_on_ib1 else range(1, 6)
     lines += [f"xibload{k} ib{k} ib{k} vss vss {FINE_STAGE_DIODE}" for k in loaded]
     return "\n".join(lines)
@@ -65,7 +85,7 @@ def measure_bias(run_dir, vdd):
 
 # Segment delay
 
-def segment_deck(runs, vdd, prefix):
+def segment_deck(runs, vdd, prefix, trims=None):
     period_ns = 1e3 / SEGMENT_RATE_MHZ
     ports = " ".join(f"sel{k}" for k in range(TAPS)) + " " + " ".join(f"f{k}" for k in range(6))
     lines = [deck_head("* macrostrobe segment delay", vdd)]
@@ -81,7 +101,7 @@ xnext out vdd vss seg_input_load
 xrep out rep_out vdd vss rep
 
 * reference at the bring-up trims, the other outputs on fine-stage diodes
-{bias_lines(segment_on_ib1=True)}
+{bias_lines(segment_on_ib1=True, trims=trims)}
 """)
     lines.append("* codes")
     for port, level in code_levels(*runs[0], vdd).items():
@@ -101,7 +121,7 @@ xrep out rep_out vdd vss rep
 def measure_codes(run_dir, vdd, runs, name, bias):
     """Segment delay at each (tap, fine), in one deck biased as the bias include sets it."""
     runs = list(dict.fromkeys(runs))
-    log = run_ngspice(run_dir, name, segment_deck(runs, vdd, name))
+    log = run_ngspice(run_dir, name, segment_deck(runs, vdd, name, trims=bias))
     trims = parse_bias(log)
     if (trims["trim_i_code"], trims["trim_tc_code"]) != (bias["trim_i_code"], bias["trim_tc_code"]):
         raise MeasureError(f"deck {name} biased at trims {trims}, the bias deck at {bias}")

@@ -34,6 +34,11 @@ def walk_points():
     return points
 
 
+def fine_monotonic(fine_ps):
+    """1 when every measured fine table rises with the code, as the fine search's halving needs."""
+    return int(all(later > earlier for curve in fine_ps.values() for earlier, later in zip(curve, curve[1:])))
+
+
 def check_tables(tap_ps, fine_ps, required_taps=FINE_TAPS):
     if len(tap_ps) != TAPS:
         raise MeasureError(f"tap table has {len(tap_ps)} entries, not {TAPS}")

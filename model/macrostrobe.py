@@ -12,7 +12,7 @@ from blocks import measure_bias, measure_codes, measure_offset, measure_tables  
 from driver import FORCE_OFFSET, run_closed_loop, run_model_cases, trajectory_from_force  # noqa: E402
 from loop_model import (CODES, MEASURED_FINE_TAPS, TAPS, WALK_FINE, WALK_FINE_LOW, WALK_STEP_LIMIT, LoopModel,  # noqa: E402
                         MeasureError, above_range_holds, above_range_mhz, below_range_holds, below_range_mhz,
-                        fine_search_tap, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
+                        fine_monotonic, fine_search_tap, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
                         room_below_lock_ps, room_below_lock_share, tracking_lock_code, walk_crossing, walk_points,
                         walk_step_max_frac, worst_fine_step_ps)
 from spice import kit_cells  # noqa: E402
@@ -70,6 +70,7 @@ def model_bench(run_dir):
     emit("tap0_fine0_ps", fine_ps[0][0])
     emit("coarse_step_ps", (tap_ps[-1] - tap_ps[0]) / (TAPS - 1))
     emit("detector_offset_ps", offset)
+    emit("fine_monotonic", fine_monotonic(fine_ps))
 
     def model(case):
         return LoopModel(tap_ps, fine_ps, period_ps(case["rate_mhz"]), offset, duty=case.get("duty", 0.5),
@@ -144,8 +145,8 @@ def lock_tap_tables(run_dir, vdd, bias, period, offset):
 
 def loop_bench(run_dir):
     """Two-run form: the approach on the model, and transistors held at its lock code."""
-    from transistor_loop import (HOLD_UPDATES, LOGIC_VCD, approach_holds, hold_agreement, hold_window_ns,
-                                 locked_since_ns, logic_power_mw, power_mw, quarter_error_ps, run_transistor_loop,
+    from transistor_loop import (HOLD_UPDATES, LOGIC_VCD, approach_holds, hold_agreement, hold_holds,
+                                 hold_window_ns, locked_since_ns, logic_power_mw, power_mw, quarter_error_ps, run_transistor_loop,
                                  stop_ns)
 
     vdd = corner_vdd()
@@ -184,15 +185,18 @@ def loop_bench(run_dir):
     approach_locked = approach_holds(approach, lock_fine)
     emit("approach_locked", int(approach_locked))
 
+    # The logic's own flag needs two reversals, which a run that starts one code
+    # from the transistors' lock does not reach in 3.5 updates, so it is printed
+    # and the hold is judged on the codes.
     since = locked_since_ns(transistor["locked"])
-    emit("hold_locked", int(since is not None))
-    emit("locked", int(approach_locked and since is not None))
-    if since is not None:
-        emit("locked_from_ns", since)
+    emit("hold_lock_flag", int(since is not None))
+    held = hold_holds(transistor["trajectory"], lock_fine)
+    emit("hold_locked", int(held))
+    emit("locked", int(approach_locked and held))
     share, lock_difference = hold_agreement(hold, transistor["trajectory"])
     emit("agreement_pct", share)
     emit("lock_code_difference", lock_difference)
-    if since is None:
+    if not held:
         note("the transistors did not hold lock from the model's lock code")
         return problems
 

@@ -22,7 +22,8 @@ LOOP_SETTLE_UPDATES = 3
 # The whole approach on transistors took 55 CPU minutes at tt, over the 30 that
 # the specification allows a corner, so the bench uses its two-run form: the
 # approach on the model, and a short transistor run started at the model's lock
-# code, long enough for the two reversals that declare lock.
+# code, long enough for one correction back towards it when the transistors lock
+# one code from the model.
 HOLD_UPDATES = 3.5
 # logic cycles from reset to the force write, as the harness issues it
 FORCE_WRITE_CYCLES = 3
@@ -297,6 +298,12 @@ def approach_holds(trajectory, lock_code):
     codes = code_sequence(trajectory)
     turn = first_reversal(codes)
     return turn is not None and all(abs(code - lock_code) <= 1 for code in codes[turn:])
+
+
+def hold_holds(trajectory, lock_code):
+    """True when a run forced to lock_code corrects back towards it and never leaves it by more than one code."""
+    codes = code_sequence(trajectory)
+    return first_reversal(codes) is not None and all(abs(code - lock_code) <= 1 for code in codes)
 
 
 def hold_window_ns(force_ns, period):

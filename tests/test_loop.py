@@ -274,3 +274,14 @@ def test_approach_without_turn_or_drifting_away_fails():
 
 def test_hold_window_one_update_after_force():
     assert tl.hold_window_ns(40.0, 1250.0) == pytest.approx(70.0)
+
+
+def test_hold_holds_with_a_correction_within_one_code():
+    assert tl.hold_holds(per_cycle([35, 35, 35, 36, 36, 36, 35, 35, 35, 34]), 35)
+    assert tl.hold_holds(per_cycle([35, 34, 34, 35]), 35)
+
+
+def test_hold_fails_without_correction_or_two_codes_away():
+    assert not tl.hold_holds(per_cycle([35, 36, 37, 36]), 35)
+    assert not tl.hold_holds(per_cycle([35, 36, 36, 36]), 35)
+    assert not tl.hold_holds(per_cycle([35, 34, 33, 32]), 35)

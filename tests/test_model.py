@@ -480,3 +480,25 @@ def test_harm_input_packs_h0_in_bit_zero():
     pipeline = constant_master_model(1160.0, 0.46)
     assert pipeline.harm(5) == 0b10
     assert constant_master_model(1160.0, 0.54).harm(5) == 0b01
+
+
+def test_fixed_bias_sets_the_trim_bits_and_echoes_them():
+    text = blocks.fixed_bias({"trim_i_code": 27, "trim_tc_code": 6, "ib_ua": 9.8})
+    levels = dict(line.split()[1:5:3] for line in text.splitlines() if line.startswith(("vti", "vtt")))
+    assert levels == {"ti0": "{vdd*1}", "ti1": "{vdd*1}", "ti2": "{vdd*0}", "ti3": "{vdd*1}", "ti4": "{vdd*1}",
+                      "tt0": "{vdd*0}", "tt1": "{vdd*1}", "tt2": "{vdd*1}", "tt3": "{vdd*0}"}
+    echoed = blocks.parse_bias(text.replace("$&bias_ib_ua", "9.8").replace('echo "', "").replace('"', ""))
+    assert (echoed["trim_i_code"], echoed["trim_tc_code"]) == (27, 6)
+
+
+def test_fine_monotonic_catches_a_fall_at_the_carry():
+    rising = [100.0 + 3 * fine for fine in range(lm.CODES)]
+    fallen = list(rising)
+    fallen[32] = fallen[31] - 50.0
+    assert lm.fine_monotonic({0: rising}) == 1
+    assert lm.fine_monotonic({0: fallen}) == 0
+    assert lm.fine_monotonic({0: rising, 9: fallen}) == 0
+    assert lm.fine_monotonic({9: fallen, 0: rising}) == 0
+    flat = list(rising)
+    flat[10] = flat[9]
+    assert lm.fine_monotonic({0: flat}) == 0
