@@ -122,4 +122,4 @@ The logic's power is OpenSTA's ``report_power`` on the routed logic at the typic
 Results
 -------
 
-The README holds the results table, with every row's limit, figure, run and status. Area is not known yet, because no block is drawn. The logic takes 22,889 um2 of die (11,076 um2 of cells) in the flow's sky130hd run.
+The README holds the results table, with every row's limit, figure, run and status. Area is not known yet, because no analog block is drawn. The logic takes 16,198 um2 of die (7,926 um2 in 868 cells) in the flow's sky130hd run.

@@ -27,6 +27,11 @@ LOOP_SETTLE_UPDATES = 3
 HOLD_UPDATES = 3.5
 # logic cycles from reset to the force write, as the harness issues it
 FORCE_WRITE_CYCLES = 3
+# At ff the deck's operating point leaves the reference off its state and the
+# ib lines settle only after about 130 ns (hold run at ff, 1.89 V, -40 C), so
+# the force write waits there. Elsewhere the lines start settled.
+FORCE_STEP = {"ff": 16}
+
 PAD_EDGE_PS = 60
 PAD_OHMS = 50
 BIAS_SETTLE_SHARE = 0.01
@@ -64,9 +69,13 @@ def harness_ports(text):
     return ports["input"], ports["output"]
 
 
+def force_step():
+    return FORCE_STEP.get(os.environ.get("SIGNOFF_CORNER", ""), FORCE_WRITE_CYCLES - 1)
+
+
 def compile_harness(run_dir, tap, fine, bias):
     parameters = {"PRESET_TAP": tap, "PRESET_FINE": fine, "TRIM_I_RESET": bias["trim_i_code"],
-                  "TRIM_TC_RESET": bias["trim_tc_code"], "DUMP": 1}
+                  "TRIM_TC_RESET": bias["trim_tc_code"], "DUMP": 1, "FORCE_STEP": force_step()}
     command = ["iverilog", "-g2012", "-s", "loop_harness", "-o", str(run_dir / "loop_harness")]
     command += [f"-Ploop_harness.{name}={value}" for name, value in parameters.items()]
     command += [str(HARNESS), str(ROOT / "rtl" / "dll_ctrl.sv")]
@@ -222,7 +231,7 @@ def run_transistor_loop(run_dir, vdd, tap, fine_start, period, bias, updates=Non
     [(time_ns, ps, rising)], one a slave edge, "supply_current" [(time_ns, A)]
     drawn from vdd, "force_ns", "bias_settle_ns" and "stop_ns".
     """
-    force_estimate = (FORCE_WRITE_CYCLES + 1) * LOGIC_DIVIDE * period / 1000
+    force_estimate = (force_step() + 2) * LOGIC_DIVIDE * period / 1000
     stop = stop_ns(period, force_estimate) if updates is None else stop_ns(period, force_estimate, updates)
     (run_dir / "kit_cells.sp").write_text(kit_cells())
     compile_harness(run_dir, tap, fine_start, bias)

@@ -6,7 +6,8 @@ module loop_harness #(
     parameter bit FORCE = 1,
     parameter int TRIM_I_RESET = 16,
     parameter int TRIM_TC_RESET = 8,
-    parameter bit DUMP = 0
+    parameter bit DUMP = 0,
+    parameter int FORCE_STEP = 2
 ) (
     input  logic       ctl_clk,
     input  logic [7:0] word,
@@ -61,7 +62,7 @@ module loop_harness #(
                 if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd3; reg_wdata <= 8'(PRESET_TAP); end
             end
             1: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd4; reg_wdata <= 8'(PRESET_FINE); end
-            2: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= 8'b0000_0011; end
+            FORCE_STEP: if (FORCE) begin reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= 8'b0000_0011; end
             default: ;
         endcase
     end

@@ -36,7 +36,7 @@ XSPICE devices make ngspice cut the truncation-error tolerance trtol from 7 to 1
 
 ## Plots
 
-`doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from the xtrtol 7 run's log, and `doc/tuning_curves.png` by the same script from the segment tables, biased from the reference, that `make model` measured at tt.
+`doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from the log of the whole-approach run at tt with three-cycle updates (earlier fine stage, in the table below), and `doc/tuning_curves.png` by the same script from the tap 0 fine table, biased from the reference, that the model bench measured at tt with the fine stage of true and complement ramps (`signoff sim` of the model bench).
 
 ## Whole approach with three-cycle updates
 

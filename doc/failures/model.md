@@ -40,3 +40,9 @@ The model used to fill each word with the eight decisions up to the ctl_clk fall
 ## The fast corner's loop deck starts with the reference off its operating point
 
 In the whole-approach run at ff (1.89 V, -40 °C, trims 8 and 10 from the bias include, schematic) every ib line sat at 0.92 V at the operating point and wandered between 0.54 and 0.62 V through the 730 ns run, so the bench reported the bias settled only at 705 ns, after the force, and the loop did not lock. The same reference settles at 9.80 uA in the bias include's deck at that corner, and from enable in 185 ns in the iref bench. A 3 ns probe of the loop deck with `.nodeset` on the reference's nodes and outputs at their typical values still started at 0.912 V, so the guess is not the cause. The operating point of the loop deck differs from the bench decks in its `.ic` lines on the buffered trims and enable and in the bridges' undefined level on the logic's lines. Not mended yet.
+
+## Walk step and lock step at ss with the ramp fine stage
+
+With the fine stage of true and complement ramps and the reference at its bring-up trims, the model bench at ss (`signoff sim ... model --corner ss`, schematic) gave a largest walk step of 0.471 T (row `walk_step`, at most 0.45) and a fine step of 8.30 ps at the 800 MHz lock (row `fine_step_at_lock`, at most 8). The earlier fine stage gave 0.355 T and 4.7 ps there. Both rows hold at tt (0.351 T, 2.34 ps) and ff (0.273 T, 5.32 ps).
+
+The largest walk step is the one from (tap 0, fine 50) to (tap 1, fine 50), 589 ps of master against 327 to 357 ps for every later tap, so tap 0's turn-around is about 60 ps a segment shorter than the other taps' at that code. The lock step follows from the landing rule. At ss the fine delay from code 0 to the walk code 50 is about 95 ps, no more than one coarse step (93 ps at 125 °C), so the vote at (tap 1, fine 0) reads late and the search runs over codes 50 to 63 of tap 0, where it lands at 53. The plan's landing needs the fine delay up to the walk code to exceed one coarse step plus the drift room at every corner. This is the first attempt at these rows with this stage. The next is a walk code above 50 or fewer fixed DAC units, each of which moves fine_span at ss and 125 °C (3.36 now).
