@@ -26,10 +26,10 @@ Every figure is from the schematic (no layout is drawn yet) unless it says model
 | Fine range in coarse steps | ≥ 3 | 3.36 | ss, 125 °C | segment bench, signoff sim | met |
 | Rise minus fall, one segment (project) | ≤ 3 ps | 12.7 ps | ss, -40 °C | segment bench, signoff sim | missed |
 | Quarter error from mismatch, 3σ | ≤ 15 ps | 28.8 ps (σ 3.2 ps, mean 19.2 ps) | tt, 30 samples | mismatch bench, signoff sim | missed |
-| Loop lock on transistors | locked | locked at tt and ss; ff in CI | 800 MHz | loop bench, two-run form, signoff sim | met at tt and ss |
+| Loop lock on transistors | locked | locked at tt and ss; at ff the transistor deck's reference drifts and the code falls from 47 to 44 | 800 MHz | loop bench, two-run form, signoff sim | missed at ff |
 | Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 48.8 ps (tt 23.7 ps) | ss | loop bench, hold run, signoff sim | missed |
-| Model against transistors | ≤ 20% | 12.5% | tt, ss | loop bench, hold run, signoff sim | met |
-| Codes, model against transistors (project) | ≤ 1 code | 0 | tt, ss | loop bench, hold run, signoff sim | met |
+| Model against transistors | ≤ 20% | 12.5% at tt and ss; voided at ff | tt, ss | loop bench, hold run, signoff sim | missed at ff |
+| Codes, model against transistors (project) | ≤ 1 code | 0 at tt and ss; 2 at ff, voided | tt, ss | loop bench, hold run, signoff sim | missed at ff |
 | Power, 800 MHz | ≤ 10 mW | 11.35 mW (9.98 analog, 1.37 logic) | tt | loop bench, hold run, signoff sim | missed |
 | Duty at the samplers | 46 to 54% | 52.60% | ff, 800 MHz | path bench, signoff sim | met |
 | Insertion delay, rx and obuf | report | 311.4 to 494.8 ps | ff to ss | path bench, signoff sim | reported |

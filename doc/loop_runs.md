@@ -62,3 +62,13 @@ The specification lets two runs stand in for the closed loop when it takes over 
 | hold | the whole transistor deck with the logic in d_cosim, forced to the model's lock code, for 3.5 updates after the force, and the model from the same force for the same time | `hold_locked` (the logic declares lock from its own two reversals and holds it), `agreement_pct` (largest code difference between the two runs as a share of the approach's 16 codes), `lock_code_difference` (over the last two logic cycles), `quarter_error_ps` on both slave edges and `power_mw`, both from one update after the force to the end |
 
 `locked` is 1 when both runs hold lock. At tt, before the new fine stage, the hold run locked from 130.7 ns with agreement 0%, equal codes, a quarter error of 30.4 ps and 10.74 mW (9.33 analog, 1.41 logic), in 12.6 CPU minutes for the transistor run and 26.5 for the bench, of which about 5 minutes are the flow's power run at tt.
+
+## Hold runs with the fine stage of true and complement ramps
+
+| Corner | Lock code, model | Hold run | Quarter error | Power | Transistor run CPU | Bench CPU |
+|---|---|---|---|---|---|---|
+| tt | tap 1, fine 35 | 35, 36, 35, 34: holds, agreement 12.5%, codes equal at the end | 23.7 ps | 11.35 mW (9.98 analog, 1.37 logic) | 9.9 min | 21.8 min |
+| ss | tap 0, fine 54 | 54, 55, 54, 53: holds, agreement 12.5%, codes equal at the end | 48.8 ps | 7.62 mW analog | 9.6 min | 18.1 min |
+| ff | tap 1, fine 47 | 47, 46, 45, 44: does not hold; the force waited to 180.6 ns, but the ib lines still moved until 277.7 ns | | | 26.9 min | 37.3 min |
+
+At ff the force now waits 16 logic cycles, because the first hold run there found the ib lines settling only after 128 ns. In the run with the later force they had not settled either, and the code fell one code an update. The reference in the transistor deck drifts at ff for a reason not found yet (the previous section), and the ff row stands in the pending list.
