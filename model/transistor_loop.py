@@ -27,10 +27,10 @@ LOOP_SETTLE_UPDATES = 3
 HOLD_UPDATES = 3.5
 # logic cycles from reset to the force write, as the harness issues it
 FORCE_WRITE_CYCLES = 3
-# At ff the deck's operating point leaves the reference off its state and the
-# ib lines settle only after about 130 ns (hold run at ff, 1.89 V, -40 C), so
-# the force write waits there. Elsewhere the lines start settled.
-FORCE_STEP = {"ff": 16}
+# Logic cycle of the force write at a corner, where it must wait for the bias.
+# None does now: at tt and ss the ib lines start settled, and at ff a force at
+# 180 ns did not help, because the lines there keep drifting (doc/loop_runs.md).
+FORCE_STEP = {}
 
 PAD_EDGE_PS = 60
 PAD_OHMS = 50

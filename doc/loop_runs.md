@@ -69,6 +69,6 @@ The specification lets two runs stand in for the closed loop when it takes over 
 |---|---|---|---|---|---|---|
 | tt | tap 1, fine 35 | 35, 36, 35, 34: holds, agreement 12.5%, codes equal at the end | 23.7 ps | 11.35 mW (9.98 analog, 1.37 logic) | 9.9 min | 21.8 min |
 | ss | tap 0, fine 54 | 54, 55, 54, 53: holds, agreement 12.5%, codes equal at the end | 48.8 ps | 7.62 mW analog | 9.6 min | 18.1 min |
-| ff | tap 1, fine 47 | 47, 46, 45, 44: does not hold; the force waited to 180.6 ns, but the ib lines still moved until 277.7 ns | | | 26.9 min | 37.3 min |
+| ff | tap 1, fine 47 | 47, 46, 45, 44: does not hold; the force waited to 180.6 ns, but the ib lines still moved until 277.7 ns (an earlier hold run with the force at 40.6 ns: bias settled at 127.9 ns, codes two from the model) | | | 26.9 min | 37.3 min |
 
-At ff the force now waits 16 logic cycles, because the first hold run there found the ib lines settling only after 128 ns. In the run with the later force they had not settled either, and the code fell one code an update. The reference in the transistor deck drifts at ff for a reason not found yet (the previous section), and the ff row stands in the pending list.
+The ff hold run in the table had its force moved to 16 logic cycles, because the first hold run there found the ib lines settling only after 128 ns. With the later force they had not settled either, and the code fell one code an update, so the force is back at its first cycles at every corner (the harness keeps its `FORCE_STEP` parameter). The reference in the transistor deck drifts at ff for a reason not found yet (the previous section), and the ff rows stand in the pending list.
