@@ -12,6 +12,9 @@ At tap 0 and fine code 0 an edge crosses the fine stage and then only two NANDs 
 
 ## Itemised at ss
 
+The stage times below are for the earlier fine stage, with the reference at its reset trims. The fine stage of true and complement ramps that replaced it gives a whole segment of 213.7 ps at ss and -40 °C and 224.8 ps at 125 °C (worse edge, segment bench, reference at its bring-up trims), so the segment now meets the specification's 280 ps and misses the plan's 220 ps by 4.8 ps at 125 °C. It has not been itemised by stage yet.
+
+
 Each stage is timed between the mid-supply crossings of its input and output. "Rising" is the edge that follows a rising segment input. The run is the segment bench at ss (1.71 V, res and cap high) with the schematic of this landing; the stage times come from its own decks with the same stimulus, loads and bias, probed at the internal nodes.
 
 | Stage | Drives | −40 °C rising | −40 °C falling | 125 °C rising | 125 °C falling |
