@@ -107,9 +107,24 @@ def test_scope_path_both_forms():
         run_flow.scope_path("/")
 
 
-def test_activity_known_answer():
+# Value dumps for the activity reader, written by the tests themselves
+ACTIVITY_DUMPS = {
+    "known": '$timescale 1ns $end\n$scope module top $end\n$var wire 1 ! clk $end\n$scope module dut $end\n$var reg 3 " count [2:0] $end\n$var wire 1 # flag $end\n$var wire 1 # flag_alias $end\n$var parameter 4 $ LIMIT $end\n$scope function next_count $end\n$var reg 3 % result [2:0] $end\n$upscope $end\n$upscope $end\n$upscope $end\n$enddefinitions $end\n$comment Show the parameter values. $end\n$dumpall\nb1010 $\n$end\n#0\n$dumpvars\n0!\nb000 "\n0#\nbx %\n$end\n#10\n1!\n1#\nb1 "\nb111 %\n#40\n0#\nb10 "\n#100\nb11 "\n',
+    "garbled": '$timescale 1ns $end\n$scope module top $end\n$var wire 1 ! clk $end\n$scope module dut $end\n$var reg 3 " count [2:0] $end\n$var wire 1 # flag $end\n$var wire 1 # flag_alias $end\n$var parameter 4 $ LIMIT $end\n$scope function next_count $end\n$var reg 3 % result [2:0] $end\n$upscope $end\n$upscope $end\n$upscope $end\n$enddefinitions $end\n$comment Show the parameter values. $end\n$dumpall\nb1010 $\n$end\n#0\n$dumpvars\n0!\nb000 "\n0#\nbx %\n$end\n#10\n1!\n1#\nb1y "\nb111 %\n#40\n0#\nb10 "\n#100\nb11 "\n',
+    "truncated": '$timescale 1ns $end\n$scope module top $end\n$var wire 1 ! clk $end\n$scope module dut $end\n$var reg 3 " count [2:0] $end\n$var wire 1 # flag $end\n$var wire 1 # flag_alias $end\n$var parameter 4 $ LIMIT $end\n$scope function next_count $end\n$var reg 3 % result [2:0] $end\n$upscope $end\n$upscope $end\n$upscope $end\n',
+}
+
+
+@pytest.fixture
+def dumps(tmp_path):
+    for name, text in ACTIVITY_DUMPS.items():
+        (tmp_path / f"{name}.vcd").write_text(text)
+    return tmp_path
+
+
+def test_activity_known_answer(dumps):
     # count[0] rises at 10 ns, falls at 40 and rises at 100; count[1] rises at 40
-    nets, seconds = activity.read_activity(CASES / "logic_activity_known.vcd", ["top", "dut"])
+    nets, seconds = activity.read_activity(dumps / "known.vcd", ["top", "dut"])
     assert seconds == pytest.approx(100e-9)
     assert nets["count[0]"] == (3, pytest.approx(30e-9))
     assert nets["count[1]"] == (1, pytest.approx(60e-9))
@@ -120,16 +135,16 @@ def test_activity_known_answer():
     assert set(nets) == {"count[0]", "count[1]", "count[2]", "flag", "flag_alias"}
 
 
-def test_activity_rate_per_clock_period():
-    nets, seconds = activity.read_activity(CASES / "logic_activity_known.vcd", ["top", "dut"])
+def test_activity_rate_per_clock_period(dumps):
+    nets, seconds = activity.read_activity(dumps / "known.vcd", ["top", "dut"])
     lines = activity.annotation_tcl(nets, seconds, 10e-9).splitlines()
     assert "annotate_net {count[0]} 0.3 0.3" in lines
     assert "annotate_net {count[1]} 0.1 0.6" in lines
 
 
-def test_activity_missing_or_garbled():
-    for name in ("logic_activity_garbled.vcd", "logic_activity_truncated.vcd", "logic_activity_absent.vcd"):
+def test_activity_missing_or_garbled(dumps):
+    for name in ("garbled.vcd", "truncated.vcd", "absent.vcd"):
         with pytest.raises(activity.ActivityError):
-            activity.read_activity(CASES / name, ["top", "dut"])
+            activity.read_activity(dumps / name, ["top", "dut"])
     with pytest.raises(activity.ActivityError):
-        activity.read_activity(CASES / "logic_activity_known.vcd", ["top", "other"])
+        activity.read_activity(dumps / "known.vcd", ["top", "other"])
