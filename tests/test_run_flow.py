@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import activity  # noqa: E402
 import run_flow  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
 
 POWER_REPORT = """\
 Group                  Internal  Switching    Leakage      Total
