@@ -27,10 +27,6 @@ LOOP_SETTLE_UPDATES = 3
 HOLD_UPDATES = 3.5
 # logic cycles from reset to the force write, as the harness issues it
 FORCE_WRITE_CYCLES = 3
-# Logic cycle of the force write at a corner, where it must wait for the bias.
-# None does now: at tt and ss the ib lines start settled, and at ff a force at
-# 180 ns did not help, because the lines there keep drifting (doc/loop_runs.md).
-FORCE_STEP = {}
 
 PAD_EDGE_PS = 60
 PAD_OHMS = 50
@@ -70,7 +66,8 @@ def harness_ports(text):
 
 
 def force_step():
-    return FORCE_STEP.get(os.environ.get("SIGNOFF_CORNER", ""), FORCE_WRITE_CYCLES - 1)
+    """Logic cycle of the force write, the last of the harness's three writes."""
+    return FORCE_WRITE_CYCLES - 1
 
 
 def compile_harness(run_dir, tap, fine, bias):
