@@ -10,6 +10,7 @@
 .param tb = 1.25n
 .param tedge = 75p
 .param tref = 300p
+.param tpat = 150p
 .param skew = 200p
 .param sweep0 = 10p
 .param sweepstep = 0.4p
@@ -76,14 +77,18 @@ cwa5 wa5 0 8f
 cwa6 wa6 0 8f
 cwa7 wa7 0 8f
 
-* The master copy runs +200, +200, -200 ps against the receiver's edge in a
-* three-cycle pattern, so the decisions go 1, 1, 0 and every word differs from
-* the one before it. 200 ps covers the receiver's delay against the kit buffer's
-* at every corner.
+* The master copy runs 200 ps late, late, then early against a point 150 ps
+* after the pad edge, in a three-cycle pattern, so the decisions go 1, 1, 0 and
+* every word differs from the one before it. The pattern straddles a receiver
+* path that lags the kit buffer's by -50 to 350 ps at the detector, and the
+* bench prints the skews that the detectors see (about +300 and -100 ps at tt,
+* ss and ff). Centred 300 ps after the pad edge, both skews came out late at
+* ss (445 and 43 ps at 533 MHz) and no word ever changed. A wider swing merges
+* the early pulse with the one before it at 800 MHz.
 vclka pcsa_s 0 pwl(0 0
-+ {tref+skew} 0 {tref+skew+tedge} {vdd} {tref+skew+ta/2} {vdd} {tref+skew+ta/2+tedge} 0
-+ {ta+tref+skew} 0 {ta+tref+skew+tedge} {vdd} {ta+tref+skew+ta/2} {vdd} {ta+tref+skew+ta/2+tedge} 0
-+ {2*ta+tref-skew} 0 {2*ta+tref-skew+tedge} {vdd} {2*ta+tref-skew+ta/2} {vdd} {2*ta+tref-skew+ta/2+tedge} 0
++ {tpat+skew} 0 {tpat+skew+tedge} {vdd} {tpat+skew+ta/2} {vdd} {tpat+skew+ta/2+tedge} 0
++ {ta+tpat+skew} 0 {ta+tpat+skew+tedge} {vdd} {ta+tpat+skew+ta/2} {vdd} {ta+tpat+skew+ta/2+tedge} 0
++ {2*ta+tpat-skew} 0 {2*ta+tpat-skew+tedge} {vdd} {2*ta+tpat-skew+ta/2} {vdd} {2*ta+tpat-skew+ta/2+tedge} 0
 + {3*ta} 0) r=0
 rclka pcsa_s pcsa 50
 
@@ -107,9 +112,9 @@ cwb6 wb6 0 8f
 cwb7 wb7 0 8f
 
 vclkb pcsb_s 0 pwl(0 0
-+ {tref+skew} 0 {tref+skew+tedge} {vdd} {tref+skew+tb/2} {vdd} {tref+skew+tb/2+tedge} 0
-+ {tb+tref+skew} 0 {tb+tref+skew+tedge} {vdd} {tb+tref+skew+tb/2} {vdd} {tb+tref+skew+tb/2+tedge} 0
-+ {2*tb+tref-skew} 0 {2*tb+tref-skew+tedge} {vdd} {2*tb+tref-skew+tb/2} {vdd} {2*tb+tref-skew+tb/2+tedge} 0
++ {tpat+skew} 0 {tpat+skew+tedge} {vdd} {tpat+skew+tb/2} {vdd} {tpat+skew+tb/2+tedge} 0
++ {tb+tpat+skew} 0 {tb+tpat+skew+tedge} {vdd} {tb+tpat+skew+tb/2} {vdd} {tb+tpat+skew+tb/2+tedge} 0
++ {2*tb+tpat-skew} 0 {2*tb+tpat-skew+tedge} {vdd} {2*tb+tpat-skew+tb/2} {vdd} {2*tb+tpat-skew+tb/2+tedge} 0
 + {3*tb} 0) r=0
 rclkb pcsb_s pcsb 50
 
@@ -147,7 +152,7 @@ xpdd pclkd prefd rclks 0 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 vdd 0 pd
 
 .control
 set num_threads=1
-save v(vdd) v(rega) v(regb) v(loada) v(loadb) v(xpdu.late) v(xpdd.late) i(vpdb) i(vdivb)
+save v(vdd) v(prefa) v(pclka) v(prefb) v(pclkb) v(rega) v(regb) v(loada) v(loadb) v(xpdu.late) v(xpdd.late) i(vpdb) i(vdivb)
 save v(wa0) v(wa1) v(wa2) v(wa3) v(wa4) v(wa5) v(wa6) v(wa7)
 save v(wb0) v(wb1) v(wb2) v(wb3) v(wb4) v(wb5) v(wb6) v(wb7)
 tran 5p 70n 0 20p
@@ -208,6 +213,18 @@ foreach r a b
   end
   let gapmin[ri] = best
   let ri = ri + 1
+end
+
+* skews at the detectors, late and early
+foreach r a b
+  meas tran tref1 when v(pref$r)=$&half rise=2
+  meas tran tclk1 when v(pclk$r)=$&half rise=2
+  meas tran tref3 when v(pref$r)=$&half rise=3
+  meas tran tclk3 when v(pclk$r)=$&half rise=3
+  let late_ps = (tclk1 - tref1)*1e12
+  let early_ps = (tclk3 - tref3)*1e12
+  echo "skew_late_{$r}_ps = $&late_ps"
+  echo "skew_early_{$r}_ps = $&early_ps"
 end
 
 * detector offset from the two sweeps
