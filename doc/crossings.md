@@ -37,14 +37,14 @@ Every figure is from the schematic, with the fine stage of true and complement r
 | edge_skew temp=125 | ps | 5.663 | 4.169 | 5.393 | 4.287 |
 | segment_monotonic temp=-40 | | | | 1 | 1 |
 | segment_monotonic temp=125 | | | | 1 | 1 |
-| word_gap | ns | 5.109 | 5.326 | | 5.299 |
+| word_gap | ns | 5.107 | 5.326 | 5.379 | 5.299 |
 
 ## What misses
 
-Two rows miss at every corner, in CI as here: `edge_skew` (rise minus fall, 4.2 to 12.7 ps against 3) and `code_step` (2.6 to 7.3 ps against 1). Both stand in `signoff/pending` with the CI corners' figures. The crossings add three findings.
+Two rows miss at every corner, in CI as here: `edge_skew` (rise minus fall, 4.2 to 12.7 ps against 3) and `code_step` (2.6 to 7.3 ps against 1). Both stand in `signoff/pending` with the CI corners' figures. The crossings added three findings, of which the word gap is mended.
 
 - **Harmonic check at ss_cold.** `harm_duty` is 0: with the received clock at 46% and 54% the check misreads the master near one period. The receiver there turns the 46% and 54% input into 44.9% and 52.9%, so the rising-edge sample's threshold, 2·D·T, falls to 1122 ps, below the 1181 ps master of the bench's duty case. The check holds at ss, tt and ff in CI and at the other three crossings.
-- **Word gap at ss_passives_low.** The bench stops with "no word change before a ctl_clk rise at rate a", so it gives no figure. The detector's word is not changing in the bench's window at that corner, which the bench reads as a failure and not as a wide gap. Not looked into yet.
+- **Word gap at ss_passives_low.** The bench first stopped with "no word change before a ctl_clk rise at rate a". Its master copy ran 200 ps either side of a point 300 ps after the pad edge, and at ss the receiver path lags the kit buffer that stands for segment 4 by only about 56 ps at the detector, so both skews came out late (445 and 43 ps) and no decision changed. The pattern now runs 200 ps either side of a point 150 ps after the pad edge, and the bench prints the skews that the detectors see. A rerun gave 5.379 ns at ss_passives_low and 5.107 ns at ss_cold (both `signoff sim`, late and early skews about +295 and -105 to -130 ps).
 - **Code step at ss_cold** is the largest of all, 7.3 ps on the carry 31 to 32, because the dump's level departs furthest from vn when the devices are slow and cold.
 
 The segment_monotonic row was added after the first two crossings had run, so it has figures at the passives crossings alone. The fine range and the minimum delay keep their margins everywhere: fine_span is 3.28 at its lowest (ss_passives_low, 125 °C) and the shortest-code delay 224.8 ps at its highest (ss, 125 °C).

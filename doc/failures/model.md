@@ -39,7 +39,11 @@ The model used to fill each word with the eight decisions up to the ctl_clk fall
 
 ## The fast corner's loop deck starts with the reference off its operating point
 
-In the whole-approach run at ff (1.89 V, -40 °C, trims 8 and 10 from the bias include, schematic) every ib line sat at 0.92 V at the operating point and wandered between 0.54 and 0.62 V through the 730 ns run, so the bench reported the bias settled only at 705 ns, after the force, and the loop did not lock. The same reference settles at 9.80 uA in the bias include's deck at that corner, and from enable in 185 ns in the iref bench. A 3 ns probe of the loop deck with `.nodeset` on the reference's nodes and outputs at their typical values still started at 0.912 V, so the guess is not the cause. The operating point of the loop deck differs from the bench decks in its `.ic` lines on the buffered trims and enable and in the bridges' undefined level on the logic's lines. Not mended yet.
+In the whole-approach run at ff (1.89 V, -40 °C, trims 8 and 10 from the bias include, schematic) every ib line sat at 0.92 V at the operating point and wandered between 0.54 and 0.62 V through the 730 ns run, so the bench reported the bias settled only at 705 ns, after the force, and the loop did not lock. The same reference settles at 9.80 uA in the bias include's deck at that corner, and from enable in 185 ns in the iref bench.
+
+The operating point itself was false. Its log shows that direct Newton and dynamic gmin stepping failed at ff (they succeed at tt and ss), and that true gmin stepping then ended on a point where the reference's enable inverter sat at 0.79 V with 1.89 V on its input, the receiver's inverters near mid-supply and `aon` at 2 mV. The same deck without `bypass=1` reached the right point (enable inverter at 0 V, `aon` 0.70 V, ib 0.591 V) through the same gmin steps, so device bypass lets the last step be accepted on stale device currents. Tighter reltol, vntol and abstol, a larger itl1, rshunt, gmin and the classic gmin or source stepping all gave the same false point or no point (probes of the ff loop deck, 10 ps of transient each). A `.nodeset` of every node at the right values did not help either, because Newton still fails from there with the devices' internal body nodes at zero, and a `uic` start from those values left ib at 0.70 V after 1 ns.
+
+The loop bench now runs the deck twice. The first run solves the operating point without bypass (one 10 ps step, since a plain `op` ignores the `.ic` lines on the buffered lines) and writes every node voltage. The second run holds all of them with `.ic`, so its operating point converges in a few iterations with bypass on, and runs the transient from it. In a 4 ns probe at ff the second run's operating point took 13 s against 55 s for the false one, and ib1 stayed between 0.589 and 0.592 V. The first run costs about 4 CPU minutes at ff.
 
 ## Walk step and lock step at ss with the ramp fine stage
 
