@@ -28,6 +28,9 @@ HOLD_UPDATES = 3.5
 # logic cycles from reset to the force write, as the harness issues it
 FORCE_WRITE_CYCLES = 3
 
+OP_FILE = "loop_op.raw"
+SUPPLY_NODES = ("vdd", "source", "0")
+
 PAD_EDGE_PS = 60
 PAD_OHMS = 50
 BIAS_SETTLE_SHARE = 0.01
@@ -92,13 +95,15 @@ def reset_levels(vdd, trim_i, trim_tc):
     return "\n".join(f".ic v({node})={vdd * level:g}" for node, level in levels.items())
 
 
-def loop_deck(vdd, period, stop, bias, harness_text):
+def loop_deck(vdd, period, stop, bias, harness_text, start=None):
+    """The whole loop deck: with start None, the operating point alone, solved
+    without device bypass; otherwise the transient with bypass, its operating
+    point held at the node voltages in start."""
     inputs, outputs = harness_ports(harness_text)
     analog_inputs = [{"dctl": "ctl_clk", "dh1": "harm1", "dh0": "harm0"}.get(node, node[1:]) for node in inputs]
     analog_outputs = [node[1:] for node in outputs if node not in ("dlocked", "drange")]
     line_nodes = [node for node in outputs if node not in ("dlocked", "drange")]
     high_ps = period / 2 - PAD_EDGE_PS
-    biases = " ".join(f"v(xdut.ib{k})" for k in range(1, 6))
     return f"""* macrostrobe transistor loop
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
@@ -132,6 +137,31 @@ aout [{" ".join(line_nodes)}] [{" ".join(analog_outputs)}] to_analog
 * the bring-up trims, which the harness also drives from time zero.
 {reset_levels(vdd, bias["trim_i_code"], bias["trim_tc_code"])}
 
+{analysis_text(stop, start)}
+.endc
+.end
+"""
+
+
+def analysis_text(stop, start):
+    if start is None:
+        # One step of transient, since op ignores the .ic lines that hold the
+        # buffered lines at their reset levels
+        return f"""* operating point, with every device evaluated at each iteration
+.options method=trap klu
+.control
+set num_threads=1
+set filetype=ascii
+tran {LOOP_TMAX_PS}p {LOOP_TMAX_PS}p 0 {LOOP_TMAX_PS}p
+write {OP_FILE}"""
+    biases = " ".join(f"v(xdut.ib{k})" for k in range(1, 6))
+    # With bypass, gmin stepping at ff ended on a false point (the reference's
+    # enable inverter at 0.79 V for an input at 1.89 V), and a .nodeset did not
+    # keep Newton from it. Held by .ic, the point converges in a few iterations.
+    lines = "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(start.items()))
+    return f"""* operating point of the first run
+{lines}
+
 .options method=trap klu bypass=1
 .control
 set num_threads=1
@@ -142,10 +172,49 @@ set wr_vecnames
 set xtrtol=7
 save v(xdut.clk) v(xdut.slave) i(vdd) {biases}
 tran {LOOP_TMAX_PS}p {stop:.3f}n 0 {LOOP_TMAX_PS}p
-wrdata loop_wave.txt v(xdut.clk) v(xdut.slave) i(vdd) {biases}
-.endc
-.end
-"""
+wrdata loop_wave.txt v(xdut.clk) v(xdut.slave) i(vdd) {biases}"""
+
+
+def read_operating_point(path, held=()):
+    """Node voltages at the first point of an ASCII raw file, the operating point.
+
+    Device-internal nodes (with '#'), the supplies and the nodes in held, which
+    the deck fixes with .ic, are left out.
+    """
+    if not path.is_file():
+        raise MeasureError(f"missing operating point file {path.name}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path.name} is no ASCII raw file") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    fields = " ".join(lines[values_at:]).split()
+    if points < 1 or len(variables) != count or len(fields) != points * (count + 1) or fields[0] != "0":
+        raise MeasureError(f"{path.name} is truncated or garbled")
+    found = {}
+    for entry, field in zip(variables, fields[1:count + 1]):
+        if len(entry) != 3:
+            raise MeasureError(f"{path.name} has a garbled variable line {' '.join(entry)!r}")
+        _, name, kind = entry
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasureError(f"{path.name} holds {field!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path.name} holds {field!r}")
+        if kind != "voltage":
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node in SUPPLY_NODES or node in held:
+            continue
+        found[node] = value
+    if not found:
+        raise MeasureError(f"{path.name} holds no node voltage")
+    return found
 
 
 def parse_trace(text):
@@ -233,7 +302,12 @@ def run_transistor_loop(run_dir, vdd, tap, fine_start, period, bias, updates=Non
     (run_dir / "kit_cells.sp").write_text(kit_cells())
     compile_harness(run_dir, tap, fine_start, bias)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run_ngspice(run_dir, "loop", loop_deck(vdd, period, stop, bias, HARNESS.read_text()))
+    # operating point without bypass, then the run from it
+    harness_text = HARNESS.read_text()
+    run_ngspice(run_dir, "loop_op", loop_deck(vdd, period, stop, bias, harness_text))
+    held = [line[len(".ic v("):line.index(")")] for line in reset_levels(vdd, 0, 0).splitlines()]
+    start = read_operating_point(run_dir / OP_FILE, held)
+    log = run_ngspice(run_dir, "loop", loop_deck(vdd, period, stop, bias, harness_text, start))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_min = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 

@@ -231,6 +231,74 @@ def test_loop_deck_bridges_harm_to_the_core(monkeypatch):
     assert ".ic v(ti" not in deck and ".ic v(tap" not in deck
 
 
+def test_loop_deck_operating_point_pass_has_no_bypass(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    bias = {"trim_i_code": 19, "trim_tc_code": 7, "ib_ua": 10.0}
+    first = tl.loop_deck(1.8, 1250.0, 700.0, bias, HARNESS_HEAD)
+    assert "bypass" not in first and "tran 10p 10p 0 10p" in first and ".ic v(a)" not in first
+    second = tl.loop_deck(1.8, 1250.0, 700.0, bias, HARNESS_HEAD, {"xdut.ib1": 0.5907, "a": 1.25})
+    assert "bypass=1" in second and "tran 10p 700.000n" in second
+    assert ".ic v(xdut.ib1)=0.5907" in second and ".ic v(a)=1.25" in second
+
+
+OP_RAW = """Title: * op
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(xdut.ib1)\tvoltage
+\t3\tv(xdut.enb)\tvoltage
+\t4\tv(xdut.xm1#dbody)\tvoltage
+\t5\tv(na)\tvoltage
+\t6\ti(vdd)\tcurrent
+Values:
+ 0\t0.0e+00
+\t1.8e+00
+\t5.9e-01
+\t1.8e+00
+\t3.0e-01
+\t1.2e+00
+\t-9.0e-03
+ 1\t1.0e-12
+\t1.8e+00
+\t5.0e-01
+\t1.8e+00
+\t3.0e-01
+\t1.1e+00
+\t-9.0e-03
+"""
+
+
+def test_read_operating_point_known_values(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(OP_RAW)
+    found = tl.read_operating_point(path, held=["xdut.enb"])
+    assert found == {"xdut.ib1": pytest.approx(0.59), "na": pytest.approx(1.2)}
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 2", "No. Points: 3"),
+    ("\t5.9e-01\n", "\tx\n"),
+    ("\t1.2e+00\n", ""),
+    ("\t5.9e-01\n", "\tnan\n"),
+    ("Variables:\n", "Vars:\n"),
+])
+def test_read_operating_point_garbled_fails(tmp_path, change):
+    path = tmp_path / "op.raw"
+    path.write_text(OP_RAW.replace(*change))
+    with pytest.raises(tl.MeasureError):
+        tl.read_operating_point(path)
+
+
+def test_read_operating_point_missing_fails(tmp_path):
+    with pytest.raises(tl.MeasureError):
+        tl.read_operating_point(tmp_path / "op.raw")
+
+
 # Two-run form
 
 def per_cycle(codes, start=0.0, cycle=10.0):
