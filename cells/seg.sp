@@ -13,7 +13,7 @@ xfine in fwd0 f0 f1 f2 f3 f4 f5 ibias vdd vss seg_fine
 
 * coarse line, tap 0 nearest the output
 xc0 fwd0 fwd1 ret1 out sel0 th1 thb1 th0 thb0 vdd vss seg_coarse_out
-xc1 fwd1 fwd2 ret2 ret1 sel1 th2 thb2 th1 thb1 vdd vss seg_coarse
+xc1 fwd1 fwd2 ret2 ret1 sel1 th2 thb2 th1 thb1 vdd vss seg_coarse_feed
 xc2 fwd2 fwd3 ret3 ret2 sel2 th3 thb3 th2 thb2 vdd vss seg_coarse
 xc3 fwd3 fwd4 ret4 ret3 sel3 th4 thb4 th3 thb3 vdd vss seg_coarse
 xc4 fwd4 fwd5 ret5 ret4 sel4 th5 thb5 th4 thb4 vdd vss seg_coarse

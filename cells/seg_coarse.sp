@@ -61,18 +61,73 @@ cturn turn vss 0.3f
 .ends seg_coarse
 
 
+* seg_coarse_feed: cell 1, whose return NAND drives the rin input of cell 0
+* Tap 1 is the only tap that turns around here, so its turn-around NAND and the
+* turn side of its return NAND are scaled up to bring the tap 0 to tap 1 step
+* near the others. Every tap above 1 still enters the return NAND from rin on
+* top, as in the line.
+.subckt seg_coarse_feed fin fout rin rout sel hin hinb hout houtb vdd vss
+
+* forward NAND, as in the line
+xfn1 fout fin fmid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16
+xfn2 fmid hin vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+xfp1 fout fin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+xfp2 fout hin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* turn-around NAND, about twice the line's
+* Its input loads the forward output of cell 0 on every tap above 0, so it
+* stops short of the size of cell 0's own turn-around NAND.
+xtn1 turn fin tmid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+xtn2 tmid hinb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xtp1 turn fin vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xtp2 turn hinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* return NAND, rin on top
+* The rin devices are about one and a half times the line's, enough for the
+* rin load of cell 0 while adding little to the return output of cell 2. The
+* rin pfet trims rise minus fall at taps 2 to 9, and it is sensitive. The turn
+* side is twice the line's, because it carries only tap 1.
+xrn1 rout rin rmid vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+xrn2 rmid turn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xrp1 rout rin vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
+xrp2 rout turn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+
+* No dummy on rout. The return output here drives cell 0, not a forward NAND,
+* so there is no forward output whose load it must match.
+
+* thermometer chain, static
+xhn1 houtb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhn2 houtb hin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhp1 hmid sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd=1.42 ps=0.42
+xhp2 houtb hin hmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=0.42 ps=1.42
+xin1 hout houtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip1 hout houtb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wiring, one cell pitch
+cfout fout vss 1.0f
+crout rout vss 1.0f
+cturn turn vss 0.3f
+
+.ends seg_coarse_feed
+
+
 * seg_coarse_out: cell 0, whose return NAND drives the segment output
 * At tap 0 the edge passes only this cell's turn-around and return NANDs, so
 * both are scaled up for the output load and the return NAND takes the edge
 * from turn on the output side of its stack. For every other tap the edge
-* enters the return NAND from rin at the bottom of the stack.
+* enters the return NAND from rin at the bottom of the stack. This pair is
+* faster than a turn-around pair of the line, and the difference would all land
+* in the tap 0 to tap 1 step. The forward and rin sides here and cell 1 are
+* sized to take part of it out and to split the rest over the first two steps.
 .subckt seg_coarse_out fin fout rin rout sel hin hinb hout houtb vdd vss
 
-* forward NAND, three quarters of the line's
-* It loads the fine stage's output, which sets the minimum delay.
-xfn1 fout fin fmid vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xfn2 fmid hin vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
-xfp1 fout fin vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+* forward NAND, seven eighths of the line's
+* Its input loads the fine stage's output, which sets the minimum delay, and
+* its output drives the larger turn-around NAND of cell 1. The static hin nfet
+* is wide because it costs the fine stage nothing.
+xfn1 fout fin fmid vss sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+xfn2 fmid hin vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
+xfp1 fout fin vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=0.58 ps=4.66
 xfp2 fout hin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * turn-around NAND
@@ -83,13 +138,14 @@ xtp1 turn fin vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 xtp2 turn hinb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * return NAND, turn on the output side
-* The rin nfet is only 1.5 times the turn nfet. At taps 1 to 9 the edge
-* arrives on rin from the smaller line, and a heavier rin made that edge slow
-* enough to skew rise against fall by 30 ps. The rin pfet width sets rise
-* minus fall at taps 1 to 9 against tap 0 (about 3 ps a micron at ss).
+* The rin nfet at the bottom is 2.25 times the turn nfet. It is on at tap 0,
+* so its width shortens the falling edge of the minimum delay too, and cell 1
+* is sized to drive it. The turn pfet is a micron wider than the rin pfet to
+* pull the rising edge at tap 0 toward the falling one. The rin pfet carries
+* the rising output at taps 1 to 9 and sets their rise minus fall.
 xrn1 rout turn rmid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
-xrn2 rmid rin vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
-xrp1 rout turn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xrn2 rmid rin vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16
+xrp1 rout turn vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16
 xrp2 rout rin vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
 * thermometer chain, static

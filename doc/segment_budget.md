@@ -45,8 +45,8 @@ Every load below is in the schematic or the bench, so the figures above already 
 | Node | Load |
 |---|---|
 | Segment input | driven by a segment's output cell, the way each segment is driven in the line, with one replica and 5 fF of route beside it |
-| `fwd0` | cell 0's forward NAND (1.5 µm nfet, 3 µm pfet) and turn-around NAND (2.5 µm nfet, 6 µm pfet), 1 fF of wire |
-| `turn` of cell 0 | the return NAND's turn input (4 µm nfet, 8 µm pfet), 0.3 fF |
+| `fwd0` | cell 0's forward NAND (1.75 µm nfet, 3.5 µm pfet) and turn-around NAND (2.5 µm nfet, 6 µm pfet), 1 fF of wire |
+| `turn` of cell 0 | the return NAND's turn input (4 µm nfet, 9 µm pfet), 0.3 fF |
 | Segment output | the next segment's input (`seg_input_load`, equal to the fine stage's input), one replica (`rep`), 1 fF in the cell and 5 fF of route to the next segment |
 
 Two sensitivities help when the fine stage changes. An extra 5 fF on `fwd0` adds about 10 ps to the fine stage and 4 ps to the coarse line at ss and 125 °C, because the fine stage's last inverter is small. An extra 5 fF on the segment output adds about 4.4 ps. So a stronger last inverter in the fine stage pays for itself, and every micron of gate width at the fine stage's input costs the previous segment about 1 ps.

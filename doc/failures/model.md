@@ -46,3 +46,30 @@ In the whole-approach run at ff (1.89 V, -40 °C, trims 8 and 10 from the bias i
 With the fine stage of true and complement ramps and the reference at its bring-up trims, the model bench at ss (`signoff sim ... model --corner ss`, schematic) gave a largest walk step of 0.471 T (row `walk_step`, at most 0.45) and a fine step of 8.30 ps at the 800 MHz lock (row `fine_step_at_lock`, at most 8). The earlier fine stage gave 0.355 T and 4.7 ps there. Both rows hold at tt (0.351 T, 2.34 ps) and ff (0.273 T, 5.32 ps).
 
 The largest walk step is the one from (tap 0, fine 50) to (tap 1, fine 50), 589 ps of master against 327 to 357 ps for every later tap, so tap 0's turn-around is about 60 ps a segment shorter than the other taps' at that code. The lock step follows from the landing rule. At ss the fine delay from code 0 to the walk code 50 is about 95 ps, no more than one coarse step (93 ps at 125 °C), so the vote at (tap 1, fine 0) reads late and the search runs over codes 50 to 63 of tap 0, where it lands at 53. The plan's landing needs the fine delay up to the walk code to exceed one coarse step plus the drift room at every corner. This is the first attempt at these rows with this stage. The next is a walk code above 50 or fewer fixed DAC units, each of which moves fine_span at ss and 125 °C (3.36 now).
+
+## Attempts at the first coarse step
+
+Every figure in this section is from the schematic. "Segment bench" is `signoff sim signoff/macrostrobe.toml segment` at the corner named, "model bench" the same with `model`, and "probe" a copy of the segment bench's deck at ss and 125 °C, run with plain ngspice at fine code 0 to read the taps the bench skips. Tap delays are rise/fall in ps.
+
+The step from tap 0 to tap 1 is large because tap 0 turns around in cell 0, whose turn-around NAND and return NAND are scaled up for the minimum delay, while every other tap turns around in a line cell, whose pair is about 30 ps slower at ss. Writing out the paths shows that the first two steps together hold the forward NAND of cell 0, the rin entries of cells 0 and 1, and that pair difference. The turn-around NAND of cell 1 and the turn side of its return NAND carry tap 1 alone, so their size only moves delay between the first and the second step. The sum can only come down through the forward NAND of cell 0 and the rin path, and the forward NAND loads the fine stage's output, which sets the minimum delay.
+
+At the start, the model bench at ss gave taps of 292.3 and 439.6 ps at code 50 (step 147.3 ps, then 82 to 89 ps), `walk_step` 0.471 T and `fine_step_at_lock` 8.30 ps (tap 0, code 53). At tt it gave a first step of 110 ps against about 67 ps for the rest. The probe gave 219.4/224.8 ps at tap 0, 368.0/367.7 at tap 1 and 456.7/453.6 at tap 2. The segment bench gave a minimum delay of 224.80 ps at ss (125 °C) and these edge skews:
+
+| Corner | −40 °C | 125 °C |
+|---|---|---|
+| ss | 12.71 | 5.66 |
+| tt | 10.37 | 5.09 |
+| ff | 5.41 | 3.94 |
+
+| Attempt | Change | Run | Figures | Outcome |
+|---|---|---|---|---|
+| 1 | Return NAND of cell 0 with a second pull-down branch, rin on top over a static hin nfet, beside the turn branch over a static hinb nfet | Probe | Tap 0 229.2/232.2, tap 1 360.2/377.7, tap 2 450.0/462.6 | The off branch hangs its middle node on the output through its on top device, so tap 0 slowed by 7 to 10 ps (part of it through the bench's source, which is an output cell too) and the falling step stayed at 146 ps. Dropped. |
+| 2 | Cell 1 as its own cell: turn-around NAND 3/6 µm nfet and 6 µm pfet, return NAND 3 µm rin nfet on top over 8 µm turn nfet, 6 and 8 µm pfets, no dummy | Probe | Tap 1 343.7/352.5, tap 2 456.1/462.8, tap 3 541.8/551.4 (tap 0 unchanged) | First step 124 to 128 ps, but the second grew to 110 to 112 ps, as the path sums predict. |
+| 3 | Attempt 2 with the stack of cell 0 turned over, a 4 µm rin nfet on top and an 8 µm turn nfet at the bottom | Probe | Tap 0 240.8/228.0, tap 1 333.8/343.9, tap 2 445.8/453.4 | Tap 0 rose by 21 ps on the rising edge. Dropped. |
+| 4 | Attempt 2 with the forward NAND of cell 0 at 2.5/5 µm nfet and 5 µm pfet its turn-around NAND cut to 2/6 µm nfet and 4.8 µm pfet, and its rin nfet at 8 µm | Probe | Tap 0 230.1/227.5, tap 1 332.8/329.0 | First step 101 to 103 ps, for 5 ps more minimum delay. Dropped. |
+| 5 | Attempt 2 with the forward NAND of cell 0 at 1.75/5 µm nfet and 3.5 µm pfet, and the rin nfet and rin pfet of cell 0 at 10 µm each | Segment bench ss and tt, model bench ss | Model ss: taps 294.7 and 412.6 at code 50, steps 117.9, 113.7, then 82 to 89. `walk_step` 0.377 T, `fine_step_at_lock` 7.55 ps (tap 0, code 52). Minimum delay 222.68 (ss), edge skew 10.12/9.18 (ss), 11.94/10.05 (tt) | Both model rows met at ss, but the lock still lands on tap 0, and the edge skew grew at 125 °C because the rin path fell too slowly at taps 1 to 9. |
+| 6 | Attempt 5 with the rin pfet of cell 1 at 8 µm and the rin nfet and pfet of cell 0 at 8 and 7 µm | Segment bench ss | Minimum delay 221.62, edge skew 19.42/12.01 | The rin pfets overshot. Tap 9 rose 18 ps later than it fell at −40 °C. |
+| 7 | Rin pfet of cell 1 at 7 µm, rin nfet and pfet of cell 0 at 8 µm, turn pfet of cell 0 at 9 µm | Segment bench ss and tt | Minimum delay 224.91 (ss), edge skew 9.18/5.26 (ss), 6.79/4.82 (tt) | Skew no worse than at the start, but the minimum delay 0.1 ps above it. |
+| 8 | Attempt 7 with the rin nfet of cell 0 at 9 µm | Segment bench ss, tt and ff, model bench ss and tt | Model ss: taps 293.4 and 414.5 at code 50, steps 121.0, 116.7, then 82 to 89. `walk_step` 0.387 T, `fine_step_at_lock` 7.50 ps (tap 0, code 52). Model tt: steps 91.2, 90.0, then 63 to 68, `walk_step` 0.292 T, `fine_step_at_lock` 3.42 ps (tap 1, code 40). Minimum delay 223.59 (ss), 188.70 (tt), 167.88 (ff), edge skew 11.73/5.32 (ss), 9.25/5.31 (tt), 5.55/4.94 (ff) | Current state. Both model rows met at ss. Edge skew is lower at ss and tt at −40 °C, but 0.2 ps higher at tt and 125 °C and 0.1 and 1.0 ps higher at ff. |
+
+The first step at ss is now 121 ps against 147 ps, and the second 117 ps, so the excess is shared rather than removed. The lock at 800 MHz still lands on tap 0, because tap 1 at code 0 is about 338 ps in the model at ss, above the 312.5 ps a segment that the lock needs. `fine_step_at_lock` is met only because the lock code moved from 53 to 52, so it holds 0.5 ps of margin and can be lost to a small shift in the fine curve. To land on tap 1, the first step at ss must come below about 90 ps. That needs a turn-around pair in the line cells as fast as cell 0's, or a fine stage that can drive a full-size forward NAND in cell 0 without a longer minimum delay. Neither fits inside cells 0 and 1.
