@@ -1,5 +1,6 @@
 macrostrobe mismatch bench: slave segment against a quarter of the master line, biased from the reference
 
+.include ../cells/rx.sp
 .include ../cells/seg.sp
 .include ../cells/seg_input_load.sp
 .include ../cells/rep.sp
@@ -11,11 +12,12 @@ macrostrobe mismatch bench: slave segment against a quarter of the master line, 
 
 vsup vdd 0 {vdd}
 
-* strobe through 50 ohm and a kit buffer into master, slave and the reference replica
+* strobe through 50 ohm and the receiver into master, slave and the reference replica
+* The receiver's own edges set the slave's fall against its rise. A kit buffer in
+* its place put the mean falling-edge error at 19.2 ps at tt.
 vclk clk 0 pulse(0 {vdd} 0.1n 60p 60p 1.6n 6n)
 rclk clk clkr 50
-xdrv clkr 0 0 vdd vdd din sky130_fd_sc_hd__clkbuf_4
-cdin din 0 8f
+xrx clkr din rclk vdd 0 rx
 xrref din pdref vdd 0 rep
 cpdref pdref 0 10f
 
