@@ -13,3 +13,19 @@ With Wp/Wn = 3 in the input inverter the clk duty was 49.49% at ss 125 °C and 4
 ## rclk driver sized for the wrong load
 
 The first rclk branch was sized for about twelve flop clock inputs (60 fF with the route), so it drove 25% wider devices than clk and its edges came 12 ps after clk. Both pd and div8 buffer rclk with a local inverter, so the real load is two inverters (about 13 fF) and the route. The rclk branch is now a copy of the clk branch, and rclk leads clk by 7 ps at tt.
+
+## Falling clk edge too soft for the fine stage
+
+In the hold runs of the loop bench the slave's falling edge lay 18.5 to 24 ps behind T/4 at tt and 22 to 35 ps at ff, while its rising edge was within a few picoseconds (runs in the loop-run notes, under hold runs from an operating point solved without bypass). The segment bench gave only 5 to 10 ps of rise minus fall at tt. The difference is the driver. The segment bench takes its input from a segment's output cell, but the slave and the first master segment take theirs from clk, and the fine stage's complement path starts one inverter later than its true path, so it loses more on a soft falling edge.
+
+We measured the slave segment's fall minus rise at tap 1, code 35, at 800 MHz, with the segment bench deck driven through rx instead of its output cell (probe decks of the segment bench, schematic before the first coarse step was resized).
+
+| rx output stage | tt, −40 °C | ss, −40 °C | ss, 125 °C | ff, −40 °C | clk duty, over the four |
+|---|---|---|---|---|---|
+| driven by a segment's output cell (no rx) | | | −0.0 (tt, 125 °C) | | |
+| nfet 3 µm (before) | 26.3 | 26.7 | 13.6 | 21.7 | 49.6 to 50.0% |
+| nfet 5 µm | 18.8 | 16.2 | 4.4 | 16.0 | 47.2 to 48.0% |
+| nfet 8 µm | 16.2 | 11.4 | 0.5 | 14.0 | 45.2 to 47.4% |
+| nfet 8 µm, common-stage nfet 0.75 µm | 18.7 | 12.9 | 2.2 | 14.5 | 49.4 to 49.5% |
+
+With the 8 µm nfet alone the sampler duty fell to 44.5% at ss (path bench), and narrowing the output buffer's third-stage pfet to 9 µm brought it back only to 47.2%. Weakening the rclk and clk branches' third-stage pfets instead softened the edge again (28 ps at tt, −40 °C, for a 1 µm pfet). The common stage's nfet is now 0.75 µm, which delays the falling edge before the wide nfet sharpens it, and the sampler duty is 50.7 to 51.8% at tt, ss and ff, both rates (path bench, `signoff sim`).
