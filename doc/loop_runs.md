@@ -50,7 +50,7 @@ The logic now registers the word on ctl_clk and skips two words after each code 
 
 The transistor run alone took 50 to 55 CPU minutes a corner against the specification's 30, so the loop bench now uses the specification's two-run form (next section). The slowdown against the 25.5 minutes of the xtrtol 7 run comes from the larger deck: the coarse cells now carry a dummy turn-around input and a static thermometer chain, and a 40 ns probe of the deck at tt gave 172 s of analysis (4.3 s a simulated nanosecond) and 136 s of subcircuit and parameter expansion.
 
-At ff the deck's operating point puts every ib line at 0.92 V, against about 0.55 V once the reference has settled, and the lines then wander between 0.54 and 0.62 V for the whole run. The bias include's deck at the same corner and trims settles at 9.80 uA, and the iref bench at ff settles from enable in 185 ns, so the fault lies in how the loop deck's operating point is found (the `.ic` lines on the buffered trims and enable, with the bridges at their undefined level). `.nodeset` on the reference's nodes at their typical values did not move it (0.912 V in a 3 ns probe). This is open and recorded in `doc/failures/model.md`.
+At ff the deck's operating point put every ib line at 0.92 V, against about 0.55 V once the reference has settled, and the lines then wandered between 0.54 and 0.62 V for the whole run. The operating point was false: with device bypass on, gmin stepping at ff ended on a point that is no solution of the circuit (`doc/failures/model.md`). The loop bench now solves the operating point in a first run without bypass and holds it with `.ic` in the run itself.
 
 ## Two-run form
 
@@ -71,4 +71,13 @@ The specification lets two runs stand in for the closed loop when it takes over 
 | ss | tap 0, fine 54 | 54, 55, 54, 53: holds, agreement 12.5%, codes equal at the end | 48.8 ps | 7.62 mW analog | 9.6 min | 18.1 min |
 | ff | tap 1, fine 47 | 47, 46, 45, 44: does not hold; the force waited to 180.6 ns, but the ib lines still moved until 277.7 ns (an earlier hold run with the force at 40.6 ns: bias settled at 127.9 ns, codes two from the model) | | | 26.9 min | 37.3 min |
 
-The ff hold run in the table had its force moved to 16 logic cycles, because the first hold run there found the ib lines settling only after 128 ns. With the later force they had not settled either, and the code fell one code an update, so the force is back at its first cycles at every corner (the harness keeps its `FORCE_STEP` parameter). The reference in the transistor deck drifts at ff for a reason not found yet (the previous section), and the ff rows stand in the pending list.
+The ff hold run in the table had its force moved to 16 logic cycles, because the first hold run there found the ib lines settling only after 128 ns. With the later force they had not settled either, and the code fell one code an update, so the force is back at its first cycles at every corner (the harness keeps its `FORCE_STEP` parameter).
+
+## Hold runs from an operating point solved without bypass
+
+The deck now runs twice: one 10 ps step without device bypass to find the operating point, then the hold run with bypass, started from that point. These are `signoff sim` runs of the loop bench, one corner each, before the first coarse step was resized and the receiver's output nfet widened. The transistor run CPU includes the first run (1.7 minutes at tt, 4.5 at ff), and the machine ran about a third slower than in the table above, judged by the model tables that both benches measure.
+
+| Corner | Lock code, model | Hold run | Quarter error | Power | Transistor run CPU | Bench CPU |
+|---|---|---|---|---|---|---|
+| tt | tap 1, fine 35 | 35, 36, 35, 34: holds, agreement 12.5%, codes equal at the end, ib settled from the start | 23.1 ps; rising edge within 2.8 ps, falling edge 18.5 to 24.0 ps late | 11.31 mW (9.99 analog, 1.32 logic) | 14.8 min | 29.1 min |
+| ff | tap 1, fine 47 | 47, 48, 47, 46: holds, agreement 12.5%, codes equal at the end, ib settled from the start | 34.4 ps; rising edge 0.7 to 12.1 ps and falling edge 22.2 to 35.0 ps late | 9.99 mW analog | 18.0 min | 29.6 min |

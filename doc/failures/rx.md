@@ -18,11 +18,10 @@ The first rclk branch was sized for about twelve flop clock inputs (60 fF with t
 
 In the hold runs of the loop bench the slave's falling edge lay 18.5 to 24 ps behind T/4 at tt and 22 to 35 ps at ff, while its rising edge was within a few picoseconds (runs in the loop-run notes, under hold runs from an operating point solved without bypass). The segment bench gave only 5 to 10 ps of rise minus fall at tt. The difference is the driver. The segment bench takes its input from a segment's output cell, but the slave and the first master segment take theirs from clk, and the fine stage's complement path starts one inverter later than its true path, so it loses more on a soft falling edge.
 
-We measured the slave segment's fall minus rise at tap 1, code 35, at 800 MHz, with the segment bench deck driven through rx instead of its output cell (probe decks of the segment bench, schematic before the first coarse step was resized).
+We measured the slave segment's fall minus rise at tap 1, code 35, at 800 MHz, with the segment bench deck driven through rx instead of its output cell (probe decks of the segment bench, schematic before the first coarse step was resized). Driven by a segment's output cell, as the segment bench does, the same point gave 0.0 ps at tt and 125 °C, against 11.9 ps through rx.
 
 | rx output stage | tt, −40 °C | ss, −40 °C | ss, 125 °C | ff, −40 °C | clk duty, over the four |
 |---|---|---|---|---|---|
-| driven by a segment's output cell (no rx) | | | −0.0 (tt, 125 °C) | | |
 | nfet 3 µm (before) | 26.3 | 26.7 | 13.6 | 21.7 | 49.6 to 50.0% |
 | nfet 5 µm | 18.8 | 16.2 | 4.4 | 16.0 | 47.2 to 48.0% |
 | nfet 8 µm | 16.2 | 11.4 | 0.5 | 14.0 | 45.2 to 47.4% |
