@@ -13,3 +13,7 @@ Stage 3 at 4.2/10.5 µm and stage 4 at 14/42 µm saved only 0.03 mW, because the
 ## Open: power above the plan
 
 At tt and 800 MHz obuf draws 1.17 mW and the sixteen sampler models 0.56 mW, 1.73 mW in all against the 1.5 mW planned. This is a budget line, not a limit. The sampler share depends on the sampler model (2 µm tail, four 0.5 µm precharge devices). The strobe load takes 281 fF of charge a full swing (200 fF of route and 5.1 fF a sampler, tt), which alone is 0.73 mW at 800 MHz.
+
+## Third stage against the slave's fall
+
+With the receiver's sharper falling clk edge and a narrower common-stage nfet, the slave segment still lets its falling edge out about 12 ps later than its rising one, and the sampler duty reached 53.4% at ss and 800 MHz with the 13.5 µm third-stage pfet (path bench). At 16.5 µm the third stage's rise, and so the output's fall, comes earlier, and the duty is 51.3 to 52.3% at ss and 51.1 to 52.1% at tt. A 9 µm pfet had moved the duty the other way by about 3%.

@@ -27,4 +27,4 @@ We measured the slave segment's fall minus rise at tap 1, code 35, at 800 MHz, w
 | nfet 8 µm | 16.2 | 11.4 | 0.5 | 14.0 | 45.2 to 47.4% |
 | nfet 8 µm, common-stage nfet 0.75 µm | 18.7 | 12.9 | 2.2 | 14.5 | 49.4 to 49.5% |
 
-With the 8 µm nfet alone the sampler duty fell to 44.5% at ss (path bench), and narrowing the output buffer's third-stage pfet to 9 µm brought it back only to 47.2%. Weakening the rclk and clk branches' third-stage pfets instead softened the edge again (28 ps at tt, −40 °C, for a 1 µm pfet). The common stage's nfet is now 0.75 µm, which delays the falling edge before the wide nfet sharpens it, and the sampler duty is 50.7 to 51.8% at tt, ss and ff, both rates (path bench, `signoff sim`).
+With the 8 µm nfet alone the sampler duty fell to 44.5% at ss (path bench), and narrowing the output buffer's third-stage pfet to 9 µm brought it back only to 47.2%. Weakening the rclk and clk branches' third-stage pfets instead softened the edge again (28 ps at tt, −40 °C, for a 1 µm pfet). The common stage's nfet now delays the falling edge before the wide nfet sharpens it. At 0.75 µm the sampler duty was 50.7 to 51.8%, but the reference's duty in the harmonic bench fell by 1.3 to 1.6% (44.1 and 52.1% for the 46% and 54% inputs at ss), and the check misread the 54% case at ss. At 0.65 µm the harmonic bench reads every case right at tt, ss and ff (reference duties 45.6 and 53.6% at tt and ss), and with the output buffer's third-stage pfet widened from 13.5 to 16.5 µm the sampler duty is 51.1 to 52.3% at tt and ss, both rates (path and harm benches, `signoff sim`).
