@@ -112,10 +112,10 @@ The trims are set once at test. The TC trim is the code whose ib1 departs least 
      - 9.80 uA
    * - ff, -40 C
      - 8
-     - 10
-     - 9.80 uA
+     - 13
+     - 9.60 uA
 
-The codes are from the bias include's search in the segment, model and loop benches (schematic).
+The codes are from the bias include's search in the segment, model and loop benches, and the currents from the loop bench in the sign-off run of CI (schematic). At ff the search has given TC codes from 10 to 13 for different versions of the schematic.
 
 The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the loop run's own logic (a VCD of ``dll_ctrl`` in lock). It is part of the loop bench's ``power_mw``.
 

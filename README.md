@@ -17,36 +17,36 @@ iref ─ ib1..ib5 ─ one fine stage each; trims and enable from dll_ctrl
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic (no layout is drawn yet) unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone (`signoff run signoff/macrostrobe.toml`), unless the run column names a `signoff sim` of one bench. That CI run took 35.0 minutes on eight cores and 191.0 CPU minutes (user plus system of `time bash .ci/run`), and ended at SIGNOFF OPEN for macrostrobe (all four planted faults caught) and at SIGNOFF FAIL for segment, whose pending row for its one item was added after the run; a `signoff run signoff/segment.toml` with that row then ended at SIGNOFF OPEN. The loop runs are described in `doc/loop_runs.md`.
+Every figure is from the schematic (no layout is drawn yet) unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone (`signoff run signoff/macrostrobe.toml`). That CI run took 57.6 minutes on eight cores and 291.9 CPU minutes (user plus system of `time bash .ci/run`), over the 200 that CI allows. The machine ran about 1.5 times slower than earlier the same day, judged by one fixed loop deck that took 68.7 s of analysis before and 102.2 s after the run, so at the earlier speed the same run would have taken about 196 CPU minutes. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in `doc/loop_runs.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Segment delay, tap 0 fine 0 | ≤ 280 ps | 224.8 ps | ss, 125 °C | segment bench | met |
-| Segment delay, tap 9 fine 63 | ≥ 510 ps | 927.7 ps | ff, -40 °C, reset trims | segment bench | met |
-| Fine range in coarse steps | ≥ 3 | 3.36 | ss, 125 °C | segment bench | met |
-| Rise minus fall, one segment (project) | ≤ 3 ps | 12.7 ps (3.9 to 12.7 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | 28.8 ps (σ 3.2 ps, mean 19.2 ps) | tt, 30 samples | mismatch bench | missed |
-| Loop lock on transistors | locked | locked at tt and ss; at ff the transistor deck's reference drifts and the code falls from 47 to 44 | 800 MHz | loop bench, two-run form | missed at ff |
-| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 48.8 ps (tt 23.7 ps) | ss | loop bench, hold run | missed |
-| Model against transistors | ≤ 20% | 12.5% at tt and ss; voided at ff | tt, ss | loop bench, hold run | missed at ff |
-| Codes, model against transistors (project) | ≤ 1 code | 0 at tt and ss; 2 at ff, voided | tt, ss | loop bench, hold run | missed at ff |
-| Power, 800 MHz | ≤ 10 mW | 11.35 mW (9.98 analog, 1.37 logic) | tt | loop bench, hold run | missed |
-| Duty at the samplers | 46 to 54% | 52.60% | ff, 800 MHz | path bench | met |
-| Insertion delay, rx and obuf | report | 311.4 to 494.8 ps | ff to ss | path bench | reported |
+| Segment delay, tap 0 fine 0 | ≤ 280 ps | 223.6 ps | ss, 125 °C | segment bench | met |
+| Segment delay, tap 9 fine 63 | ≥ 510 ps | 1041.7 ps | ff, -40 °C | segment bench | met |
+| Fine range in coarse steps | ≥ 3 | 3.38 | ss, 125 °C | segment bench | met |
+| Rise minus fall, one segment (project) | ≤ 3 ps | 11.7 ps (4.9 to 11.7 over the corners) | ss, -40 °C | segment bench | missed |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | 23.0 ps (worse edge of each sample; rising edge alone 12.7 ps, falling edge alone 17.1 ps) | tt, 30 samples | mismatch bench | missed |
+| Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, two-run form | met |
+| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 31.4 ps (tt 19.1 ps, ff 28.6 ps) | ss | loop bench, hold run | missed at ss and ff |
+| Model against transistors | ≤ 20% | 12.5% | tt, ss, ff | loop bench, hold run | met |
+| Codes, model against transistors (project) | ≤ 1 code | 0 | tt, ss, ff | loop bench, hold run | met |
+| Power, 800 MHz | ≤ 10 mW | 11.47 mW (10.12 analog, 1.35 logic) | tt | loop bench, hold run | missed |
+| Duty at the samplers | 46 to 54% | 52.31% (50.62 to 52.31 over the corners) | ss, 800 MHz | path bench | met |
+| Insertion delay, rx and obuf | report | 325.1 to 526.4 ps | ff to ss | path bench | reported |
 | Reference over temperature, after TC trim | ≤ 3% | 1.75% | tt, ss | iref bench | met |
 | Reference settling from enable | ≤ 500 ns | 248 ns | ss | iref bench | met |
-| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1308 | ff | model bench | met |
+| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1324 | ff | model bench | met |
 | Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1236 | ff | model bench | met |
 | Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
-| Walk step, largest master move (project) | ≤ 0.45 T | 0.471 T | ss | model bench | missed |
-| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 8.30 ps | ss | model bench | missed |
+| Walk step, largest master move (project) | ≤ 0.45 T | 0.387 T | ss | model bench | met |
+| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 7.50 ps | ss | model bench | met |
 | Harmonic check, below, above and at 46/54% duty (project) | right | right | tt, ss, ff | harm bench | met |
-| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.39 ns at tt; no figure at ss, where the bench finds no word change in its window | ss | wordgap bench | missed at ss (no figure) |
-| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 6.7 ps (2.1 to 6.7 over the corners) | ff | codestep bench | missed |
+| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.22 ns | ff | wordgap bench | met |
+| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 6.7 ps (2.0 to 6.7 over the corners) | ff | codestep bench | missed |
 | Logic bench | 0 failures, ≥ 6 cases | 0 failures in 23 cases, one listed miss | | cocotb and Icarus | met |
 | Logic setup and hold slack, routed | ≥ 0 ns | 1.073 and 0.161 ns, 0 violations, 868 cells | slow and fast | flow, sky130hd, 5% derate | met |
 
-The whole approach on transistors, from 16 codes below the lock, took 50 to 55 CPU minutes a corner (`doc/loop_runs.md`), over the specification's 30, so the loop bench uses the specification's two-run form: the approach on the model, and a hold run of the whole transistor deck forced to the model's lock code. The hold run took 9.6 to 11.4 CPU minutes a corner, and the whole loop bench 18 to 22.
+The whole approach on transistors, from 16 codes below the lock, took 50 to 55 CPU minutes a corner (`doc/loop_runs.md`), over the specification's 30, so the loop bench uses the specification's two-run form: the approach on the model, and a hold run of the whole transistor deck forced to the model's lock code. The deck first solves its operating point without device bypass and then runs from it. In the CI run above the transistor part took 14.1, 12.4 and 17.7 CPU minutes at tt, ss and ff, and the whole loop bench about 26 minutes at tt, of which 4.4 are the flow's power run.
 
 ## Set-up and use
 

@@ -13,7 +13,7 @@ The segment and path benches run at both temperature ends and both rates whateve
 
 ## Results
 
-Every figure is from the schematic, with the fine stage of true and complement ramps and the reference at the trims that the bias include finds at each corner.
+Every figure is from the schematic, with the fine stage of true and complement ramps and the reference at the trims that the bias include finds at each corner. The table predates the resized first coarse step and the receiver's sharper falling clk edge, and only the word-gap bench has been rerun since (ss_cold and ss_passives_low).
 
 | Row | Unit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|

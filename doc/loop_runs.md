@@ -81,3 +81,15 @@ The deck now runs twice: one 10 ps step without device bypass to find the operat
 |---|---|---|---|---|---|---|
 | tt | tap 1, fine 35 | 35, 36, 35, 34: holds, agreement 12.5%, codes equal at the end, ib settled from the start | 23.1 ps; rising edge within 2.8 ps, falling edge 18.5 to 24.0 ps late | 11.31 mW (9.99 analog, 1.32 logic) | 14.8 min | 29.1 min |
 | ff | tap 1, fine 47 | 47, 48, 47, 46: holds, agreement 12.5%, codes equal at the end, ib settled from the start | 34.4 ps; rising edge 0.7 to 12.1 ps and falling edge 22.2 to 35.0 ps late | 9.99 mW analog | 18.0 min | 29.6 min |
+
+## Hold runs in the sign-off run of CI
+
+These come from the sign-off run of CI on a clean clone, with the first coarse step resized (cell 1 as its own cell) and the receiver's sharper falling clk edge, schematic at every corner. CI runs eight benches at a time, so its CPU minutes run above those of a bench alone.
+
+| Corner | Trims (current, TC) | Lock code, model | Hold run | Quarter error | Power | Transistor run CPU |
+|---|---|---|---|---|---|---|
+| tt | 16, 8 | tap 1, fine 41 | 41, 42, 41, 40: holds, agreement 12.5%, codes equal at the end | 19.1 ps; rising -3.7 to +3.3 ps, falling 11.6 to 19.4 ps late | 11.47 mW (10.12 analog, 1.35 logic) | 14.1 min |
+| ss | 27, 6 | tap 0, fine 53 | 53, 54, 53, 52: holds, agreement 12.5%, codes equal at the end | 31.4 ps; rising -4.2 to +14.4 ps, falling 12.8 to 31.6 ps late | 7.76 mW analog | 12.4 min |
+| ff | 8, 13 | tap 1, fine 49 | 49, 50, 49, 48: holds, agreement 12.5%, codes equal at the end | 28.6 ps; rising -1.6 to +13.3 ps, falling 14.8 to 28.9 ps late | 10.36 mW analog | 17.7 min |
+
+The ib lines were settled from the start at every corner (`bias_settle_ns` 0) and the force came at 40.6 to 41.0 ns. The first run, for the operating point, took about 0.7 CPU minutes at ss, 1 at tt and 4.5 at ff of the transistor run CPU.

@@ -7,5 +7,10 @@ The row holds the slave's delay against T/4 (312.5 ps) on both edges, over the l
 | 1 | First fine stage (n tail on the fall, p tail on the rise), forward and return NANDs of different size | loop bench at tt, whole approach, xtrtol 7 run | 40.1 ps; rising edge within 6.9 ps, falling edge 33 to 40 ps late | rise minus fall of the segment (design review L1) |
 | 2 | Coarse line with equal forward and return NANDs, same fine stage, reference at bring-up trims | loop bench at tt and ss, whole approach | 30.1 ps at tt, 44.1 ps at ss | the fine stage's own rise minus fall (26 to 54 ps in the segment bench) |
 | 3 | Fine stage of true and complement ramps | loop bench, hold run, at tt and ss | 23.7 ps at tt, 48.8 ps at ss; at ss the rising edge is 4 to 24 ps and the falling edge 29 to 49 ps behind T/4 | rise minus fall of 4 to 13 ps a segment, and a slave-to-master difference that puts even the rising edge up to 24 ps late at ss |
+| 4 | First coarse step resized (cell 1 as its own cell), receiver's clk falling edge sharpened | loop bench, hold run, sign-off run of CI | 19.1 ps at tt, 31.4 ps at ss, 28.6 ps at ff; rising edge within -4.2 to +14.4 ps, falling edge 11.6 to 31.6 ps late | the lock's dither of one fine step at ss (tap 0, codes 52 to 54, 7.5 ps a step) and ff (codes 48 to 50), and 12 to 17 ps of the slave segment's own fall delay |
 
-The mismatch bench sees the same thing from the other side: with the ramp stage its 30 samples at tt spread by only 3.2 ps sigma, but their mean lies 19.2 ps off, which is the falling edge's systematic error. The next step is to find where the slave's rising edge loses its 4 to 24 ps against a quarter of the master. The slave segment drives the output buffer's first stage while each master segment drives the next segment's input, and the hold run's dither of one fine step (up to 8 ps at ss) adds to it.
+The slave's rising edge at ss was the dither. The slave follows the fine code, which dithers over three codes in lock, and at ss the lock lands on tap 0 at code 53, where a step is 7.5 ps, so the rising edge alone spans 19 ps. The falling edge was softer than the segment bench's, because the slave takes its input from the receiver and not from a segment's output cell (receiver notes, under the falling clk edge). With the sharper falling clk edge and the resized first coarse step, the falling error at tt fell from 18.5 to 24.0 ps to 11.6 to 19.4 ps (hold runs in the loop-run notes and the sign-off run of CI).
+
+The mismatch bench sees the same thing from the other side. Driven through the receiver, its 30 samples at tt give a rising-edge error of -4.2 ps mean and 2.8 ps sigma and a falling-edge error of 4.4 ps mean and 4.2 ps sigma (sign-off run of CI), so each edge alone comes to 12.7 and 17.1 ps at three sigma. The row takes the worse edge of each sample with its sign, and that mix of two populations gives 23.0 ps at three sigma, against 28.8 ps with the kit buffer in front.
+
+What remains is the fine step at the lock at ss, which needs a first coarse step below about 90 ps there (model notes, under attempts at the first coarse step), and the slave segment's rise minus fall (row edge_skew).
