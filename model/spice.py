@@ -11,6 +11,7 @@ from loop_model import CODES, TAPS, MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
+SUPPLY_NODES = ("vdd", "source", "0")
 FAILED_RUN = re.compile(r"^\s*error|simulation\(s\) aborted|doAnalyses|cannot|no such", re.IGNORECASE | re.MULTILINE)
 
 
@@ -85,14 +86,55 @@ def read_wrdata(path):
         if len(fields) != len(names):
             raise MeasureError(f"{path.name} is truncated or garbled")
         for column, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path.name} holds {field!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path.name} holds {field!r}")
-            column.append(value)
+            column.append(finite_number(field, path))
     return dict(zip(names, columns))
+
+
+def finite_number(field, path):
+    try:
+        value = float(field)
+    except ValueError:
+        raise MeasureError(f"{path.name} holds {field!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path.name} holds {field!r}")
+    return value
+
+
+def read_operating_point(path, held=()):
+    """Node voltages at the first point of an ASCII raw file, the operating point.
+
+    Device-internal nodes (with '#'), the supplies and the nodes in held, which
+    the deck fixes with .ic, are left out.
+    """
+    if not path.is_file():
+        raise MeasureError(f"missing operating point file {path.name}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path.name} is no ASCII raw file") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    fields = " ".join(lines[values_at:]).split()
+    if points < 1 or len(variables) != count or len(fields) != points * (count + 1) or fields[0] != "0":
+        raise MeasureError(f"{path.name} is truncated or garbled")
+    found = {}
+    for entry, field in zip(variables, fields[1:count + 1]):
+        if len(entry) != 3:
+            raise MeasureError(f"{path.name} has a garbled variable line {' '.join(entry)!r}")
+        _, name, kind = entry
+        value = finite_number(field, path)
+        if kind != "voltage":
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if "#" in node or node in SUPPLY_NODES or node in held:
+            continue
+        found[node] = value
+    if not found:
+        raise MeasureError(f"{path.name} holds no node voltage")
+    return found
 
 
 def crossings(time, values, level, rising=True):

@@ -8,7 +8,7 @@ import subprocess
 
 from driver import FORCE_OFFSET, LOGIC_DIVIDE, tap_from_onehot
 from loop_model import CODES, TAPS, MeasureError
-from spice import ROOT, bus, crossings, kit_cells, read_wrdata, run_ngspice
+from spice import ROOT, bus, crossings, kit_cells, read_operating_point, read_wrdata, run_ngspice
 
 HARNESS = ROOT / "tb" / "loop_harness.sv"
 LOOP_TMAX_PS = 10
@@ -29,7 +29,6 @@ HOLD_UPDATES = 3.5
 FORCE_WRITE_CYCLES = 3
 
 OP_FILE = "loop_op.raw"
-SUPPLY_NODES = ("vdd", "source", "0")
 
 PAD_EDGE_PS = 60
 PAD_OHMS = 50
@@ -84,15 +83,20 @@ def compile_harness(run_dir, tap, fine, bias):
         raise MeasureError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def reset_levels(vdd, trim_i, trim_tc):
-    """.ic lines on the buffered lines inside the core, at the logic's reset values."""
+def reset_nodes(trim_i, trim_tc):
+    """Buffered lines inside the core and their logic levels at reset, with the bring-up trims."""
     levels = {"xdut.enb": 1}
     levels.update({f"xdut.sel{k}": int(k == RESET_TAP) for k in range(TAPS)})
     levels.update({f"xdut.d{k}": 0 for k in range(6)})
     levels.update({f"xdut.f{segment}{k}": 0 for segment in "abcde" for k in range(6)})
     levels.update({f"xdut.tib{k}": trim_i >> k & 1 for k in range(5)})
     levels.update({f"xdut.ttb{k}": trim_tc >> k & 1 for k in range(4)})
-    return "\n".join(f".ic v({node})={vdd * level:g}" for node, level in levels.items())
+    return levels
+
+
+def reset_levels(vdd, trim_i, trim_tc):
+    """.ic lines on the buffered lines inside the core, at the logic's reset values."""
+    return "\n".join(f".ic v({node})={vdd * level:g}" for node, level in reset_nodes(trim_i, trim_tc).items())
 
 
 def loop_deck(vdd, period, stop, bias, harness_text, start=None):
@@ -173,48 +177,6 @@ set xtrtol=7
 save v(xdut.clk) v(xdut.slave) i(vdd) {biases}
 tran {LOOP_TMAX_PS}p {stop:.3f}n 0 {LOOP_TMAX_PS}p
 wrdata loop_wave.txt v(xdut.clk) v(xdut.slave) i(vdd) {biases}"""
-
-
-def read_operating_point(path, held=()):
-    """Node voltages at the first point of an ASCII raw file, the operating point.
-
-    Device-internal nodes (with '#'), the supplies and the nodes in held, which
-    the deck fixes with .ic, are left out.
-    """
-    if not path.is_file():
-        raise MeasureError(f"missing operating point file {path.name}")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
-        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise MeasureError(f"{path.name} is no ASCII raw file") from None
-    variables = [line.split() for line in lines[names_at:names_at + count]]
-    fields = " ".join(lines[values_at:]).split()
-    if points < 1 or len(variables) != count or len(fields) != points * (count + 1) or fields[0] != "0":
-        raise MeasureError(f"{path.name} is truncated or garbled")
-    found = {}
-    for entry, field in zip(variables, fields[1:count + 1]):
-        if len(entry) != 3:
-            raise MeasureError(f"{path.name} has a garbled variable line {' '.join(entry)!r}")
-        _, name, kind = entry
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasureError(f"{path.name} holds {field!r}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path.name} holds {field!r}")
-        if kind != "voltage":
-            continue
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if "#" in node or node in SUPPLY_NODES or node in held:
-            continue
-        found[node] = value
-    if not found:
-        raise MeasureError(f"{path.name} holds no node voltage")
-    return found
 
 
 def parse_trace(text):
@@ -305,8 +267,7 @@ def run_transistor_loop(run_dir, vdd, tap, fine_start, period, bias, updates=Non
     # operating point without bypass, then the run from it
     harness_text = HARNESS.read_text()
     run_ngspice(run_dir, "loop_op", loop_deck(vdd, period, stop, bias, harness_text))
-    held = [line[len(".ic v("):line.index(")")] for line in reset_levels(vdd, 0, 0).splitlines()]
-    start = read_operating_point(run_dir / OP_FILE, held)
+    start = read_operating_point(run_dir / OP_FILE, held=reset_nodes(0, 0))
     log = run_ngspice(run_dir, "loop", loop_deck(vdd, period, stop, bias, harness_text, start))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_min = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60

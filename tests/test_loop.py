@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
+import spice  # noqa: E402
 import transistor_loop as tl  # noqa: E402
 
 
@@ -276,7 +277,7 @@ Values:
 def test_read_operating_point_known_values(tmp_path):
     path = tmp_path / "op.raw"
     path.write_text(OP_RAW)
-    found = tl.read_operating_point(path, held=["xdut.enb"])
+    found = spice.read_operating_point(path, held=["xdut.enb"])
     assert found == {"xdut.ib1": pytest.approx(0.59), "na": pytest.approx(1.2)}
 
 
@@ -291,12 +292,12 @@ def test_read_operating_point_garbled_fails(tmp_path, change):
     path = tmp_path / "op.raw"
     path.write_text(OP_RAW.replace(*change))
     with pytest.raises(tl.MeasureError):
-        tl.read_operating_point(path)
+        spice.read_operating_point(path)
 
 
 def test_read_operating_point_missing_fails(tmp_path):
     with pytest.raises(tl.MeasureError):
-        tl.read_operating_point(tmp_path / "op.raw")
+        spice.read_operating_point(tmp_path / "op.raw")
 
 
 # Two-run form
