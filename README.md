@@ -17,7 +17,7 @@ iref ─ ib1..ib5 ─ one fine stage each; trims and enable from dll_ctrl
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic (no layout is drawn yet) unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone (`signoff run signoff/macrostrobe.toml`). That CI run took 57.6 minutes on eight cores and 291.9 CPU minutes (user plus system of `time bash .ci/run`), over the 200 that CI allows. The machine ran about 1.5 times slower than earlier the same day, judged by one fixed loop deck that took 68.7 s of analysis before and 102.2 s after the run, so at the earlier speed the same run would have taken about 196 CPU minutes. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in `doc/loop_runs.md`.
+Every figure is from the schematic (no layout is drawn yet) unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone (`signoff run signoff/macrostrobe.toml`). That CI run (commit 279d20c) took 50.1 minutes on eight cores and 289.7 CPU minutes (user plus system of `time bash .ci/run`), over the 200 that CI allows. The machine ran about 1.5 times slower than earlier the same day, judged by one fixed loop deck that took 68.7 s of analysis before and 102.2 s after the run, so at the earlier speed the same run would have taken about 196 CPU minutes. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in `doc/loop_runs.md`.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
