@@ -5,6 +5,9 @@ import re
 TIME_UNITS_S = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 CONSTANT_KINDS = ("parameter", "real", "realtime", "event", "string")
 RANGE = re.compile(r"^\[(\d+)(?::(\d+))?\]$")
+# kit cells that pass their input's switching on unchanged, and how many in a row are followed
+BUFFER_CELLS = r"^sky130_fd_sc_hd__(buf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\ds)_\d+$"
+BUFFER_DEPTH = 8
 
 
 class ActivityError(Exception):
@@ -167,13 +170,26 @@ def read_activity(path, scope):
 
 def annotation_tcl(activity, seconds, period_s):
     """OpenSTA commands that set each net's driver to its toggle rate, in transitions per clock period."""
+    # The flow puts buffers between a register and the net that keeps its RTL
+    # name (every output port has one), so the switching is also set on the pins
+    # behind a chain of buffers, which pass it unchanged.
     lines = [
         "set activity_nets 0",
+        "set activity_buffered 0",
         "proc annotate_net {net activity duty} {",
         "  set drivers [get_pins -quiet -of_objects [get_nets -quiet $net] -filter \"direction == output\"]",
         "  if {[llength $drivers]} {",
         "    set_power_activity -pins $drivers -activity $activity -duty $duty",
         "    incr ::activity_nets",
+        "  }",
+        f"  for {{set depth 0}} {{[llength $drivers] == 1 && $depth < {BUFFER_DEPTH}}} {{incr depth}} {{",
+        "    set cell [get_cells -of_objects $drivers]",
+        f"    if {{![regexp {{{BUFFER_CELLS}}} [get_property $cell ref_name]]}} break",
+        "    set inputs [get_pins -of_objects $cell -filter \"direction == input\"]",
+        "    set drivers [get_pins -quiet -of_objects [get_nets -quiet -of_objects $inputs] -filter \"direction == output\"]",
+        "    if {[llength $drivers] != 1} break",
+        "    set_power_activity -pins $drivers -activity $activity -duty $duty",
+        "    incr ::activity_buffered",
         "  }",
         "}",
     ]
@@ -182,4 +198,5 @@ def annotation_tcl(activity, seconds, period_s):
         duty = min(max(at_one / seconds, 0.0), 1.0)
         lines.append(f"annotate_net {{{name}}} {rate:.6g} {duty:.6g}")
     lines.append('puts "activity_nets = $activity_nets"')
+    lines.append('puts "activity_buffered_pins = $activity_buffered"')
     return "\n".join(lines) + "\n"

@@ -15,6 +15,11 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.55
 
+# Pins stay off the right edge. A met4 supply stripe runs along it, and pins on
+# met3 there ran into its via pads at the rails, which detailed routing could
+# not clear.
+export PLACE_PINS_ARGS = -exclude right:*
+
 # The kit's full adders take about 1 ns each at the slow corner, so adders are
 # left to ABC
 export ADDER_MAP_FILE :=

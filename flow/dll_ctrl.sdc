@@ -33,10 +33,11 @@ set other_outputs [get_ports {reg_rdata[*] tap_sel[*] iref_en trim_i[*] trim_tc[
 set_output_delay -clock ctl_clk -max [expr {0.3 * $period}] $other_outputs
 set_output_delay -clock ctl_clk -min 0.0 $other_outputs
 
-# codereg takes the fine code on the falling edge, so fine must settle within half
-# a period. The 0.5 ns covers its setup and the route.
-set_output_delay -clock ctl_clk -clock_fall -max 0.5 [get_ports {fine[*]}]
-set_output_delay -clock ctl_clk -clock_fall -min 0.0 [get_ports {fine[*]}]
+# codereg takes the fine codes on the falling edge, so fine and slave_fine must
+# settle within half a period. The 0.5 ns covers its setup and the route.
+set code_outputs [get_ports {fine[*] slave_fine[*]}]
+set_output_delay -clock ctl_clk -clock_fall -max 0.5 $code_outputs
+set_output_delay -clock ctl_clk -clock_fall -min 0.0 $code_outputs
 
 # 5% on-chip variation
 set_timing_derate -early 0.95 -cell_delay

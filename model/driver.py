@@ -14,6 +14,19 @@ WORD_BITS = 8
 LOGIC_DIVIDE = 8
 FORCE_OFFSET = 16
 
+# Logic cycles from one tracking update to the next: the code change and three
+# skipped words (SKIP_WORDS in dll_ctrl), so the vote reads the word loaded two
+# cycles after the code registers took the code, the first made wholly on it
+UPDATE_CYCLES = 4
+
+# Start of a segment's move to a new fine code, from the receiver's edge on
+# which `load` rises, and the time constant of that move. Both are fitted to the
+# word latency run at tt, where the code registers' outputs switched 0.92 ns
+# after that edge and a 46-code step was 24, 65, 86 and 95% done at the first
+# four edges that followed.
+CODE_DELAY_PS = 1300.0
+FINE_SETTLE_PS = 1500.0
+
 
 def tap_from_onehot(value):
     value = int(value)
@@ -39,33 +52,67 @@ class WordPipeline:
     receiver clock (duty * T after its rise) and the shift register moves one
     place a fall, so at a `load` rise on input edge c the word register takes
     the latch as it stood at the falls of cycles c - 2 down to c - 9, the newest
-    in bit 0. `load` rises on the receiver edge on which ctl_clk falls and the
-    code registers take the new fine code, so a word can hold decisions made on
-    the old codes, the new ones, or a mix within one edge.
+    in bit 0. `load` rises on the receiver edge on which ctl_clk falls, and the
+    segments start to move to the new fine code code_delay_ps after that edge,
+    so the edge in flight crosses some segments on the old code. A segment's
+    delay moves from the old code's to the new one's with the time constant
+    fine_settle_ps. A word can hold decisions made on the old codes, the new
+    ones, or a mix within one edge.
     """
 
-    def __init__(self, model, tap, fine):
+    def __init__(self, model, tap, fine, code_delay_ps=CODE_DELAY_PS, fine_settle_ps=FINE_SETTLE_PS):
+        for name, value in (("code delay", code_delay_ps), ("fine settling", fine_settle_ps)):
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"{name} {value!r} ps")
         self.model = model
-        self.times = [-math.inf]
-        self.codes = [(tap, fine)]
+        self.code_delay_ps = float(code_delay_ps)
+        self.fine_settle_ps = float(fine_settle_ps)
+        self.taps = ([-math.inf], [tap])
+        self.fines = ([-math.inf], [fine])
         self.longest_ps = model.master_ps(tap, fine)
 
-    def set_codes(self, time_ps, tap, fine):
-        if time_ps < self.times[-1]:
+    @staticmethod
+    def _append(timeline, time_ps, value):
+        times, values = timeline
+        if time_ps < times[-1]:
             raise ValueError("code changes must come in time order")
-        if (tap, fine) != self.codes[-1]:
-            self.times.append(time_ps)
-            self.codes.append((tap, fine))
-            self.longest_ps = max(self.longest_ps, self.model.master_ps(tap, fine))
+        if value != values[-1]:
+            times.append(time_ps)
+            values.append(value)
+
+    def set_tap(self, time_ps, tap):
+        self._append(self.taps, time_ps, tap)
+        self.longest_ps = max(self.longest_ps, self.model.master_ps(tap, self.fines[1][-1]))
+
+    def set_fine(self, time_ps, fine):
+        self._append(self.fines, time_ps, fine)
+        self.longest_ps = max(self.longest_ps, self.model.master_ps(self.taps[1][-1], fine))
+
+    def set_codes(self, time_ps, tap, fine):
+        self.set_tap(time_ps, tap)
+        self.set_fine(time_ps, fine)
 
     def codes_at(self, time_ps):
-        return self.codes[bisect.bisect_right(self.times, time_ps) - 1]
+        def value_at(timeline):
+            times, values = timeline
+            return values[bisect.bisect_right(times, time_ps) - 1]
+        return value_at(self.taps), value_at(self.fines)
+
+    def segment_at_ps(self, time_ps):
+        """Delay of a segment entered at time_ps, on its way from the last fine code to the present one."""
+        tap, fine = self.codes_at(time_ps)
+        delay = self.model.segment_ps(tap, fine, time_ps / 1000)
+        times, values = self.fines
+        change = bisect.bisect_right(times, time_ps) - 1
+        if change > 0 and self.fine_settle_ps > 0:
+            left = math.exp(-(time_ps - times[change]) / self.fine_settle_ps)
+            delay += left * (self.model.segment_ps(tap, values[change - 1], time_ps / 1000) - delay)
+        return delay
 
     def arrival_ps(self, edge):
         time_ps = edge * self.model.period_ps
         for _ in range(4):
-            tap, fine = self.codes_at(time_ps)
-            time_ps += self.model.segment_ps(tap, fine, time_ps / 1000)
+            time_ps += self.segment_at_ps(time_ps)
         return time_ps
 
     def latch_at(self, time_ps):
@@ -114,11 +161,11 @@ async def run_closed_loop(dut, model, input_cycles, drift=None, word_override=No
     """Drive dll_ctrl against the model for input_cycles input cycles from the end of reset.
 
     ctl_clk runs at eight input periods. The tap reaches the segments one input
-    cycle after the ctl_clk rise that sets it, and the fine code on the ctl_clk
-    fall through the code registers, when the word register also loads (see
+    cycle after the ctl_clk rise that sets it, and the fine code through the
+    code registers on the ctl_clk fall, when the word register also loads (see
     WordPipeline). word_override(logic_cycle, tap, fine, word) may return a word
     to drive in place of the model's, or None. Returns one record a logic cycle,
-    taken at the falling edge.
+    taken at the falling edge, with the slave's code.
     """
     from cocotb.triggers import Timer
 
@@ -153,9 +200,10 @@ async def run_closed_loop(dut, model, input_cycles, drift=None, word_override=No
         now_ps = cycle * model.period_ps
         phase = cycle % LOGIC_DIVIDE
         tap = tap_from_onehot(dut.tap_sel.value)
+        pipeline.set_tap(now_ps, tap)
         if phase == LOGIC_DIVIDE // 2:
             fine = int(dut.fine.value)
-        pipeline.set_codes(now_ps, tap, fine)
+            pipeline.set_fine(now_ps + pipeline.code_delay_ps, fine)
 
         if phase == 0:
             dut.ctl_clk.value = 1
@@ -171,6 +219,7 @@ async def run_closed_loop(dut, model, input_cycles, drift=None, word_override=No
                 "input_cycle": cycle,
                 "tap": tap,
                 "fine": fine,
+                "slave_fine": int(dut.slave_fine.value),
                 "locked": int(dut.locked.value),
                 "out_of_range": int(dut.out_of_range.value),
             })

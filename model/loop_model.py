@@ -184,6 +184,17 @@ def tracking_lock_code(model, tap):
     raise MeasureError(f"no code at tap {tap} reads late at {1e6 / model.period_ps:.0f} MHz")
 
 
+def dither_span(trajectory, key="fine"):
+    """Codes spanned by key from the first locked record to the end, 1 for a code that holds."""
+    start = next((index for index, record in enumerate(trajectory) if record.get("locked")), None)
+    if start is None:
+        raise MeasureError("no locked record to take the dither from")
+    codes = [record.get(key) for record in trajectory[start:]]
+    if any(isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES for code in codes):
+        raise MeasureError(f"bad {key} code in the trajectory")
+    return max(codes) - min(codes) + 1
+
+
 # Figures at the lock
 
 def fine_step_at_lock_ps(model, record):

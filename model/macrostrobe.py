@@ -12,7 +12,7 @@ from blocks import measure_bias, measure_codes, measure_offset, measure_tables  
 from driver import FORCE_OFFSET, run_closed_loop, run_model_cases, trajectory_from_force  # noqa: E402
 from loop_model import (CODES, MEASURED_FINE_TAPS, TAPS, WALK_FINE, WALK_FINE_LOW, WALK_STEP_LIMIT, LoopModel,  # noqa: E402
                         MeasureError, above_range_holds, above_range_mhz, below_range_holds, below_range_mhz,
-                        fine_monotonic, fine_search_tap, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
+                        dither_span, fine_monotonic, fine_search_tap, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
                         room_below_lock_ps, room_below_lock_share, tracking_lock_code, walk_crossing, walk_points,
                         walk_step_max_frac, worst_fine_step_ps)
 from spice import kit_cells  # noqa: E402
@@ -108,6 +108,8 @@ def model_bench(run_dir):
         emit(f"fine_step_at_lock_{name}_ps", fine_step_at_lock_ps(models[name], lock))
         emit(f"room_below_lock_{name}_ps", room_below_lock_ps(models[name], lock))
         emit(f"room_below_lock_{name}_pct", 100 * room_below_lock_share(models[name], lock))
+        emit(f"dither_codes_{name}", dither_span(results[name]))
+        emit(f"slave_codes_{name}", dither_span(results[name], "slave_fine"))
         steps.append(worst_fine_step_ps(models[name], lock["tap"], lock["fine"]))
     if steps:
         emit("worst_fine_step_ps", max(steps))

@@ -6,7 +6,9 @@
 // first walk point a second pair of samples on segment 2 tells a master below T
 // from one between T and 2T, so the walk never climbs to a harmonic. Tracking then
 // moves the fine code one step per majority vote of eight decisions, and `locked`
-// follows the reversals of those steps.
+// follows the reversals of those steps. The slave segment has its own code, which
+// follows the master's only when the two differ by more than one, so the master's
+// dither never reaches the strobe.
 module dll_ctrl #(
     parameter int WALK_FINE_LOW = 25,
     parameter int WALK_FINE = 50,
@@ -14,7 +16,9 @@ module dll_ctrl #(
     parameter int WAIT_CYCLES = 64,
     parameter int SETTLE_CYCLES = 50,
     parameter int TRIM_I_RESET = 16,
-    parameter int TRIM_TC_RESET = 8
+    parameter int TRIM_TC_RESET = 8,
+    parameter int TAP_RESET = 0,
+    parameter int FINE_RESET = 0
 ) (
     input  logic       ctl_clk,
     input  logic       rst_n,
@@ -26,6 +30,7 @@ module dll_ctrl #(
     output logic [7:0] reg_rdata,
     output logic [9:0] tap_sel,
     output logic [5:0] fine,
+    output logic [5:0] slave_fine,
     output logic       iref_en,
     output logic [4:0] trim_i,
     output logic [3:0] trim_tc,
@@ -52,10 +57,19 @@ module dll_ctrl #(
     localparam logic [2:0] A_TAP     = 3'd3;
     localparam logic [2:0] A_FINE    = 3'd4;
     localparam logic [2:0] A_STATUS  = 3'd5;
+    localparam logic [2:0] A_SLAVE   = 3'd6;
 
-    // A vote reads a word loaded two logic cycles after the code change: the
-    // registered vote adds one cycle to the word register's own.
-    localparam logic [1:0] SKIP_WORDS = 2'd2;
+    // Words skipped after a code change. The code registers take a new code on
+    // the ctl_clk fall on which the word register loads. The word loaded a cycle
+    // later still holds two decisions from before the change (retiming flop and
+    // first shift stage), the edge in flight and edges that met the segments
+    // still moving to the new code, enough to outvote the rest. The word loaded
+    // two cycles after the change is the first made wholly on the new code, and
+    // the registered vote reads it a cycle after that.
+    localparam logic [1:0] SKIP_WORDS = 2'd3;
+
+    localparam logic [3:0] RESET_TAP = 4'(TAP_RESET);
+    localparam logic [5:0] RESET_FINE = 6'(FINE_RESET);
 
     // Walk points in rising delay
     // The extra point at WALK_FINE_LOW splits the climb from code 0 to the walk
@@ -93,8 +107,8 @@ module dll_ctrl #(
             force_request <= 1'b0;
             trim_i_value <= 5'(TRIM_I_RESET);
             trim_tc_value <= 4'(TRIM_TC_RESET);
-            tap_value <= 4'd0;
-            fine_value <= 6'd0;
+            tap_value <= RESET_TAP;
+            fine_value <= RESET_FINE;
         end else begin
             force_request <= 1'b0;
             if (reg_we) begin
@@ -161,7 +175,7 @@ module dll_ctrl #(
     logic [3:0] walk_index, walk_index_next;
     logic [6:0] low, low_next, high, high_next;
     logic [3:0] tap, tap_next;
-    logic [5:0] fine_next;
+    logic [5:0] fine_next, slave_next;
     logic       locked_next, out_of_range_next;
     logic       moved, moved_next;
     logic       last_up, last_up_next;
@@ -172,10 +186,17 @@ module dll_ctrl #(
     logic       harmonic;
     logic [6:0] search_low, search_high, middle;
     logic       want_up, at_limit, reversal;
+    logic       master_up, master_down, slave_below, slave_above, slave_far;
 
     assign late = vote_late;
     assign early = vote_early;
     assign voted = late || early;
+
+    // Slave against master, from the registers alone to keep the compares off
+    // the vote's path
+    assign slave_below = slave_fine < fine;
+    assign slave_above = slave_fine > fine;
+    assign slave_far = ({1'b0, slave_fine} + 7'd1 < {1'b0, fine}) || ({1'b0, fine} + 7'd1 < {1'b0, slave_fine});
 
     // The master lies between T and 2T when both samples say so, or when they
     // disagree (master within about 8% of T) and the detector reads late.
@@ -191,6 +212,9 @@ module dll_ctrl #(
         high_next = high;
         tap_next = tap;
         fine_next = fine;
+        slave_next = slave_fine;
+        master_up = 1'b0;
+        master_down = 1'b0;
         locked_next = locked;
         out_of_range_next = out_of_range;
         moved_next = moved;
@@ -214,6 +238,7 @@ module dll_ctrl #(
             state_next = S_TRACK;
             tap_next = tap_value;
             fine_next = fine_value;
+            slave_next = fine_value;
             skip_next = SKIP_WORDS;
             locked_next = 1'b0;
             out_of_range_next = 1'b0;
@@ -257,6 +282,7 @@ module dll_ctrl #(
                     end else if (walk_index == 4'd0 && harmonic) begin
                         state_next = S_STOP;
                         out_of_range_next = 1'b1;
+                        slave_next = fine;
                     end else if (late && seen_early) begin
                         // Crossing at T lies between the previous point and this one
                         if (walk_tap(walk_index - 4'd1) == tap) begin
@@ -278,6 +304,7 @@ module dll_ctrl #(
                         if (walk_index == LAST_WALK_POINT) begin
                             state_next = S_STOP;
                             out_of_range_next = 1'b1;
+                            slave_next = fine;
                         end else begin
                             walk_index_next = walk_index + 4'd1;
                             tap_next = walk_tap(walk_index + 4'd1);
@@ -333,6 +360,7 @@ module dll_ctrl #(
                             end else begin
                                 fine_next = 6'(search_high);
                             end
+                            slave_next = fine_next;
                             skip_next = (fine_next != fine) ? SKIP_WORDS : 2'd0;
                         end else begin
                             middle = (search_low + search_high) >> 1;
@@ -350,9 +378,13 @@ module dll_ctrl #(
                         want_up = early;
                         at_limit = want_up ? (fine == 6'd63) : (fine == 6'd0);
                         if (at_limit) begin
+                            // The slave joins a clamped master, so the strobe sits at the same end
                             out_of_range_next = 1'b1;
+                            slave_next = fine;
                         end else begin
                             fine_next = want_up ? fine + 6'd1 : fine - 6'd1;
+                            master_up = want_up;
+                            master_down = !want_up;
                             skip_next = SKIP_WORDS;
                         end
 
@@ -375,11 +407,21 @@ module dll_ctrl #(
                             end
                         end
                     end
+
+                    // The slave steps in the same cycle as a master that moves
+                    // away from it, so the two never stand two codes apart
+                    if (slave_below && (master_up || slave_far))
+                        slave_next = slave_fine + 6'd1;
+                    else if (slave_above && (master_down || slave_far))
+                        slave_next = slave_fine - 6'd1;
                 end
 
                 default: ;
             endcase
         end
+
+        if (slave_far)
+            locked_next = 1'b0;
     end
 
     always_ff @(posedge ctl_clk or negedge rst_n) begin
@@ -391,9 +433,10 @@ module dll_ctrl #(
             walk_index <= 4'd0;
             low <= 7'd0;
             high <= 7'd0;
-            tap <= 4'd0;
-            tap_sel <= 10'd1;
-            fine <= 6'd0;
+            tap <= RESET_TAP;
+            tap_sel <= 10'd1 << RESET_TAP;
+            fine <= RESET_FINE;
+            slave_fine <= RESET_FINE;
             locked <= 1'b0;
             out_of_range <= 1'b0;
             moved <= 1'b0;
@@ -412,6 +455,7 @@ module dll_ctrl #(
             // One-hot from a flop, so the select lines never glitch
             tap_sel <= 10'd1 << tap_next;
             fine <= fine_next;
+            slave_fine <= slave_next;
             locked <= locked_next;
             out_of_range <= out_of_range_next;
             moved <= moved_next;
@@ -450,6 +494,7 @@ module dll_ctrl #(
                 A_TAP:     reg_rdata <= {4'd0, tap};
                 A_FINE:    reg_rdata <= {2'd0, fine};
                 A_STATUS:  reg_rdata <= {state, 2'd0, out_of_range, locked};
+                A_SLAVE:   reg_rdata <= {2'd0, slave_fine};
                 default:   reg_rdata <= 8'd0;
             endcase
         end

@@ -22,7 +22,7 @@ FIGURES = "logic_figures.json"
 LOCK_RATES_MHZ = (533, 800)
 
 # Every cocotb case must report, so a case that vanishes is not a silent pass
-EXPECTED_COCOTB_CASES = 22
+EXPECTED_COCOTB_CASES = 28
 
 # Cases that fail on the present design. They still run and print, and their
 # reason stands in the project's pending list, but they do not count as failures.

@@ -11,8 +11,9 @@ from macrostrobe import WALK_FINE, WALK_FINE_LOW, LoopModel, plan_tables, run_cl
 
 LOCK_LIMIT_CYCLES = 2000
 FIGURES = Path("logic_figures.json")
+SS_TABLES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "model_tables_ss.json"
 
-A_CTRL, A_TRIM_I, A_TRIM_TC, A_TAP, A_FINE, A_STATUS = range(6)
+A_CTRL, A_TRIM_I, A_TRIM_TC, A_TAP, A_FINE, A_STATUS, A_SLAVE = range(7)
 RUN, FORCE, HOLD = 0x01, 0x02, 0x04
 S_WALK, S_FINE, S_TRACK, S_STOP, S_LAND = 3, 4, 5, 6, 7
 
@@ -20,6 +21,7 @@ RESET_VALUES = {
     "reg_rdata": 0,
     "tap_sel": 1,
     "fine": 0,
+    "slave_fine": 0,
     "iref_en": 1,
     "trim_i": 16,
     "trim_tc": 8,
@@ -185,6 +187,8 @@ async def no_crossing_150(dut):
     trajectory = await run_closed_loop(dut, model, 1600)
     assert not any(r["locked"] for r in trajectory), "locked rose with no crossing"
     assert trajectory[-1]["out_of_range"], "out_of_range did not rise"
+    assert (trajectory[-1]["fine"], trajectory[-1]["slave_fine"]) == (63, 63), \
+        f"walk ended with the master at {trajectory[-1]['fine']} and the slave at {trajectory[-1]['slave_fine']}"
 
 
 @cocotb.test()
@@ -392,6 +396,7 @@ async def fine_search_at_limit(dut):
     assert flagged, "out_of_range did not rise at the end of the fine search"
     assert (flagged[0]["tap"], flagged[0]["fine"]) == (late_tap - 1, 63), \
         f"out_of_range rose at tap {flagged[0]['tap']} fine {flagged[0]['fine']}"
+    assert flagged[0]["slave_fine"] == 63, f"the slave was at {flagged[0]['slave_fine']} when the flag rose"
     assert trajectory[-1]["out_of_range"], "out_of_range did not stay up"
 
 
@@ -399,10 +404,10 @@ async def fine_search_at_limit(dut):
 async def votes_ties_and_skips(dut):
     model = make_model(800)
 
-    # Walk: the two skipped words read late and two ties follow, so the first
-    # point must stay for five records. The word of the last trim cycle is the
-    # first of the two skipped.
-    walk_words = [0xFF, 0x0F, 0x55]
+    # Walk: the three skipped words read late and two ties follow, so the first
+    # point must stay for six records. The word of the last trim cycle is the
+    # first of the three skipped.
+    walk_words = [0xFF, 0xFF, 0x55, 0x0F]
     walk_seen = []
 
     def walk_override(cycle, tap, fine, word):
@@ -417,14 +422,14 @@ async def votes_ties_and_skips(dut):
 
     S_TRIM = 2
     await run_closed_loop(dut, model, 1200, word_override=walk_override)
-    assert walk_seen[:5] == [(0, 0)] * 5, f"walk codes {walk_seen[:6]}"
-    assert walk_seen[5] != (0, 0), "walk did not move on a clear vote"
+    assert walk_seen[:6] == [(0, 0)] * 6, f"walk codes {walk_seen[:7]}"
+    assert walk_seen[6] != (0, 0), "walk did not move on a clear vote"
 
     # Tracking: ties hold, 5 of 8 is late, 3 of 8 early. After each change the
-    # last word at the old code and the first at the new one are skipped, and
-    # each of them would move the code if it were read.
+    # last word at the old code and the first two at the new one are skipped,
+    # and each of them would move the code if it were read.
     start = 40
-    track_words = [0xFF, 0x0F, 0x33, 0x1F, 0x00, 0x00, 0x07, 0xFF, 0xFF, 0xF0, 0x0F]
+    track_words = [0xFF, 0x00, 0x0F, 0x33, 0x1F, 0x00, 0x00, 0x00, 0x07, 0xFF, 0xFF, 0xF0, 0x0F]
     track_seen = []
 
     def track_override(cycle, tap, fine, word):
@@ -440,7 +445,7 @@ async def votes_ties_and_skips(dut):
         (4, A_CTRL, RUN | FORCE),
     ]))
     await run_closed_loop(dut, model, 200, word_override=track_override)
-    expected = [start] * 5 + [start - 1] * 3 + [start] * 4
+    expected = [start] * 6 + [start - 1] * 4 + [start] * 5
     assert track_seen[:len(expected)] == expected, f"tracking codes {track_seen[:len(expected)]}, expected {expected}"
 
 
@@ -478,6 +483,7 @@ async def tracking_out_of_range(dut):
         assert trajectory[-1]["out_of_range"], f"{label}: out_of_range did not rise"
         assert (trajectory[-1]["tap"], trajectory[-1]["fine"]) == (tap, limit), \
             f"{label}: ended at tap {trajectory[-1]['tap']} fine {trajectory[-1]['fine']}"
+        assert trajectory[-1]["slave_fine"] == limit, f"{label}: the slave ended at {trajectory[-1]['slave_fine']}"
         assert not any(r["locked"] for r in trajectory), f"{label}: locked rose"
 
 
@@ -644,3 +650,216 @@ async def tracking_steady(dut):
     check_lock(model, trajectory, "steady tracking")
     assert lock_rises(trajectory) == 1
     check_two_code_dither(trajectory, "steady tracking", records=len(trajectory) - start)
+
+
+# Slave code
+
+def ss_model(rate_mhz):
+    """Model on the slow corner's tables, measured at tap 0 alone."""
+    tables = json.loads(SS_TABLES.read_text())
+    fine_ps = {int(tap): curve for tap, curve in tables["fine_ps"].items()}
+    return LoopModel(tables["tap_ps"], fine_ps, 1e6 / rate_mhz, offset_ps=tables["offset_ps"], required_taps=(0,))
+
+
+def check_slave_close(records, label):
+    for r in records:
+        assert abs(r["slave_fine"] - r["fine"]) <= 1, \
+            f"{label}: slave at {r['slave_fine']} with the master at {r['fine']}, input cycle {r['input_cycle']}"
+
+
+def tracking_records(dut, log):
+    """Word override that logs the state with each record and leaves the word alone."""
+    def watch(cycle, tap, fine, word):
+        log.append(int(dut.state.value))
+        return None
+    return watch
+
+
+@cocotb.test()
+async def slave_at_lock_ss_800(dut):
+    # From reset on the slow corner's tables, where the lock sits near code 52 and
+    # a slave left at its reset code would put the strobe about 100 ps early
+    model = ss_model(800)
+    trajectory = await run_closed_loop(dut, model, 2400)
+    record = check_lock(model, trajectory, "ss tables, 800 MHz")
+    assert record["input_cycle"] <= LOCK_LIMIT_CYCLES, f"lock took {record['input_cycle']} input cycles"
+    assert record["fine"] > 20, f"lock at code {record['fine']} is too near the reset code to test the slave"
+    check_slave_close(trajectory[first_locked(trajectory):], "ss tables, 800 MHz")
+    record_figure("lock_cycles_800_ss", record["input_cycle"])
+    dut._log.info("ss tables, 800 MHz: locked at input cycle %d, tap %d fine %d, slave %d",
+                  record["input_cycle"], record["tap"], record["fine"], record["slave_fine"])
+
+
+@cocotb.test()
+async def slave_still_under_three_code_dither(dut):
+    model = make_model(800)
+    lock_tap = lock_tap_of(model)
+    centre = crossing_code(model, lock_tap)
+    going_up = [True]
+
+    # The master is driven over centre - 1, centre and centre + 1
+    def dither(cycle, tap, fine, word):
+        if int(dut.state.value) != S_TRACK:
+            return None
+        if fine >= centre + 1:
+            going_up[0] = False
+        elif fine <= centre - 1:
+            going_up[0] = True
+        return 0x00 if going_up[0] else 0xFF
+
+    cocotb.start_soon(bus_script(dut, [
+        (2, A_TAP, lock_tap),
+        (3, A_FINE, centre),
+        (4, A_CTRL, RUN | FORCE),
+    ]))
+    trajectory = await run_closed_loop(dut, model, 8 * 120, word_override=dither)
+    loaded = [index for index, r in enumerate(trajectory) if r["fine"] == centre and r["slave_fine"] == centre]
+    assert loaded, "force did not load both codes"
+    tracked = trajectory[loaded[0]:]
+    codes = [r["fine"] for r in tracked]
+    for code in (centre - 1, centre + 1):
+        visits = sum(1 for before, after in zip(codes, codes[1:]) if after == code and before != code)
+        assert visits >= 3, f"the master reached {code} {visits} times"
+    assert set(codes) == {centre - 1, centre, centre + 1}, f"the master visited {sorted(set(codes))}"
+    assert {r["slave_fine"] for r in tracked} == {centre}, \
+        f"the slave moved to {sorted({r['slave_fine'] for r in tracked})}"
+    assert lock_rises(tracked) == 1 and tracked[-1]["locked"], "locked did not rise once and hold"
+
+
+@cocotb.test()
+async def slave_follows_drift(dut):
+    # The votes take the master six codes up and then twelve down
+    model = make_model(800)
+    start = 30
+    targets = [start + 6, start - 6]
+
+    def drift(cycle, tap, fine, word):
+        if int(dut.state.value) != S_TRACK:
+            return None
+        if len(targets) > 1 and fine == targets[0]:
+            targets.pop(0)
+        return 0x00 if fine < targets[0] else 0xFF
+
+    cocotb.start_soon(bus_script(dut, [
+        (2, A_TAP, 1),
+        (3, A_FINE, start),
+        (4, A_CTRL, RUN | FORCE),
+    ]))
+    trajectory = await run_closed_loop(dut, model, 8 * 120, word_override=drift)
+    loaded = [index for index, r in enumerate(trajectory) if r["fine"] == start and r["slave_fine"] == start]
+    assert loaded, "force did not load both codes"
+    tracked = trajectory[loaded[0]:]
+    check_slave_close(tracked, "drift")
+    slave = [r["slave_fine"] for r in tracked]
+    assert all(abs(after - before) <= 1 for before, after in zip(slave, slave[1:])), "the slave jumped"
+    assert max(slave) >= start + 5 and min(slave) <= start - 5, f"the slave spanned {min(slave)} to {max(slave)}"
+    assert abs(slave[-1] - (start - 6)) <= 1, f"the slave ended at {slave[-1]}"
+
+
+@cocotb.test()
+async def slave_on_reset_force_and_flag(dut):
+    model = make_model(800)
+    first, second = 20, 44
+
+    # Force, climb four codes, force again, then climb to the end of the range
+    def climb(cycle, tap, fine, word):
+        return 0x00 if int(dut.state.value) == S_TRACK else None
+
+    cocotb.start_soon(bus_script(dut, [
+        (2, A_TAP, 1),
+        (3, A_FINE, first),
+        (4, A_CTRL, RUN | FORCE),
+        (20, A_FINE, second),
+        (21, A_CTRL, RUN | FORCE),
+    ]))
+    trajectory = await run_closed_loop(dut, model, 8 * 140, word_override=climb)
+    codes = [(r["fine"], r["slave_fine"]) for r in trajectory]
+    assert (first, first) in codes, "the first force did not load both codes"
+    climbed = [r for r in trajectory[:23] if r["fine"] > first + 2]
+    assert climbed and climbed[-1]["slave_fine"] >= first + 2, "the slave did not follow the climb before the second force"
+    forced = [index for index, r in enumerate(trajectory) if index > 20 and r["fine"] == second]
+    assert forced and trajectory[forced[0]]["slave_fine"] == second, \
+        f"after the second force the slave was at {trajectory[forced[0]]['slave_fine'] if forced else None}"
+
+    # The flag rises at code 63 with the slave on the same code
+    flagged = [r for r in trajectory if r["out_of_range"]]
+    assert flagged, "out_of_range did not rise at the end of the range"
+    assert (flagged[0]["fine"], flagged[0]["slave_fine"]) == (63, 63), \
+        f"flag rose with the master at {flagged[0]['fine']} and the slave at {flagged[0]['slave_fine']}"
+    assert (trajectory[-1]["fine"], trajectory[-1]["slave_fine"]) == (63, 63)
+    assert not any(r["locked"] for r in trajectory), "locked rose while climbing"
+
+    slave = await read_register(dut, model, A_SLAVE)
+    assert slave == int(dut.slave_fine.value) == 63, f"SLAVE reads {slave}"
+
+    # Reset takes both codes back to their reset values
+    await pulse_reset(dut, round(2 * model.period_ps))
+
+
+# Stale decisions after a code change
+
+def first_move(trajectory, index):
+    """First fine code after trajectory[index] that differs from it."""
+    code = trajectory[index]["fine"]
+    return next((r["fine"] for r in trajectory[index:] if r["fine"] != code), None)
+
+
+async def forced_step(dut, model, writes, forced_fine, override=None, cycles=8 * 60):
+    cocotb.start_soon(bus_script(dut, writes))
+    trajectory = await run_closed_loop(dut, model, cycles, word_override=override)
+    last_write = max(cycle for cycle, _, _ in writes)
+    loaded = [index for index, r in enumerate(trajectory) if index > last_write and r["fine"] == forced_fine]
+    assert loaded, f"force did not load code {forced_fine}"
+    return trajectory, loaded[0]
+
+
+@cocotb.test()
+async def first_update_after_force_towards_lock(dut):
+    # Above the lock, the decisions before the force are those of the reset
+    # codes, whose short master reads early. Below it, the loop was first forced
+    # six codes above the lock, where every decision reads late.
+    model = make_model(800)
+    lock_tap = lock_tap_of(model)
+    lock = crossing_code(model, lock_tap)
+    above, below = lock + 5, lock - 5
+    assert not model.decision(0, 0) and model.decision(lock_tap, lock + 6)
+    assert model.decision(lock_tap, above) and not model.decision(lock_tap, below)
+
+    trajectory, index = await forced_step(dut, model, [
+        (2, A_TAP, lock_tap), (3, A_FINE, above), (4, A_CTRL, RUN | FORCE),
+    ], above)
+    assert first_move(trajectory, index) == above - 1, \
+        f"forced to {above} above the lock at {lock}, the first update went to {first_move(trajectory, index)}"
+
+    trajectory, index = await forced_step(dut, model, [
+        (2, A_TAP, lock_tap), (3, A_FINE, lock + 6), (4, A_CTRL, RUN | FORCE),
+        (12, A_FINE, below), (13, A_CTRL, RUN | FORCE),
+    ], below)
+    assert trajectory[index - 1]["fine"] >= lock + 4, "the codes before the second force read early"
+    assert first_move(trajectory, index) == below + 1, \
+        f"forced to {below} below the lock at {lock}, the first update went to {first_move(trajectory, index)}"
+
+
+@cocotb.test()
+async def skipped_words_hold_the_old_sign(dut):
+    # Every word that holds a decision made before the code registers took the
+    # forced code is replaced by one of the old codes' sign. Those are the words
+    # loaded with the change and one logic cycle later (word latency run at tt).
+    model = make_model(800)
+    lock_tap = lock_tap_of(model)
+    lock = crossing_code(model, lock_tap)
+    for start, stale, expected in ((lock + 5, 0x00, lock + 4), (lock - 5, 0xFF, lock - 4)):
+        seen = []
+
+        def stale_words(cycle, tap, fine, word):
+            if int(dut.state.value) != S_TRACK:
+                return None
+            seen.append(fine)
+            return stale if len(seen) <= 2 else None
+
+        trajectory, index = await forced_step(dut, model, [
+            (2, A_TAP, lock_tap), (3, A_FINE, start), (4, A_CTRL, RUN | FORCE),
+        ], start, override=stale_words)
+        assert seen[:2] == [start, start], f"the stale words were loaded at codes {seen[:2]}"
+        assert first_move(trajectory, index) == expected, \
+            f"forced to {start}, the first update went to {first_move(trajectory, index)}, not {expected}"

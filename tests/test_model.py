@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -377,6 +378,32 @@ def test_locked_flag_alone_gives_no_lock_time():
     assert lm.lock_cycles(plan_model(800), trajectory) is None
 
 
+def dither_records(fines, slaves, locked_from=2):
+    return [{"input_cycle": 8 * k, "tap": 1, "fine": fine, "slave_fine": slave, "locked": int(k >= locked_from),
+             "out_of_range": 0} for k, (fine, slave) in enumerate(zip(fines, slaves))]
+
+
+def test_dither_span_from_the_lock_on():
+    # the climb to 40 comes before the lock and does not count
+    records = dither_records([30, 35, 40, 41, 42, 41, 40], [30, 35, 41, 41, 41, 41, 41])
+    assert lm.dither_span(records) == 3
+    assert lm.dither_span(records, "slave_fine") == 1
+    assert lm.dither_span(dither_records([42, 41, 40, 41], [40, 40, 41, 41], locked_from=0), "slave_fine") == 2
+    assert lm.dither_span(dither_records([40, 41, 42], [41] * 3, locked_from=0)) == 3
+
+
+@pytest.mark.parametrize("records", [
+    dither_records([40, 41], [40, 41], locked_from=5),
+    [],
+    dither_records([40, 41], [40, None], locked_from=0),
+    dither_records([40, 41], [40, 64], locked_from=0),
+    [{"fine": 40, "locked": 1}],
+])
+def test_dither_span_bad_input_raises(records):
+    with pytest.raises(lm.MeasureError):
+        lm.dither_span(records, "slave_fine")
+
+
 def test_worst_fine_step_both_orders():
     curve = [200.0 + 2 * fine for fine in range(lm.CODES)]
     low = list(curve)
@@ -458,7 +485,7 @@ def test_word_follows_the_duty_of_the_receiver_clock():
 def test_word_after_a_code_change():
     # tap 1: fine 54 is a 1240 ps master (early), fine 55 1263.5 ps (late)
     model = plan_model(800)
-    pipeline = driver.WordPipeline(model, 1, 54)
+    pipeline = driver.WordPipeline(model, 1, 54, fine_settle_ps=0)
     pipeline.set_codes(20 * 1250.0, 1, 55)
     assert [pipeline.word(cycle) for cycle in (22, 23, 24, 31)] == [0x00, 0x01, 0x03, 0xFF]
 
@@ -467,13 +494,84 @@ def test_word_with_a_change_inside_an_edge():
     # Edge 20 crosses segments 1 and 2 on fine 54 and segments 3 and 4 on fine 55,
     # a 1251.75 ps master, which reads early against a 3 ps detector offset.
     model = plan_model(800, offset_ps=3.0)
-    pipeline = driver.WordPipeline(model, 1, 54)
+    pipeline = driver.WordPipeline(model, 1, 54, fine_settle_ps=0)
     pipeline.set_codes(20 * 1250.0 + 400.0, 1, 55)
     assert pipeline.arrival_ps(20) - 20 * 1250.0 == pytest.approx(2 * 310.0 + 2 * (210 + 1800 / 17))
     assert pipeline.word(25) == 0x03
     assert pipeline.word(26) == 0x07
     with pytest.raises(ValueError):
         pipeline.set_codes(100.0, 1, 54)
+
+
+def stepped_pipeline(old, new, load=20, code_delay_ps=driver.CODE_DELAY_PS, fine_settle_ps=driver.FINE_SETTLE_PS):
+    """tap 1 stepped from fine old to new by the code registers after the load edge"""
+    pipeline = driver.WordPipeline(plan_model(800), 1, old, code_delay_ps, fine_settle_ps)
+    pipeline.set_fine(load * 1250.0 + code_delay_ps, new)
+    return pipeline
+
+
+@pytest.mark.parametrize("old, new, stale, mixed, fresh", [(54, 55, 0x00, 0x0F, 0xFF), (55, 54, 0xFF, 0xF0, 0x00)])
+def test_first_voted_word_after_a_change_is_all_new(old, new, stale, mixed, fresh):
+    # fine 54 reads early and 55 late, 5.9 ps a segment apart. The word loaded a
+    # cycle after the change still holds two decisions of the old code, one of
+    # the edge in flight, which has passed every segment before they move, and
+    # one of the next edge, which finds them 4.1 of the 5.9 ps short.
+    pipeline = stepped_pipeline(old, new)
+    first = 20 + driver.LOGIC_DIVIDE * (driver.UPDATE_CYCLES - 2)
+    assert first == 36
+    assert pipeline.word(20) == stale
+    assert pipeline.word(first - driver.LOGIC_DIVIDE) == mixed
+    assert pipeline.word(first) == fresh
+
+
+@pytest.mark.parametrize("delay_ps, word", [(0.0, 0x3F), (920.0, 0x1F), (2000.0, 0x0F)])
+def test_code_delay_moves_the_first_new_decision(delay_ps, word):
+    # Edge 20 enters the segments 0, 310, 620 and 930 ps after its receiver
+    # edge, so a 920 ps delay puts segment 4 alone on the new code (1245.9 ps,
+    # early), and 2000 ps leaves edge 21 the same way.
+    assert stepped_pipeline(54, 55, code_delay_ps=delay_ps, fine_settle_ps=0).word(28) == word
+
+
+def test_segment_settles_to_the_new_code():
+    # tap 1: fine 0 is 235 ps and fine 63 is 410 ps, and one time constant after
+    # the change 1/e of the step is left
+    pipeline = driver.WordPipeline(plan_model(800), 1, 0, fine_settle_ps=1500.0)
+    pipeline.set_fine(10000.0, 63)
+    assert pipeline.segment_at_ps(9999.0) == pytest.approx(235.0)
+    assert pipeline.segment_at_ps(10000.0) == pytest.approx(235.0)
+    assert pipeline.segment_at_ps(11500.0) == pytest.approx(410.0 - 175.0 / math.e)
+    assert pipeline.segment_at_ps(40000.0) == pytest.approx(410.0, abs=0.01)
+    pipeline.set_fine(50000.0, 0)
+    assert pipeline.segment_at_ps(51500.0) == pytest.approx(235.0 + 175.0 / math.e)
+
+
+@pytest.mark.parametrize("delay_ps", [-1.0, math.nan, math.inf])
+def test_bad_code_delay_raises(delay_ps):
+    with pytest.raises(ValueError):
+        driver.WordPipeline(plan_model(800), 1, 54, delay_ps)
+    with pytest.raises(ValueError):
+        driver.WordPipeline(plan_model(800), 1, 54, fine_settle_ps=delay_ps)
+
+
+def test_update_cycles_follow_the_skipped_words():
+    text = (ROOT / "rtl" / "dll_ctrl.sv").read_text()
+    found = re.findall(r"localparam logic \[1:0\] SKIP_WORDS = 2'd(\d);", text)
+    assert len(found) == 1
+    assert driver.UPDATE_CYCLES == int(found[0]) + 1
+
+
+def test_tap_and_fine_change_on_their_own_clocks():
+    # the fine code lands after the tap set in the next input cycle
+    pipeline = driver.WordPipeline(plan_model(800), 1, 54)
+    pipeline.set_tap(1000.0, 2)
+    pipeline.set_fine(900.0, 40)
+    assert pipeline.codes_at(950.0) == (1, 40)
+    assert pipeline.codes_at(1000.0) == (2, 40)
+    assert pipeline.codes_at(899.0) == (1, 54)
+    with pytest.raises(ValueError):
+        pipeline.set_fine(800.0, 41)
+    with pytest.raises(ValueError):
+        pipeline.set_tap(999.0, 3)
 
 
 def test_harm_input_packs_h0_in_bit_zero():

@@ -1,5 +1,6 @@
 """Short tests of the flow report parsing."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -147,3 +148,53 @@ def test_activity_missing_or_garbled(dumps):
             activity.read_activity(dumps / name, ["top", "dut"])
     with pytest.raises(activity.ActivityError):
         activity.read_activity(dumps / "known.vcd", ["top", "other"])
+
+
+# The annotation's walk behind buffers, run in tclsh against a small netlist of stubs
+NETLIST_STUBS = r"""
+set driver_of {fine[1] output24/X n1 place7/X n2 fine_reg/Q early nand3/Y n3 hold9/X n4 late_reg/Q}
+set cell_of {output24/X output24 output24/A output24 place7/X place7 place7/A place7
+             fine_reg/Q fine_reg nand3/Y nand3 hold9/X hold9 hold9/A hold9 late_reg/Q late_reg}
+set net_of {output24/A n1 place7/A n2 hold9/A n4}
+set ref_of {output24 sky130_fd_sc_hd__clkdlybuf4s15_1 place7 sky130_fd_sc_hd__buf_4 fine_reg sky130_fd_sc_hd__dfrtp_1
+            nand3 sky130_fd_sc_hd__nand2_1 hold9 sky130_fd_sc_hd__dlygate4sd3_1 late_reg sky130_fd_sc_hd__dfrtp_1}
+proc get_nets {args} {
+  set objects [lindex $args end]
+  if {[lsearch $args -of_objects] < 0} {return $objects}
+  return [dict get $::net_of $objects]
+}
+proc get_pins {args} {
+  set object [lindex $args [expr {[lsearch $args -of_objects] + 1}]]
+  if {[string match "*input*" [lindex $args end]]} {return "$object/A"}
+  if {[dict exists $::driver_of $object]} {return [dict get $::driver_of $object]}
+  return {}
+}
+proc get_cells {flag pin} {return [dict get $::cell_of $pin]}
+proc get_property {cell name} {return [dict get $::ref_of $cell]}
+proc set_power_activity {-pins pins -activity activity -duty duty} {lappend ::annotated "$pins $activity $duty"}
+set annotated {}
+"""
+
+
+def run_annotation(tmp_path, nets):
+    script = tmp_path / "annotation.tcl"
+    script.write_text(NETLIST_STUBS + activity.annotation_tcl(nets, 100e-9, 10e-9)
+                      + 'foreach line $annotated {puts "set $line"}\n')
+    done = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout.splitlines()
+
+
+def test_annotation_follows_buffers_to_the_register(tmp_path):
+    # 5 toggles and 40 ns at 1 in 100 ns, at a 10 ns clock
+    lines = run_annotation(tmp_path, {"fine[1]": (5, 40e-9)})
+    assert [line for line in lines if line.startswith("set ")] == \
+        ["set output24/X 0.5 0.4", "set place7/X 0.5 0.4", "set fine_reg/Q 0.5 0.4"]
+    assert "activity_nets = 1" in lines and "activity_buffered_pins = 2" in lines
+
+
+def test_annotation_stops_at_logic_and_takes_delay_cells(tmp_path):
+    lines = run_annotation(tmp_path, {"early": (1, 50e-9), "n3": (2, 0.0), "absent": (3, 0.0)})
+    assert "set nand3/Y 0.1 0.5" in lines and "set hold9/X 0.2 0" in lines and "set late_reg/Q 0.2 0" in lines
+    assert not any(line.startswith("set ") and "absent" in line for line in lines)
+    assert "activity_nets = 2" in lines and "activity_buffered_pins = 1" in lines

@@ -41,3 +41,21 @@ With the word's majority registered on the capture edge, nothing but the 8-bit c
 **Aliases read as bits of one vector.** Icarus gives one identifier code to every alias of a net (`vote_late` and `late`). The first version of the activity reader appended both names to that code as if they were two bits, so `vote_late` read no toggles. Each alias now gets the whole code's value. This was found on the tracking dump before any power figure was taken.
 
 **Dumps silenced by the runner.** cocotb's Icarus runner passes `-none` to vvp when waves are off, which also suppressed the `$dumpvars` of the dump module (`VCD info: dumping is suppressed`). The logic bench drops that flag for the activity run alone.
+
+## Slave code and four-cycle updates
+
+**Pins against a supply stripe.** With the six `slave_fine` outputs added, one run of the flow placed `rst_n`, `fine[2]` and `slave_fine[4]` on met3 at the die's right edge, where a met4 stripe of the supply grid runs and its via pads sit at every rail. Detailed routing stopped on nine spacing violations between those pins and the pads and ran through all its iterations, about 48 minutes on two cores, before the run was stopped. An earlier run of a larger version of the same logic had routed clean, so it depends on where the pins land. The flow configuration now keeps pins off the right edge (`PLACE_PINS_ARGS = -exclude right:*`), and the next run routed with no violation in about 4 minutes.
+
+**Registers behind the flow's buffers.** The power figure stood at 1.96 mW after the change, against 1.29 mW for the earlier logic with three skipped words alone. An instance report showed the slave code's registers among the largest consumers while the tracking dump has them all but still. The flow drives every output port through a buffer (`clkdlybuf4s15` here), so the net that keeps the register's RTL name is the buffer's output, and the register's own output net had no annotation. OpenSTA then gave it an activity propagated through the next-code logic. The annotation now also sets the same switching on the pins behind a chain of buffers and delay cells, up to eight deep (44 pins in the tracking case). A unit test runs the annotation in tclsh against a small netlist of stubs.
+
+| Run | Cells | Setup slack, slow | Hold slack, fast | Violations | Logic power, typical |
+|---|---|---|---|---|---|
+| Earlier logic, pins off the right edge, earlier annotation | 867 | 1.155 ns | 0.161 ns | 0 | 1.35 mW |
+| Earlier logic, same, annotation behind buffers | 867 | 1.155 ns | 0.161 ns | 0 | 1.02 mW |
+| Three skipped words alone, earlier annotation | 903 | 0.922 ns | 0.162 ns | 0 | 1.29 mW |
+| First slave code (compares on the next code), earlier annotation | 1247 | 0.706 ns | 0.163 ns | 0 | 1.27 mW |
+| Slave code, pins anywhere | | | | 9 | not reached |
+| Slave code, pins off the right edge, earlier annotation | 1084 | 1.028 ns | 0.162 ns | 0 | 1.96 mW |
+| Slave code, pins off the right edge, annotation behind buffers (`make flow`) | 1084 | 1.028 ns | 0.162 ns | 0 | 1.05 mW |
+
+The runs of the earlier logic were made on a copy of the project with that RTL, outside the project. The loop bench takes the logic's power from the same annotation with the loop run's own dump, so its logic figure falls by about the same 0.3 mW.
