@@ -10,6 +10,9 @@ from spice import (ROOT, clock_source, code_levels, crossings, deck_head, delay_
 BIAS_INCLUDE = ROOT / "benches" / "bias.inc"
 SEGMENT_RATE_MHZ = 800
 SEGMENT_STOP_NS = 3.0
+# Halving it moved no delay of the lock window by more than a tenth of the fine
+# step row's 8 ps (doc/loop_runs.md).
+SEGMENT_TMAX_PS = 5
 DETECTOR_RATE_MHZ = 800
 DETECTOR_CYCLES = 24
 # The offset measured 0.6 to 1.8 ps at every corner, so a bracket of 40 ps and
@@ -93,7 +96,12 @@ def segment_deck(runs, vdd, prefix, trims=None):
 * a full cycle of activity, as it does in the running line.
 {clock_source("clk", "src", vdd, 0.1, period_ns, inverted=True)}
 rsrc src pad 50
-xdrive pad vss vss vdd vdd in sky130_fd_sc_hd__buf_4
+xbuffer pad vss vss vdd vdd drive sky130_fd_sc_hd__buf_4
+
+* the drive every segment has in the loop: a copy of a segment's output stage,
+* loaded by the segment and a replica
+xdrive drive in vdd vss segdrv
+xdrive_rep in drive_rep vdd vss rep
 
 * segment under test, loaded by the next segment's input and a replica
 xdut in out {ports} ib1 vdd vss seg
@@ -111,7 +119,7 @@ xrep out rep_out vdd vss rep
     for tap, fine in runs:
         for port, level in code_levels(tap, fine, vdd).items():
             lines.append(f"alter v{port} dc={level}")
-        lines.append(f"tran 5p {SEGMENT_STOP_NS}n")
+        lines.append(f"tran {SEGMENT_TMAX_PS}p {SEGMENT_STOP_NS}n")
         lines.append(f"wrdata {prefix}_{tap}_{fine}.txt v(in) v(out)")
         lines.append("destroy all")
     lines.append(".endc\n.end\n")
@@ -155,11 +163,15 @@ def detector_deck(name, skews_ps, vdd):
 rref src_ref pad_ref 50
 rclk src_clk pad_clk 50
 rrclk src_rclk pad_rclk 50
-xdrive_ref pad_ref vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_4
-xdrive_clk pad_clk vss vss vdd vdd clk_in sky130_fd_sc_hd__buf_4
+xbuffer_ref pad_ref vss vss vdd vdd ref_drive sky130_fd_sc_hd__buf_4
+xbuffer_clk pad_clk vss vss vdd vdd clk_drive sky130_fd_sc_hd__buf_4
 xdrive_rclk pad_rclk vss vss vdd vdd rclk sky130_fd_sc_hd__buf_4
 
-* both detector inputs through replicas, as in the loop
+* both detector inputs through a segment's output stage and a replica, as in the loop
+xdrive_ref ref_drive ref_in vdd vss segdrv
+xdrive_clk clk_drive clk_in vdd vss segdrv
+xload_ref ref_in vdd vss seg_input_load
+xload_clk clk_in vdd vss seg_input_load
 xrep_ref ref_in pdref vdd vss rep
 xrep_clk clk_in pdclk vdd vss rep
 

@@ -9,11 +9,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from blocks import measure_bias, measure_codes, measure_offset, measure_tables  # noqa: E402
-from driver import FORCE_OFFSET, run_closed_loop, run_model_cases, trajectory_from_force  # noqa: E402
+from driver import run_closed_loop, run_model_cases  # noqa: E402
 from loop_model import (CODES, MEASURED_FINE_TAPS, TAPS, WALK_FINE, WALK_FINE_LOW, WALK_STEP_LIMIT, LoopModel,  # noqa: E402
                         MeasureError, above_range_holds, above_range_mhz, below_range_holds, below_range_mhz,
-                        fine_monotonic, fine_search_tap, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
-                        room_below_lock_ps, room_below_lock_share, tracking_lock_code, walk_crossing, walk_points,
+                        fine_monotonic, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
+                        room_below_lock_ps, room_below_lock_share, walk_crossing, walk_points,
                         walk_step_max_frac, worst_fine_step_ps)
 from spice import kit_cells  # noqa: E402
 
@@ -123,89 +123,155 @@ def model_bench(run_dir):
     return []
 
 
-def lock_tap_tables(run_dir, vdd, bias, period, offset):
-    """Delays at the walk points and the fine tables that decide the tap of the lock, with that tap."""
-    walk = measure_codes(run_dir, vdd, walk_points(), "walk", bias)
-    tap_ps = [walk[tap, WALK_FINE] for tap in range(TAPS)]
+def lock_search(run_dir, vdd, bias, period, offset):
+    """Walk points, the tap of the lock and the model's lock code at that tap.
 
-    def fine_table(tap):
-        codes = measure_codes(run_dir, vdd, [(tap, fine) for fine in range(CODES)], f"fine_tap{tap}", bias)
-        return [codes[tap, fine] for fine in range(CODES)]
+    The tap follows the walk and its landing vote as the logic takes them, and
+    the lock code (the first code that reads late above one that reads early)
+    is found by halving the fine codes between an early and a late point, one
+    segment run a step. Returns the tap table, every measured point, the tap
+    and the lock code.
+    """
+    points = measure_codes(run_dir, vdd, walk_points(), "walk", bias)
+    tap_ps = [points[tap, WALK_FINE] for tap in range(TAPS)]
 
-    crossing = walk_crossing(LoopModel(tap_ps, {}, period, offset, required_taps=(), points=walk))
+    def model():
+        return LoopModel(tap_ps, {}, period, offset, required_taps=(), points=points)
+
+    def late(tap, fine):
+        if (tap, fine) not in points:
+            points.update(measure_codes(run_dir, vdd, [(tap, fine)], f"point_{tap}_{fine}", bias))
+        return model().decision(tap, fine)
+
+    crossing = walk_crossing(model())
     if crossing is None:
         raise MeasureError("the walk finds no crossing at 800 MHz")
-    late_tap = walk_points()[crossing][0]
-    tables = {late_tap: fine_table(late_tap)}
-    tap = fine_search_tap(LoopModel(tap_ps, tables, period, offset, required_taps=(), points=walk))
-    if tap not in tables:
-        tables[tap] = fine_table(tap)
-    return tap_ps, tables, walk, tap
+    early, late_point = walk_points()[crossing - 1], walk_points()[crossing]
+    if early[0] == late_point[0]:
+        tap, low, high = early[0], early[1], late_point[1]
+    elif not late(late_point[0], 0):
+        tap, low, high = late_point[0], 0, late_point[1]
+    else:
+        tap, low, high = early[0], early[1], CODES - 1
+        if not late(tap, high):
+            raise MeasureError(f"tap {tap} still reads early at code {high}")
+
+    while high - low > 1:
+        middle = (low + high) // 2
+        if late(tap, middle):
+            high = middle
+        else:
+            low = middle
+    return tap_ps, points, tap, high
+
+
+def print_codes(name, records, count):
+    for key, label in (("fine", "master"), ("slave", "slave")):
+        print(f"{name} {label} codes: {' '.join(str(record[key]) for record in records[:count])}", flush=True)
 
 
 def loop_bench(run_dir):
-    """Two-run form: the approach on the model, and transistors held at its lock code."""
-    from transistor_loop import (HOLD_UPDATES, LOGIC_VCD, approach_holds, hold_agreement, hold_holds,
-                                 hold_window_ns, locked_since_ns, logic_power_mw, power_mw, quarter_error_ps, run_transistor_loop,
-                                 stop_ns)
+    """The transistor loop from a preset five codes above the model's lock code, and the model from the same preset."""
+    from transistor_loop import (FORCE_CYCLES, LOGIC_VCD, MODEL_WINDOW, SEGMENTS, STEP_OFFSET, agreement,
+                                 bias_settle_ns, block_power_mw, counts_between, cycle_trajectory, dither_codes,
+                                 edge_error_range_ps, edge_times, every_interval_holds, held_lock, logic_power_mw,
+                                 most_stop_ns, quarter_error_ps, run_model_preset, run_transistor_loop, slave_delays,
+                                 step_problems, supply_currents)
+    from driver import LOGIC_DIVIDE
 
     vdd = corner_vdd()
     period = period_ps(800)
+    cycle_ns = LOGIC_DIVIDE * period / 1000
     bias = start_run(run_dir, vdd)
     offset = measure_offset(run_dir, vdd)
     emit("detector_offset_ps", offset)
-    tap_ps, tables, walk, tap = lock_tap_tables(run_dir, vdd, bias, period, offset)
-    model = LoopModel(tap_ps, tables, period, offset, required_taps=(tap,), points=walk)
-    lock_fine = tracking_lock_code(model, tap)
-    fine_start = lock_fine - FORCE_OFFSET
-    if fine_start < 0:
-        raise MeasureError(f"lock code {lock_fine} leaves no room for a {FORCE_OFFSET}-code offset")
+    tap_ps, points, tap, lock_fine = lock_search(run_dir, vdd, bias, period, offset)
+    start = lock_fine + STEP_OFFSET
+    if start >= CODES:
+        raise MeasureError(f"lock code {lock_fine} leaves no room for a {STEP_OFFSET}-code step above it")
     emit("lock_tap_800", tap)
     emit("lock_fine_800", lock_fine)
+    emit("step_start_fine", start)
+    emit("step_offset_codes", STEP_OFFSET)
 
-    # approach on the model from 16 codes below, as long as the whole transistor run was
-    approach_cycles = round(stop_ns(period, 0.0) * 1000 / period)
-    cases = [{"name": "approach", "rate_mhz": 800, "cycles": approach_cycles, "force_tap": tap,
-              "force_fine": fine_start}]
-    transistor = run_transistor_loop(run_dir, vdd, tap, lock_fine, period, bias, updates=HOLD_UPDATES)
+    # codes the model visits from the preset down to the lock and its dither
+    window = [(tap, fine) for fine in range(max(lock_fine - MODEL_WINDOW, 0), min(start + MODEL_WINDOW, CODES))]
+    points.update(measure_codes(run_dir, vdd, window, "window", bias))
+    (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "offset_ps": offset, **bias,
+                                                     "points": [[*key, value] for key, value in points.items()]}))
+
+    transistor = run_transistor_loop(run_dir, vdd, tap, start, period, bias)
+    records, wave = transistor["records"], transistor["wave"]
     emit("loop_cpu_min", transistor["cpu_min"])
-    emit("bias_settle_ns", transistor["bias_settle_ns"])
-    emit("force_ns", transistor["force_ns"])
-    cases.append({"name": "hold", "rate_mhz": 800, "cycles": round(transistor["stop_ns"] * 1000 / period),
-                  "force_tap": tap, "force_fine": lock_fine})
-    results = run_model_cases(run_dir, tap_ps, tables, offset, cases, points=walk)
-    approach = trajectory_from_force(results["approach"], tap, fine_start, period)
-    hold = trajectory_from_force(results["hold"], tap, lock_fine, period)
-    (run_dir / "model_force.json").write_text(json.dumps({"approach": approach, "hold": hold}))
+    emit("stop_ns", transistor["stop_ns"])
+    emit("logic_cycles", len(records))
+    model_cycles = round(most_stop_ns(period) / cycle_ns)
+    model_records = run_model_preset(run_dir, tap_ps, points, offset, 800, tap, start, max(model_cycles, len(records)))
+    (run_dir / "step_run.json").write_text(json.dumps({"model": model_records, "transistor": records}))
+    print_codes("model", model_records, len(records))
+    print_codes("transistor", records, len(records))
 
     problems = []
-    if transistor["force_ns"] < transistor["bias_settle_ns"]:
-        problems.append("the force came before the bias lines settled")
 
-    approach_locked = approach_holds(approach, lock_fine)
-    emit("approach_locked", int(approach_locked))
+    # the run's own timing
+    # the force acts on the ctl_clk rise half a cycle before this record
+    force_ns = records[FORCE_CYCLES - 1]["time_ns"] - cycle_ns / 2
+    settled = bias_settle_ns(wave)
+    emit("force_ns", force_ns)
+    emit("bias_settle_ns", settled)
+    if settled > force_ns:
+        problems.append("the bias lines settled only after the force")
+    per_logic_cycle = counts_between(edge_times(wave, "v(pad)", vdd), edge_times(wave, "v(ctl_clk)", vdd))
+    if not every_interval_holds(per_logic_cycle, LOGIC_DIVIDE, len(records) - 2):
+        problems.append(f"ctl_clk did not come once every {LOGIC_DIVIDE} input cycles: {per_logic_cycle}")
+    per_word = counts_between(edge_times(wave, "v(xdut.xpd.dck)", vdd), edge_times(wave, "v(xdut.load)", vdd))
+    if not every_interval_holds(per_word, LOGIC_DIVIDE, len(records) - 2):
+        problems.append(f"a word did not carry {LOGIC_DIVIDE} decisions: {per_word}")
 
-    # The logic's own flag needs two reversals, which a run that starts one code
-    # from the transistors' lock does not reach in 3.5 updates, so it is printed
-    # and the hold is judged on the codes.
-    since = locked_since_ns(transistor["locked"])
-    emit("hold_lock_flag", int(since is not None))
-    held = hold_holds(transistor["trajectory"], lock_fine)
-    emit("hold_locked", int(held))
-    emit("locked", int(approach_locked and held))
-    share, lock_difference = hold_agreement(hold, transistor["trajectory"])
-    emit("agreement_pct", share)
-    emit("lock_code_difference", lock_difference)
-    if not held:
-        note("the transistors did not hold lock from the model's lock code")
+    # approach from the step
+    model_traj = cycle_trajectory(model_records[:len(records)], "fine", period)
+    transistor_traj = cycle_trajectory(records, "fine", period)
+    problems += step_problems(model_traj, transistor_traj, start, lock_fine)
+    try:
+        share, lock_difference = agreement(model_traj, transistor_traj, STEP_OFFSET)
+        emit("agreement_pct", share)
+        emit("lock_code_difference", lock_difference)
+    except MeasureError as error:
+        problems.append(str(error))
+
+    # lock and the locked window
+    since = held_lock(records)
+    model_since = held_lock(model_records)
+    emit("locked", int(since is not None and transistor["stopped_early"]))
+    if model_since is None:
+        note("the model did not declare and hold lock from the preset")
+    else:
+        emit("model_locked_ns", model_since)
+        emit("dither_model_codes", dither_codes(model_records, model_since))
+        emit("dither_model_slave_codes", dither_codes(model_records, model_since, "slave"))
+    if since is None:
+        note("the logic did not declare and hold lock on transistors")
         return problems
+    emit("locked_ns", since)
+    emit("dither_transistor_codes", dither_codes(records, since))
+    emit("dither_transistor_slave_codes", dither_codes(records, since, "slave"))
 
-    window_ns = hold_window_ns(transistor["force_ns"], period)
-    emit("quarter_error_ps", quarter_error_ps(transistor["slave_delay"], period, window_ns))
-    analog = power_mw(transistor["supply_current"], vdd, window_ns)
+    delays = slave_delays(wave, vdd)
+    emit("quarter_error_ps", quarter_error_ps(delays, period, since))
+    for rising, name in ((True, "rise"), (False, "fall")):
+        low, high = edge_error_range_ps(delays, period, since, rising)
+        emit(f"quarter_{name}_min_ps", low)
+        emit(f"quarter_{name}_max_ps", high)
+
+    # power by block over the locked window
+    blocks = block_power_mw(supply_currents(wave), vdd, since)
+    for block, value in blocks.items():
+        emit(f"power_{block}_mw", value)
+    emit("power_segments_mw", sum(blocks[block] for block in SEGMENTS))
+    analog = sum(blocks.values())
+    emit("power_analog_mw", analog)
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         logic = logic_power_mw(run_dir, run_dir / LOGIC_VCD)
-        emit("power_analog_mw", analog)
         emit("power_logic_mw", logic)
         emit("power_mw", analog + logic)
     else:

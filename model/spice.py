@@ -12,20 +12,32 @@ ROOT = Path(__file__).resolve().parent.parent
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4")
 SUPPLY_NODES = ("vdd", "source", "0")
+# what ngspice prints when a transient ends on a `stop when` condition
+STOP_MET = re.compile(r"^\s*\d+\s*: condition met: stop\s+when ", re.M)
+STOP_LINES = re.compile(r"^(doAnalyses: pause requested|tran simulation interrupted)\s*$", re.M)
 FAILED_RUN = re.compile(r"^\s*error|simulation\(s\) aborted|doAnalyses|cannot|no such", re.IGNORECASE | re.MULTILINE)
 
 
-def run_ngspice(run_dir, name, text):
+def run_ngspice(run_dir, name, text, may_stop=False):
+    """Runs a deck and returns its log. With may_stop, a transient that ends on
+    the deck's own stop condition is no failure."""
     deck = run_dir / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
-    failed = FAILED_RUN.search(log)
+    failed = log_failure(log, may_stop)
     if result.returncode != 0 or failed:
         reason = failed.group(0) if failed else f"exit code {result.returncode}"
         raise MeasureError(f"ngspice run {name} failed ({reason}), see {name}.log")
     return log
+
+
+def log_failure(log, may_stop=False):
+    """The first line of an ngspice log that shows a failed run, or None."""
+    if may_stop and STOP_MET.search(log):
+        log = STOP_LINES.sub("", log)
+    return FAILED_RUN.search(log)
 
 
 def kit_cells(names=KIT_CELLS):

@@ -77,3 +77,7 @@ At the start, the model bench at ss gave taps of 292.3 and 439.6 ps at code 50 (
 | 8 | Attempt 7 with the rin nfet of cell 0 at 9 µm | Segment bench ss, tt and ff, model bench ss and tt | Model ss: taps 293.4 and 414.5 at code 50, steps 121.0, 116.7, then 82 to 89. `walk_step` 0.387 T, `fine_step_at_lock` 7.50 ps (tap 0, code 52). Model tt: steps 91.2, 90.0, then 63 to 68, `walk_step` 0.292 T, `fine_step_at_lock` 3.42 ps (tap 1, code 40). Minimum delay 223.59 (ss), 188.70 (tt), 167.88 (ff), edge skew 11.73/5.32 (ss), 9.25/5.31 (tt), 5.55/4.94 (ff) | Current state. Both model rows met at ss. Edge skew is lower at ss and tt at −40 °C, but 0.2 ps higher at tt and 125 °C and 0.1 and 1.0 ps higher at ff. |
 
 The first step at ss is now 121 ps against 147 ps, and the second 117 ps, so the excess is shared rather than removed. The lock at 800 MHz still lands on tap 0, because tap 1 at code 0 is about 338 ps in the model at ss, above the 312.5 ps a segment that the lock needs. `fine_step_at_lock` is met only because the lock code moved from 53 to 52, so it holds 0.5 ps of margin and can be lost to a small shift in the fine curve. To land on tap 1, the first step at ss must come below about 90 ps. That needs a turn-around pair in the line cells as fast as cell 0's, or a fine stage that can drive a full-size forward NAND in cell 0 without a longer minimum delay. Neither fits inside cells 0 and 1.
+
+## The step run's deck lost its operating point to the block supplies
+
+With every block on its own supply source, the first step-run deck failed before its first time point ("doAnalyses: out of memory", after a KLU warning that an `.ic` names an element the matrix does not hold; 60 ns probe at tt, schematic). The operating point read back from the first run held every node, the fourteen supply nets included, and an `.ic` on a node driven by a voltage source is what KLU cannot take. The `done` line of the harness failed the same way, because a bridge output with nothing else on it is no matrix node. The supply nets are now left out of the `.ic` lines as `vdd` was, and `done` carries 1 fF. A third fault followed: `stop when v(done)` found no vector while the run saved only the listed signals, so `done` is saved too.
