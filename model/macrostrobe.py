@@ -152,9 +152,9 @@ def lock_search(run_dir, vdd, bias, period, offset):
     elif not late(late_point[0], 0):
         tap, low, high = late_point[0], 0, late_point[1]
     else:
-        tap, low, high = early[0], early[1], CODES - 1
-        if not late(tap, high):
-            raise MeasureError(f"tap {tap} still reads early at code {high}")
+        # As in the logic, a high bound of 64 stands for a code above the range.
+        # Code 63 itself may put the master past 1.5 T, where it reads early.
+        tap, low, high = early[0], early[1], CODES
 
     while high - low > 1:
         middle = (low + high) // 2
@@ -162,6 +162,8 @@ def lock_search(run_dir, vdd, bias, period, offset):
             high = middle
         else:
             low = middle
+    if high == CODES:
+        raise MeasureError(f"the fine search at tap {tap} ends above code {CODES - 1}")
     return tap_ps, points, tap, high
 
 

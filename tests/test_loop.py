@@ -568,6 +568,23 @@ def test_lock_search_finds_the_lock_code_of_the_whole_table(monkeypatch, rate_mh
     assert all(points[key] == fake_segment(*key) for key in measured)
 
 
+def test_lock_search_on_the_lower_tap_past_one_and_a_half_periods(monkeypatch):
+    # a coarse step larger than the walk code's fine part: (tap 1, fine 0) reads
+    # late, so the codes above the walk code at tap 0 are searched, and code 63
+    # puts the master past 1.5 T, where it reads early
+    def segment(tap, fine):
+        return 230.0 + 100.0 * tap + 25.2 * fine / (68 - fine)
+
+    monkeypatch.setattr(macrostrobe, "measure_codes",
+                        lambda run_dir, vdd, runs, name, bias: {key: segment(*key) for key in runs})
+    tap_ps, points, tap, lock = macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
+    model = loop_model.LoopModel(tap_ps, {0: [segment(0, fine) for fine in range(64)]}, 1250.0, 0.0,
+                                 required_taps=())
+    assert not model.decision(0, 63) and model.decision(1, 0)
+    assert tap == 0 and lock == loop_model.tracking_lock_code(model, 0) == 53
+    assert (0, 63) not in points
+
+
 def test_lock_search_without_crossing_fails(monkeypatch):
     monkeypatch.setattr(macrostrobe, "measure_codes",
                         lambda run_dir, vdd, runs, name, bias: {key: 100.0 for key in runs})

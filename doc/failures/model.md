@@ -81,3 +81,7 @@ The first step at ss is now 121 ps against 147 ps, and the second 117 ps, so the
 ## The step run's deck lost its operating point to the block supplies
 
 With every block on its own supply source, the first step-run deck failed before its first time point ("doAnalyses: out of memory", after a KLU warning that an `.ic` names an element the matrix does not hold; 60 ns probe at tt, schematic). The operating point read back from the first run held every node, the fourteen supply nets included, and an `.ic` on a node driven by a voltage source is what KLU cannot take. The `done` line of the harness failed the same way, because a bridge output with nothing else on it is no matrix node. The supply nets are now left out of the `.ic` lines as `vdd` was, and `done` carries 1 fF. A third fault followed: `stop when v(done)` found no vector while the run saved only the listed signals, so `done` is saved too.
+
+## The lock search took code 63 for a late point
+
+The first step run at ss stopped before its transistor run with "tap 0 still reads early at code 63" (`signoff sim` of the loop bench at ss, schematic). At ss the walk's late point is (tap 1, fine 50) and (tap 1, fine 0) reads late too, so the codes above the walk code at tap 0 are searched, as the logic does. The search took code 63 as its late end and checked it, but there the master lies past 1.5 T (about 4 × 470 ps against 1875 ps), where the detector reads early by right. The logic never votes at code 63 in that search: its high bound is 64, a code above the range. The search now halves between the walk code and 64 the same way, and fails only when it ends on 64.
