@@ -11,7 +11,7 @@ BIAS_INCLUDE = ROOT / "benches" / "bias.inc"
 SEGMENT_RATE_MHZ = 800
 SEGMENT_STOP_NS = 3.0
 # Halving it moved no delay of the lock window by more than a tenth of the fine
-# step row's 8 ps (doc/loop_runs.md).
+# step row's 8 ps (Transistor loop runs, Step limits).
 SEGMENT_TMAX_PS = 5
 DETECTOR_RATE_MHZ = 800
 DETECTOR_CYCLES = 24

@@ -84,4 +84,8 @@ With every block on its own supply source, the first step-run deck failed before
 
 ## The lock search took code 63 for a late point
 
-The first step run at ss stopped before its transistor run with "tap 0 still reads early at code 63" (`signoff sim` of the loop bench at ss, schematic). At ss the walk's late point is (tap 1, fine 50) and (tap 1, fine 0) reads late too, so the codes above the walk code at tap 0 are searched, as the logic does. The search took code 63 as its late end and checked it, but there the master lies past 1.5 T (about 4 × 470 ps against 1875 ps), where the detector reads early by right. The logic never votes at code 63 in that search: its high bound is 64, a code above the range. The search now halves between the walk code and 64 the same way, and fails only when it ends on 64.
+The first step run at ss stopped before its transistor run with "tap 0 still reads early at code 63" (`signoff sim` of the loop bench at ss, schematic). At ss the walk's late point is (tap 1, fine 50) and (tap 1, fine 0) reads late too, so the codes above the walk code at tap 0 are searched, as the logic does. The search took code 63 as its late end and checked it, but there the master lies past 1.5 T (4 × 476.8 ps = 1907 ps against 1875 ps), where the detector reads early by right. The logic never votes at code 63 in that search: its high bound is 64, a code above the range. The search now halves between the walk code and 64 the same way, and fails only when it ends on 64.
+
+## The run's own stop read as a failure
+
+The first whole step run at tt (`signoff sim` of the loop bench) ran to its end on `done` at 305.8 ns, and the bench then failed it with "ngspice run loop failed (doAnalyses)". ngspice reports a met `stop when` with the count of checks in front ("27: condition met"), and puts a space before the colon only while the count has one digit, which is all that the first short probe had shown. The log reader accepted the stop's lines only after " 1 :", so it took the pause for a failed analysis. It now takes the count with or without the space, and a unit test holds both forms. The figures of that run were read again from its own folder by the same bench code, and the next run at tt reproduced them to the last digit.
