@@ -1,7 +1,9 @@
 * reference bias at the reset trims (current 16, TC 8), for the mismatch bench
 * Mismatch runs at the typical corner alone, where the bring-up search of the
 * bias include lands on the reset codes. Its thirty samples cannot each pay for
-* that search, which costs a minute or more in a deck of five segments.
+* that search, which costs a minute or more in a deck of five segments. The
+* bench prints ib1 from the operating point of its first run, which saves an
+* operating point of its own.
 
 xbias_iref bias_en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 bias_ib1 ib2 ib3 ib4 ib5 vdd 0 iref
 vbias_en bias_en 0 dc {vdd}
@@ -43,13 +45,3 @@ vbias_ib1 bias_ib1 ib1 dc 0
 .nodeset v(ib3)=0.5815
 .nodeset v(ib4)=0.5818
 .nodeset v(ib5)=0.5809
-
-.control
-set num_threads=1
-op
-let bias_ib_ua = i(vbias_ib1) * 1e6
-echo "trim_i_code = 16"
-echo "trim_tc_code = 8"
-echo "ib_ua = $&bias_ib_ua"
-destroy all
-.endc

@@ -1,6 +1,7 @@
 macrostrobe mismatch bench: slave segment against a quarter of the master line, biased from the reference
 
 .include ../cells/rx.sp
+.include ../cells/segdrv.sp
 .include ../cells/seg.sp
 .include ../cells/seg_input_load.sp
 .include ../cells/rep.sp
@@ -10,15 +11,39 @@ macrostrobe mismatch bench: slave segment against a quarter of the master line, 
 .csparam target={target}
 .csparam supply_level={vdd}
 
+* time step limit
+* Halving it to 10 ps moved the row's three-sigma figure by 0.5 ps, under a
+* tenth of its 15 ps. A single sample's figure moved by up to 2.5 ps (1.3 ps
+* sigma), which the three-sigma figure carries as noise.
+.param step=20p
+.csparam step={step}
+
 vsup vdd 0 {vdd}
 
-* strobe through 50 ohm and the receiver into master, slave and the reference replica
-* The receiver's own edges set the slave's fall against its rise. A kit buffer in
-* its place put the mean falling-edge error at 19.2 ps at tt.
-vclk clk 0 pulse(0 {vdd} 0.1n 60p 60p 1.6n 6n)
+* 800 MHz through 50 ohm into the receiver
+* The input starts high and falls first, so the measured rising edge follows a
+* falling one by half a period, as in the running line and in the model's
+* tables. Measured on a first rising edge from rest, the master locked on tap 0
+* near code 48, a tap away from the model's lock on tap 1.
+vclk clk 0 pulse({vdd} 0 0.02n 60p 60p 565p 1.25n)
 rclk clk clkr 50
-xrx clkr din rclk vdd 0 rx
-xrref din pdref vdd 0 rep
+xrx clkr rxclk rclk vdd 0 rx
+
+* drives, as the loop has them: segment 1, the slave and the detector's
+* reference each through a copy of a segment's output stage, each copy loaded
+* by a segment input and a replica
+xdrvm rxclk din vdd 0 segdrv
+xrdm din rdm vdd 0 rep
+crdm rdm 0 5f
+cdin din 0 5f
+xdrvs rxclk sin vdd 0 segdrv
+xrds sin rds vdd 0 rep
+crds rds 0 5f
+csin sin 0 5f
+xdrvr rxclk rin vdd 0 segdrv
+xlrin rin vdd 0 seg_input_load
+xrref rin pdref vdd 0 rep
+crin rin 0 5f
 cpdref pdref 0 10f
 
 * codes, shared by all five segments
@@ -40,6 +65,7 @@ vf4 f4 0 0
 vf5 f5 0 0
 
 * master line on ib1 to ib4, each segment loaded by the next and a replica
+* The replica of segment four is the detector's clock.
 xm1 din m1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg
 xr1 m1 r1 vdd 0 rep
 cm1 m1 0 5f
@@ -50,12 +76,12 @@ xm3 m2 m3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib
 xr3 m3 r3 vdd 0 rep
 cm3 m3 0 5f
 xm4 m3 m4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib4 vdd 0 seg
-xr4 m4 r4 vdd 0 rep
+xr4 m4 pdclk vdd 0 rep
 cm4 m4 0 5f
 xd4 m4 vdd 0 seg_input_load
 
 * slave on ib5, loaded by a replica for the obuf first stage and a dummy segment input
-xs5 din s5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib5 vdd 0 seg
+xs5 sin s5 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib5 vdd 0 seg
 xr5 s5 r5 vdd 0 rep
 cs5 s5 0 5f
 xd5 s5 vdd 0 seg_input_load
@@ -64,7 +90,7 @@ xd5 s5 vdd 0 seg_input_load
 cr1 r1 0 5f
 cr2 r2 0 5f
 cr3 r3 0 5f
-cr4 r4 0 5f
+cpdclk pdclk 0 10f
 cr5 r5 0 5f
 
 .options method=trap
@@ -74,110 +100,373 @@ set num_threads=1
 
 let level = supply_level
 let vm = level / 2
+let maxstep = step
+let minstep = step / 2
+let stop = 0.67n + target + 0.65n
+echo "trim_i_code = 16"
+echo "trim_tc_code = 8"
 
-* Lock codes of this sample. As the loop's walk does, the tap is the last one
-* whose fine code 0 puts the master's rising edge before 1250 ps, then the fine
-* code is halved down at that tap. Each probe is a short run that only asks
-* whether m4 has risen by then, so no measure can miss its crossing. The taps
-* are walked up from tap 1, because the typical corner locks at tap 0 or 1 and
-* a halving from tap 5 cost two more probes a sample.
-let lowtap = 0
-let lowfine = 0
-let highfine = 64
-let tap = 1
-let fine = 0
-let walking = 1
+* Lock codes, found twice: on this sample, then on the nominal devices.
+* The master is what the detector sees, the replica of segment four against the
+* reference replica. As the loop does, the walk raises the tap at the walk code
+* (50) until the master is late. It starts at tap 1, because the typical corner
+* locks on tap 1 with tap 0 early at code 50 by about five codes. Code 25 of the
+* late tap is read next: early leaves codes 25 to 50, and late sends the read to
+* code 0, which decides the tap as the loop's read there does.
+* Inside the bracket the next code is interpolated on 1/(75 - code), because the
+* DAC's current falls by one of its 75 units a code and the starved delay
+* follows its inverse. A code whose master lies within one fine step of the
+* target is the sample's lock, since the loop dithers about the crossing by a
+* step either way. The error is taken against a quarter of the measured master,
+* so the lock's place within that step does not enter it. A master past the end
+* of a run counts as late, with the run's end as its delay, and is never taken
+* as the lock.
+* The nominal circuit starts from the sample's lock code, then jumps to the code
+* that the sample's curve puts nearest the target. A code within half a fine
+* step of the target is its lock. Otherwise it steps a code at a time, and the
+* nearer of the first two neighbours that straddle the target is the lock. Where
+* the nominal crossing lies half way between two codes, samples can take either;
+* at tt codes 36 and 37 differ by 0.1 ps rising and 0.8 ps falling.
+let rise_error = vector(2)
+let fall_error = vector(2)
+let lock_tap = vector(2)
+let lock_code = vector(2)
+let runs = vector(2)
+
+* the search's state, kept in the constant plot across the runs' plots
+let phase = 0
 let count = 0
-while count < 16
-  if walking
-    if tap > 9
-      let walking = 0
-    end
+let done = 0
+let tap = 0
+let code = 0
+let late = 0
+let measured = 0
+let high_measured = 0
+let ib_ua = 0
+let master = 0
+let slave_rise = 0
+let slave_fall = 0
+let low_code = 0
+let low_delay = 0
+let low_rise = 0
+let low_fall = 0
+let high_code = 0
+let high_delay = 0
+let high_rise = 0
+let high_fall = 0
+let slope = 0
+let fine_step = 0
+let inverse = 0
+let next_code = 0
+let nominal_code = 0
+let nominal_delay = 0
+let nominal_rise = 0
+let nominal_fall = 0
+let nominal_late = 0
+
+let pass = 0
+while pass < 2
+  * The kit's switch leaves the sample's draw behind, and turning it back on
+  * would draw a new sample, so the sample is measured first. The reset before
+  * the first pass also shortened every operating point of its runs by a third.
+  if pass = 1
+    alterparam MC_MM_SWITCH=0
   end
-  if walking = 0
-    if highfine - lowfine < 2
-      break
-    end
-    let tap = lowtap
-    let fine = floor((lowfine + highfine) / 2)
-  end
-  let j = 0
-  while j < 10
-    let lvl = 0
-    if j = tap
-      let lvl = level
-    end
-    alter vsel$&j dc = $&lvl
-    let j = j + 1
-  end
-  let j = 0
-  while j < 6
-    let lvl = level * (floor(fine / 2^j) - 2 * floor(fine / 2^(j + 1)))
-    alter vf$&j dc = $&lvl
-    let j = j + 1
-  end
-  let short = 0.3n + target + 0.1n
-  tran 10p $&short 0 20p
-  meas tran inrise when v(din)=$&vm rise=1
-  let probe = inrise + target
-  meas tran atprobe find v(m4) at=$&probe
-  let early = atprobe gt vm
-  if walking
-    if early
-      let lowtap = tap
-      let tap = tap + 1
-    else
-      let walking = 0
-    end
+  reset
+  let phase = 0
+  let count = 0
+  let done = 0
+  if pass = 0
+    let tap = 1
+    let code = 50
+    let low_code = -1
   else
-    if early
-      let lowfine = fine
+    let phase = 4
+    let tap = lock_tap[0]
+    let code = lock_code[0]
+  end
+  while done = 0
+    if count >= 8
+      echo "ERROR: no lock code after 8 runs"
+      quit 1
+    end
+    let j = 0
+    while j < 10
+      let lvl = 0
+      if j = tap
+        let lvl = level
+      end
+      alter vsel$&j dc = $&lvl
+      let j = j + 1
+    end
+    let j = 0
+    while j < 6
+      let lvl = level * (floor(code / 2^j) - 2 * floor(code / 2^(j + 1)))
+      alter vf$&j dc = $&lvl
+      let j = j + 1
+    end
+    tran $&minstep $&stop 0 $&maxstep
+    let tref = -1
+    let tclk = -1
+    let tsr = -1
+    let tsf = -1
+    let tir = -1
+    let tif = -1
+    meas tran tref when v(pdref)=$&vm rise=1
+    meas tran tclk when v(pdclk)=$&vm rise=1
+    meas tran tir when v(sin)=$&vm rise=1
+    meas tran tif when v(sin)=$&vm fall=2
+    meas tran tsr when v(s5)=$&vm rise=1
+    meas tran tsf when v(s5)=$&vm fall=2
+    if tref <= 0 | tir <= 0 | tsr <= tir | tif <= tir | tsf <= tif
+      echo "ERROR: an edge is missing at tap $&tap code $&code"
+      quit 1
+    end
+    if pass = 0 & count = 0
+      let ib_ua = 1e6 * i(vbias_ib1)[0]
+      echo "ib_ua = $&ib_ua"
+    end
+    let measured = tclk gt tref
+    let master = tclk - tref
+    if measured = 0
+      let master = stop - tref
+    end
+    let slave_rise = tsr - tir
+    let slave_fall = tsf - tif
+    let late = master ge target
+    let count = count + 1
+
+    * walk
+    if phase = 0
+      if late
+        let high_code = code
+        let high_delay = master
+        let high_measured = measured
+        let high_rise = slave_rise
+        let high_fall = slave_fall
+        let phase = 1
+        let code = 25
+      else
+        let low_code = code
+        let low_delay = master
+        let low_rise = slave_rise
+        let low_fall = slave_fall
+        let tap = tap + 1
+        if tap > 9
+          echo "ERROR: the master is early at every tap"
+          quit 1
+        end
+      end
     else
-      let highfine = fine
+
+      * late tap, code 25 and then code 0
+      * An early code 25 settles the tap as the read at code 0 would, and leaves
+      * half the bracket.
+      if phase = 1
+        if late
+          let high_code = code
+          let high_delay = master
+          let high_measured = measured
+          let high_rise = slave_rise
+          let high_fall = slave_fall
+          let code = 0
+          let phase = 6
+        else
+          let low_code = code
+          let low_delay = master
+          let low_rise = slave_rise
+          let low_fall = slave_fall
+          let phase = 3
+        end
+      else
+      if phase = 6
+        if late
+          if tap = 0
+            echo "ERROR: the master is late at tap 0, code 0"
+            quit 1
+          end
+          let tap = tap - 1
+          let high_code = 63
+          let code = 63
+          let phase = 2
+          if low_code < 0
+            let code = 50
+            let phase = 5
+          end
+        else
+          let low_code = 0
+          let low_delay = master
+          let low_rise = slave_rise
+          let low_fall = slave_fall
+          let phase = 3
+        end
+      else
+
+        * code 50 of the tap below, where the walk did not run it
+        if phase = 5
+          if late
+            echo "ERROR: the master is late at tap $&tap code 50 and at the tap above, code 0"
+            quit 1
+          end
+          let low_code = 50
+          let low_delay = master
+          let low_rise = slave_rise
+          let low_fall = slave_fall
+          let code = 63
+          let phase = 2
+        else
+
+          * code 63 of the tap below
+          if phase = 2
+            if late = 0
+              echo "ERROR: no code of tap $&tap puts the master past the target"
+              quit 1
+            end
+            let high_delay = master
+            let high_measured = measured
+            let high_rise = slave_rise
+            let high_fall = slave_fall
+            let phase = 3
+          else
+
+            * inside the bracket, or the nominal circuit's own steps
+            let slope = (high_delay - low_delay) / (1 / (75 - high_code) - 1 / (75 - low_code))
+            let fine_step = slope / (75 - code)^2
+            if (phase = 3) & measured & (abs(master - target) <= fine_step)
+              let done = 1
+            else
+              if phase = 4
+                if (count <= 2) & measured & (abs(master - target) <= fine_step / 2)
+                  let done = 1
+                else
+                  if (count > 1) & (late ne nominal_late) & (abs(code - nominal_code) = 1)
+                    let done = 1
+                    if (measured = 0) | (abs(master - target) > abs(nominal_delay - target))
+                      let code = nominal_code
+                      let master = nominal_delay
+                      let slave_rise = nominal_rise
+                      let slave_fall = nominal_fall
+                    end
+                  else
+                    let nominal_code = code
+                    let nominal_delay = master
+                    let nominal_rise = slave_rise
+                    let nominal_fall = slave_fall
+                    let nominal_late = late
+                    let next_code = code + 1 - 2 * late
+                    if count = 1
+                      let inverse = 1 / (75 - code) + (target - master) / slope
+                      let next_code = floor(75 - 1 / inverse + 0.5)
+                      if next_code = code
+                        let next_code = code + 1 - 2 * late
+                      end
+                    end
+                    let code = next_code
+                    if code < 0 | code > 63
+                      echo "ERROR: the nominal lock leaves tap $&tap"
+                      quit 1
+                    end
+                  end
+                end
+              else
+                if late
+                  let high_code = code
+                  let high_delay = master
+                  let high_measured = measured
+                  let high_rise = slave_rise
+                  let high_fall = slave_fall
+                else
+                  let low_code = code
+                  let low_delay = master
+                  let low_rise = slave_rise
+                  let low_fall = slave_fall
+                end
+              end
+            end
+          end
+        end
+      end
+      end
+    end
+
+    * next code inside the bracket, or the nearer end once the bracket is closed
+    if phase = 3 & done = 0
+      if high_code - low_code <= 1
+        let done = 1
+        let code = low_code
+        let master = low_delay
+        let slave_rise = low_rise
+        let slave_fall = low_fall
+        if high_measured & (high_delay - target < target - low_delay)
+          let code = high_code
+          let master = high_delay
+          let slave_rise = high_rise
+          let slave_fall = high_fall
+        end
+      else
+        let slope = (high_delay - low_delay) / (1 / (75 - high_code) - 1 / (75 - low_code))
+        let inverse = 1 / (75 - low_code) + (target - low_delay) / slope
+        let next_code = floor(75 - 1 / inverse + 0.5)
+        if next_code <= low_code
+          let next_code = low_code + 1
+        end
+        if next_code >= high_code
+          let next_code = high_code - 1
+        end
+        let code = next_code
+      end
+    end
+    if done = 0
+      destroy all
     end
   end
+
+  let rise_error[pass] = slave_rise - master / 4
+  let fall_error[pass] = slave_fall - master / 4
+  let lock_tap[pass] = tap
+  let lock_code[pass] = code
+  let runs[pass] = count
   destroy all
-  let count = count + 1
+  let pass = pass + 1
 end
 
-* The search leaves lowfine as the last code whose master rises before
-* 1250 ps, one fine step from the crossing, which is where the loop dithers.
-* The 1.6 ns pulse lets the master's falling edge out by 3.4 ns.
-let j = 0
-while j < 6
-  let lvl = level * (floor(lowfine / 2^j) - 2 * floor(lowfine / 2^(j + 1)))
-  alter vf$&j dc = $&lvl
-  let j = j + 1
-end
-tran 10p 3.6n 0 20p
-meas tran mr trig v(din) val=$&vm rise=1 targ v(m4) val=$&vm rise=1
-meas tran mf trig v(din) val=$&vm fall=1 targ v(m4) val=$&vm fall=1
-meas tran sr trig v(din) val=$&vm rise=1 targ v(s5) val=$&vm rise=1
-meas tran sf trig v(din) val=$&vm fall=1 targ v(s5) val=$&vm fall=1
-let master_rise_ps = 1e12 * mr
-let master_fall_ps = 1e12 * mf
-let slave_rise_ps = 1e12 * sr
-let slave_fall_ps = 1e12 * sf
-let target_ps = 1e12 * target
-echo "mismatch: lock codes tap $&lowtap fine $&lowfine"
-if abs(master_rise_ps - target_ps) > 40
-  echo "mismatch: no code puts the master within 40 ps of 1250 ps"
-  quit 1
+* mismatch part: the sample's error less the nominal circuit's, on the edge of larger magnitude
+let rise_mismatch = rise_error[0] - rise_error[1]
+let fall_mismatch = fall_error[0] - fall_error[1]
+let figure = rise_mismatch
+if abs(fall_mismatch) > abs(rise_mismatch)
+  let figure = fall_mismatch
 end
 
-* Both edges are taken against the master's rising edge, the one the loop locks.
-let quarter_error_rise_ps = slave_rise_ps - master_rise_ps / 4
-let quarter_error_fall_ps = slave_fall_ps - master_rise_ps / 4
-let quarter_error_ps = quarter_error_rise_ps
-if abs(quarter_error_fall_ps) > abs(quarter_error_rise_ps)
-  let quarter_error_ps = quarter_error_fall_ps
+* the earlier figure, the sample's whole error on its edge of larger magnitude, for comparison
+let whole = rise_error[0]
+if abs(fall_error[0]) > abs(rise_error[0])
+  let whole = fall_error[0]
 end
-echo "master_ps = $&master_rise_ps"
-echo "master_fall_ps = $&master_fall_ps"
-echo "slave_rise_ps = $&slave_rise_ps"
-echo "slave_fall_ps = $&slave_fall_ps"
+
+let sample_tap = lock_tap[0]
+let sample_code = lock_code[0]
+let nominal_tap = lock_tap[1]
+let nominal_code = lock_code[1]
+let sample_runs = runs[0]
+let nominal_runs = runs[1]
+let quarter_error_rise_ps = 1e12 * rise_error[0]
+let quarter_error_fall_ps = 1e12 * fall_error[0]
+let nominal_error_rise_ps = 1e12 * rise_error[1]
+let nominal_error_fall_ps = 1e12 * fall_error[1]
+let mismatch_rise_ps = 1e12 * rise_mismatch
+let mismatch_fall_ps = 1e12 * fall_mismatch
+let quarter_error_ps = 1e12 * figure
+let whole_error_ps = 1e12 * whole
+echo "mismatch: sample lock tap $&sample_tap code $&sample_code after $&sample_runs runs"
+echo "mismatch: nominal lock tap $&nominal_tap code $&nominal_code after $&nominal_runs runs"
 echo "quarter_error_rise_ps = $&quarter_error_rise_ps"
 echo "quarter_error_fall_ps = $&quarter_error_fall_ps"
+echo "nominal_error_rise_ps = $&nominal_error_rise_ps"
+echo "nominal_error_fall_ps = $&nominal_error_fall_ps"
+echo "mismatch_rise_ps = $&mismatch_rise_ps"
+echo "mismatch_fall_ps = $&mismatch_fall_ps"
+echo "whole_error_ps = $&whole_error_ps"
 echo "quarter_error_ps = $&quarter_error_ps"
 .endc
 

@@ -6,6 +6,12 @@ macrostrobe segment bench: delay at the codes the rows and the model need
 .include ../cells/iref.sp
 .include segment_common.inc
 
+* time step limit
+* At ss, halving it to 2.5 ps moved rise minus fall by 0.11 ps, under a tenth
+* of its 3 ps row, where 10 ps against 5 ps moved it by 0.41 ps.
+.param step=5p
+.csparam step={step}
+
 .control
 set num_threads=1
 option method=trap
@@ -17,6 +23,8 @@ set supply = "$&vop"
 destroy all
 let level = $supply
 let vm = 0.5 * level
+let maxstep = step
+let minstep = step / 2
 
 * points: taps 0 and 9, each at codes 0, 31, 32, 49, 50, 62 and 63
 * Codes 49 and 50 give the largest step the 800 MHz lock can sit on, because
@@ -54,7 +62,7 @@ while k < 14
     let j = j + 1
   end
 
-  tran 10p 9.3n 0 20p
+  tran $&minstep 9.3n 0 $&maxstep
   let tr = -1
   let tf = -1
   meas tran tr trig v(din) val=$&vm rise=1 targ v(dout) val=$&vm rise=1
@@ -149,6 +157,56 @@ if bad > 0
   quit 1
 end
 
+* supply power of the segment alone at 800 MHz, tap 1, walk code 50 and code 41
+* The window runs from one input rise to the eighth after it, so it holds whole
+* cycles. A segment that passes no edge or draws no current fails the bench.
+alter @vclk[pulse] = [ $&level 0 0.3n 60p 60p 565p 1.25n ]
+let j = 0
+while j < 10
+  let lvl = 0
+  if j = 1
+    let lvl = level
+  end
+  alter vsel$&j = $&lvl
+  let j = j + 1
+end
+let pcodes = vector(2)
+let pcodes[0] = 50
+let pcodes[1] = 41
+let pwr = vector(2)
+let k = 0
+while k < 2
+  let code = pcodes[k]
+  let j = 0
+  while j < 6
+    let lvl = level * (floor(code / 2^j) - 2 * floor(code / 2^(j + 1)))
+    alter vf$&j = $&lvl
+    let j = j + 1
+  end
+  tran $&minstep 15.5n 0 $&maxstep
+  let t0 = -1
+  let t1 = -1
+  let tlast = -1
+  meas tran t0 when v(din)=$&vm rise=3
+  meas tran t1 when v(din)=$&vm rise=11
+  meas tran tlast when v(dout)=$&vm rise=1 td=$&t1
+  if t0 <= 0 | t1 <= t0 | tlast <= t1
+    echo "ERROR: the power window has no whole cycles or the segment passed no edge"
+    quit 1
+  end
+  meas tran qseg integ i(vseg) from=$&t0 to=$&t1
+  let iseg = -qseg / (t1 - t0)
+  if iseg < 1e-6
+    echo "ERROR: the segment drew $&iseg A from its supply"
+    quit 1
+  end
+  let pwr[k] = 1e6 * iseg * level
+  destroy all
+  let k = k + 1
+end
+let power = pwr[0]
+let power41 = pwr[1]
+
 echo "delay_min_ps = $&dmin"
 echo "delay_max_ps = $&dmax"
 echo "coarse_step_ps = $&coarse"
@@ -159,6 +217,8 @@ echo "lock_step_max_ps = $&lockstep"
 echo "monotonic = $&monotonic"
 echo "edge_skew_ps = $&skewmag"
 echo "edge_skew_signed_ps = $&skew"
+echo "power_uw = $&power"
+echo "power_code41_uw = $&power41"
 .endc
 
 .end

@@ -1,6 +1,8 @@
 * segment benches: supply, source, reference bias, codes, segment under test and its loads
 
 vsup vdd 0 {vdd}
+* the segment under test on its own supply, for its power
+vseg vdds 0 {vdd}
 
 * reference at the trims that bring-up sets, ib1 to the segment under test
 .include bias.inc
@@ -45,7 +47,7 @@ vf4 f4 0 0
 vf5 f5 0 0
 
 xdut din dout sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
-+ f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg
++ f0 f1 f2 f3 f4 f5 ib1 vdds 0 seg
 
 * loads as in the line: next segment input, replica, route to both
 xnext dout vdd 0 seg_input_load

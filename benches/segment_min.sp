@@ -6,6 +6,10 @@ macrostrobe segment bench: delay at the shortest code (tap 0, fine 0)
 .include ../cells/iref.sp
 .include segment_common.inc
 
+* time step limit, as in the segment bench
+.param step=5p
+.csparam step={step}
+
 .control
 set num_threads=1
 option method=trap
@@ -18,8 +22,10 @@ destroy all
 let level = $supply
 let vm = 0.5 * level
 alter vsel0 = $&level
+let maxstep = step
+let minstep = step / 2
 
-tran 10p 9.3n 0 20p
+tran $&minstep 9.3n 0 $&maxstep
 let tr = -1
 let tf = -1
 meas tran tr trig v(din) val=$&vm rise=1 targ v(dout) val=$&vm rise=1

@@ -12,7 +12,7 @@ At tap 0 and fine code 0 an edge crosses the fine stage and then only two NANDs 
 
 ## Itemised at ss
 
-The stage times below are for the earlier fine stage, with the reference at its reset trims. The fine stage of true and complement ramps that replaced it gives a whole segment of 213.7 ps at ss and -40 °C and 224.8 ps at 125 °C (worse edge, segment bench, reference at its bring-up trims), so the segment now meets the specification's 280 ps and misses the plan's 220 ps by 4.8 ps at 125 °C. It has not been itemised by stage yet.
+The stage times below are for the earlier fine stage, with the reference at its reset trims. The fine stage of true and complement ramps that replaced it, as resized for power and matching, gives a whole segment of 197.9 ps at ss and -40 °C and 212.7 ps at 125 °C (worse edge, segment bench at its 5 ps step, reference at its bring-up trims, schematic), so the segment meets the specification's 280 ps and the plan's 220 ps with 7 ps to spare. Before the resizing it gave 223.6 ps at 125 °C with the bench's earlier 20 ps step. It has not been itemised by stage yet.
 
 
 Each stage is timed between the mid-supply crossings of its input and output. "Rising" is the edge that follows a rising segment input. The run is the segment bench at ss (1.71 V, res and cap high) with the schematic of this landing; the stage times come from its own decks with the same stimulus, loads and bias, probed at the internal nodes.
@@ -53,4 +53,4 @@ Two sensitivities help when the fine stage changes. An extra 5 fF on `fwd0` adds
 
 ## Extraction
 
-No layout is drawn yet, so every figure here is from the schematic. The segment configuration will run the extracted segment once it exists, and its row is the specification's 280 ps. With the present 298.7 ps, a 10% slowdown already gives 329 ps. With the plan's 220 ps it gives 242 to 275 ps.
+No layout is drawn yet, so every figure here is from the schematic. The segment configuration will run the extracted segment once it exists, and its row is the specification's 280 ps. With the present 212.7 ps, an extracted segment 10 to 25% slower gives 234 to 266 ps.

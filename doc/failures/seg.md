@@ -181,3 +181,89 @@ The stage draws 359 µA from the supply at code 45, 644 µA at code 0 and 221 µ
 The coarse line's own rise minus fall differs between tap 0 and tap 9 by up to 8 ps (tt, −40 °C, in the coarse-line failure notes under Rise minus fall in the coarse line), so the fine stage alone cannot bring both taps within ±3 ps. The largest legs still move some charge onto `vn` at the carries, through the gate charge of their switches and the short overlap of the two switches of a leg, and the dump diode matches `vn` only near a few codes. Dummy switches on `vn` and a dump regulated to `vn` are the next steps. Cascoded legs would need headroom that the pfet legs do not have, because `vn` sits near 1 V at ss and code 0. Lowering `vn` means wider tails, which load the ramps. The steering costs the most current, so a smaller ramp node (the sense inverters are 3 and 1.5 µm) is where the current can come down.
 
 The input of the stage now presents 7.5 µm of pfet and 5.4 µm of nfet_01v8_lvt gate (comp, precharge, input nfet, steering pfet and the complement helper), where `seg_input_load` copies the old 6.5 µm and 2 µm. Each bit now drives its `vn` switch and a small inverter (0.42/0.5 µm pfet, 0.84 µm nfet) instead of its `vn` switch and a 0.42 µm nfet, so the code register's load is nearly unchanged.
+
+## Fine stage for power and matching
+
+The stage of true and complement ramps drew its standing current whatever it did, and its bias devices were short. We kept its circuit and changed its bias and its ramp nodes:
+
+| Part | Before | Now | Why |
+|---|---|---|---|
+| DAC unit | 2/2 pfet at 2 µA, 1:1 mirror into `vp` | 2/4 pfet at 1 µA, 2:1 mirror, `vp` 5 µA | half the DAC's standing current at the same current density |
+| Fixed leg | 8 units | 12 units | keeps the range near 4 coarse steps at ss, 125 °C |
+| `vn` diode | 2.85/0.5 | 4/1.4 | four times the gate area, same length and density as the tails |
+| Tails | 10/0.5, 3.5 times 2 µA a unit | 14/1.4, 3.5 times 1 µA a unit | four times the gate area at half the current |
+| Ramp devices | precharge 1.5, input 3, steering 3 µm | 0.75, 1.5, 1.5 µm | a ramp node half as large for the halved tail |
+| Sense nfet | 1.5 µm | 0.42 µm | lifts the sense threshold, so a ramp ends sooner |
+| Tail low-pass | 4 µm res_high_po, 4/3 nfet | 2 µm res_high_po, 3/3 nfet_01v8_lvt | see the kick below |
+| Output pull-up | 3.6 µm | 4.5 µm | centres rise minus fall |
+
+Every figure below is from the schematic. "Probe" is as above, now with the segment on its own supply. "Settling probe" is the fine stage alone on the reference at tt, input held low, with the code stepped by 100 ps edges, and gives the part of the step in the tail bias still to come 3 and 10 ns later.
+
+### Power
+
+At tt, 25 °C and 800 MHz, tap 1, code 41 (probe, 10 ps step, supplies split inside the segment), the segment drew 1361 µW before and 1000 µW now. The segment bench's `power_uw` (tap 1, code 50) moved from 1241.4 to 939.7 µW at tt, 25 °C (segment bench, 10 ps step, both versions of the cell in the same bench).
+
+| Supply current at code 41 (µA) | Before | Now |
+|---|---|---|
+| DAC and `vp` | 148 | 75 |
+| Tail steering | 280 | 175 |
+| Sense inverters | 46 | 46 |
+| Output pair | 28 | 28 |
+| Precharge | 28 | 19 |
+| Complement inverter | 21 | 14 |
+| Pull-up gate | 11 | 13 |
+| Fine stage | 561 | 369 |
+| Coarse line and output load | 195 | 187 |
+| Segment | 756 (1361 µW) | 556 (1000 µW) |
+
+Five segments at the lock codes now take about 4.7 to 5 mW, against the plan's 2.8 mW for five, so the segment misses its share by about 70%. The coarse line alone takes 336 µW of the plan's 560 µW a segment at 800 MHz: its NAND pairs at tap 1 and the segment output switch about 125 fF a cycle. In the fine stage the steered tail is the largest part. It carries 3.5 times the DAC current whether a ramp runs or not, because a ramp runs for 50 to 300 ps of each 625 ps half period. Lowering it further needs a smaller ramp node or a tail that only flows during a ramp, and the minimum delay at ss leaves no room for a slower ramp (attempt 3 below).
+
+### Attempts
+
+| Attempt | Run | Figure | Cause and next step |
+|---|---|---|---|
+| 1. DAC unit 1 µA, nothing else | probe, ss, 125 °C and tt | worse edge 261.7 ps, span 6.1, 1042 µW at code 41 | Half the tail current on the same ramp node. Halve the node. |
+| 2. Precharge, input and steering devices halved, sense nfet 0.42 µm, sense pfet kept at 3 µm | probe | 213.4 ps, span 4.4, 982 µW | Kept. A smaller sense pfet (1.5 µm) cost 40 ps at code 0, because it drives the pull-up gate. |
+| 3. Tails and `vn` diode four times the gate area at L = 2.67 µm | probe, ss, 125 °C | 250.8 ps at code 0 | `vn` reached 1.45 V at code 0 and the DAC legs left saturation. At L = 1.4 µm (14 µm tails) `vn` stays at 0.98 V: 223.3 ps, span 5.4. |
+| 4. Fixed leg of 12 units | probe | 212.1 ps, span 3.7, code 50 at tt 325 ps | With 8 units the span was 5.3 and code 50 of tap 0 lay past 312.5 ps at tt, so the 800 MHz lock would sit on tap 0 near code 48, where a step is near 8 ps. |
+| 5. DAC unit 0.5 µA with tails at 7 times it | probe; code-step bench, tt (run cs-tt-10) | 961 µW; code step 10.8 ps, code 16 faster than code 15 | The settling probe left 17 to 49% of each step 10 ns later. With half the diode current the gm on `vn` could not drive the larger tail gates. Back to 1 µA. |
+| 6. Tails 14/1.4 with the earlier low-pass | probe, tt, 25 °C, tap 0, code 48 | rise minus fall −4.4 ps with edges 3 ns apart, −8.7 to −10 ps at 800 MHz | The kick below. |
+| 7. Low-pass of 1 µm res_high_po and a 7/7 lvt gate, with a MIM cap on `vn` | probe; settling probe | −5.2 ps at 800 MHz; 17 to 49% of a step left after 10 ns | The gate loads `vn` through the short resistor. Not kept. |
+| 8. A stop nfet under each input device, cut by the sensed ramp, and a steering path for the tail once a ramp is sensed | probe, tt, 25 °C, tap 0, code 48 | 355.9 and 356.4 ps at 800 MHz against 356.3 and 362.4 ps at 3 ns | The tails never enter triode, so the kick goes, but both tails were steered at once (1349 µW). With one tail shared by both ramps the middle node of its steering loaded the complement ramp alone (fall 232 ps late at code 63) and the minimum delay at ss rose to 249 ps. Not kept. This is the way to a stage without the kick. |
+| 9. Present stage (2 µm resistor, 3/3 lvt gate) | settling probe; probe | at most 3.6% of a step left after 10 ns (the earlier stage 0.2%); −8.3 ps at 800 MHz at tt, tap 0, code 48 (earlier stage −3.0 ps) | Kept. |
+
+### The kick at 800 MHz
+
+Each tail leaves saturation when its ramp is done and re-enters it when its steering pfet turns on at the opposite edge. Its channel charge and drain overlap kick its gate, and the kick grows with the gate area. A longer tail therefore kicks harder, and at 800 MHz the next ramp starts 625 ps later, before the kick has decayed. Both edges of a segment speed up at 800 MHz (by 22 and 17 ps at tt, tap 0, code 48, against 10 and 8 ps for the earlier stage), and not by the same amount, so rise minus fall at 800 MHz is about 5 ps worse than with the earlier stage. A larger gate capacitor holds the kick down but loads `vn`, and the tails then follow a code step slowly (attempt 7). The model's tables are measured at 800 MHz with one edge before the measured one, so they carry this speed-up. The segment bench's points use edges 3 ns apart and do not. In the mismatch bench, which drives the line as the loop does, the nominal slave's falling edge lies 16.2 ps past a quarter of the master against 7.2 ps with the earlier stage, so the loop's quarter error at tt is likely to grow by about 9 ps. A pull-up narrower by about a micron would recentre the falling edge at 800 MHz but move the segment bench's rise minus fall by about 10 ps the other way.
+
+### Segment bench
+
+Schematic, segment bench at each corner and both temperature ends at its 5 ps step (run seg-5p, 14 CPU minutes for the six runs), reference at its bring-up trims. `power_uw` is at tap 1 and code 50, 800 MHz.
+
+| Corner, temperature | delay_min_ps | delay_max_ps | fine_span_steps | edge_skew_signed_ps | lock_step_max_ps | power_uw | monotonic |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 161.9 | 1158.2 | 5.68 | +7.2 | 8.6 | 920.1 | 1 |
+| tt, 125 °C | 182.7 | 1200.5 | 4.66 | −7.8 | 7.9 | 964.8 | 1 |
+| ss, −40 °C | 197.9 | 1399.3 | 4.81 | +10.9 | 9.8 | 825.0 | 1 |
+| ss, 125 °C | 212.7 | 1409.4 | 3.92 | −8.3 | 8.5 | 867.7 | 1 |
+| ff, −40 °C | 144.8 | 990.8 | 6.22 | −4.7 | 7.9 | 1025.3 | 1 |
+| ff, 125 °C | 162.6 | 1042.5 | 5.14 | −6.4 | 7.3 | 1093.1 | 1 |
+
+The minimum delay at ss now meets the plan's 220 ps (212.7 ps at 125 °C), where the earlier stage gave 223.6 ps. Rise minus fall lies between −8.3 and +10.9 ps (the earlier stage −5.4 to +11.7 ps in the sign-off run of CI, at a 20 ps step). It falls by about 6 ps from code 0 to code 63 at tap 0, and tap 9 adds 4 to 8 ps of the coarse line's own. The model bench, on this stage (runs model-tt, model-ss, model-ff), locks 800 MHz on tap 1, code 39 at tt, tap 0, code 52 at ss and tap 1, code 49 at ff, with fine steps at the lock of 3.27, 6.89 and 5.43 ps (earlier 7.50 ps at ss), walk steps of at most 0.386 T, lock from reset in 1204 to 1324 cycles and 5.6% of room below the 533 MHz lock at ss.
+
+The code-step bench gives 2.68 ps at tt (40 to 41: 0.16, 44 to 45: 0.44, 15 to 16: 1.26, 31 to 32: 2.68 ps), 1.54 ps at ss and 2.10 ps at ff, all at a 10 ps step (runs cs-tt-10, cs-ss-10, cs-ff-10), and 2.49 ps at tt at the bench's new 5 ps step. The earlier stage gave 4.0 ps at tt, 4.3 ps at ss and 6.7 ps at ff. The smaller switches move less charge at the carries. The row stays missed and waits for the regulated dump.
+
+### Time step of the benches
+
+A row judged in picoseconds must move by less than a tenth of its limit when the bench's step limit is halved. Each pair below is one bench at one corner.
+
+| Bench | Corner | Figure | At the step | At half of it | Moved | Tenth of the limit |
+|---|---|---|---|---|---|---|
+| segment | ss, 125 °C | delay_min_ps, 10 and 5 ps | 213.58 | 212.72 | 0.86 | 28 |
+| segment | ss, −40 °C | delay_max_ps, 10 and 5 ps | 1401.43 | 1399.30 | 2.13 | 51 |
+| segment | ss, −40 °C | edge_skew_ps, 10 and 5 ps | 10.48 | 10.89 | 0.41 | 0.3 |
+| segment | ss, −40 °C | delay_min_ps, delay_max_ps, edge_skew_ps, 5 and 2.5 ps | 197.91, 1399.30, 10.89 | 197.73, 1398.78, 11.00 | 0.18, 0.52, 0.11 | 28, 51, 0.3 |
+| codestep | tt | outside_ps, 10 and 5 ps | 2.675 | 2.488 | 0.19 | 0.1 |
+| codestep | tt | outside_ps, 5 and 2.5 ps | 2.488 | 2.400 | 0.09 | 0.1 |
+
+So the segment and code-step benches now run at 5 ps. The 2.5 ps segment run was made at −40 °C only, where 10 ps against 5 ps had moved rise minus fall the most; at 125 °C that pair moved it by 0.06 ps. The mismatch bench's pair is in the mismatch notes.
