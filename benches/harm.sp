@@ -4,6 +4,7 @@ macrostrobe harmonic check bench: segment 2's replica samples the detector refer
 .include ../cells/seg.sp
 .include ../cells/seg_input_load.sp
 .include ../cells/rep.sp
+.include ../cells/segdrv.sp
 .include ../cells/harm.sp
 .include bias.inc
 
@@ -45,16 +46,24 @@ vf3 f3 0 0
 vf4 f4 0 0
 vf5 f5 0 0
 
+* drives from clk, each a segment output stage loaded as a segment output
+xd1 clk d1 vdd 0 segdrv
+xd1rep d1 d1r vdd 0 rep
+xdref clk dref vdd 0 segdrv
+xdrefin dref vdd 0 seg_input_load
+xd5 clk d5 vdd 0 segdrv
+xd5rep d5 d5r vdd 0 rep
+
 * first half of the master line, each segment with its replica
-xs1 clk m1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg
+xs1 d1 m1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg
 xr1 m1 r1 vdd 0 rep
 xs2 m1 m2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib2 vdd 0 seg
 xr2 m2 r2 vdd 0 rep
 xs3 m2 vdd 0 seg_input_load
 
-* the other clk loads: slave input and the reference replica
-xs5 clk vdd 0 seg_input_load
-xrref clk pdref vdd 0 rep
+* slave input and the reference replica
+xs5 d5 vdd 0 seg_input_load
+xrref dref pdref vdd 0 rep
 
 * the reference outputs of segments 3 to 5, on copies of the fine stage's diode
 xib3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
@@ -91,43 +100,76 @@ let level = $supply
 let vm = level / 2
 
 * Full runs, each read at its third cycle: 0 the shortest master, 1 a master
-* near 1.5 T, 2 and 3 a master near T with a 46% and a 54% input.
-let tapof = 0 * vector(4)
-let fineof = 0 * vector(4)
-let dutyof = 0.5 + 0 * vector(4)
+* near 1.5 T, 2 and 3 a master near T with a 46% and a 54% input, 4 to 6 the
+* line 1.3 times slower than its schematic at a 46%, 50% and 54% input, 7 a
+* master just above T at a 50% input.
+let runs = 8
+let tapof = 0 * vector(runs)
+let fineof = 0 * vector(runs)
+let dutyof = 0.5 + 0 * vector(runs)
 let dutyof[2] = 0.46
 let dutyof[3] = 0.54
-let rdelay = 0 * vector(4)
-let fdelay = 0 * vector(4)
-let refduty = 0 * vector(4)
-let seen0 = 0 * vector(4)
-let seen1 = 0 * vector(4)
-let want0 = 0 * vector(4)
-let want1 = 0 * vector(4)
-let steady = 0 * vector(4)
+let dutyof[4] = 0.46
+let dutyof[6] = 0.54
+let rdelay = 0 * vector(runs)
+let fdelay = 0 * vector(runs)
+let segdelay = 0 * vector(runs)
+let segfdelay = 0 * vector(runs)
+let refduty = 0 * vector(runs)
+let refperiod = 0 * vector(runs)
+let refhigh = 0 * vector(runs)
+let seen0 = 0 * vector(runs)
+let seen1 = 0 * vector(runs)
+let want0 = 0 * vector(runs)
+let want1 = 0 * vector(runs)
+let steady = 0 * vector(runs)
+let vote = 0 * vector(runs)
+let flagged = 0 * vector(runs)
+let above = 0 * vector(runs)
 
-* Searches for runs 1 and 2. Each probe is one short run from the operating
-* point that only asks whether segment 2's first rising edge comes before
-* the target, so a probe far from it never leaves a measure without a crossing.
-* The tap is the last whose fine code 0 is early, then the fine code is halved
-* down (three probes are enough for 1.5 T, six for T).
-let target = 0 * vector(4)
-let probes = 0 * vector(4)
+* Searches for runs 1, 2, 4 and 7. Each probe is one short run from the
+* operating point that only asks whether segment 2's first rising edge comes
+* before the target, so a probe far from it never leaves a measure without a
+* crossing. Probes and masters are taken between the segment outputs (m2 and
+* the reference's drive), so the case does not move with harm's load on r2. The tap is the last whose fine code 0 is early, then the fine code
+* is halved down (three probes are enough for 1.5 T, six for T). Runs 4 and 7
+* take the first late code, the others the last early one.
+* The slower line is stood in for by codes: run 4 aims at a rising master 1.35
+* times the shortest, because the first cycle runs 1 to 3% slower than the
+* third. The check sees only the edge times of r2 and pdref, and r2's edge
+* shape comes from cell 0's return NAND and the replica whatever the code,
+* while a wire load on the segment's inner nodes would mean editing the cell.
+* Run 7 aims at 1.04 T and lands 2 to 4% above T. It reads as in range when
+* the two samplers' offsets sum to more than that distance below zero.
+let target = 0 * vector(runs)
+let probes = 0 * vector(runs)
 let probes[1] = 3
 let probes[2] = 6
+let probes[4] = 6
+let probes[7] = 6
 let full = 5 * tper
 
 let run = 0
-while run < 4
+while run < runs
   if run = 1
     let target[1] = 0.75 * tper
   end
   if run = 2
-    let target[2] = 0.5 * tper - (fdelay[0] - rdelay[0]) / 2
+    let target[2] = 0.5 * tper - (segfdelay[0] - segdelay[0]) / 2
   end
   if run = 3
     let tapof[3] = tapof[2]
     let fineof[3] = fineof[2]
+  end
+  if run = 4
+    let target[4] = 1.35 * segdelay[0]
+  end
+  if (run = 5) or (run = 6)
+    let tapof[run] = tapof[4]
+    let fineof[run] = fineof[4]
+  end
+  if run = 7
+    let target[7] = 0.52 * tper
   end
 
   if probes[run] > 0
@@ -164,9 +206,9 @@ while run < 4
       alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
       let short = delay + target[run] + 1n
       tran 5p $&short 0 5p
-      meas tran refrise when v(pdref)=$&vm rise=1
-      let probe = refrise + target[run]
-      meas tran atprobe find v(r2) at=$&probe
+      meas tran drefrise when v(dref)=$&vm rise=1
+      let probe = drefrise + target[run]
+      meas tran atprobe find v(m2) at=$&probe
       let early = atprobe gt vm
       if count < 4
         if early
@@ -186,6 +228,13 @@ while run < 4
     end
     let tapof[run] = lowtap
     let fineof[run] = lowfine
+    if (run = 4) or (run = 7)
+      let fineof[run] = highfine
+      if highfine > 63
+        let tapof[run] = lowtap + 1
+        let fineof[run] = 0
+      end
+    end
   end
 
   let j = 0
@@ -213,6 +262,10 @@ while run < 4
   meas tran reffall when v(pdref)=$&vm fall=3
   meas tran reprise when v(r2)=$&vm rise=3
   meas tran repfall when v(r2)=$&vm fall=3
+  meas tran drefrise when v(dref)=$&vm rise=3
+  meas tran dreffall when v(dref)=$&vm fall=3
+  meas tran segrise when v(m2)=$&vm rise=3
+  meas tran segfall when v(m2)=$&vm fall=3
   let late = full - 0.05 * tper
   let early = full - 0.55 * tper
   meas tran h0late find v(h0) at=$&late
@@ -222,21 +275,45 @@ while run < 4
 
   let rdelay[run] = reprise - refrise
   let fdelay[run] = repfall - reffall
-  let refduty[run] = (reffall - refrise) / (refnext - refrise)
+  let segdelay[run] = segrise - drefrise
+  let segfdelay[run] = segfall - dreffall
+  let refperiod[run] = refnext - refrise
+  let refhigh[run] = reffall - refrise
+  let refduty[run] = refhigh[run] / refperiod[run]
   let seen0[run] = h0late gt vm
   let seen1[run] = h1late gt vm
   let steady[run] = (seen0[run] eq (h0early gt vm)) and (seen1[run] eq (h1early gt vm))
   let want0[run] = reprise lt reffall
   let want1[run] = repfall lt refnext
-  let m = 2e12 * rdelay[run]
-  let mf = 2e12 * fdelay[run]
+
+  destroy all
+  let run = run + 1
+end
+
+* The logic's read. The master is taken between the segment outputs, as the
+* detector sees it through two equal replicas, and segments 3 and 4 match 1
+* and 2 in drive and load, so it is twice the half. The detector's first vote
+* is late when pdref is still high at the master's edge. Where the samples
+* disagree that vote decides, and the right answer is a master above T.
+let run = 0
+while run < runs
+  let master = 2 * segdelay[run]
+  let phase = master - refperiod[run] * floor(master / refperiod[run])
+  let vote[run] = phase lt refhigh[run]
+  let both0 = (seen0[run] eq 0) and (seen1[run] eq 0)
+  let differ = seen0[run] ne seen1[run]
+  let flagged[run] = both0 or (differ and vote[run])
+  let above[run] = master gt refperiod[run]
+  let m = 1e12 * master
+  let mf = 2e12 * segfdelay[run]
   let d = 100 * refduty[run]
   let s0 = seen0[run]
   let s1 = seen1[run]
+  let vt = vote[run]
+  let f = flagged[run]
   let tp = tapof[run]
   let fc = fineof[run]
-  echo "harm: run $&run tap $&tp fine $&fc reference duty $&d % master $&m ps rising, $&mf ps falling, h0 h1 = $&s0 $&s1"
-  destroy all
+  echo "harm: run $&run tap $&tp fine $&fc reference duty $&d % master $&m ps rising, $&mf ps falling, h0 h1 = $&s0 $&s1, vote $&vt, flagged $&f"
   let run = run + 1
 end
 
@@ -269,19 +346,60 @@ if steady[2] and steady[3]
   end
 end
 
-let master_below_ps = 2e12 * rdelay[0]
-let master_above_ps = 2e12 * rdelay[1]
-let master_duty_ps = 1e12 * (rdelay[2] + fdelay[2])
+* Slower line and the master just above T: outputs that hold and the logic's
+* read right. With the slower line each sample must also be as its edges say.
+* Just above T both thresholds lie within the samplers' own offsets of the
+* master, so there only the read counts. A master within 1% of T is too close
+* to call, so that case fails, as does a slower line short of 1.3 times.
+let right = 0 * vector(runs)
+let run = 4
+while run < runs
+  let right[run] = steady[run] and (flagged[run] eq above[run])
+  if run < 7
+    let right[run] = right[run] and (seen0[run] eq want0[run]) and (seen1[run] eq want1[run])
+  end
+  if abs(2 * segdelay[run] - refperiod[run]) lt 0.01 * refperiod[run]
+    echo "harm: run $&run puts the master within 1% of T"
+    let right[run] = 0
+  end
+  let run = run + 1
+end
+let slow_ratio = segdelay[5] / segdelay[0]
+let harm_slow = right[4] and right[5] and right[6]
+if slow_ratio lt 1.3
+  echo "harm: the slower line is only $&slow_ratio times the shortest master"
+  let harm_slow = 0
+end
+let harm_near_above = right[7] and above[7]
+
+let master_below_ps = 2e12 * segdelay[0]
+let master_above_ps = 2e12 * segdelay[1]
+let master_duty_ps = 1e12 * (segdelay[2] + segfdelay[2])
+let master_slow_ps = 2e12 * vecmax(segdelay[4,6])
+let master_slow_fall_ps = 2e12 * vecmax(segfdelay[4,6])
+let master_near_ps = 2e12 * segdelay[7]
 let duty_46_pct = 100 * refduty[2]
 let duty_54_pct = 100 * refduty[3]
+let slow_duty_46_pct = 100 * refduty[4]
+let slow_duty_54_pct = 100 * refduty[6]
+let near_duty_pct = 100 * refduty[7]
 echo "harm_below = $&harm_below"
 echo "harm_above = $&harm_above"
 echo "harm_duty = $&harm_duty"
+echo "harm_slow = $&harm_slow"
+echo "harm_near_above = $&harm_near_above"
 echo "harm_master_below_ps = $&master_below_ps"
 echo "harm_master_above_ps = $&master_above_ps"
 echo "harm_master_duty_ps = $&master_duty_ps"
+echo "harm_master_slow_ps = $&master_slow_ps"
+echo "harm_master_slow_fall_ps = $&master_slow_fall_ps"
+echo "harm_slow_ratio = $&slow_ratio"
+echo "harm_master_near_ps = $&master_near_ps"
 echo "harm_reference_duty_46_pct = $&duty_46_pct"
 echo "harm_reference_duty_54_pct = $&duty_54_pct"
+echo "harm_slow_reference_duty_46_pct = $&slow_duty_46_pct"
+echo "harm_slow_reference_duty_54_pct = $&slow_duty_54_pct"
+echo "harm_near_reference_duty_pct = $&near_duty_pct"
 .endc
 
 .end

@@ -1,9 +1,10 @@
-macrostrobe path bench: pad to sampler inputs through rx, slave seg and obuf
+macrostrobe path bench: pad to sampler inputs through rx, the slave's drive, slave seg and obuf
 
 .include ../cells/rx.sp
 .include ../cells/seg.sp
 .include ../cells/seg_input_load.sp
 .include ../cells/rep.sp
+.include ../cells/segdrv.sp
 .include ../cells/obuf.sp
 .include sampler_load.sp
 .include bias.inc
@@ -34,11 +35,18 @@ cdiv ckb vss 10f
 .ends rclk_clock_inputs
 xrload rclk vdd 0 rclk_clock_inputs
 
-* the other clk loads: master segment 1 and the detector's reference replica
-xmaster clk vdd 0 seg_input_load
-xref clk pdref vdd 0 rep
+* clk drives segment 1, the slave and the detector's reference replica, each
+* through a segment output stage loaded as a segment output
+xd1 clk d1 vdd 0 segdrv
+xmaster d1 vdd 0 seg_input_load
+xd1rep d1 d1r vdd 0 rep
+xdref clk dref vdd 0 segdrv
+xdrefin dref vdd 0 seg_input_load
+xref dref pdref vdd 0 rep
 * pd ref input with its dummy gates
 cpdref pdref 0 10f
+xd5 clk d5 vdd 0 segdrv
+xd5rep d5 d5r vdd 0 rep
 
 * codes of the slave
 vsel0 sel0 0 0
@@ -59,7 +67,7 @@ vf4 f4 0 0
 vf5 f5 0 0
 
 * slave seg on ib5, loaded by obuf and a dummy segment input
-xslave clk slave sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib5 vdd 0 seg
+xslave d5 slave sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 f0 f1 f2 f3 f4 f5 ib5 vdd 0 seg
 xdummy slave vdd 0 seg_input_load
 
 * the master segments' reference outputs, on copies of the fine stage's diode
@@ -148,11 +156,13 @@ while k < 4
   let fc = fines[k]
   echo "path: tap $&tp fine $&fc duty $&dn % near, $&df % far"
 
+  * Insertion is pad to the far samplers less the slave segment alone, so it
+  * holds rx, the slave's segdrv, obuf and the route.
   if k = 0
     meas tran pathrise trig v(pad) val=$&vm rise=4 targ v(far) val=$&vm rise=4
     meas tran pathfall trig v(pad) val=$&vm fall=4 targ v(far) val=$&vm fall=4
-    meas tran segrise trig v(clk) val=$&vm rise=4 targ v(slave) val=$&vm rise=4
-    meas tran segfall trig v(clk) val=$&vm fall=4 targ v(slave) val=$&vm fall=4
+    meas tran segrise trig v(d5) val=$&vm rise=4 targ v(slave) val=$&vm rise=4
+    meas tran segfall trig v(d5) val=$&vm fall=4 targ v(slave) val=$&vm fall=4
     let insertion_ps = 1e12 * (pathrise + pathfall - segrise - segfall) / 2
     set insertion = "$&insertion_ps"
   end

@@ -2,6 +2,7 @@
 
 .include ../cells/rx.sp
 .include ../cells/rep.sp
+.include ../cells/segdrv.sp
 .include ../cells/seg_input_load.sp
 .include ../cells/pd.sp
 .include ../cells/div8.sp
@@ -10,7 +11,7 @@
 .param tb = 1.25n
 .param tedge = 75p
 .param tref = 300p
-.param tpat = 150p
+.param tpat = 230p
 .param skew = 200p
 .param sweep0 = 10p
 .param sweepstep = 0.4p
@@ -26,19 +27,25 @@ vsup vdd 0 {vdd}
 vpdb vdd_pdb 0 {vdd}
 vdivb vdd_divb 0 {vdd}
 
-* Each detector sees its inputs as in the core: ref through a replica on the
-* receiver's clk, which also drives two segment inputs and its route, and clk
-* through a replica on a segment-4 output, driven here by a kit buffer and
-* loaded by a dummy segment input. pdref carries harm's reference inverter and
-* pdclk its copy.
+* Each detector sees its inputs as in the core. ref comes through a replica on
+* a segment output stage (segdrv) from the receiver's clk, which drives two more
+* such stages for segment 1 and the slave, each loaded as a segment output. clk
+* comes through a replica on segment 4's output stage, here a segdrv fed by the
+* pattern source and loaded by a dummy segment input. pdref carries harm's
+* reference inverter and pdclk its copy.
 .subckt detector_inputs ref4 clkin pdclk pdref vdd vss
-xrref clkin pdref vdd vss rep
-xs1 clkin vdd vss seg_input_load
-xs5 clkin vdd vss seg_input_load
-xbuf ref4 vss vss vdd vdd m4 sky130_fd_sc_hd__clkbuf_4
+xdref clkin dref vdd vss segdrv
+xdrefin dref vdd vss seg_input_load
+xrref dref pdref vdd vss rep
+xd1 clkin d1 vdd vss segdrv
+xs1 d1 vdd vss seg_input_load
+xd1rep d1 d1r vdd vss rep
+xd5 clkin d5 vdd vss segdrv
+xs5 d5 vdd vss seg_input_load
+xd5rep d5 d5r vdd vss rep
+xd4 ref4 m4 vdd vss segdrv
 xrclk m4 pdclk vdd vss rep
-xd4 m4 vdd vss seg_input_load
-cm4 m4 vss 5f
+xd4in m4 vdd vss seg_input_load
 xhrn hr pdref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhrp hr pdref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 chr hr vss 5f
@@ -77,14 +84,15 @@ cwa5 wa5 0 8f
 cwa6 wa6 0 8f
 cwa7 wa7 0 8f
 
-* The master copy runs 200 ps late, late, then early against a point 150 ps
+* The master copy runs 200 ps late, late, then early against a point 230 ps
 * after the pad edge, in a three-cycle pattern, so the decisions go 1, 1, 0 and
 * every word differs from the one before it. The pattern straddles a receiver
-* path that lags the kit buffer's by -50 to 350 ps at the detector, and the
-* bench prints the skews that the detectors see (about +300 and -100 ps at tt,
-* ss and ff). Centred 300 ps after the pad edge, both skews came out late at
-* ss (445 and 43 ps at 533 MHz) and no word ever changed. A wider swing merges
-* the early pulse with the one before it at 800 MHz.
+* path that lags segment 4's stage by 30 to 430 ps at the detector, and the
+* bench prints the skews that the detectors see (SKEWS). With a kit buffer for
+* segment 4 and the point 300 ps after the pad edge, both skews came out late
+* at ss (445 and 43 ps at 533 MHz) and no word ever changed. With the drives
+* through segdrvs and the point at 150 ps, the late skew fell to 60 ps at ss.
+* A wider swing merges the early pulse with the one before it at 800 MHz.
 vclka pcsa_s 0 pwl(0 0
 + {tpat+skew} 0 {tpat+skew+tedge} {vdd} {tpat+skew+ta/2} {vdd} {tpat+skew+ta/2+tedge} 0
 + {ta+tpat+skew} 0 {ta+tpat+skew+tedge} {vdd} {ta+tpat+skew+ta/2} {vdd} {ta+tpat+skew+ta/2+tedge} 0
@@ -121,12 +129,11 @@ rclkb pcsb_s pcsb 50
 * Offset sweep at 800 MHz. The master copy runs 0.4 ps a cycle slower (or faster) than ref,
 * so the skew walks up from -10 ps (or down from +10 ps) through the decision threshold
 * within the run. Both inputs of a sweep detector come through the same path
-* (kit buffer, node with a dummy segment input, replica, harm's inverter), so the
+* (segdrv, node with a dummy segment input, replica, harm's inverter), so the
 * figure is the detector's own offset.
 .subckt sweep_input in out vdd vss
-xbuf in vss vss vdd vdd node sky130_fd_sc_hd__clkbuf_4
+xdrv in node vdd vss segdrv
 xd node vdd vss seg_input_load
-cnode node vss 5f
 xrep node out vdd vss rep
 xhn h out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xhp h out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
