@@ -88,8 +88,9 @@ cwa7 wa7 0 8f
 * after the pad edge, in a three-cycle pattern, so the decisions go 1, 1, 0 and
 * every word differs from the one before it. The pattern straddles a receiver
 * path that lags segment 4's stage by 30 to 430 ps at the detector, and the
-* bench prints the skews that the detectors see (SKEWS). With a kit buffer for
-* segment 4 and the point 300 ps after the pad edge, both skews came out late
+* bench prints the skews that the detectors see (about +140 to +260 ps late
+* and -145 to -260 ps early at tt, ss and ff). With a kit buffer for segment 4
+* and the point 300 ps after the pad edge, both skews came out late
 * at ss (445 and 43 ps at 533 MHz) and no word ever changed. With the drives
 * through segdrvs and the point at 150 ps, the late skew fell to 60 ps at ss.
 * A wider swing merges the early pulse with the one before it at 800 MHz.
