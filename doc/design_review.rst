@@ -171,3 +171,88 @@ The landed design was reviewed again after its first closed loop on transistors,
      - ``codestep`` bench; ``power`` row.
 
 The review also found measurements that did not report what their names said, each fixed in its bench: duty is now the worst over taps 0 and 9 at codes 0 and 63, the mismatch bench runs at each sample's own lock codes, the lock-window step is taken at the codes the loop locks on, the reference bench loads each output with a fine stage's bias input and times a trim step (``trim_step_ns``), the model votes on words as the detector and divider form them, the word gap is taken at the logic's clock with the detector fed through replicas, and every ``m=N`` carries ``mult=N``.
+
+Review of the corners
+---------------------
+
+The design as it stood after the corners was reviewed by reading its fine stage, benches, loop bench, logic and model against the specification, with one segment run at the sf corner, a whole CI run on a clean clone and model cases at other rates and duties. Rows 29 to 36 are its findings, rows 37 to 41 come from a second reading of the changes it asked for, and row 42 from a step run of the transistor loop made during that review. The figures that the tests now give are in the README's table and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 29
+     - Every corner, loop bench. The transistor run started at the model's lock code and the agreement figure divided by a 16-code offset that no run applied, so two runs that dither by one code read 12.5% whatever happened, and the logic's own ``locked`` never rose.
+     - the model_agreement row was void
+     - The transistor run starts five codes above the model's lock code, preset at reset (``TAP_RESET`` and ``FINE_RESET`` of ``dll_ctrl``), and runs until ``locked`` has risen and held for one update. Agreement is the largest code difference over the approach up to the first reversal in either run, as a share of the five codes applied. The run fails when the first correction moves away from lock, when ctl_clk does not come once every eight input cycles, or when a word does not carry eight decisions.
+     - ``loop`` bench at tt, ss and ff; ``tests/test_loop.py`` (one-code lag gives 20.0, two-code lag 40.0, runs that part in opposite directions, garbled input, a correction away from lock, a missing ctl_clk, a short word).
+   * - 30
+     - Typical corner, 800 MHz. Power was 11.47 mW against 10, and each fine stage drew about 365 uA whatever it did: a DAC whose off legs ran into a dump, and a ramp tail steered at 3.5 times the DAC current.
+     - breaks power
+     - The loop run prints each block's supply power over its locked window, from its own supply net in ``macrostrobe_core``. The DAC unit is 1 uA with the bias mirror halved, and the ramp devices are smaller. The tail is still always steered, and the coarse line takes about 60% of the plan's share for a segment, so the row is not yet met.
+     - ``loop`` bench at tt (``power_*_mw`` and ``power_mw``); ``segment`` bench ``power_uw``; attempts in ``doc/failures/seg.md``.
+   * - 31
+     - Every corner. A segment's rise minus fall was set by the width of its output pull-up and moved with the code, and the slave's falling edge landed 12 to 32 ps late in the loop against 4.9 to 11.7 ps in the segment bench, because the receiver drove segment 1 and the slave while every other segment was driven by a segment output.
+     - breaks quarter_error and edge_skew
+     - Segment 1, the slave and the detector's reference replica are each driven through ``segdrv``, a copy of a segment's output stage loaded as a segment output, so every segment sees the same drive and the rising lock still cancels. The stage that is symmetric by construction waits, since ``edge_skew`` has three or more recorded attempts.
+     - ``loop`` bench, slave edges on both senses; ``segment`` bench ``edge_skew_ps``.
+   * - 32
+     - Slow corner, 800 MHz. The lock sat on tap 0 at code 53 with 7.5 ps a code, the codes dithered over three values and the slave took every one, so the slave's rising edge alone spanned 18.6 ps.
+     - breaks quarter_error
+     - The slave has its own code (``slave_fine``) and code register. It is loaded from the master's code when tracking begins and on force, and in tracking steps one code towards the master's whenever the two differ by more than one.
+     - logic cases ``slave_at_lock_ss_800``, ``slave_still_under_three_code_dither``, ``slave_follows_drift`` and ``slave_on_reset_force_and_flag``; ``loop`` bench prints the master's and the slave's dither.
+   * - 33
+     - Typical corner, mismatch: 23.0 ps at three sigma against 15, with a short code-current diode and tails, and a figure that mixed the two edges' systematic offsets into one spread.
+     - breaks quarter_mismatch
+     - The code-current diode and the tails have four times their earlier gate area. The figure is the mismatch part of each sample (its error less the same bench's error with the mismatch switched off), on the edge of larger magnitude, with its sign; each edge's mean and sigma are printed as stretch rows. Both definitions on the same 30 seeds are in ``doc/mismatch.md``.
+     - ``mismatch`` bench, 30 samples at tt.
+   * - 34
+     - Crossing ss_cold. The harmonic check misread its 46% and 54% duty cases, and a line slowed by extraction moves the minimum master towards the check's thresholds.
+     - likely breaks lock after extraction
+     - The reference replica and segment 2's replica now carry equal loads, and h1 has its own clock chain, so the sum of the two samplers' offsets stays within 11 ps. The bench checks the logic's reading with the line 1.3 times slower than its schematic at 46%, 50% and 54% input duty, and a master just above T.
+     - ``harm`` bench (rows ``harmonic_slow_line`` and ``harmonic_near_above``) at tt, ss, ff and the four crossings; ``doc/failures/harm.md``.
+   * - 35
+     - Segment and code-step benches. A 20 ps step limit moved a tap-9 delay by 17 ps and a code step by 7.4 ps, against rows of 3 and 1 ps.
+     - figures not trustworthy
+     - Each bench that judges a row in picoseconds was run at its step and at half of it, and the step came down until the row moved by less than a tenth of its limit: 5 ps for the segment and code-step benches, 20 ps for the mismatch bench, 5 ps for the model's tables and 10 ps for the loop deck.
+     - pairs recorded in ``doc/failures/seg.md`` and ``doc/loop_runs.md``.
+   * - 36
+     - CI took 167.6 CPU minutes on eight cores, against the 160 that leave a two-core machine inside 120 minutes, and the step run of row 29 adds to it.
+     - CI may not land on a two-core machine
+     - The loop bench finds the lock code with a few segment runs instead of whole tables, the step run is preset at reset and stops one update after lock, and the mismatch bench's lock search is cheaper. Each bench's CPU minutes are kept in ``doc/ci_time.md``.
+     - CI's CPU time in each closing note.
+   * - 37
+     - Cold start at ss, 800 MHz. A slave that only steps one code an update when the two codes differ by more than one would need 52 updates from code 0 while ``locked`` is already high.
+     - breaks quarter_error after reset
+     - The slave's code is loaded from the master's when tracking begins and on force, and ``locked`` holds only with the two within one code.
+     - logic case ``slave_at_lock_ss_800`` on the slow corner's tables (``tests/cases/model_tables_ss.json``).
+   * - 38
+     - A skew calibration that nulls the master's falling edge against the reference's leaves most of the receiver-driven segments' extra skew on the slave, and its detector also sees the rising error's dither.
+     - breaks quarter_error
+     - No calibration is used. Every segment is driven by the same stage with the same load (row 31).
+     - ``loop`` bench, both slave edges.
+   * - 39
+     - An offset current on the complement tail moves the falling edge by one fine step a unit, 1 to 8 ps over the lock codes at ss.
+     - a trim that scales with the code
+     - No such trim is used (row 38).
+     - none needed.
+   * - 40
+     - The step run of row 29 at 4 to 4.5 CPU seconds a simulated nanosecond takes 23 to 35 CPU minutes a corner.
+     - over the budget of 20 minutes a corner
+     - The codes are preset at reset, so the force comes at 21 ns instead of 41, and the run stops one update after ``locked`` rises. A 40 ns probe put subcircuit expansion at 7 s, not the 136 s on record, and tolerances and step limits other than 10 ps with trtol 7 only cost more (``doc/loop_runs.md``).
+     - ``loop_cpu_min`` printed by the ``loop`` bench at every corner.
+   * - 41
+     - With a five-code offset one code of difference is exactly 20%, the limit.
+     - margin
+     - Kept at five codes: one code passes, as the lock-code row allows, and two fail. Both trajectories are printed.
+     - ``tests/test_loop.py`` one- and two-code lags.
+   * - 42
+     - Forced five codes above the lock, the transistors' first update moved one code away from lock, because the first vote still read decisions made on the codes before the force. A short transistor run of the detector, divider and code registers showed the second word after a change still holding five old decisions, since the fine stage settles over about two input cycles after its code register switches.
+     - breaks model agreement and lock placement
+     - Three words are skipped after every code change, the force included, so an update takes four logic cycles and the worst lock from reset is 1688 input cycles. The model's word pipeline follows each segment's settling after the code register's edge, fitted to that run.
+     - logic cases ``first_update_after_force_towards_lock`` and ``skipped_words_hold_the_old_sign``; ``loop`` bench at every corner (first correction towards lock).
