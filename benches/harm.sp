@@ -128,15 +128,17 @@ let flagged = 0 * vector(runs)
 let above = 0 * vector(runs)
 
 * Searches for runs 1, 2, 4 and 7. Each probe is one short run from the
-* operating point that only asks whether segment 2's first rising edge comes
-* before the target, so a probe far from it never leaves a measure without a
-* crossing. Probes and masters are taken between the segment outputs (m2 and
+* operating point that only asks whether segment 2's third rising edge comes
+* before the target, the edge the full run reads, so a probe far from it never
+* leaves a measure without a crossing. With the fine stage's tail filters the
+* first edge from the operating point ran about 5% slower than the third at tt,
+* and probes on the first edge put the slower line at 1.27 times the shortest
+* master and the master near T at 0.99 T. Probes and masters are taken between the segment outputs (m2 and
 * the reference's drive), so the case does not move with harm's load on r2. The tap is the last whose fine code 0 is early, then the fine code
 * is halved down (three probes are enough for 1.5 T, six for T). Runs 4 and 7
 * take the first late code, the others the last early one.
 * The slower line is stood in for by codes: run 4 aims at a rising master 1.35
-* times the shortest, because the first cycle runs 1 to 3% slower than the
-* third. The check sees only the edge times of r2 and pdref, and r2's edge
+* times the shortest, for room above 1.3 where the code's step lands it. The check sees only the edge times of r2 and pdref, and r2's edge
 * shape comes from cell 0's return NAND and the replica whatever the code,
 * while a wire load on the segment's inner nodes would mean editing the cell.
 * Run 7 aims at 1.04 T and lands 2 to 4% above T. It reads as in range when
@@ -204,9 +206,9 @@ while run < runs
       let width = 0.5 * tper - tedge
       let delay = tper / 4
       alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
-      let short = delay + target[run] + 1n
+      let short = delay + 2 * tper + target[run] + 1n
       tran 5p $&short 0 5p
-      meas tran drefrise when v(dref)=$&vm rise=1
+      meas tran drefrise when v(dref)=$&vm rise=3
       let probe = drefrise + target[run]
       meas tran atprobe find v(m2) at=$&probe
       let early = atprobe gt vm

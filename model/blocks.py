@@ -10,6 +10,18 @@ from spice import (ROOT, clock_source, code_levels, crossings, deck_head, delay_
 BIAS_INCLUDE = ROOT / "benches" / "bias.inc"
 SEGMENT_RATE_MHZ = 800
 SEGMENT_STOP_NS = 3.0
+# The fine stage's tail bias settles over several input cycles at 800 MHz: from
+# the operating point, the first rising edge at tt came 27 ps before the settled
+# one at tap 0, code 50, and about 100 ps at code 63, while the loop runs
+# settled. A settled run lasts ten input cycles, and its delay is extrapolated
+# from its last three rising edges.
+SETTLE_STOP_NS = 12.6
+# codes at which the settling is measured for whole tables, at tap 0, since it
+# belongs to the fine stage (0.3 ps apart between taps 0, 3 and 5 at code 20)
+DRIFT_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+# a run whose last edges still move by this much with no geometric convergence has not settled
+UNSETTLED_PS = 0.5
+SETTLED_RATIO = 0.9
 # Halving it moved no delay of the lock window by more than a tenth of the fine
 # step row's 8 ps (Transistor loop runs, Step limits).
 SEGMENT_TMAX_PS = 5
@@ -88,7 +100,7 @@ def measure_bias(run_dir, vdd):
 
 # Segment delay
 
-def segment_deck(runs, vdd, prefix, trims=None):
+def segment_deck(runs, vdd, prefix, trims=None, stop_ns=SEGMENT_STOP_NS):
     period_ns = 1e3 / SEGMENT_RATE_MHZ
     ports = " ".join(f"sel{k}" for k in range(TAPS)) + " " + " ".join(f"f{k}" for k in range(6))
     lines = [deck_head("* macrostrobe segment delay", vdd)]
@@ -119,31 +131,95 @@ xrep out rep_out vdd vss rep
     for tap, fine in runs:
         for port, level in code_levels(tap, fine, vdd).items():
             lines.append(f"alter v{port} dc={level}")
-        lines.append(f"tran {SEGMENT_TMAX_PS}p {SEGMENT_STOP_NS}n")
+        lines.append(f"tran {SEGMENT_TMAX_PS}p {stop_ns}n")
         lines.append(f"wrdata {prefix}_{tap}_{fine}.txt v(in) v(out)")
         lines.append("destroy all")
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def measure_codes(run_dir, vdd, runs, name, bias):
-    """Segment delay at each (tap, fine), in one deck biased as the bias include sets it."""
+def rising_delays_ps(time, start, end, level):
+    """Delay of every rising edge, each input edge paired with the output edge of the same number."""
+    delays = []
+    for edge in range(len(crossings(time, start, level))):
+        try:
+            delays.append(delay_ps(time, start, end, level, edge))
+        except MeasureError:
+            break
+    if not delays:
+        raise MeasureError("no rising edge of the segment input reaches its output")
+    return delays
+
+
+def settled_delay_ps(delays):
+    """Settled value of successive edge delays: the last one, carried on by its
+    geometric approach when the last three edges converge that way."""
+    if len(delays) < 3:
+        raise MeasureError(f"{len(delays)} rising edges are too few to judge the settling")
+    first, second, last = delays[-3:]
+    before, after = second - first, last - second
+    if abs(after) < 1e-3:
+        return last
+    ratio = after / before if before else math.inf
+    if 0 < ratio < SETTLED_RATIO:
+        return last + after * ratio / (1 - ratio)
+    if abs(after) > UNSETTLED_PS:
+        raise MeasureError(f"the delay has not settled: last edges {delays[-3:]}")
+    return last
+
+
+def segment_runs(run_dir, vdd, runs, name, bias, stop_ns):
+    """Rising-edge delays of every (tap, fine), in one deck biased as the bias include sets it."""
     runs = list(dict.fromkeys(runs))
-    log = run_ngspice(run_dir, name, segment_deck(runs, vdd, name, trims=bias))
+    log = run_ngspice(run_dir, name, segment_deck(runs, vdd, name, trims=bias, stop_ns=stop_ns))
     trims = parse_bias(log)
     if (trims["trim_i_code"], trims["trim_tc_code"]) != (bias["trim_i_code"], bias["trim_tc_code"]):
         raise MeasureError(f"deck {name} biased at trims {trims}, the bias deck at {bias}")
-    delays = {}
+    edges = {}
     for tap, fine in runs:
         wave = read_wrdata(run_dir / f"{name}_{tap}_{fine}.txt")
-        delays[tap, fine] = delay_ps(wave["time"], wave["v(in)"], wave["v(out)"], vdd / 2)
-    return delays
+        edges[tap, fine] = rising_delays_ps(wave["time"], wave["v(in)"], wave["v(out)"], vdd / 2)
+    return edges
+
+
+def measure_codes(run_dir, vdd, runs, name, bias, settled=False):
+    """Segment delay at each (tap, fine): the first rising edge after one fall,
+    or with settled the settled delay of ten cycles at 800 MHz."""
+    if not settled:
+        return {key: edges[0] for key, edges in segment_runs(run_dir, vdd, runs, name, bias,
+                                                             SEGMENT_STOP_NS).items()}
+    return {key: settled_delay_ps(edges) for key, edges in segment_runs(run_dir, vdd, runs, name, bias,
+                                                                        SETTLE_STOP_NS).items()}
+
+
+def measure_drift(run_dir, vdd, codes, name, bias):
+    """Settled less first-edge delay at tap 0 for each code, from one deck."""
+    edges = segment_runs(run_dir, vdd, [(0, code) for code in codes], name, bias, SETTLE_STOP_NS)
+    return {fine: settled_delay_ps(delays) - delays[0] for (_, fine), delays in edges.items()}
+
+
+def add_drift(points, drift):
+    """First-edge delays carried to the settled state, the settling taken
+    linearly between the codes at which it was measured."""
+    codes = sorted(drift)
+    if not codes:
+        raise MeasureError("no settling was measured")
+    carried = {}
+    for (tap, fine), delay in points.items():
+        if not codes[0] <= fine <= codes[-1]:
+            raise MeasureError(f"code {fine} lies outside the settling measured at {codes[0]} to {codes[-1]}")
+        above = next(code for code in codes if code >= fine)
+        below = max(code for code in codes if code <= fine)
+        share = 0.0 if above == below else (fine - below) / (above - below)
+        carried[tap, fine] = delay + drift[below] + share * (drift[above] - drift[below])
+    return carried
 
 
 def measure_tables(run_dir, vdd, bias):
     runs = [(tap, WALK_FINE) for tap in range(TAPS)]
     runs += [(tap, fine) for tap in MEASURED_FINE_TAPS for fine in range(CODES)]
-    delays = measure_codes(run_dir, vdd, runs, "seg", bias)
+    delays = add_drift(measure_codes(run_dir, vdd, runs, "seg", bias),
+                       measure_drift(run_dir, vdd, DRIFT_CODES, "drift", bias))
     tap_ps = [delays[tap, WALK_FINE] for tap in range(TAPS)]
     fine_ps = {tap: [delays[tap, fine] for fine in range(CODES)] for tap in MEASURED_FINE_TAPS}
     return tap_ps, fine_ps

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from blocks import measure_bias, measure_codes, measure_offset, measure_tables  # noqa: E402
+from blocks import add_drift, measure_bias, measure_codes, measure_drift, measure_offset, measure_tables  # noqa: E402
 from driver import run_closed_loop, run_model_cases  # noqa: E402
 from loop_model import (CODES, MEASURED_FINE_TAPS, TAPS, WALK_FINE, WALK_FINE_LOW, WALK_STEP_LIMIT, LoopModel,  # noqa: E402
                         MeasureError, above_range_holds, above_range_mhz, below_range_holds, below_range_mhz,
@@ -131,18 +131,25 @@ def lock_search(run_dir, vdd, bias, period, offset):
     The tap follows the walk and its landing vote as the logic takes them, and
     the lock code (the first code that reads late above one that reads early)
     is found by halving the fine codes between an early and a late point, one
-    segment run a step. Returns the tap table, every measured point, the tap
-    and the lock code.
+    segment run a step. Returns the tap table, every measured point, the tap,
+    the lock code and the points that were run settled.
     """
-    points = measure_codes(run_dir, vdd, walk_points(), "walk", bias)
+    # The walk points from their first edges, carried to the settled state by the
+    # settling measured at their codes; every later point is run settled.
+    walk_codes = sorted({fine for _, fine in walk_points()})
+    points = add_drift(measure_codes(run_dir, vdd, walk_points(), "walk", bias),
+                       measure_drift(run_dir, vdd, walk_codes, "walk_drift", bias))
     tap_ps = [points[tap, WALK_FINE] for tap in range(TAPS)]
 
     def model():
         return LoopModel(tap_ps, {}, period, offset, required_taps=(), points=points)
 
+    settled = set()
+
     def late(tap, fine):
-        if (tap, fine) not in points:
-            points.update(measure_codes(run_dir, vdd, [(tap, fine)], f"point_{tap}_{fine}", bias))
+        if (tap, fine) not in settled:
+            points.update(measure_codes(run_dir, vdd, [(tap, fine)], f"point_{tap}_{fine}", bias, settled=True))
+            settled.add((tap, fine))
         return model().decision(tap, fine)
 
     crossing = walk_crossing(model())
@@ -166,7 +173,7 @@ def lock_search(run_dir, vdd, bias, period, offset):
             low = middle
     if high == CODES:
         raise MeasureError(f"the fine search at tap {tap} ends above code {CODES - 1}")
-    return tap_ps, points, tap, high
+    return tap_ps, points, tap, high, settled
 
 
 def print_codes(name, records, count):
@@ -189,7 +196,7 @@ def loop_bench(run_dir):
     bias = start_run(run_dir, vdd)
     offset = measure_offset(run_dir, vdd)
     emit("detector_offset_ps", offset)
-    tap_ps, points, tap, lock_fine = lock_search(run_dir, vdd, bias, period, offset)
+    tap_ps, points, tap, lock_fine, settled_keys = lock_search(run_dir, vdd, bias, period, offset)
     start = lock_fine + STEP_OFFSET
     if start >= CODES:
         raise MeasureError(f"lock code {lock_fine} leaves no room for a {STEP_OFFSET}-code step above it")
@@ -200,7 +207,8 @@ def loop_bench(run_dir):
 
     # codes the model visits from the preset down to the lock and its dither
     window = [(tap, fine) for fine in range(max(lock_fine - MODEL_WINDOW, 0), min(start + MODEL_WINDOW, CODES))]
-    points.update(measure_codes(run_dir, vdd, window, "window", bias))
+    points.update(measure_codes(run_dir, vdd, [key for key in window if key not in settled_keys], "window", bias,
+                                settled=True))
     (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "offset_ps": offset, **bias,
                                                      "points": [[*key, value] for key, value in points.items()]}))
 

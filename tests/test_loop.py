@@ -542,6 +542,10 @@ def test_read_operating_point_missing_fails(tmp_path):
 
 # Lock search of the loop bench
 
+def no_drift(run_dir, vdd, codes, name, bias):
+    return {code: 0.0 for code in codes}
+
+
 def fake_segment(tap, fine):
     return 190.0 + 45.0 * tap + 25.0 * 72 / (72 - fine)
 
@@ -550,13 +554,14 @@ def fake_segment(tap, fine):
 def test_lock_search_finds_the_lock_code_of_the_whole_table(monkeypatch, rate_mhz, offset):
     measured = []
 
-    def measure_codes(run_dir, vdd, runs, name, bias):
+    def measure_codes(run_dir, vdd, runs, name, bias, settled=False):
         measured.extend(runs)
         return {(tap, fine): fake_segment(tap, fine) for tap, fine in runs}
 
     monkeypatch.setattr(macrostrobe, "measure_codes", measure_codes)
+    monkeypatch.setattr(macrostrobe, "measure_drift", no_drift)
     period = loop_model.period_ps(rate_mhz)
-    tap_ps, points, tap, lock = macrostrobe.lock_search(None, 1.8, {}, period, offset)
+    tap_ps, points, tap, lock, settled = macrostrobe.lock_search(None, 1.8, {}, period, offset)
 
     tables = {t: [fake_segment(t, fine) for fine in range(loop_model.CODES)] for t in range(loop_model.TAPS)}
     whole = loop_model.LoopModel([fake_segment(t, loop_model.WALK_FINE) for t in range(loop_model.TAPS)],
@@ -577,8 +582,9 @@ def test_lock_search_on_the_lower_tap_past_one_and_a_half_periods(monkeypatch):
         return 230.0 + 100.0 * tap + 25.2 * fine / (68 - fine)
 
     monkeypatch.setattr(macrostrobe, "measure_codes",
-                        lambda run_dir, vdd, runs, name, bias: {key: segment(*key) for key in runs})
-    tap_ps, points, tap, lock = macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
+                        lambda run_dir, vdd, runs, name, bias, settled=False: {key: segment(*key) for key in runs})
+    monkeypatch.setattr(macrostrobe, "measure_drift", no_drift)
+    tap_ps, points, tap, lock, settled = macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
     model = loop_model.LoopModel(tap_ps, {0: [segment(0, fine) for fine in range(64)]}, 1250.0, 0.0,
                                  required_taps=())
     assert not model.decision(0, 63) and model.decision(1, 0)
@@ -588,7 +594,8 @@ def test_lock_search_on_the_lower_tap_past_one_and_a_half_periods(monkeypatch):
 
 def test_lock_search_without_crossing_fails(monkeypatch):
     monkeypatch.setattr(macrostrobe, "measure_codes",
-                        lambda run_dir, vdd, runs, name, bias: {key: 100.0 for key in runs})
+                        lambda run_dir, vdd, runs, name, bias, settled=False: {key: 100.0 for key in runs})
+    monkeypatch.setattr(macrostrobe, "measure_drift", no_drift)
     with pytest.raises(loop_model.MeasureError):
         macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
 

@@ -600,3 +600,51 @@ def test_fine_monotonic_catches_a_fall_at_the_carry():
     flat = list(rising)
     flat[10] = flat[9]
     assert lm.fine_monotonic({0: flat}) == 0
+
+
+# Settled segment delay
+
+def test_settled_delay_carries_a_geometric_approach_to_its_limit():
+    # 500 ps less 40 ps halving each edge: the limit is 500, not the last edge
+    delays = [500.0 - 40.0 * 0.5 ** k for k in range(8)]
+    assert blocks.settled_delay_ps(delays) == pytest.approx(500.0, abs=1e-6)
+    # falling towards 300 ps at a ratio of 0.7
+    delays = [300.0 + 20.0 * 0.7 ** k for k in range(8)]
+    assert blocks.settled_delay_ps(delays) == pytest.approx(300.0, abs=1e-6)
+
+
+def test_settled_delay_of_a_steady_line_is_its_last_edge():
+    assert blocks.settled_delay_ps([316.0, 316.0, 316.0, 316.0]) == 316.0
+    # a small alternation is no approach, and is read as it ends
+    assert blocks.settled_delay_ps([316.0, 316.2, 316.0, 316.2]) == 316.2
+
+
+def test_settled_delay_fails_on_too_few_edges_or_a_line_that_keeps_moving():
+    with pytest.raises(lm.MeasureError):
+        blocks.settled_delay_ps([316.0, 317.0])
+    with pytest.raises(lm.MeasureError):
+        blocks.settled_delay_ps([300.0, 310.0, 320.0, 330.0])
+    with pytest.raises(lm.MeasureError):
+        blocks.settled_delay_ps([300.0, 310.0, 300.0, 310.0])
+
+
+def test_rising_delays_pair_each_input_edge_with_its_output_edge():
+    time = [k * 1e-12 for k in range(4000)]
+    period, delay = 1250, 300
+    start = [1.8 if (k % period) >= period // 2 else 0.0 for k in range(4000)]
+    end = [1.8 if ((k - delay) % period) >= period // 2 and k >= delay else 0.0 for k in range(4000)]
+    delays = blocks.rising_delays_ps(time, start, end, 0.9)
+    assert len(delays) == 3
+    assert all(value == pytest.approx(300.0, abs=1.01) for value in delays)
+    with pytest.raises(lm.MeasureError):
+        blocks.rising_delays_ps(time, start, [0.0] * 4000, 0.9)
+
+
+def test_drift_is_added_between_the_codes_where_it_was_measured():
+    drift = {0: 1.0, 8: 5.0, 63: 60.0}
+    carried = blocks.add_drift({(0, 0): 100.0, (3, 4): 200.0, (1, 63): 300.0}, drift)
+    assert carried == {(0, 0): 101.0, (3, 4): pytest.approx(203.0), (1, 63): 360.0}
+    with pytest.raises(lm.MeasureError):
+        blocks.add_drift({(0, 5): 100.0}, {8: 1.0, 63: 2.0})
+    with pytest.raises(lm.MeasureError):
+        blocks.add_drift({(0, 5): 100.0}, {})
