@@ -141,7 +141,7 @@ let above = 0 * vector(runs)
 * times the shortest, for room above 1.3 where the code's step lands it. The check sees only the edge times of r2 and pdref, and r2's edge
 * shape comes from cell 0's return NAND and the replica whatever the code,
 * while a wire load on the segment's inner nodes would mean editing the cell.
-* Run 7 aims at 1.04 T and lands 2 to 4% above T. It reads as in range when
+* Run 7 aims at 1.04 T and landed 4.5% above T at tt. It reads as in range when
 * the two samplers' offsets sum to more than that distance below zero.
 let target = 0 * vector(runs)
 let probes = 0 * vector(runs)
