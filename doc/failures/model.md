@@ -89,3 +89,24 @@ The first step run at ss stopped before its transistor run with "tap 0 still rea
 ## The run's own stop read as a failure
 
 The first whole step run at tt (`signoff sim` of the loop bench) ran to its end on `done` at 305.8 ns, and the bench then failed it with "ngspice run loop failed (doAnalyses)". ngspice reports a met `stop when` with the count of checks in front ("27: condition met"), and puts a space before the colon only while the count has one digit, which is all that the first short probe had shown. The log reader accepted the stop's lines only after " 1 :", so it took the pause for a failed analysis. It now takes the count with or without the space, and a unit test holds both forms. The figures of that run were read again from its own folder by the same bench code, and the next run at tt reproduced them to the last digit.
+
+## The tables held the first edge, the loop ran settled
+
+With the fine stage at half its standing current, the step run at ss locked four codes below the model (transistors 47 and 48 against 51 and 52, so `lock_code_agreement` failed), and in the sign-off run of CI the ff step run did not lock within its 45 minutes. The model's segment tables took the first rising edge of a 3 ns run from the operating point. We ran one segment of the table deck for 15 ns at tt (plain ngspice on the deck of the loop bench, schematic) and read every rising edge:
+
+| Tap, code | First edge (ps) | After 10 ns (ps) | Settled (ps) |
+|---|---|---|---|
+| 0, 0 | 158.4 | 159.4 | 159.4 |
+| 0, 20 | 179.2 | 185.5 | 185.5 |
+| 3, 20 | 427.2 | 433.2 | 433.2 |
+| 5, 20 | 560.4 | 566.4 | 566.4 |
+| 0, 32 | 206.9 | 216.4 | 216.4 |
+| 1, 38 | 315.9 | 328.3 | 328.4 |
+| 0, 50 | 276.4 | 303.1 | 303.7 |
+| 0, 63 | 413.4 | 508.3 | about 515 |
+
+The operating point is not the running state of the fine stage. Each tail's gate is kicked at every edge and the charge is carried back through the `vn` diode, whose gm falls with the DAC current, so the running bias settles with a time constant of about 5 ns at the high codes and lands well away from the operating point. The settling belongs to the fine stage. It differs by 0.3 ps between taps 0, 3 and 5 at code 20.
+
+The loop bench now runs every point of its lock search and its model window for ten input cycles and takes the settled delay, extrapolated from the last three rising edges where they still approach geometrically. The walk points keep their first edges, carried to the settled state by the settling measured at their own codes on tap 0. The model bench's whole tables do the same with the settling measured at nine codes and taken linearly between them. At tt the settled tables moved the model's lock from tap 1, code 38 to code 35, at ss from tap 0, code 51 to 48 and at ff from tap 1, code 48 to 45 (loop benches at commit "Segment tables in the settled state", schematic). The tables are still measured at 800 MHz, so the model's cases at 533 MHz carry the 800 MHz settling. The mismatch bench still takes the first edge of each run. Its figure is the difference of a sample and the nominal circuit, both on first edges.
+
+The real fix is a fine stage whose tails do not kick, as the stop device of attempt 8 in the segment's failure notes showed. It would also end the slow settling after a code step at the high codes.

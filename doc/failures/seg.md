@@ -234,7 +234,7 @@ Five segments at the lock codes now take about 4.7 to 5 mW, against the plan's 2
 
 ### The kick at 800 MHz
 
-Each tail leaves saturation when its ramp is done and re-enters it when its steering pfet turns on at the opposite edge. Its channel charge and drain overlap kick its gate, and the kick grows with the gate area. A longer tail therefore kicks harder, and at 800 MHz the next ramp starts 625 ps later, before the kick has decayed. Both edges of a segment speed up at 800 MHz (by 22 and 17 ps at tt, tap 0, code 48, against 10 and 8 ps for the earlier stage), and not by the same amount, so rise minus fall at 800 MHz is about 5 ps worse than with the earlier stage. A larger gate capacitor holds the kick down but loads `vn`, and the tails then follow a code step slowly (attempt 7). The model's tables are measured at 800 MHz with one edge before the measured one, so they carry this speed-up. The segment bench's points use edges 3 ns apart and do not. In the mismatch bench, which drives the line as the loop does, the nominal slave's falling edge lies 16.2 ps past a quarter of the master against 7.2 ps with the earlier stage, so the loop's quarter error at tt is likely to grow by about 9 ps. A pull-up narrower by about a micron would recentre the falling edge at 800 MHz but move the segment bench's rise minus fall by about 10 ps the other way.
+Each tail leaves saturation when its ramp is done and re-enters it when its steering pfet turns on at the opposite edge. Its channel charge and drain overlap kick its gate, and the kick grows with the gate area. A longer tail therefore kicks harder, and at 800 MHz the next ramp starts 625 ps later, before the kick has decayed. Both edges of a segment speed up at 800 MHz (by 22 and 17 ps at tt, tap 0, code 48, against 10 and 8 ps for the earlier stage), and not by the same amount, so rise minus fall at 800 MHz is about 5 ps worse than with the earlier stage. A larger gate capacitor holds the kick down but loads `vn`, and the tails then follow a code step slowly (attempt 7). The segment bench's points use edges 3 ns apart and do not carry it. The kick also settles slowly: from the operating point the running delay at 800 MHz grows over about ten cycles, by 27 ps at tap 0, code 50 at tt, so the model's tables are now taken in the settled state (the model's failure notes, section on the first edge). In the mismatch bench, which drives the line as the loop does, the nominal slave's falling edge lies 16.2 ps past a quarter of the master against 7.2 ps with the earlier stage, so the loop's quarter error at tt is likely to grow by about 9 ps. A pull-up narrower by about a micron would recentre the falling edge at 800 MHz but move the segment bench's rise minus fall by about 10 ps the other way.
 
 ### Segment bench
 
