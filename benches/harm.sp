@@ -129,11 +129,13 @@ let above = 0 * vector(runs)
 
 * Searches for runs 1, 2, 4 and 7. Each probe is one short run from the
 * operating point that only asks whether segment 2's third rising edge comes
-* before the target, the edge the full run reads, so a probe far from it never
-* leaves a measure without a crossing. With the fine stage's tail filters the
-* first edge from the operating point ran about 5% slower than the third at tt,
-* and probes on the first edge put the slower line at 1.27 times the shortest
-* master and the master near T at 0.99 T. Probes and masters are taken between the segment outputs (m2 and
+* before the target, the edge the full run reads. A probe whose line is too
+* long to show that edge in its run reads late (proberise is in may_fail).
+* With the fine stage's tail filters the first edge from the operating point
+* ran about 5% slower than the third at tt, and probes on the first edge put
+* the slower line at 1.27 times the shortest master and the master near T at
+* 0.99 T. The level of m2 at the target is no probe here, since by the third
+* cycle an earlier pulse can hold it high. Probes and masters are taken between the segment outputs (m2 and
 * the reference's drive), so the case does not move with harm's load on r2. The tap is the last whose fine code 0 is early, then the fine code
 * is halved down (three probes are enough for 1.5 T, six for T). Runs 4 and 7
 * take the first late code, the others the last early one.
@@ -210,8 +212,9 @@ while run < runs
       tran 5p $&short 0 5p
       meas tran drefrise when v(dref)=$&vm rise=3
       let probe = drefrise + target[run]
-      meas tran atprobe find v(m2) at=$&probe
-      let early = atprobe gt vm
+      let proberise = -1
+      meas tran proberise when v(m2)=$&vm rise=3
+      let early = (proberise gt 0) and (proberise lt probe)
       if count < 4
         if early
           let lowtap = tap

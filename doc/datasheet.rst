@@ -8,9 +8,11 @@ Operation
 
 Each segment is a fine stage followed by a ten-cell NAND coarse line. The tap (0 to 9) turns the edge around further along the NAND line, and each tap adds two NAND delays. The 6-bit fine code switches binary-weighted legs of a current DAC off (code 0 is the shortest delay), and the DAC current starves one transition of each clock edge. The fine stage takes its current from a peaking current reference that is trimmed to be flat over temperature, so only the coarse cells drift and tracking absorbs it.
 
-A StrongARM bang-bang detector compares the master output with the next input edge through matched replicas. One decision an input cycle goes into an eight-bit shift register, and a word register hands eight decisions at a time to the logic, which runs on the input clock divided by eight. The logic registers the word's majority on its clock and skips the two words after each code change, so an update takes three logic cycles and every vote is taken on the codes in use.
+A StrongARM bang-bang detector compares the master output with the next input edge through matched replicas. One decision an input cycle goes into an eight-bit shift register, and a word register hands eight decisions at a time to the logic, which runs on the input clock divided by eight. The logic registers the word's majority on its clock and skips the three words after each code change, so an update takes four logic cycles and every vote is taken on decisions made on the codes in use. The three words cover the code register's edge, the fine stage's settling over about two input cycles, the detector's shift register and the word register.
 
 After reset the logic waits 64 logic cycles for the reference and loads the trims. A harmonic check then reads segment 2's spare replica output against the detector's reference, once on each edge, at the minimum-delay point. If the master already lies between one and two periods there, the flag is raised and the walk never starts, so the loop cannot lock at 2T. Otherwise the walk steps the tap up from the minimum delay with the fine code at 50 (one third of the fine delay range), with one extra point at fine 25 on tap 0, until the detector goes from early to late. One vote at (late tap, fine 0) then decides where the lock lands: if it reads early, the fine code is bisected between 0 and 50 at the late tap, where the steps are small; otherwise between 50 and 63 at the tap below. Tracking moves the fine code by one on a majority of eight decisions, and a tie holds it. Lock is declared after two reversals, and lost after four steps in one direction.
+
+The slave segment has a code of its own. It is loaded from the master's code when tracking begins and on force, and in tracking it steps one code towards the master's only when the two differ by more than one, so it rests at the centre of the master's dither. ``locked`` holds only while the two are within one code.
 
 Ports
 -----
@@ -41,10 +43,13 @@ Ports
      - reference enable, current trim and TC trim
    * - tap0..tap9, code0..code5
      - in
-     - one-hot tap and fine code from the logic, buffered by kit cells inside the core
+     - one-hot tap and the master's fine code from the logic, buffered by kit cells inside the core
+   * - scode0..scode5
+     - in
+     - the slave's fine code (``slave_fine`` of the logic), buffered by kit cells inside the core
    * - vdd, vss
      - supply
-     - 1.8 V
+     - 1.8 V. Inside, ``macrostrobe_core`` takes one supply net a block, all tied to vdd by the top
 
 Registers
 ---------
@@ -82,6 +87,10 @@ The register bus of ``dll_ctrl`` is synchronous to ctl_clk, and read data appear
      - STATUS
      - bit 0 locked, bit 1 out_of_range, bits 7:4 state (0 idle, 1 wait, 2 trim, 3 walk, 4 fine, 5 track, 6 stop)
      - 0
+   * - 6
+     - SLAVE
+     - slave fine code in use, 6 bits, read only
+     - 0
 
 Writing run = 0 sends the sequencer to idle, clears ``locked`` and turns the reference off. Writing run = 1 again restarts from the wait. The out-of-range flag stays set until a restart or a force.
 
@@ -117,7 +126,55 @@ The trims are set once at test. The TC trim is the code whose ib1 departs least 
 
 The codes are from the bias include's search in the segment, model and loop benches, and the currents from the loop bench in the sign-off run of CI (schematic). At ff the search has given TC codes from 10 to 13 for different versions of the schematic.
 
-The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the loop run's own logic (a VCD of ``dll_ctrl`` in lock). It is part of the loop bench's ``power_mw``.
+Power
+-----
+
+Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, commit 72c2c65, locked window 345.8 to 385.8 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Plan
+   * - rx
+     - 0.52 mW
+     - 0.6 mW
+   * - five segments (1.02 to 1.03 mW each)
+     - 5.15 mW
+     - 2.8 mW
+   * - code registers
+     - 0.18 mW
+     - 0.8 mW with pd and div8
+   * - pd
+     - 0.23 mW
+     -
+   * - div8
+     - 0.18 mW
+     -
+   * - replicas, drive copies and dummy loads
+     - 0.85 mW
+     - 0.3 mW
+   * - obuf, samplers and route
+     - 1.75 mW
+     - 1.5 mW
+   * - harm
+     - 0.18 mW
+     -
+   * - iref
+     - 0.13 mW
+     - 0.2 mW
+   * - tap, code and trim drivers
+     - 0.002 mW
+     - 0.2 mW
+   * - logic (flow, this run's switching)
+     - 1.05 mW
+     - 1.4 mW
+   * - total
+     - 10.23 mW
+     - 7.8 mW, limit 10 mW
+
+In the loop, one segment draws 1.02 to 1.03 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1, code 50 draws 920.1 uW at -40 C and 964.8 uW at 125 C (run seg-5p, schematic). The specification's 10 mW is not met, by 0.23 mW. The attempts are in the notes on power.
 
 Results
 -------

@@ -1,4 +1,4 @@
-"""Makes the datasheet's plots from a sign-off run's folders (build/signoff/...)."""
+"""Makes the datasheet's plots from a sign-off run's folders (build/signoff/...); needs matplotlib."""
 
 import json
 import sys
@@ -31,20 +31,23 @@ def tuning_curves(run_dir, out):
 
 
 def lock_transient(run_dir, out):
-    records = transistor_loop.parse_trace((run_dir / "loop.log").read_text())
-    times = [record["time_ns"] for record in records]
-    codes = [record["fine"] for record in records]
-    locked = [record["locked"] for record in records]
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.step(times, codes, where="post", label="fine code")
-    ends = times[1:] + [times[-1] + 20]
-    spans = [(start, end) for start, end, flag in zip(times, ends, locked) if flag]
-    for index, (start, end) in enumerate(spans):
-        axis.axvspan(start, end, color="grey", alpha=0.25, label="locked" if index == 0 else None)
+    runs = json.loads((run_dir / "step_run.json").read_text())
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    styles = {"transistor": {"color": "tab:blue"}, "model": {"color": "tab:orange", "linestyle": "--"}}
+    for name, records in (("transistor", runs["transistor"]), ("model", runs["model"][:len(runs["transistor"])])):
+        times = [record["time_ns"] for record in records]
+        axis.step(times, [record["fine"] for record in records], where="post", label=f"master, {name}",
+                  **styles[name])
+        axis.step(times, [record["slave"] for record in records], where="post", label=f"slave, {name}",
+                  alpha=0.5, **styles[name])
+    records = runs["transistor"]
+    locked = [record["time_ns"] for record in records if record["locked"]]
+    if locked:
+        axis.axvspan(locked[0], records[-1]["time_ns"], color="grey", alpha=0.2, label="locked, transistors")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("fine code")
-    axis.set_title(f"Transistor loop from force, 800 MHz, tt, schematic ({run_dir.name})")
-    axis.legend()
+    axis.set_title(f"Step of five codes, 800 MHz, tt, schematic ({run_dir.name})", fontsize=9)
+    axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
 
