@@ -13,38 +13,29 @@ The segment and path benches run at both temperature ends and both rates whateve
 
 ## Results
 
-Every figure is from the schematic, with the fine stage of true and complement ramps and the reference at the trims that the bias include finds at each corner. The table predates the resized first coarse step and the receiver's sharper falling clk edge, and only the word-gap bench has been rerun since (ss_cold and ss_passives_low).
+Every figure is from the schematic, with the fine stage at half its standing current (1 µA DAC unit, four-times tails and code diode) and the reference at the trims that the bias include finds at each corner. The benches ran with `signoff sim crossings/macrostrobe.toml BENCH --corner C -j 1` at commit 72c2c65. The harmonic check was run again on the next commit, whose probes read the third rising edge of segment 2 itself (harm runs harm3 and harm4), and its figures are from that run.
 
 | Row | Unit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| code_step | ps | 7.287 | 3 | 2.6 | 4.8 |
-| harmonic_below | | 1 | 1 | 1 | 1 |
-| harmonic_above | | 1 | 1 | 1 | 1 |
-| harmonic_duty | | 0 | 1 | 1 | 1 |
-| iref_temperature | % | 1.752 | 1.768 | 1.609 | 1.775 |
+| segment_delay_min, worse of −40 and 125 °C | ps | 212.7 | 169.3 | 212.8 | 163.0 |
+| segment_delay_max, worse of −40 and 125 °C | ps | 1399.3 | 1087.5 | 1387.5 | 999.3 |
+| fine_span, lower of −40 and 125 °C | | 3.92 | 4.58 | 3.90 | 5.21 |
+| edge_skew, worse of −40 and 125 °C | ps | 10.89 | 6.34 | 10.87 | 8.45 |
+| segment_monotonic | | 1 | 1 | 1 | 1 |
+| code_step | ps | 5.59 | 1.29 | 1.40 | 2.10 |
+| word_gap | ns | 5.108 | 5.300 | 5.379 | 5.223 |
+| iref_temperature | % | 1.75 | 1.77 | 1.61 | 1.78 |
 | iref_settling | ns | 167.5 | 174.3 | 262.6 | 196.2 |
-| duty_cycle rate_mhz=533 | % | 51.28 | 51.4 | 51.3 | 51.55 |
-| duty_cycle rate_mhz=800 | % | 52.81 | 52.45 | 52.34 | 52.76 |
-| insertion_delay rate_mhz=533 | ps | 471.1 | 387.1 | 494.8 | 311.9 |
-| insertion_delay rate_mhz=800 | ps | 470.8 | 386.5 | 494.5 | 311.4 |
-| segment_delay_min temp=-40 | ps | 213.7 | 163.3 | 213.7 | 148 |
-| segment_delay_min temp=125 | ps | 224.8 | 178.3 | 224.8 | 166.6 |
-| segment_delay_max temp=-40 | ps | 1397 | 1118 | 1388 | 1047 |
-| segment_delay_max temp=125 | ps | 1382 | 1121 | 1375 | 1069 |
-| fine_span temp=-40 | | 4.505 | 5.471 | 4.346 | 6.681 |
-| fine_span temp=125 | | 3.363 | 4.267 | 3.284 | 5.162 |
-| edge_skew temp=-40 | ps | 12.71 | 4.989 | 11.09 | 4.76 |
-| edge_skew temp=125 | ps | 5.663 | 4.169 | 5.393 | 4.287 |
-| segment_monotonic temp=-40 | | | | 1 | 1 |
-| segment_monotonic temp=125 | | | | 1 | 1 |
-| word_gap | ns | 5.107 | 5.326 | 5.379 | 5.299 |
+| duty_cycle, worse of 533 and 800 MHz | % | 46.81 | 48.73 | 48.31 | 48.33 |
+| insertion_delay, 533 MHz | ps | 590.1 | 473.6 | 617.8 | 378.9 |
+| harmonic_below, above, duty | | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| harmonic_slow_line (line against the shortest master) | | 1 (1.37) | 1 (1.35) | 1 (1.36) | 1 (1.35) |
+| harmonic_near_above (master just above T) | | 1 (1303.9 ps) | 1 (1301.1 ps) | 1 (1301.2 ps) | 1 (1302.4 ps) |
 
 ## What misses
 
-Two rows miss at every corner, in CI as here: `edge_skew` (rise minus fall, 4.2 to 12.7 ps against 3) and `code_step` (2.6 to 7.3 ps against 1). Both stand in `signoff/pending` with the CI corners' figures. The crossings added three findings, of which the word gap is mended.
+Two rows miss at every crossing, as they do at the CI corners: `edge_skew` (rise minus fall, 6.3 to 10.9 ps against 3) and `code_step` (1.3 to 5.6 ps against 1, worst at ss_cold on the carry 31 to 32, where the code-40-to-41 step also leaves 4.1 ps). Both stand in `signoff/pending` and wait for a fine stage symmetric by construction and the regulated dump.
 
-- **Harmonic check at ss_cold.** `harm_duty` is 0: with the received clock at 46% and 54% the check misreads the master near one period. The receiver there turns the 46% and 54% input into 44.9% and 52.9%, so the rising-edge sample's threshold, 2·D·T, falls to 1122 ps, below the 1181 ps master of the bench's duty case. The check holds at ss, tt and ff in CI and at the other three crossings.
-- **Word gap at ss_passives_low.** The bench first stopped with "no word change before a ctl_clk rise at rate a". Its master copy ran 200 ps either side of a point 300 ps after the pad edge, and at ss the receiver path lags the kit buffer that stands for segment 4 by only about 56 ps at the detector, so both skews came out late (445 and 43 ps) and no decision changed. The pattern now runs 200 ps either side of a point 150 ps after the pad edge, and the bench prints the skews that the detectors see. A rerun gave 5.379 ns at ss_passives_low and 5.107 ns at ss_cold (both `signoff sim`, late and early skews about +295 and -105 to -130 ps).
-- **Code step at ss_cold** is the largest of all, 7.3 ps on the carry 31 to 32, because the dump's level departs furthest from vn when the devices are slow and cold.
+The harmonic check misread nothing once its probes read the right edge, here and at tt, ss and ff (1.35 to 1.37 times the shortest master for the slower line, 1300 to 1306 ps for the master just above T). With the fine stage at half its standing current, the first edge from the operating point runs slower than the third, and the first probes, which read the first edge, put the slower line at 1.27 times the shortest master and the master near T at 0.99 T at tt. Probing the level of segment 2's output at the target on the third cycle then failed at ss_cold and ss_passives_low: by the third cycle an earlier pulse can hold the output high, so the searches walked up to taps 7 and 8 and the duty and slower-line cases ran on a master of 3.5 to 3.8 ns (run of commit 72c2c65). The probe now takes the time of the third rising edge itself and reads late when the edge does not come within its run.
 
-The segment_monotonic row was added after the first two crossings had run, so it has figures at the passives crossings alone. The fine range and the minimum delay keep their margins everywhere: fine_span is 3.28 at its lowest (ss_passives_low, 125 °C) and the shortest-code delay 224.8 ps at its highest (ss, 125 °C).
+The duty at the samplers comes to 46.81% at ss_cold and 800 MHz, within the 46 to 54% of the specification by 0.8%, its least margin anywhere. The reference's settling, 262.6 ns at ss_passives_low, keeps half its limit.
