@@ -24,7 +24,7 @@ def tuning_curves(run_dir, out):
     axis.axvline(loop_model.WALK_FINE, color="grey", linestyle=":", label="walk code")
     axis.set_xlabel("fine code")
     axis.set_ylabel("segment delay (ps)")
-    axis.set_title(f"Segment delay, schematic, {run_dir.name}")
+    axis.set_title(f"Segment delay settled at 800 MHz, schematic, {run_dir.name}", fontsize=10)
     axis.legend()
     figure.tight_layout()
     figure.savefig(out)
@@ -34,8 +34,10 @@ def lock_transient(run_dir, out):
     runs = json.loads((run_dir / "step_run.json").read_text())
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     styles = {"transistor": {"color": "tab:blue"}, "model": {"color": "tab:orange", "linestyle": "--"}}
+    # the model's records are placed on the transistor run's logic cycles, the
+    # cycles that the agreement figure compares
+    times = [record["time_ns"] for record in runs["transistor"]]
     for name, records in (("transistor", runs["transistor"]), ("model", runs["model"][:len(runs["transistor"])])):
-        times = [record["time_ns"] for record in records]
         axis.step(times, [record["fine"] for record in records], where="post", label=f"master, {name}",
                   **styles[name])
         axis.step(times, [record["slave"] for record in records], where="post", label=f"slave, {name}",

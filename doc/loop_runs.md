@@ -36,39 +36,39 @@ Both runs' master and slave codes are printed one a logic cycle.
 
 ## Step runs
 
-Every run below is `signoff sim signoff/macrostrobe.toml loop --corner C -j 1`, schematic, with the reference at the trims of the bias include, on a copy of `dll_ctrl` that adds `TAP_RESET`, `FINE_RESET` and a `slave_fine` output equal to `fine` (so the slave takes every master code), since the committed logic has none of them yet. The ss and ff runs are at commit 764cd21. The tt run is at the commit before it, whose lock search differs only in a branch that tt does not take, and it repeats an earlier tt run to the last digit. Two or three of these ran side by side with other benches on the machine. Transistor CPU is the operating-point run and the transient together.
+Every run below is `signoff sim signoff/macrostrobe.toml loop --corner C -j 1` at commit 72c2c65 (tt and ss) and at the commit after it with the loop bench's longer time-out (ff), schematic, with the committed `dll_ctrl` (slave on its own code, three words skipped after each code change, so four logic cycles an update), the fine stage at half its standing current and the model's tables in their settled state (the model's failure notes, on the first edge). Transistor CPU is the operating-point run and the transient together.
 
-| Corner | Lock, model | Start | Codes, model | Codes, transistors | Agreement, lock codes | Quarter error | Power | Transistor CPU | Bench CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | tap 1, fine 39 | 44 | down one code an update to 38, then 39, 38, 39 | down to 38, one tie, then 39, 38, 37; `locked` from 275.8 ns, stop at 305.8 ns | 0%, 0 codes | 5.53 ps (rising 1.5 to 4.1, falling 1.9 to 5.5) | 12.19 mW (10.91 analog, 1.28 logic) | 20.0 min | 27.9 min |
-| ss | tap 0, fine 52 | 57 | down to 51, then 52, 51, 52 | down to 50, then 51, 52, 51, 50; `locked` from 326.0 ns, stop at 356.1 ns | 0%, 1 code | 5.79 ps (rising 0.3 to 5.2, falling 2.7 to 5.8) | 8.44 mW analog | 19.3 min | 22.7 min |
-| ff | tap 1, fine 48 | 53 | down to 47, then 48, 47, 48 | down to 46, then 47, 46, 47; `locked` from 305.6 ns, stop at 335.7 ns | 0%, 1 code | 4.89 ps (rising -2.0 to +1.1, falling -1.2 to +4.9) | 11.22 mW analog | 22.6 min | 27.4 min |
+| Corner | Lock, model | Start | Codes, both runs | Agreement, lock codes | Quarter error | Power | Transistor CPU | Bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | tap 1, fine 35 | 40 | down one code an update to 34, then 35, 34, 35; `locked` from 345.8 ns, stop at 385.8 ns | 0%, 0 codes | 8.53 ps (rising 4.60 to 5.07, falling 8.12 to 8.53) | 10.23 mW (9.18 analog, 1.05 logic) | 24.7 min | 36.8 min |
+| ss | tap 0, fine 48 | 53 | down to 47, then 48, 47, 48; `locked` from 346.0 ns, stop at 386.1 ns | 0%, 0 codes | 10.32 ps (rising 5.65 to 5.99, falling 9.90 to 10.32) | 7.23 mW analog | 23.9 min | 29.5 min |
+| ff | FF_LOCK | FF_START | FF_CODES | FF_AGREE | FF_QE | FF_POWER | FF_TCPU | FF_BCPU |
 
-At every corner both runs stepped down one code an update from the start, with their first change four logic cycles after the release of reset, and agreed to the code over the whole approach (0%). The first correction went towards lock in both runs, each word carried eight decisions, ctl_clk came once every eight input cycles, and the bias lines were settled from time zero. The step run in the design review's "A step from the other side", forced after reset from the reset codes, had moved one code away first; with the codes preset at reset no word holds decisions from other codes. The model reversed at its lock code less one and then dithered over two codes, declaring lock at 255 ns at every corner. The transistors reversed one code lower than the model at ss and ff (the lock-code row's limit of one code) and at the same code at tt, where one tie held 38 for an extra logic cycle. In every locked window the codes span two values on both runs (`dither_*_codes` = 1), but at ss the transistors' codes spanned 50 to 52 over their last 13 logic cycles.
+At tt and ss the model and the transistors took the same code in every logic cycle, from the start to the end of the run. Both stepped down one code an update from four logic cycles after the release of reset, reversed one code below the lock code, and dithered over two codes. The slave took the master's code down to the lock code and then stayed there (`dither_*_slave_codes` = 0), so the strobe carries none of the master's dither. The first correction went towards lock in both runs, each word carried eight decisions and ctl_clk came once every eight input cycles. The falling edge still lies about 4 ps behind the rising one on the slave, the segment's own rise minus fall at 800 MHz.
 
-With the equal drives the slave's falling edge no longer lags. In the hold runs of CI, with the receiver driving segment 1 and the slave, the quarter error was 19.1, 31.4 and 28.6 ps at tt, ss and ff, the falling edge 11.6 to 31.6 ps late. Here it is 4.9 to 5.8 ps at every corner, with the falling edge within -1.2 to +5.8 ps and the rising edge within -2.0 to +5.2 ps. The stub logic gives the slave every master code, so these figures still carry the master's dither of one code (7.0 ps from code 51 to 52 at the ss lock).
+With the tables on the first edge, the same step run at ss locked four codes below the model (transistors 47 and 48, model 51 and 52) in the sign-off run of CI before, and the ff run there did not lock within the time-out. The settled tables moved the model's lock by three codes at every corner and closed the gap.
 
-The transistor runs took 19.3 to 22.6 CPU minutes against the budget of 20 and the limit of 30. At ff the operating-point run alone took about 4 minutes. At tt the bench's CPU includes the flow's power run for the logic.
+At ff the operating-point run without bypass took about 16 CPU minutes, against about one at tt and ss. Dynamic and true gmin stepping both fail there, and source stepping then converges. More dynamic gmin steps, 1000 initial iterations, `rshunt`, no gmin stepping at all, and `.nodeset` on the five fine stages and on the code registers' latches (from a segment deck's operating point and from the codes) left it failing the same way (ff probes of the operating-point deck, plain ngspice). The loop bench's time-out is 75 minutes for that reason.
 
 ## Power by block at tt
 
 | Block | Power | Plan |
 |---|---|---|
 | rx | 0.52 mW | 0.6 |
-| five segments | 6.91 mW (1.380 to 1.383 each) | 2.8 |
-| code registers | 0.19 mW | 0.8 with pd and div8 |
+| five segments | 5.15 mW (1.02 to 1.03 each) | 2.8 |
+| code registers | 0.18 mW | 0.8 with pd and div8 |
 | pd | 0.23 mW | |
 | div8 | 0.18 mW | |
-| replicas, drive copies and dummy loads | 0.87 mW | 0.3 |
-| obuf, samplers and route | 1.76 mW | 1.5 |
-| harm | 0.12 mW | |
+| replicas, drive copies and dummy loads | 0.85 mW | 0.3 |
+| obuf, samplers and route | 1.75 mW | 1.5 |
+| harm | 0.18 mW | |
 | iref | 0.13 mW | 0.2 |
-| tap, code and trim drivers | 0.01 mW | 0.2 |
-| analog in all | 10.91 mW | |
-| logic (flow, activity of this run) | 1.28 mW | 1.4 |
-| total (`power_mw`) | 12.19 mW | 7.8, limit 10 |
+| tap, code and trim drivers | 0.002 mW | 0.2 |
+| analog in all | 9.18 mW | |
+| logic (flow, activity of this run) | 1.05 mW | 1.4 |
+| total (`power_mw`) | 10.23 mW | 7.8, limit 10 |
 
-These come from the tt step run above over its locked window (275.8 to 305.8 ns), schematic. The logic's figure is the flow's for that copy of `dll_ctrl`. The segments take 63% of the analog power, because every fine stage draws its standing current whatever it does (the segment's failure notes). The replicas and drive copies are the other block well over the plan. They now include the three `segdrv` copies, their two dummy replicas and a third dummy segment input, which the equal drives need.
+These are the tt step run's, over its locked window (345.8 to 385.8 ns). The segments take 56% of the analog power, and each fine stage's two tails about half of a segment's (the notes on power).
 
 ## Cost of the deck
 
@@ -130,7 +130,7 @@ XSPICE devices make ngspice cut the truncation-error tolerance trtol from 7 to 1
 
 ### Plots
 
-`doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from the log of the whole-approach run at tt with three-cycle updates (earlier fine stage, in the table below), and `doc/tuning_curves.png` by the same script from the tap 0 fine table, biased from the reference, that the model bench measured at tt with the fine stage of true and complement ramps (`signoff sim` of the model bench).
+`doc/lock_transient.png` is drawn by `doc/plots.py` (function `lock_transient`, which needs matplotlib) from `step_run.json` of the tt step run in the section on step runs, with the model's codes placed on the transistor run's logic cycles. `doc/tuning_curves.png` is drawn by the same script from the settled tap 0 fine table of the model bench at ss (`signoff sim` of the model bench at ss with the model code of commit 72c2c65, schematic). Its kinks at codes 48 and 56 are where the settling was measured; it is taken linearly between them.
 
 ### Whole approach with three-cycle updates
 
@@ -187,3 +187,39 @@ These come from the sign-off run of CI on a clean clone, with the first coarse s
 | ff | 8, 13 | tap 1, fine 49 | 49, 50, 49, 48: holds, agreement 12.5%, codes equal at the end | 28.6 ps; rising -1.6 to +13.3 ps, falling 14.8 to 28.9 ps late | 10.36 mW analog | 17.7 min |
 
 The ib lines were settled from the start at every corner (`bias_settle_ns` 0) and the force came at 40.6 to 41.0 ns. The first run, for the operating point, took about 0.7 CPU minutes at ss, 1 at tt and 4.5 at ff of the transistor run CPU.
+
+### Step runs on a copy of the logic
+
+Every run below is `signoff sim signoff/macrostrobe.toml loop --corner C -j 1`, schematic, with the reference at the trims of the bias include, on a copy of `dll_ctrl` that adds `TAP_RESET`, `FINE_RESET` and a `slave_fine` output equal to `fine` (so the slave takes every master code), since the committed logic has none of them yet. The ss and ff runs are at commit 764cd21. The tt run is at the commit before it, whose lock search differs only in a branch that tt does not take, and it repeats an earlier tt run to the last digit. Two or three of these ran side by side with other benches on the machine. Transistor CPU is the operating-point run and the transient together.
+
+| Corner | Lock, model | Start | Codes, model | Codes, transistors | Agreement, lock codes | Quarter error | Power | Transistor CPU | Bench CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tap 1, fine 39 | 44 | down one code an update to 38, then 39, 38, 39 | down to 38, one tie, then 39, 38, 37; `locked` from 275.8 ns, stop at 305.8 ns | 0%, 0 codes | 5.53 ps (rising 1.5 to 4.1, falling 1.9 to 5.5) | 12.19 mW (10.91 analog, 1.28 logic) | 20.0 min | 27.9 min |
+| ss | tap 0, fine 52 | 57 | down to 51, then 52, 51, 52 | down to 50, then 51, 52, 51, 50; `locked` from 326.0 ns, stop at 356.1 ns | 0%, 1 code | 5.79 ps (rising 0.3 to 5.2, falling 2.7 to 5.8) | 8.44 mW analog | 19.3 min | 22.7 min |
+| ff | tap 1, fine 48 | 53 | down to 47, then 48, 47, 48 | down to 46, then 47, 46, 47; `locked` from 305.6 ns, stop at 335.7 ns | 0%, 1 code | 4.89 ps (rising -2.0 to +1.1, falling -1.2 to +4.9) | 11.22 mW analog | 22.6 min | 27.4 min |
+
+At every corner both runs stepped down one code an update from the start, with their first change four logic cycles after the release of reset, and agreed to the code over the whole approach (0%). The first correction went towards lock in both runs, each word carried eight decisions, ctl_clk came once every eight input cycles, and the bias lines were settled from time zero. The step run in the design review's "A step from the other side", forced after reset from the reset codes, had moved one code away first; with the codes preset at reset no word holds decisions from other codes. The model reversed at its lock code less one and then dithered over two codes, declaring lock at 255 ns at every corner. The transistors reversed one code lower than the model at ss and ff (the lock-code row's limit of one code) and at the same code at tt, where one tie held 38 for an extra logic cycle. In every locked window the codes span two values on both runs (`dither_*_codes` = 1), but at ss the transistors' codes spanned 50 to 52 over their last 13 logic cycles.
+
+With the equal drives the slave's falling edge no longer lags. In the hold runs of CI, with the receiver driving segment 1 and the slave, the quarter error was 19.1, 31.4 and 28.6 ps at tt, ss and ff, the falling edge 11.6 to 31.6 ps late. Here it is 4.9 to 5.8 ps at every corner, with the falling edge within -1.2 to +5.8 ps and the rising edge within -2.0 to +5.2 ps. The stub logic gives the slave every master code, so these figures still carry the master's dither of one code (7.0 ps from code 51 to 52 at the ss lock).
+
+The transistor runs took 19.3 to 22.6 CPU minutes against the budget of 20 and the limit of 30. At ff the operating-point run alone took about 4 minutes. At tt the bench's CPU includes the flow's power run for the logic.
+
+#### Power by block at tt in those runs
+
+| Block | Power | Plan |
+|---|---|---|
+| rx | 0.52 mW | 0.6 |
+| five segments | 6.91 mW (1.380 to 1.383 each) | 2.8 |
+| code registers | 0.19 mW | 0.8 with pd and div8 |
+| pd | 0.23 mW | |
+| div8 | 0.18 mW | |
+| replicas, drive copies and dummy loads | 0.87 mW | 0.3 |
+| obuf, samplers and route | 1.76 mW | 1.5 |
+| harm | 0.12 mW | |
+| iref | 0.13 mW | 0.2 |
+| tap, code and trim drivers | 0.01 mW | 0.2 |
+| analog in all | 10.91 mW | |
+| logic (flow, activity of this run) | 1.28 mW | 1.4 |
+| total (`power_mw`) | 12.19 mW | 7.8, limit 10 |
+
+These come from the tt step run above over its locked window (275.8 to 305.8 ns), schematic. The logic's figure is the flow's for that copy of `dll_ctrl`. The segments take 63% of the analog power, because every fine stage draws its standing current whatever it does (the segment's failure notes). The replicas and drive copies are the other block well over the plan. They now include the three `segdrv` copies, their two dummy replicas and a third dummy segment input, which the equal drives need.
