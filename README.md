@@ -3,50 +3,74 @@
 macrostrobe is a master-slave read-strobe DLL for a wide stacked-memory PHY, on SKY130 at 1.8 V (±5%) from -40 to 125 °C. It locks a master line of four delay segments to one period of the 533 to 800 MHz strobe clock and delays the strobe by a quarter period in a fifth segment on the same codes, which centres it in the data eye for sixteen DQ samplers. The fine delay runs on a peaking current reference that is trimmed flat over temperature, so tracking only has to absorb the coarse cells' drift.
 
 ```
-pad ─50Ω─ rx ──┬─ seg1 ─ seg2 ─ seg3 ─ seg4 ─ rep ─ pd.clk       master, each segment loaded by a replica
-               ├─ rep ─────────────────────────────── pd.ref
-               ├─ seg5 ─ obuf ─ 200 fF route ─ 16 samplers          slave
-               └─ div8 ─ ctl_clk, load
-seg2's spare replica ─ harm ◀─ pd.ref                                harmonic check, harm[1:0]
-pd ─ word[7:0] ─ dll_ctrl ─ tap_sel[9:0] ──────────────────────────▶ all five segments
-                         └ fine[5:0] ─ codereg (one a segment) ────▶ its segment
+pad ─50Ω─ rx ─┬─ segdrv ─ seg1 ─ seg2 ─ seg3 ─ seg4 ─ rep ─ pd.clk     master, each segment loaded by a replica
+              ├─ segdrv ─ rep ─────────────────────────────── pd.ref
+              ├─ segdrv ─ seg5 ─ obuf ─ 200 fF route ─ 16 samplers    slave
+              └─ div8 ─ ctl_clk, load
+seg2's replica ─ harm ◀─ pd.ref                                       harmonic check, harm[1:0]
+pd ─ word[7:0] ─ dll_ctrl ─ tap_sel[9:0] ───────────────────────────▶ all five segments
+                         ├ fine[5:0] ─ codereg (one a segment) ─────▶ seg1 to seg4
+                         └ slave_fine[5:0] ─ codereg ───────────────▶ seg5
 iref ─ ib1..ib5 ─ one fine stage each; trims and enable from dll_ctrl
 ```
+
+Each `segdrv` is a copy of a segment's output stage with a segment's load, so every segment, the slave and the detector's reference take the same edge.
 
 ## Results
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic (no layout is drawn yet) unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone (`signoff run signoff/macrostrobe.toml`). That CI run (commit 279d20c) took 50.1 minutes on eight cores and 289.7 CPU minutes (user plus system of `time bash .ci/run`), over the 200 that CI allows. The machine ran about 1.5 times slower than earlier the same day, judged by one fixed loop deck that took 68.7 s of analysis before and 102.2 s after the run, so at the earlier speed the same run would have taken about 196 CPU minutes. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in `doc/loop_runs.md`.
+Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them). The transistor loop figures come from the step runs of the loop bench at each corner (`signoff sim` at commit 72c2c65, the loop-run notes), the segment figures from the segment bench at its 5 ps step (run seg-5p), and the rest from `signoff sim` of each bench as named. CI_SENTENCE
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Segment delay, tap 0 fine 0 | ≤ 280 ps | 223.6 ps | ss, 125 °C | segment bench | met |
-| Segment delay, tap 9 fine 63 | ≥ 510 ps | 1041.7 ps | ff, -40 °C | segment bench | met |
-| Fine range in coarse steps | ≥ 3 | 3.38 | ss, 125 °C | segment bench | met |
-| Rise minus fall, one segment (project) | ≤ 3 ps | 11.7 ps (4.9 to 11.7 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | 23.0 ps (worse edge of each sample; rising edge alone 12.7 ps, falling edge alone 17.1 ps) | tt, 30 samples | mismatch bench | missed |
-| Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, two-run form | met |
-| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 31.4 ps (tt 19.1 ps, ff 28.6 ps) | ss | loop bench, hold run | missed at ss and ff |
-| Model against transistors | ≤ 20% | 12.5% | tt, ss, ff | loop bench, hold run | met |
-| Codes, model against transistors (project) | ≤ 1 code | 0 | tt, ss, ff | loop bench, hold run | met |
-| Power, 800 MHz | ≤ 10 mW | 11.47 mW (10.12 analog, 1.35 logic) | tt | loop bench, hold run | missed |
-| Duty at the samplers | 46 to 54% | 52.31% (50.62 to 52.31 over the corners) | ss, 800 MHz | path bench | met |
-| Insertion delay, rx and obuf | report | 325.1 to 526.4 ps | ff to ss | path bench | reported |
-| Reference over temperature, after TC trim | ≤ 3% | 1.75% | tt, ss | iref bench | met |
-| Reference settling from enable | ≤ 500 ns | 248 ns | ss | iref bench | met |
-| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1324 | ff | model bench | met |
-| Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1236 | ff | model bench | met |
-| Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
-| Walk step, largest master move (project) | ≤ 0.45 T | 0.387 T | ss | model bench | met |
-| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 7.50 ps | ss | model bench | met |
-| Harmonic check, below, above and at 46/54% duty (project) | right | right | tt, ss, ff | harm bench | met |
-| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.22 ns | ff | wordgap bench | met |
-| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 6.7 ps (2.0 to 6.7 over the corners) | ff | codestep bench | missed |
-| Logic bench | 0 failures, ≥ 6 cases | 0 failures in 23 cases, one listed miss | | cocotb and Icarus | met |
-| Logic setup and hold slack, routed | ≥ 0 ns | 1.073 and 0.161 ns, 0 violations, 868 cells | slow and fast | flow, sky130hd, 5% derate | met |
+| Segment delay, tap 0 fine 0 | ≤ 280 ps | 212.7 ps | ss, 125 °C | segment bench | met |
+| Segment delay, tap 9 fine 63 | ≥ 510 ps | 990.8 ps | ff, -40 °C | segment bench | met |
+| Fine range in coarse steps | ≥ 3 | 3.92 | ss, 125 °C | segment bench | met |
+| Rise minus fall, one segment (project) | ≤ 3 ps | 10.9 ps (4.7 to 10.9 over the corners) | ss, -40 °C | segment bench | missed |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | MM_FIGURE | tt, 30 samples | mismatch bench | MM_STATUS |
+| Loop lock on transistors | locked | locked at tt, ss FF_LOCKED | 800 MHz | loop bench, step run | LOCK_STATUS |
+| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | QE_FIGURE | QE_WHERE | loop bench, step run | QE_STATUS |
+| Model against transistors | ≤ 20% | AG_FIGURE | tt, ss, ff | loop bench, step run | AG_STATUS |
+| Codes, model against transistors (project) | ≤ 1 code | LC_FIGURE | tt, ss, ff | loop bench, step run | LC_STATUS |
+| Power, 800 MHz | ≤ 10 mW | 10.23 mW (9.18 analog, 1.05 logic) | tt | loop bench, step run | missed |
+| Duty at the samplers | 46 to 54% | 46.81% at the ss_cold crossing | 800 MHz | path bench | met |
+| Insertion delay, rx and obuf | report | 378 to 618 ps over the corners and crossings | ff to ss | path bench | reported |
+| Reference over temperature, after TC trim | ≤ 3% | 1.78% | ff_passives_high crossing | iref bench | met |
+| Reference settling from enable | ≤ 500 ns | 262.6 ns | ss_passives_low crossing | iref bench | met |
+| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1340 | ss | model bench | met |
+| Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1268 | ss | model bench | met |
+| Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | ss | model bench | met |
+| Walk step, largest master move (project) | ≤ 0.45 T | 0.355 T | ss | model bench | met |
+| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 6.37 ps | ss | model bench | met |
+| Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
+| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.11 ns | ss_cold crossing | wordgap bench | met |
+| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.49 ps at tt, 5.59 ps at the ss_cold crossing | tt | codestep bench | missed |
+| Logic bench | 0 failures, ≥ 6 cases | 0 failures in 29 cases, one listed miss | | cocotb and Icarus | met |
+| Logic setup and hold slack, routed | ≥ 0 ns | 1.028 and 0.162 ns, 0 violations, 1084 cells | slow and fast | flow, sky130hd, 5% derate | met |
 
-The whole approach on transistors, from 16 codes below the lock, took 50 to 55 CPU minutes a corner (`doc/loop_runs.md`), over the specification's 30, so the loop bench uses the specification's two-run form: the approach on the model, and a hold run of the whole transistor deck forced to the model's lock code. The deck first solves its operating point without device bypass and then runs from it. In the CI run above the transistor part took 14.1, 12.4 and 17.7 CPU minutes at tt, ss and ff, and the whole loop bench about 26 minutes at tt, of which 4.4 are the flow's power run.
+The model bench's figures above are from ss, the corner where its rows have the least room, and CI runs them at every corner. The rows still missed stand in `signoff/pending` with their figures and the notes that hold their attempts.
+
+### Power by block
+
+| Block | Power at tt, 800 MHz |
+|---|---|
+| rx | 0.52 mW |
+| five segments | 5.15 mW (1.02 to 1.03 mW each) |
+| code registers | 0.18 mW |
+| pd | 0.23 mW |
+| div8 | 0.18 mW |
+| replicas, drive copies and dummy loads | 0.85 mW |
+| obuf, samplers and route | 1.75 mW |
+| harm | 0.18 mW |
+| iref | 0.13 mW |
+| tap, code and trim drivers | 0.002 mW |
+| logic (flow, with the run's own switching) | 1.05 mW |
+| total | 10.23 mW |
+
+These are averages over the locked window of the tt step run of the loop bench (commit 72c2c65, schematic), each from its block's own supply. One segment in the loop draws 1.02 to 1.03 mW at its lock codes. In the segment bench at tt, one segment at tap 1 and code 50 draws 920.1 µW at -40 °C and 964.8 µW at 125 °C (run seg-5p).
+
+The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At tt and ss both runs took the same code in every logic cycle. The transistor run took 24.7 and 23.9 CPU minutes at tt and ss, and FF_CPU_SENTENCE
 
 ## Set-up and use
 
@@ -60,7 +84,7 @@ and the tests:
 
     python3 -m pip install -r requirements.txt && make test
 
-`bash .ci/run` does what CI does: it installs the packages, runs `make test`, and runs `signoff run` on every configuration in `signoff/`. `make loop CORNER=tt` runs the loop bench at one corner (the approach on the model and the hold run on transistors), `make flow` the logic's physical flow, and `make crossings` each block's shortest bench at the crossings of the ranges (outside CI, results in `doc/crossings.md`).
+`bash .ci/run` does what CI does: it installs the packages, runs `make test`, and runs `signoff run` on every configuration in `signoff/`. `make loop CORNER=tt` runs the loop bench at one corner (the step run on transistors and the model from the same preset), `make flow` the logic's physical flow, and `make crossings` each block's shortest bench at the crossings of the ranges (outside CI, results in `doc/crossings.md`).
 
 ## Layout of the repository
 

@@ -81,3 +81,9 @@ h1 samples on the falling edge, so its threshold is in terms of the falling mast
 ## Output near a threshold
 
 When r2 and the reference cross within a few picoseconds, node b of the flop stops at about 1 V and the output takes up to 600 ps to resolve (probe at tt). The logic must take harm0 and harm1 through its own synchronizer before it reads them.
+
+## Probes on the wrong edge
+
+With the fine stage at half its standing current, `harmonic_slow_line` and `harmonic_near_above` read 0 at tt, ss and ff in the sign-off run of CI, although the check itself read every case right. The searches had placed the cases short of where they aim: the slower line came to 1.27 times the shortest master and the master near T to 1236.8 ps (harm bench at tt, schematic). Each probe asked whether segment 2's first rising edge from the operating point came before its target, while the full run reads the third cycle, and the settled fine stage is about 5% faster there than on its first edge.
+
+The probes then read the level of segment 2's output at the target on the third cycle. That mended tt (1.35 times and 1305.9 ps), but at the ss_cold and ss_passives_low crossings the duty and slower-line cases landed on masters of 3.5 to 3.8 ns, because by the third cycle an earlier pulse can hold the output high, and the searches walked the taps up. The probes now take the time of segment 2's third rising edge itself and read late when it does not come within the run (`proberise`, in the bench's `may_fail`). Every harmonic row is then met at tt, ss, ff and the four crossings, with the slower line at 1.35 to 1.37 times the shortest master and the master just above T at 1300 to 1306 ps (harm runs harm3 and harm4, schematic).
