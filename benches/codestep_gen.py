@@ -110,7 +110,7 @@ def deck():
         "* other reference outputs on fine-stage input diodes",
     ]
     for k in range(2, 6):
-        lines.append(f"xibload{k} ib{k} ib{k} 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 "
+        lines.append(f"xibload{k} ib{k} ib{k} 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 "
                      "ad=3.48 as=3.48 pd=24.6 ps=24.6")
     lines += [
         "",

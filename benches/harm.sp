@@ -66,9 +66,9 @@ xs5 d5 vdd 0 seg_input_load
 xrref dref pdref vdd 0 rep
 
 * the reference outputs of segments 3 to 5, on copies of the fine stage's diode
-xib3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xib4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xib5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xib3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xib4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xib5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * pdref load: the detector's reference input with its dummy gates
 xpdin vss_a pdref vss_b 0 sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16

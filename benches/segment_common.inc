@@ -8,10 +8,10 @@ vseg vdds 0 {vdd}
 .include bias.inc
 
 * unused reference outputs, each on a copy of the fine stage's bias diode
-xibload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xibload3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xibload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xibload5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xibload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xibload3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xibload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xibload5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * source: 50 ohm, a kit clock buffer, then the output cell of a segment at tap 0
 * The segment under test takes its edge from the NAND pair that drives it in the

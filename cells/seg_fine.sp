@@ -2,10 +2,13 @@
 
 .subckt seg_fine in out f0 f1 f2 f3 f4 f5 ibias vdd vss
 
-* bias in, long for matching
-xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* bias in, long and strongly inverted for matching
+* At L = 4 (gm/ID 11) this pair set a third of a segment's delay variance from
+* mismatch, and at L = 12 (gm/ID 7) about 6%. The widths are kept, because
+* narrower devices at L = 8 moved the 2:1 ratio by up to 4% over corners.
+xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
 * 2:1 mirror, so vp carries 5 uA and a DAC unit is 1 uA
-xmirror vp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xmirror vp ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=12 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xvp vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5
 * vp never moves with the code, so it can carry a large decoupling cap
 xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10

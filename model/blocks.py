@@ -34,7 +34,7 @@ OFFSET_STEPS = 6
 WORD_BITS = 8
 TRIM_I_CODES = 32
 TRIM_TC_CODES = 16
-FINE_STAGE_DIODE = "sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6"
+FINE_STAGE_DIODE = "sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6"
 BIAS_ECHO = re.compile(r"^\s*(trim_i_code|trim_tc_code|ib_ua)\s*=\s*(\S+)\s*$", re.M)
 
 

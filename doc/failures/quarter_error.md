@@ -11,6 +11,6 @@ The row holds the slave's delay against T/4 (312.5 ps) on both edges, over the l
 
 The slave's rising edge at ss was the dither. The slave follows the fine code, which dithers over three codes in lock, and at ss the lock lands on tap 0 at code 53, where a step is 7.5 ps, so the rising edge alone spans 19 ps. The falling edge was softer than the segment bench's, because the slave takes its input from the receiver and not from a segment's output cell (receiver notes, under the falling clk edge). With the sharper falling clk edge and the resized first coarse step, the falling error at tt fell from 18.5 to 24.0 ps to 11.6 to 19.4 ps (hold runs in the loop-run notes and the sign-off run of CI).
 
-The mismatch bench sees the same thing from the other side. Driven through the receiver, its 30 samples at tt gave a rising-edge error of -4.2 ps mean and 2.8 ps sigma and a falling-edge error of 4.4 ps mean and 4.2 ps sigma (sign-off run of CI), so each edge alone came to 12.7 and 17.1 ps at three sigma, and the worse edge of each sample, with its sign, 23.0 ps. That figure mixed the two edges' systematic offsets into one spread. The row now holds the mismatch part alone, each sample's error less the same bench's error with mismatch switched off, and the bench drives every segment through a copy of a segment's output stage at 800 MHz (mismatch notes). With the fine stage resized for power and matching, 30 samples at tt give a mismatch part of -1.19 ps mean and 4.89 ps sigma, 15.84 ps at three sigma against 15, where the earlier definition gives 27.4 ps on the same seeds. The bench's nominal circuit puts the slave's falling edge 16.2 ps and its rising edge 4.6 ps past a quarter of the master, and that systematic part stays with this row. The earlier fine stage in the same bench gives 7.2 and 2.9 ps (nominal circuit, run mm-old), so the resized stage puts the falling edge about 9 ps later at tt. The cause is the tails' kick at 800 MHz (fine-stage notes, under the kick at 800 MHz). The loop bench has not been run on the resized stage, so its effect on this row is not measured yet.
+The mismatch bench sees the same thing from the other side. Driven through the receiver, its 30 samples at tt gave a rising-edge error of -4.2 ps mean and 2.8 ps sigma and a falling-edge error of 4.4 ps mean and 4.2 ps sigma (sign-off run of CI), so each edge alone came to 12.7 and 17.1 ps at three sigma, and the worse edge of each sample, with its sign, 23.0 ps. That figure mixed the two edges' systematic offsets into one spread. The row now holds the mismatch part alone, each sample's error less the same bench's error with mismatch switched off, and the bench drives every segment through a copy of a segment's output stage at 800 MHz (mismatch notes). With the fine stage resized for power and matching, 30 samples at tt give a mismatch part of -1.19 ps mean and 4.89 ps sigma, 15.84 ps at three sigma against 15, where the earlier definition gives 27.4 ps on the same seeds. With the fine stage's bias mirror lengthened to L = 12 the same bench gives 0.45 ps mean and 4.79 ps sigma, 14.82 ps at three sigma, met by 0.18 ps (run mm-20-l12, mismatch notes, attempt 3). The bench's nominal circuit puts the slave's falling edge 16.2 ps and its rising edge 4.6 ps past a quarter of the master, and that systematic part stays with this row. The earlier fine stage in the same bench gives 7.2 and 2.9 ps (nominal circuit, run mm-old), so the resized stage puts the falling edge about 9 ps later at tt. The cause is the tails' kick at 800 MHz (fine-stage notes, under the kick at 800 MHz). The loop bench has not been run on the resized stage, so its effect on this row is not measured yet.
 
 What remains is the fine step at the lock at ss, which needs a first coarse step below about 90 ps there (model notes, under attempts at the first coarse step), and the slave segment's rise minus fall (row edge_skew).

@@ -267,3 +267,7 @@ A row judged in picoseconds must move by less than a tenth of its limit when the
 | codestep | tt | outside_ps, 5 and 2.5 ps | 2.488 | 2.400 | 0.09 | 0.1 |
 
 So the segment and code-step benches now run at 5 ps. The 2.5 ps segment run was made at −40 °C only, where 10 ps against 5 ps had moved rise minus fall the most; at 125 °C that pair moved it by 0.06 ps. The mismatch bench's pair is in the mismatch notes.
+
+### Bias mirror for matching
+
+The mismatch bench missed its row by 0.84 ps with this stage, and a sensitivity probe put a third of a segment's delay variance in the bias diode and its 2:1 mirror (12/4 and 6/4, gm/ID 11). Both are now at L = 12 with the same widths, at gm/ID 7, and their share is about 6%. The segment bench at ss (run seg-ss-l12) gives 197.57 and 212.67 ps minimum delay, spans of 4.72 and 3.91, rise minus fall of +10.86 and −8.25 ps, monotonic codes and 829.7 and 868.3 µW at −40 and 125 °C. These match the table above within 0.4 ps and 0.1 in span, except for a maximum delay 7.8 ps shorter and 0.6% more power at −40 °C, where the longer pair's ratio is 1.9% higher. The probe, the operating points over corners and the mismatch run are in the mismatch notes.
