@@ -20,7 +20,7 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them). The transistor loop figures come from the step runs of the loop bench at each corner (`signoff sim` at commit 72c2c65, the loop-run notes), the segment figures from the segment bench at its 5 ps step (run seg-5p), and the rest from `signoff sim` of each bench as named. CI_SENTENCE
+Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them). The transistor loop figures come from the step runs of the loop bench at each corner (`signoff sim` at commit 72c2c65 for tt and ss and fc92b2d for ff, before the fine stage's bias mirror was lengthened, the loop-run notes), the segment figures from the segment bench at its 5 ps step (run seg-5p), and the rest from `signoff sim` of each bench as named. CI_SENTENCE
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -28,11 +28,11 @@ Every figure is from the schematic, since no block is drawn yet, unless it says 
 | Segment delay, tap 9 fine 63 | ≥ 510 ps | 990.8 ps | ff, -40 °C | segment bench | met |
 | Fine range in coarse steps | ≥ 3 | 3.92 | ss, 125 °C | segment bench | met |
 | Rise minus fall, one segment (project) | ≤ 3 ps | 10.9 ps (4.7 to 10.9 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | MM_FIGURE | tt, 30 samples | mismatch bench | MM_STATUS |
-| Loop lock on transistors | locked | locked at tt, ss FF_LOCKED | 800 MHz | loop bench, step run | LOCK_STATUS |
-| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | QE_FIGURE | QE_WHERE | loop bench, step run | QE_STATUS |
-| Model against transistors | ≤ 20% | AG_FIGURE | tt, ss, ff | loop bench, step run | AG_STATUS |
-| Codes, model against transistors (project) | ≤ 1 code | LC_FIGURE | tt, ss, ff | loop bench, step run | LC_STATUS |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | 14.82 ps (mismatch part of the worse edge, mean 0.45, σ 4.79) | tt, 30 samples | mismatch bench, run mm-20-l12 | met |
+| Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
+| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 12.86 ps (tt 8.53, ss 10.32) | ff, falling edge | loop bench, step run | met |
+| Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
+| Codes, model against transistors (project) | ≤ 1 code | 0 | tt, ss, ff | loop bench, step run | met |
 | Power, 800 MHz | ≤ 10 mW | 10.23 mW (9.18 analog, 1.05 logic) | tt | loop bench, step run | missed |
 | Duty at the samplers | 46 to 54% | 46.81% at the ss_cold crossing | 800 MHz | path bench | met |
 | Insertion delay, rx and obuf | report | 378 to 618 ps over the corners and crossings | ff to ss | path bench | reported |
@@ -70,7 +70,7 @@ The model bench's figures above are from ss, the corner where its rows have the 
 
 These are averages over the locked window of the tt step run of the loop bench (commit 72c2c65, schematic), each from its block's own supply. One segment in the loop draws 1.02 to 1.03 mW at its lock codes. In the segment bench at tt, one segment at tap 1 and code 50 draws 920.1 µW at -40 °C and 964.8 µW at 125 °C (run seg-5p).
 
-The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At tt and ss both runs took the same code in every logic cycle. The transistor run took 24.7 and 23.9 CPU minutes at tt and ss, and FF_CPU_SENTENCE
+The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. The transistor run took 24.7, 23.9 and 40.7 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. At ff its operating point alone takes about 16 minutes, because gmin stepping fails there and source stepping has to finish the job (loop-run notes).
 
 ## Set-up and use
 

@@ -36,19 +36,19 @@ Both runs' master and slave codes are printed one a logic cycle.
 
 ## Step runs
 
-Every run below is `signoff sim signoff/macrostrobe.toml loop --corner C -j 1` at commit 72c2c65 (tt and ss) and at the commit after it with the loop bench's longer time-out (ff), schematic, with the committed `dll_ctrl` (slave on its own code, three words skipped after each code change, so four logic cycles an update), the fine stage at half its standing current and the model's tables in their settled state (the model's failure notes, on the first edge). Transistor CPU is the operating-point run and the transient together.
+Every run below is `signoff sim signoff/macrostrobe.toml loop --corner C -j 1` at commit 72c2c65 (tt and ss) and at commit fc92b2d with the loop bench's longer time-out (ff), both before the fine stage's bias mirror was lengthened for matching, schematic, with the committed `dll_ctrl` (slave on its own code, three words skipped after each code change, so four logic cycles an update), the fine stage at half its standing current and the model's tables in their settled state (the model's failure notes, on the first edge). Transistor CPU is the operating-point run and the transient together.
 
 | Corner | Lock, model | Start | Codes, both runs | Agreement, lock codes | Quarter error | Power | Transistor CPU | Bench CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt | tap 1, fine 35 | 40 | down one code an update to 34, then 35, 34, 35; `locked` from 345.8 ns, stop at 385.8 ns | 0%, 0 codes | 8.53 ps (rising 4.60 to 5.07, falling 8.12 to 8.53) | 10.23 mW (9.18 analog, 1.05 logic) | 24.7 min | 36.8 min |
 | ss | tap 0, fine 48 | 53 | down to 47, then 48, 47, 48; `locked` from 346.0 ns, stop at 386.1 ns | 0%, 0 codes | 10.32 ps (rising 5.65 to 5.99, falling 9.90 to 10.32) | 7.23 mW analog | 23.9 min | 29.5 min |
-| ff | FF_LOCK | FF_START | FF_CODES | FF_AGREE | FF_QE | FF_POWER | FF_TCPU | FF_BCPU |
+| ff | tap 1, fine 45 | 50 | down to 44, then 45, 44, 45; `locked` from 345.6 ns, stop at 385.7 ns | 0%, 0 codes | 12.86 ps (rising 6.39 to 6.95, falling 11.72 to 12.86) | 9.65 mW analog | 40.7 min | 49.7 min |
 
-At tt and ss the model and the transistors took the same code in every logic cycle, from the start to the end of the run. Both stepped down one code an update from four logic cycles after the release of reset, reversed one code below the lock code, and dithered over two codes. The slave took the master's code down to the lock code and then stayed there (`dither_*_slave_codes` = 0), so the strobe carries none of the master's dither. The first correction went towards lock in both runs, each word carried eight decisions and ctl_clk came once every eight input cycles. The falling edge still lies about 4 ps behind the rising one on the slave, the segment's own rise minus fall at 800 MHz.
+At every corner the model and the transistors took the same code in every logic cycle, from the start to the end of the run. Both stepped down one code an update from four logic cycles after the release of reset, reversed one code below the lock code, and dithered over two codes. The slave took the master's code down to the lock code and then stayed there (`dither_*_slave_codes` = 0), so the strobe carries none of the master's dither. The first correction went towards lock in both runs, each word carried eight decisions and ctl_clk came once every eight input cycles. The falling edge still lies 4 to 6 ps behind the rising one on the slave, the segment's own rise minus fall at 800 MHz.
 
 With the tables on the first edge, the same step run at ss locked four codes below the model (transistors 47 and 48, model 51 and 52) in the sign-off run of CI before, and the ff run there did not lock within the time-out. The settled tables moved the model's lock by three codes at every corner and closed the gap.
 
-At ff the operating-point run without bypass took about 16 CPU minutes, against about one at tt and ss. Dynamic and true gmin stepping both fail there, and source stepping then converges. More dynamic gmin steps, 1000 initial iterations, `rshunt`, no gmin stepping at all, and `.nodeset` on the five fine stages and on the code registers' latches (from a segment deck's operating point and from the codes) left it failing the same way (ff probes of the operating-point deck, plain ngspice). The loop bench's time-out is 75 minutes for that reason.
+At ff the operating-point run without bypass took about 16 CPU minutes, against about one at tt and ss, so the transistor run there took 40.7 CPU minutes against the budget of 20 and the limit of 30. At tt and ss it took 24.7 and 23.9 minutes, over the budget and inside the limit. Dynamic and true gmin stepping both fail there, and source stepping then converges. More dynamic gmin steps, 1000 initial iterations, `rshunt`, no gmin stepping at all, and `.nodeset` on the five fine stages and on the code registers' latches (from a segment deck's operating point and from the codes) left it failing the same way (ff probes of the operating-point deck, plain ngspice). The loop bench's time-out is 75 minutes for that reason.
 
 ## Power by block at tt
 
