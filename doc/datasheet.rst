@@ -129,7 +129,7 @@ The codes are from the bias include's search in the segment, model and loop benc
 Power
 -----
 
-Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, commit 72c2c65, locked window 345.8 to 385.8 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
+Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, sign-off run of CI at commit 06537f8, locked window 345.8 to 385.8 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ Each block's power is its supply's average over the locked window of the loop be
    * - rx
      - 0.52 mW
      - 0.6 mW
-   * - five segments (1.02 to 1.03 mW each)
-     - 5.15 mW
+   * - five segments (1.03 to 1.04 mW each)
+     - 5.17 mW
      - 2.8 mW
    * - code registers
      - 0.18 mW
@@ -159,7 +159,7 @@ Each block's power is its supply's average over the locked window of the loop be
      - 1.75 mW
      - 1.5 mW
    * - harm
-     - 0.18 mW
+     - 0.19 mW
      -
    * - iref
      - 0.13 mW
@@ -171,12 +171,12 @@ Each block's power is its supply's average over the locked window of the loop be
      - 1.05 mW
      - 1.4 mW
    * - total
-     - 10.23 mW
+     - 10.26 mW
      - 7.8 mW, limit 10 mW
 
-In the loop, one segment draws 1.02 to 1.03 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1, code 50 draws 920.1 uW at -40 C and 964.8 uW at 125 C (run seg-5p, schematic). The specification's 10 mW is not met, by 0.23 mW. The attempts are in the notes on power.
+In the loop, one segment draws 1.03 to 1.04 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1, code 50 draws 924.6 uW at -40 C and 964.4 uW at 125 C (same CI run, schematic). The specification's 10 mW is not met, by 0.26 mW. The attempts are in the notes on power.
 
 Results
 -------
 
-The README holds the results table, with every row's limit, figure, run and status. Area is not known yet, because no analog block is drawn. The logic takes 16,198 um2 of die (7,926 um2 in 868 cells) in the flow's sky130hd run.
+The README holds the results table, with every row's limit, figure, run and status. Area is not known yet, because no analog block is drawn. The logic takes 19,117 um2 of die (9,266 um2 in 1084 cells) in the flow's sky130hd run of the same CI run.

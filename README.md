@@ -20,57 +20,57 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them). The transistor loop figures come from the step runs of the loop bench at each corner (`signoff sim` at commit 72c2c65 for tt and ss and fc92b2d for ff, before the fine stage's bias mirror was lengthened, the loop-run notes), the segment figures from the segment bench at its 5 ps step (run seg-5p), and the rest from `signoff sim` of each bench as named. CI_SENTENCE
+Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 06537f8 (`signoff run signoff/macrostrobe.toml`), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 63.0 minutes on eight cores and 298.1 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | Segment delay, tap 0 fine 0 | ≤ 280 ps | 212.7 ps | ss, 125 °C | segment bench | met |
-| Segment delay, tap 9 fine 63 | ≥ 510 ps | 990.8 ps | ff, -40 °C | segment bench | met |
-| Fine range in coarse steps | ≥ 3 | 3.92 | ss, 125 °C | segment bench | met |
-| Rise minus fall, one segment (project) | ≤ 3 ps | 10.9 ps (4.7 to 10.9 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | 14.82 ps (mismatch part of the worse edge, mean 0.45, σ 4.79) | tt, 30 samples | mismatch bench, run mm-20-l12 | met |
+| Segment delay, tap 9 fine 63 | ≥ 510 ps | 987.8 ps | ff, -40 °C | segment bench | met |
+| Fine range in coarse steps | ≥ 3 | 3.91 | ss, 125 °C | segment bench | met |
+| Rise minus fall, one segment (project) | ≤ 3 ps | 10.86 ps (4.5 to 10.9 over the corners) | ss, -40 °C | segment bench | missed |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | 14.82 ps (mismatch part of the worse edge, mean 0.45, σ 4.79) | tt, 30 samples | mismatch bench | met |
 | Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
-| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 12.86 ps (tt 8.53, ss 10.32) | ff, falling edge | loop bench, step run | met |
+| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 11.31 ps (tt 7.28, ss 10.43) | ff, falling edge | loop bench, step run | met |
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
 | Codes, model against transistors (project) | ≤ 1 code | 0 | tt, ss, ff | loop bench, step run | met |
-| Power, 800 MHz | ≤ 10 mW | 10.23 mW (9.18 analog, 1.05 logic) | tt | loop bench, step run | missed |
-| Duty at the samplers | 46 to 54% | 46.81% at the ss_cold crossing | 800 MHz | path bench | met |
-| Insertion delay, rx and obuf | report | 378 to 618 ps over the corners and crossings | ff to ss | path bench | reported |
-| Reference over temperature, after TC trim | ≤ 3% | 1.78% | ff_passives_high crossing | iref bench | met |
-| Reference settling from enable | ≤ 500 ns | 262.6 ns | ss_passives_low crossing | iref bench | met |
-| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1340 | ss | model bench | met |
-| Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1268 | ss | model bench | met |
-| Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | ss | model bench | met |
+| Power, 800 MHz | ≤ 10 mW | 10.26 mW (9.20 analog, 1.05 logic) | tt | loop bench, step run | missed |
+| Duty at the samplers | 46 to 54% | 48.10% (46.81% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
+| Insertion delay, rx and obuf | report | 378.4 to 617.8 ps | ff to ss | path bench | reported |
+| Reference over temperature, after TC trim | ≤ 3% | 1.76% | ss | iref bench | met |
+| Reference settling from enable | ≤ 500 ns | 249.0 ns | ss | iref bench | met |
+| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1428 | ff | model bench | met |
+| Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1340 | ff | model bench | met |
+| Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
 | Walk step, largest master move (project) | ≤ 0.45 T | 0.355 T | ss | model bench | met |
-| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 6.37 ps | ss | model bench | met |
+| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 6.35 ps | ss | model bench | met |
 | Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
-| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.11 ns | ss_cold crossing | wordgap bench | met |
-| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.49 ps at tt, 5.59 ps at the ss_cold crossing | tt | codestep bench | missed |
+| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.22 ns (5.11 ns at the ss_cold crossing) | ff | wordgap bench | met |
+| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.5 ps (1.49 to 2.5; 5.59 ps at the ss_cold crossing) | tt | codestep bench | missed |
 | Logic bench | 0 failures, ≥ 6 cases | 0 failures in 29 cases, one listed miss | | cocotb and Icarus | met |
 | Logic setup and hold slack, routed | ≥ 0 ns | 1.028 and 0.162 ns, 0 violations, 1084 cells | slow and fast | flow, sky130hd, 5% derate | met |
 
-The model bench's figures above are from ss, the corner where its rows have the least room, and CI runs them at every corner. The rows still missed stand in `signoff/pending` with their figures and the notes that hold their attempts.
+The rows still missed stand in `signoff/pending` with their figures and the notes that hold their attempts. The segment rows' CI figures are schematic figures, and the segment's own configuration waits for its layout.
 
 ### Power by block
 
 | Block | Power at tt, 800 MHz |
 |---|---|
 | rx | 0.52 mW |
-| five segments | 5.15 mW (1.02 to 1.03 mW each) |
+| five segments | 5.17 mW (1.03 to 1.04 mW each) |
 | code registers | 0.18 mW |
 | pd | 0.23 mW |
 | div8 | 0.18 mW |
 | replicas, drive copies and dummy loads | 0.85 mW |
 | obuf, samplers and route | 1.75 mW |
-| harm | 0.18 mW |
+| harm | 0.19 mW |
 | iref | 0.13 mW |
 | tap, code and trim drivers | 0.002 mW |
 | logic (flow, with the run's own switching) | 1.05 mW |
-| total | 10.23 mW |
+| total | 10.26 mW |
 
-These are averages over the locked window of the tt step run of the loop bench (commit 72c2c65, schematic), each from its block's own supply. One segment in the loop draws 1.02 to 1.03 mW at its lock codes. In the segment bench at tt, one segment at tap 1 and code 50 draws 920.1 µW at -40 °C and 964.8 µW at 125 °C (run seg-5p).
+These are averages over the locked window of the tt step run of the loop bench in the CI run above (schematic), each from its block's own supply. One segment in the loop draws 1.03 to 1.04 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1 and code 50 draws 924.6 µW at -40 °C and 964.4 µW at 125 °C (`power_uw`, CI run).
 
-The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. The transistor run took 24.7, 23.9 and 40.7 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. At ff its operating point alone takes about 16 minutes, because gmin stepping fails there and source stepping has to finish the job (loop-run notes).
+The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. In the CI run the transistor run took 24.1, 22.3 and 29.7 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. In a run of the loop bench alone at ff before the fine stage's bias mirror was lengthened, the operating point took about 16 minutes, because gmin stepping failed there and source stepping had to finish the job (loop-run notes).
 
 ## Set-up and use
 

@@ -20,4 +20,4 @@ CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eigh
 | unit tests, segment configuration | about 2 | once | about 2 | |
 | sum | | | about 304 | |
 
-CI's own figure on a clean clone is in the closing note of each landing. The budget is missed by about a factor of two. The loop's three step runs take about 40% of it, and the ff operating point alone about 16 minutes. The two fault reruns of whole benches (model and segment for the MSB leg) take another 14%. What would bring CI inside 160 minutes, none of it done yet: an operating point at ff that converges without source stepping, a fault aimed at a bench that reads only the fine table, and a loop deck that costs less a simulated nanosecond (about 3.4 s at tt and 5 s at ff, of which about 70% is device evaluation).
+The sign-off run of CI on a clean clone at commit 06537f8 took 298.1 CPU minutes (295.4 user, 2.7 system) and 63.0 minutes of wall time on eight cores. Its loop benches took 24.1, 22.3 and 29.7 CPU minutes for their transistor runs, since the ff operating point there needed no source stepping. The budget is missed by about a factor of two. The loop's three step runs take about 40% of it, and the ff operating point took up to 16 minutes in a run of the bench alone. The two fault reruns of whole benches (model and segment for the MSB leg) take another 14%. What would bring CI inside 160 minutes, none of it done yet: an operating point at ff that converges without source stepping, a fault aimed at a bench that reads only the fine table, and a loop deck that costs less a simulated nanosecond (about 3.4 s at tt and 5 s at ff, of which about 70% is device evaluation).

@@ -50,6 +50,8 @@ With the tables on the first edge, the same step run at ss locked four codes bel
 
 At ff the operating-point run without bypass took about 16 CPU minutes, against about one at tt and ss, so the transistor run there took 40.7 CPU minutes against the budget of 20 and the limit of 30. At tt and ss it took 24.7 and 23.9 minutes, over the budget and inside the limit. Dynamic and true gmin stepping both fail there, and source stepping then converges. More dynamic gmin steps, 1000 initial iterations, `rshunt`, no gmin stepping at all, and `.nodeset` on the five fine stages and on the code registers' latches (from a segment deck's operating point and from the codes) left it failing the same way (ff probes of the operating-point deck, plain ngspice). The loop bench's time-out is 75 minutes for that reason.
 
+In the sign-off run of CI on a clean clone at commit 06537f8, with the fine stage's bias mirror at L = 12, the step runs landed on the same lock codes, agreed with the model in every logic cycle (0%, lock codes equal) and locked at every corner. The quarter error was 7.28 ps at tt (rising 3.34 to 3.90, falling 6.75 to 7.28), 10.43 ps at ss (rising 5.67 to 6.09, falling 9.99 to 10.43) and 11.31 ps at ff (rising 4.23 to 5.36, falling 9.51 to 11.31). The transistor runs took 24.1, 22.3 and 29.7 CPU minutes. At ff the operating point there needed true gmin stepping but no source stepping.
+
 ## Power by block at tt
 
 | Block | Power | Plan |
