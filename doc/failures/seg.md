@@ -271,3 +271,7 @@ So the segment and code-step benches now run at 5 ps. The 2.5 ps segment run was
 ### Bias mirror for matching
 
 The mismatch bench missed its row by 0.84 ps with this stage, and a sensitivity probe put a third of a segment's delay variance in the bias diode and its 2:1 mirror (12/4 and 6/4, gm/ID 11). Both are now at L = 12 with the same widths, at gm/ID 7, and their share is about 6%. The segment bench at ss (run seg-ss-l12) gives 197.57 and 212.67 ps minimum delay, spans of 4.72 and 3.91, rise minus fall of +10.86 and −8.25 ps, monotonic codes and 829.7 and 868.3 µW at −40 and 125 °C. These match the table above within 0.4 ps and 0.1 in span, except for a maximum delay 7.8 ps shorter and 0.6% more power at −40 °C, where the longer pair's ratio is 1.9% higher. The probe, the operating points over corners and the mismatch run are in the mismatch notes.
+
+### Code register start in the code-step bench
+
+A run of the code-step bench on KLU showed the bench's code register leaving its operating point at code 63, not at the first code (40), for about its first 7 ns at ff on the default solver, and at tt on KLU. The operating point picks the register's latch states, since nothing holds them. At ff this is what set `outside_40_41_ps` (1.77 ps against 0.08 ps with the latches held at code 40 by `.ic` lines), while `outside_ps`, the row's figure, stayed at 2.2 ps because it comes from the carry 31 to 32 (codestep runs at tt, ss and ff on a copy of the bench, schematic). The committed bench does not hold the latches yet, so its pair figure at ff reads the start-up as well as the code step.
