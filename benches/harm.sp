@@ -131,18 +131,19 @@ let above = 0 * vector(runs)
 * operating point that only asks whether segment 2's third rising edge comes
 * before the target, the edge the full run reads. A probe whose line is too
 * long to show that edge in its run reads late (proberise is in may_fail).
-* With the fine stage's tail filters the first edge from the operating point
-* ran about 5% slower than the third at tt, and probes on the first edge put
-* the slower line at 1.27 times the shortest master and the master near T at
-* 0.99 T. The level of m2 at the target is no probe here, since by the third
-* cycle an earlier pulse can hold it high. Probes and masters are taken between the segment outputs (m2 and
-* the reference's drive), so the case does not move with harm's load on r2. The tap is the last whose fine code 0 is early, then the fine code
-* is halved down (three probes are enough for 1.5 T, six for T). Runs 4 and 7
-* take the first late code, the others the last early one.
+* The first edge from the operating point runs about 5% slower than the third,
+* and the level of m2 at the target is no probe either, since by the third
+* cycle an earlier pulse can hold it high.
+* Probes and masters are taken between the segment outputs (m2 and the
+* reference's drive), so the case does not move with harm's load on r2. The
+* tap is the last whose fine code 0 is early, then the fine code is halved down
+* (three probes are enough for 1.5 T, six for T). Runs 4 and 7 take the first
+* late code, the others the last early one.
 * The slower line is stood in for by codes: run 4 aims at a rising master 1.35
-* times the shortest, for room above 1.3 where the code's step lands it. The check sees only the edge times of r2 and pdref, and r2's edge
-* shape comes from cell 0's return NAND and the replica whatever the code,
-* while a wire load on the segment's inner nodes would mean editing the cell.
+* times the shortest, for room above 1.3 where the code's step lands it. The
+* check sees only the edge times of r2 and pdref, and r2's edge shape comes
+* from cell 0's return NAND and the replica whatever the code, while a wire
+* load on the segment's inner nodes would mean editing the cell.
 * Run 7 aims at 1.04 T and landed 4.5% above T at tt. It reads as in range when
 * the two samplers' offsets sum to more than that distance below zero.
 let target = 0 * vector(runs)

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop_model  # noqa: E402
-import transistor_loop  # noqa: E402
 
 
 def tuning_curves(run_dir, out):

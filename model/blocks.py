@@ -140,14 +140,14 @@ xrep out rep_out vdd vss rep
 
 def rising_delays_ps(time, start, end, level):
     """Delay of every rising edge, each input edge paired with the output edge of the same number."""
-    delays = []
-    for edge in range(len(crossings(time, start, level))):
-        try:
-            delays.append(delay_ps(time, start, end, level, edge))
-        except MeasureError:
-            break
+    if (start[0] < level) != (end[0] < level):
+        raise MeasureError("input and output start at different levels")
+    pairs = zip(crossings(time, start, level), crossings(time, end, level))
+    delays = [(output - into) * 1e12 for into, output in pairs]
     if not delays:
         raise MeasureError("no rising edge of the segment input reaches its output")
+    if min(delays) <= 0:
+        raise MeasureError("an output edge comes before its input edge")
     return delays
 
 

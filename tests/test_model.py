@@ -629,15 +629,25 @@ def test_settled_delay_fails_on_too_few_edges_or_a_line_that_keeps_moving():
 
 
 def test_rising_delays_pair_each_input_edge_with_its_output_edge():
+    # 1 ps a sample; the output rises 300 ps and falls 200 ps after its input
     time = [k * 1e-12 for k in range(4000)]
-    period, delay = 1250, 300
-    start = [1.8 if (k % period) >= period // 2 else 0.0 for k in range(4000)]
-    end = [1.8 if ((k - delay) % period) >= period // 2 and k >= delay else 0.0 for k in range(4000)]
+    period = 1250
+
+    def high(k):
+        return (k % period) >= period // 2
+
+    start = [1.8 if high(k) else 0.0 for k in range(4000)]
+    end = [1.8 if (k >= 300 and high(k - 300) and (k < 200 or high(k - 200))) else 0.0 for k in range(4000)]
     delays = blocks.rising_delays_ps(time, start, end, 0.9)
     assert len(delays) == 3
     assert all(value == pytest.approx(300.0, abs=1.01) for value in delays)
     with pytest.raises(lm.MeasureError):
         blocks.rising_delays_ps(time, start, [0.0] * 4000, 0.9)
+    with pytest.raises(lm.MeasureError):
+        blocks.rising_delays_ps(time, start, [1.8] * 4000, 0.9)
+    # an output that leads its input is no delay
+    with pytest.raises(lm.MeasureError):
+        blocks.rising_delays_ps(time, end, start, 0.9)
 
 
 def test_drift_is_added_between_the_codes_where_it_was_measured():

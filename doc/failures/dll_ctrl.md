@@ -71,3 +71,7 @@ The first version compared the slave with the master's next code and loaded it f
 **Slow drift at 533 MHz after a lock at the upper tap.** `drift_slowdown_after_lock` fails. The plan's landing puts the 533 MHz lock at tap 5, code 49 on the plan tables, where the fine range below the lock is 53 ps a segment. The case grows the coarse delay by 12% over 3 µs, which needs 57 ps at tap 5, more than the plan's drift room of 5% of the unstarved delay. On the way down the fine steps shrink to about 1.2 ps a segment near code 33, while the drift moves the master by 3.4 ps in one 45 ns update, so four updates in one direction come at 5606 ns (code 35) and `locked` falls. The fine code reaches 0 at 7407 ns and the flag rises. The old landing kept the lock at tap 4, code 57, with 99 ps of room and larger steps. Passing this case needs a larger room below the lock at 533 MHz (a different walk code, or a landing rule that looks at room), which is a change of plan and not made here.
 
 These figures come from the logic bench with three-cycle updates. With four-cycle updates the case still fails, on `locked` falling after the lock at 533 MHz. The logic bench reports it as its one listed miss, with no other failure in 29 cases (`make logic`).
+
+## The walk fault's patch went stale
+
+In the sign-off run of CI before the settled tables, the planted walk fault ended as an error, not as a caught fault: its patch no longer applied to `dll_ctrl` ("1 out of 1 hunk FAILED"), because the slave's code had added a line beside the hunk and moved it by 26 lines. The patch was made again from the logic as it stands. On a copy of the project it applies cleanly and the logic bench then fails three cases (`lock_533`, `no_crossing_150`, `walk_takes_first_late_after_early`). In the next sign-off run of CI all four faults were caught.
