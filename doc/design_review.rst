@@ -21,7 +21,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Slow corner. A current ratio of 5 from 60 ps gave at most 240 ps of fine range, 2.67 coarse steps of 90 ps, and less in practice because only the starved edge scales.
      - breaks fine_span
      - The starved part spans about 35 to 280 ps (72 units down to 9) and the coarse step stays at or below 70 ps at the slow corner. Leg and switch capacitance is kept well below the starved node's load.
-     - ``segment`` bench, fine_span at every corner and both temperature ends. The planted MSB-leg fault (the leg at unit width) is caught by the rows ``segment_monotonic`` and ``fine_monotonic``, because the delay then falls from code 31 to 32. It moves fine_span by only about 10% (3.76 to 4.92 at tt in a segment run of the patched copy, against 4.23 to 5.53 without it), since the ends of the range are set by the fixed leg and by every leg on, so fine_span does not catch it.
+     - ``segment`` bench, fine_span at every corner and both temperature ends. The planted MSB-leg fault (the leg at unit width) is caught by the rows ``fine_carry_dnl`` (``carry`` bench, the step from code 31 to 32 in local steps, -20.1 LSB at ss in a run of the patched copy against -0.02 at tt without it) and ``fine_monotonic``, because the delay then falls from code 31 to 32. ``segment_monotonic`` reads it too. It moves fine_span by only about 10% (3.76 to 4.92 at tt in a segment run of the patched copy, against 4.23 to 5.53 without it), since the ends of the range are set by the fixed leg and by every leg on, so fine_span does not catch it.
    * - 3
      - Slow corner. The lock could land one coarse step above the walk code, where the 1/I law gave a fine step of 10 to 13.5 ps and the quarter-cycle budget grew to about 21.5 ps.
      - likely breaks quarter error

@@ -1,0 +1,81 @@
+macrostrobe carry bench: fine step across the DAC's top carry at tap 0
+
+.include ../cells/seg.sp
+.include ../cells/seg_input_load.sp
+.include ../cells/rep.sp
+.include ../cells/iref.sp
+.include segment_common.inc
+
+* time step limit, as in the segment bench
+.param step=5p
+.csparam step={step}
+
+.control
+set num_threads=1
+option method=trap klu
+
+* supply level for the code sources, kept in a shell variable across plots
+op
+let vop = v(vdd)
+set supply = "$&vop"
+destroy all
+let level = $supply
+let vm = 0.5 * level
+alter vsel0 = $&level
+let maxstep = step
+let minstep = step / 2
+
+* codes 30 to 33: the step 31 to 32 turns the MSB leg on and the five lower
+* legs off, and the steps on either side of it give the local LSB, since the
+* delay curve bends too much over the range for a mean step to serve
+let rise = vector(4)
+let fall = vector(4)
+let k = 0
+while k < 4
+  let code = 30 + k
+  let j = 0
+  while j < 6
+    let lvl = level * (floor(code / 2^j) - 2 * floor(code / 2^(j + 1)))
+    alter vf$&j = $&lvl
+    let j = j + 1
+  end
+  tran $&minstep 9.3n 0 $&maxstep
+  let tr = -1
+  let tf = -1
+  meas tran tr trig v(din) val=$&vm rise=1 targ v(dout) val=$&vm rise=1
+  meas tran tf trig v(din) val=$&vm fall=2 targ v(dout) val=$&vm fall=2
+  if tr <= 0 | tf <= 0
+    echo "ERROR: a delay measure failed at code $&code"
+    quit 1
+  end
+  let rise[k] = 1e12 * tr
+  let fall[k] = 1e12 * tf
+  let rnow = rise[k]
+  let fnow = fall[k]
+  echo "point tap 0 code $&code: rise $&rnow ps, fall $&fnow ps"
+  destroy all
+  let k = k + 1
+end
+
+* carry step in local LSBs less one, the edge further from zero
+let lsb_r = (rise[1] - rise[0] + rise[3] - rise[2]) / 2
+let lsb_f = (fall[1] - fall[0] + fall[3] - fall[2]) / 2
+if lsb_r <= 0 | lsb_f <= 0
+  echo "ERROR: the steps beside the carry do not rise (rise $&lsb_r ps, fall $&lsb_f ps)"
+  quit 1
+end
+let dnl_r = (rise[2] - rise[1]) / lsb_r - 1
+let dnl_f = (fall[2] - fall[1]) / lsb_f - 1
+let dnl = dnl_r
+if abs(dnl_f) > abs(dnl_r)
+  let dnl = dnl_f
+end
+
+echo "carry_lsb_rise_ps = $&lsb_r"
+echo "carry_lsb_fall_ps = $&lsb_f"
+echo "carry_dnl_rise_lsb = $&dnl_r"
+echo "carry_dnl_fall_lsb = $&dnl_f"
+echo "carry_dnl_lsb = $&dnl"
+.endc
+
+.end
