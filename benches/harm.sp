@@ -92,11 +92,8 @@ ch1 h1 0 10f
 .control
 set num_threads=1
 
-op
-let supply = v(vdd)
-set supply = "$&supply"
-destroy all
-let level = $supply
+* supply as the bias include read it
+let level = $bias_supply
 let vm = level / 2
 
 * Full runs, each read at its third cycle: 0 the shortest master, 1 a master
@@ -136,9 +133,9 @@ let above = 0 * vector(runs)
 * cycle an earlier pulse can hold it high.
 * Probes and masters are taken between the segment outputs (m2 and the
 * reference's drive), so the case does not move with harm's load on r2. The
-* tap is the last whose fine code 0 is early, then the fine code is halved down
-* (three probes are enough for 1.5 T, six for T). Runs 4 and 7 take the first
-* late code, the others the last early one.
+* tap is the last whose fine code 0 is early, then the fine code is searched
+* on a grid of eight codes for 1.5 T and of one code for T. Runs 4 and 7 take
+* the first late code, the others the last early one.
 * The slower line is stood in for by codes: run 4 aims at a rising master 1.35
 * times the shortest, for room above 1.3 where the code's step lands it. The
 * check sees only the edge times of r2 and pdref, and r2's edge shape comes
@@ -154,83 +151,273 @@ let probes[4] = 6
 let probes[7] = 6
 let full = 5 * tper
 
+* Probes run on KLU and full runs on the default solver, as does the
+* reference's trim search. The two solvers leave the transient's operating point
+* a fraction of a millivolt apart on the reference, within its tolerance, and
+* the slowly settling bias then moved the masters at ss by up to 0.6 ps.
+* Every probe runs at a 50% input, so its edge times depend on the code alone.
+* Each code is simulated once, long enough for every target still to come, and
+* its edge times are kept (key 64 tap + fine). A full run at a 50% input is kept
+* as the probe of its code.
+* The probe delay rises with the tap and with the fine code, so any bracket that
+* holds the boundary gives the code that halving from the whole range gives.
+* Each search starts from the bracket that the kept probes already give, and
+* guesses the boundary from the kept delays: taps by straight lines, the fine
+* code by the fine stage's own delay, which adds to the tap's whatever the tap.
+* After four guesses, or a late probe that shows no edge, it halves.
+* The loop's vectors are made here, because a vector first made while a
+* transient's plot is current is lost with that plot.
+let probeend = 0 * vector(640)
+let proberises = 0 * vector(640)
+let probedrefs = 0 * vector(640)
+let reach = 0
+let probestop = 0
+let step = 0
+let lowtap = 0
+let lowfine = 0
+let highfine = 0
+let phase = 0
+let top = 0
+let base = 0
+let unit = 0
+let offset = 0
+let residual = 0
+let lo = 0
+let hi = 0
+let guesses = 0
+let nextprobe = 0
+let halve = 0
+let predicted = 0
+let index = 0
+let other = 0
+let key = 0
+let knownkey = 0
+let earlykey = 0
+let has = 0
+let val = 0
+let lower = 0
+let lowerval = 0
+let second = 0
+let secondval = 0
+let upper = 0
+let upperval = 0
+let guess = 0
+let choice = 0
+let tap = 0
+let fine = 0
+let j = 0
+let lvl = 0
+let width = 0
+let delay = 0
+save v(dref) v(m2) v(r2) v(pdref) v(h0) v(h1)
+
 let run = 0
 while run < runs
   if run = 1
     let target[1] = 0.75 * tper
-  end
-  if run = 2
     let target[2] = 0.5 * tper - (segfdelay[0] - segdelay[0]) / 2
+    let target[4] = 1.35 * segdelay[0]
+    let target[7] = 0.52 * tper
   end
   if run = 3
     let tapof[3] = tapof[2]
     let fineof[3] = fineof[2]
   end
-  if run = 4
-    let target[4] = 1.35 * segdelay[0]
-  end
   if (run = 5) or (run = 6)
     let tapof[run] = tapof[4]
     let fineof[run] = fineof[4]
   end
-  if run = 7
-    let target[7] = 0.52 * tper
-  end
 
   if probes[run] > 0
+    let reach = target[run]
+    let j = run + 1
+    while j < runs
+      if target[j] > reach
+        let reach = target[j]
+      end
+      let j = j + 1
+    end
+    let probestop = probedrefs[0] + reach + 50p
+    let step = 64 / 2^probes[run]
     let lowtap = 0
-    let hightap = 10
-    let lowfine = 0
-    let highfine = 64
-    let count = 0
-    while count < 4 + probes[run]
-      if count < 4
-        let tap = floor((lowtap + hightap) / 2)
-        let fine = 0
+    let phase = 0
+    while phase < 2
+      if phase = 0
+        let top = 10
+        let base = 0
+        let unit = 64
+        let offset = 0
       else
-        let tap = lowtap
-        let fine = floor((lowfine + highfine) / 2)
+        let top = 64 / step
+        let base = 64 * lowtap
+        let unit = step
+        let offset = proberises[base] - probedrefs[base]
       end
-      let j = 0
-      while j < 10
-        let lvl = 0
-        if j = tap
-          let lvl = level
+      let residual = target[run] - offset
+
+      * bracket from the kept probes
+      let lo = 0
+      let hi = top
+      let index = 1
+      while index < top
+        let key = base + unit * index
+        let knownkey = (probeend[key] gt 0) and ((proberises[key] gt 0) or (probeend[key] ge probedrefs[key] + target[run]))
+        let earlykey = (proberises[key] gt 0) and (proberises[key] lt probedrefs[key] + target[run])
+        if knownkey and earlykey
+          let lo = index
         end
-        alter vsel$&j dc = $&lvl
-        let j = j + 1
+        let index = index + 1
       end
-      let j = 0
-      while j < 6
-        let lvl = level * (floor(fine / 2^j) - 2 * floor(fine / 2^(j + 1)))
-        alter vf$&j dc = $&lvl
-        let j = j + 1
+      let index = top - 1
+      while index > lo
+        let key = base + unit * index
+        let knownkey = (probeend[key] gt 0) and ((proberises[key] gt 0) or (probeend[key] ge probedrefs[key] + target[run]))
+        let earlykey = (proberises[key] gt 0) and (proberises[key] lt probedrefs[key] + target[run])
+        if knownkey and (earlykey eq 0)
+          let hi = index
+        end
+        let index = index - 1
       end
-      let width = 0.5 * tper - tedge
-      let delay = tper / 4
-      alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
-      let short = delay + 2 * tper + target[run] + 1n
-      tran 5p $&short 0 5p
-      meas tran drefrise when v(dref)=$&vm rise=3
-      let probe = drefrise + target[run]
-      let proberise = -1
-      meas tran proberise when v(m2)=$&vm rise=3
-      let early = (proberise gt 0) and (proberise lt probe)
-      if count < 4
-        if early
-          let lowtap = tap
+
+      let guesses = 0
+      let nextprobe = -1
+      let halve = 0
+      while hi - lo > 1
+        let predicted = 0
+        if nextprobe ge 0
+          let choice = nextprobe
         else
-          let hightap = tap
+          * kept delays on either side of the target
+          let lower = -1
+          let second = -1
+          let upper = -1
+          let index = 0
+          while index < top
+            let key = base + unit * index
+            let has = 0
+            if proberises[key] gt 0
+              let has = 1
+              let val = proberises[key] - probedrefs[key] - offset
+            else
+              if phase = 1
+                let other = 0
+                while other < 10
+                  if (proberises[64 * other + unit * index] gt 0) and (proberises[64 * other] gt 0)
+                    let has = 1
+                    let val = proberises[64 * other + unit * index] - probedrefs[64 * other + unit * index] - proberises[64 * other] + probedrefs[64 * other]
+                    break
+                  end
+                  let other = other + 1
+                end
+              end
+            end
+            if has
+              if val lt residual
+                let second = lower
+                let secondval = lowerval
+                let lower = index
+                let lowerval = val
+              else
+                if upper lt 0
+                  let upper = index
+                  let upperval = val
+                end
+              end
+            end
+            let index = index + 1
+          end
+
+          * guess from the kept delays, else halve
+          * The fine delay grows about exponentially towards the top codes, so it
+          * is extrapolated on a log scale. With only tap 0 known the tap step is
+          * taken as 0.6 of its delay, near what it is at tt and ss.
+          let guess = (lo + hi) / 2
+          if (halve eq 0) and (guesses < 4) and (lower ge 0)
+            if (upper gt lower) and (upperval gt lowerval)
+              let guess = lower + (residual - lowerval) * (upper - lower) / (upperval - lowerval)
+              let predicted = 1
+            end
+            if (upper lt 0) and (second ge 0) and (lowerval gt secondval)
+              let guess = lower + (residual - lowerval) * (lower - second) / (lowerval - secondval)
+              if (phase = 1) and (secondval gt 0)
+                let guess = lower + (lower - second) * ln(residual / lowerval) / ln(lowerval / secondval)
+              end
+              let predicted = 1
+            end
+            if (upper lt 0) and (second lt 0) and (phase = 0)
+              let guess = lower + (residual - lowerval) / (0.6 * (proberises[0] - probedrefs[0]))
+              let predicted = 1
+            end
+          end
+          let choice = floor(guess)
+          if choice < lo + 1
+            let choice = lo + 1
+          end
+          if choice > hi - 1
+            let choice = hi - 1
+          end
+          let guesses = guesses + predicted
         end
+
+        let key = base + unit * choice
+        let knownkey = (probeend[key] gt 0) and ((proberises[key] gt 0) or (probeend[key] ge probedrefs[key] + target[run]))
+        if knownkey eq 0
+          let tap = floor(key / 64)
+          let fine = key - 64 * tap
+          let j = 0
+          while j < 10
+            let lvl = 0
+            if j = tap
+              let lvl = level
+            end
+            alter vsel$&j dc = $&lvl
+            let j = j + 1
+          end
+          let j = 0
+          while j < 6
+            let lvl = level * (floor(fine / 2^j) - 2 * floor(fine / 2^(j + 1)))
+            alter vf$&j dc = $&lvl
+            let j = j + 1
+          end
+          let width = 0.5 * tper - tedge
+          let delay = tper / 4
+          alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
+          option klu
+          tran 5p $&probestop 0 5p
+          meas tran drefrise when v(dref)=$&vm rise=3
+          let proberise = -1
+          meas tran proberise when v(m2)=$&vm rise=3
+          let probeend[key] = probestop
+          let proberises[key] = proberise
+          let probedrefs[key] = drefrise
+          destroy all
+        end
+        * A guess is followed by its neighbour on the far side, which ends the
+        * search when the guess was right. A late probe without its edge gives
+        * no delay to guess from, so the next probe halves.
+        let earlykey = (proberises[key] gt 0) and (proberises[key] lt probedrefs[key] + target[run])
+        let nextprobe = -1
+        let halve = proberises[key] le 0
+        if earlykey
+          let lo = choice
+          if predicted and (choice + 1 < hi)
+            let nextprobe = choice + 1
+          end
+        else
+          let hi = choice
+          if predicted and (halve eq 0) and (choice - 1 > lo)
+            let nextprobe = choice - 1
+          end
+        end
+      end
+
+      if phase = 0
+        let lowtap = lo
       else
-        if early
-          let lowfine = fine
-        else
-          let highfine = fine
-        end
+        let lowfine = step * lo
+        let highfine = step * hi
       end
-      destroy all
-      let count = count + 1
+      let phase = phase + 1
     end
     let tapof[run] = lowtap
     let fineof[run] = lowfine
@@ -262,6 +449,7 @@ while run < runs
   let delay = tper / 4
   alter @vsrc[pulse] = [ 0 $&level $&delay $&tedge $&tedge $&width $&tper ]
 
+  option sparse
   tran 5p $&full 0 5p
   meas tran refrise when v(pdref)=$&vm rise=3
   meas tran refnext when v(pdref)=$&vm rise=4
@@ -291,6 +479,13 @@ while run < runs
   let steady[run] = (seen0[run] eq (h0early gt vm)) and (seen1[run] eq (h1early gt vm))
   let want0[run] = reprise lt reffall
   let want1[run] = repfall lt refnext
+
+  let key = 64 * tapof[run] + fineof[run]
+  if (dutyof[run] = 0.5) and (probeend[key] = 0)
+    let probeend[key] = full
+    let proberises[key] = segrise
+    let probedrefs[key] = drefrise
+  end
 
   destroy all
   let run = run + 1

@@ -8,7 +8,7 @@ CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eigh
 |---|---|---|---|---|
 | loop | 36.8 at tt (24.7 transistor run, about 5 flow power run), 29.5 at ss (23.9), 49.7 at ff (40.7, of which about 16 the operating point) | tt, ss, ff | 116 | step runs in the loop-run notes |
 | model | 7.1 at ss | tt, ss, ff, and again for the MSB-leg fault | about 43 | model bench at ss, commit 72c2c65 model code |
-| harm | 10.2 to 12.6 at the crossings | tt, ss, ff | about 33 | crossing runs at commit 72c2c65 |
+| harm | 3.6 at tt, 3.7 at ss, 5.2 at ff | tt, ss, ff | about 13 | runs tt-after, ss-after and ff-after (section "Bench CPU time") |
 | mismatch | 22.7 for 30 samples | tt | 22.7 | run mm-20-l12 |
 | segment | 5.5 to 6.1, both temperatures | tt, ss, ff, and again for the MSB-leg fault | about 35 | crossing runs; run seg-ss-l12 |
 | codestep | 6.3 to 6.4 | tt, ss, ff | about 19 | crossing runs |
@@ -18,6 +18,28 @@ CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eigh
 | flow | about 5 | once | about 5 | |
 | logic and the walk fault | under 1 | twice | about 1 | |
 | unit tests, segment configuration | about 2 | once | about 2 | |
-| sum | | | about 304 | |
+| sum | | | about 284 | |
 
 The sign-off run of CI on a clean clone at commit 06537f8 took 298.1 CPU minutes (295.4 user, 2.7 system) and 63.0 minutes of wall time on eight cores. Its loop benches took 24.1, 22.3 and 29.7 CPU minutes for their transistor runs, since the ff operating point there needed no source stepping. The budget is missed by about a factor of two. The loop's three step runs take about 40% of it, and the ff operating point took up to 16 minutes in a run of the bench alone. The two fault reruns of whole benches (model and segment for the MSB leg) take another 14%. What would bring CI inside 160 minutes, none of it done yet: an operating point at ff that converges without source stepping, a fault aimed at a bench that reads only the fine table, and a loop deck that costs less a simulated nanosecond (about 3.4 s at tt and 5 s at ff, of which about 70% is device evaluation).
+
+## Bench CPU time
+
+CPU time is user plus system time of `signoff sim signoff/macrostrobe.toml BENCH --corner C -j 1`, taken with `/usr/bin/time` on the shared eight-core machine while other simulations ran, so a single figure carries about 15% of load noise. "Before" is the bench at the start of the cut and "after" the committed one. Every figure is from the schematic.
+
+| Bench | Corner | CPU minutes before | CPU minutes after | Runs |
+|---|---|---|---|---|
+| harm | tt | 7.29 | 3.58 | tt-before, tt-after |
+| harm | ss | 7.09 | 3.72 | ss-before, ss-after |
+| harm | ff | 10.65 | 5.24 | ff-before, ff-after |
+
+### Harm bench
+
+The probes now run on KLU, while the reference's trim search and the eight full runs stay on the default solver. Only the six vectors that the bench reads are saved, and the supply is taken from the bias include instead of an operating point of its own. Every probe runs at a 50% input, so its edge times depend only on its code. Each code is simulated once, to the reference drive's third rise plus the largest target still to come plus 50 ps (rather than 1 ns past its own target), and its third rising edges are kept for every later search. The full run of tap 0, fine 0 serves as that code's probe. A search starts from the bracket that the kept probes already give and guesses the boundary from the kept delays, with straight lines between taps and the fine stage's own delay taken from any tap, extrapolated on a log scale towards the top codes. Each guess is followed by its neighbour on the far side, and after four guesses, or after a probe too late to show its edge, the search halves. Because the probe delay rises with tap and fine code, the search lands on the code that halving from the whole range gives. The bench now takes 13 probes at tt, 16 at ss and 15 at ff, against 37 before. The targets, duty cases, grids, full runs and edges read are unchanged.
+
+Every printed figure, the trim codes and `ib_ua` included, is the same as before at tt, ss and ff, and every run lands on the same code. The one change in the output is that a probe too late to show its third edge within the shorter run now fails its `proberise` measure (listed in `may_fail`), so signoff shows `proberise` as none where it showed a range.
+
+Two steps on the way were dropped. With everything on KLU (runs tt-a1, ss-a1 and ff-a1, 2.72, 4.33 and 4.11 CPU minutes) the ff figures were unchanged, but at tt the masters of runs 2 to 6 moved by up to 0.17 ps (`harm_master_duty_ps` 1255.88 to 1255.72 ps), and at ss `ib_ua` moved from 9.79369 to 9.79367 µA with the trim codes unchanged. With the trim search back on the default solver (run ss-a2, 3.48 CPU minutes) the ss masters of runs 1 and 4 to 6 still moved by 0.37 to 0.63 ps (`harm_master_slow_fall_ps` 1126.79 to 1127.42 ps, `harm_master_slow_ps` 1113.51 to 1114.09 ps), over the 0.5 ps that a cut may move a figure. An operating point of the bench's netlist at tap 0, fine 41 at ss on both solvers (a probe deck outside the project, plain ngspice) showed why. The reference's outputs sat 0.18 mV lower on KLU than on the default solver and the fine stage's tail 0.4 mV higher, both within the solver's tolerance, and the bias then settles slowly through the full run. So the full runs went back to the default solver. The first search with every analysis on the default solver (run tt-a1sparse, 4.10 CPU minutes) gave every tt figure exactly as before, which places the moves on the solver and not on the search.
+
+The probes still run on KLU, so a probe delay can differ from the default solver's by a few tenths of a picosecond, and a code within that distance of its target could be read on the other side. The closest seen is run 7 at ss, where fine code 4 of tap 1 came out 650.0 ps against a 650 ps target and read early on both solvers.
+
+At ff the bench is still 0.24 CPU minutes over the 5 minutes it was meant to take. There 22 of the 23 transients need dynamic gmin stepping for their operating point at -40 °C, and the full runs, on the default solver, simulate 50 ns of the bench's 109 ns. Neither has been changed, because a different path to the operating point can land it elsewhere within the tolerance, which is what moved the ss masters on KLU.
