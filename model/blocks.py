@@ -9,6 +9,7 @@ from spice import (ROOT, clock_source, code_levels, crossings, deck_head, delay_
 
 BIAS_INCLUDE = ROOT / "benches" / "bias.inc"
 SEGMENT_RATE_MHZ = 800
+# A first-edge run stops on its output's rise, so this bounds only a run whose output never rises.
 SEGMENT_STOP_NS = 3.0
 # The fine stage's tail bias settles over several input cycles at 800 MHz: from
 # the operating point, the first rising edge at tt came 27 ps before the settled
@@ -31,6 +32,7 @@ DETECTOR_CYCLES = 24
 # six halvings (1.25 ps) do the work of the 300 ps and nine that came first.
 OFFSET_BRACKET_PS = 40.0
 OFFSET_STEPS = 6
+OFFSET_POINTS = 2 ** OFFSET_STEPS
 WORD_BITS = 8
 TRIM_I_CODES = 32
 TRIM_TC_CODES = 16
@@ -100,9 +102,13 @@ def measure_bias(run_dir, vdd):
 
 # Segment delay
 
-def segment_deck(runs, vdd, prefix, trims=None, stop_ns=SEGMENT_STOP_NS):
+def segment_deck(first, settled, vdd, prefix, trims=None):
+    """One deck for both kinds of segment run: a first-edge run pauses once the
+    output has fallen and stops once it has risen again, and a settled run lasts
+    ten input cycles."""
     period_ns = 1e3 / SEGMENT_RATE_MHZ
     ports = " ".join(f"sel{k}" for k in range(TAPS)) + " " + " ".join(f"f{k}" for k in range(6))
+    runs = [*first, *settled]
     lines = [deck_head("* macrostrobe segment delay", vdd)]
     lines.append(f"""* The input starts high and falls first, so the measured rising edge follows
 * a full cycle of activity, as it does in the running line.
@@ -127,11 +133,18 @@ xrep out rep_out vdd vss rep
     for port, level in code_levels(*runs[0], vdd).items():
         lines.append(f"v{port} {port} 0 dc {level}")
 
-    lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit")
+    # The bias include's own control block runs its operating point first, on the
+    # default solver, so its echo is the bias deck's.
+    lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\noption klu")
+    lines.append("save v(in) v(out)")
     for tap, fine in runs:
         for port, level in code_levels(tap, fine, vdd).items():
             lines.append(f"alter v{port} dc={level}")
-        lines.append(f"tran {SEGMENT_TMAX_PS}p {stop_ns}n")
+        if (tap, fine) in settled:
+            lines.append(f"tran {SEGMENT_TMAX_PS}p {SETTLE_STOP_NS}n")
+        else:
+            lines += [f"stop when v(out) < {0.1 * vdd:g}", f"tran {SEGMENT_TMAX_PS}p {SEGMENT_STOP_NS}n", "delete all",
+                      f"stop when v(out) > {0.9 * vdd:g}", "resume", "delete all"]
         lines.append(f"wrdata {prefix}_{tap}_{fine}.txt v(in) v(out)")
         lines.append("destroy all")
     lines.append(".endc\n.end\n")
@@ -168,34 +181,40 @@ def settled_delay_ps(delays):
     return last
 
 
-def segment_runs(run_dir, vdd, runs, name, bias, stop_ns):
-    """Rising-edge delays of every (tap, fine), in one deck biased as the bias include sets it."""
-    runs = list(dict.fromkeys(runs))
-    log = run_ngspice(run_dir, name, segment_deck(runs, vdd, name, trims=bias, stop_ns=stop_ns))
+def segment_runs(run_dir, vdd, name, bias, first=(), settled=()):
+    """Rising-edge delays at every (tap, fine) of first and settled, from one
+    deck biased at the bias deck's trims. A first-edge run gives one edge."""
+    first, settled = list(dict.fromkeys(first)), list(dict.fromkeys(settled))
+    if set(first) & set(settled):
+        raise ValueError(f"points run both ways: {sorted(set(first) & set(settled))}")
+    if not first and not settled:
+        raise ValueError("no segment run asked for")
+    log = run_ngspice(run_dir, name, segment_deck(first, settled, vdd, name, trims=bias), may_stop=bool(first))
     trims = parse_bias(log)
     if (trims["trim_i_code"], trims["trim_tc_code"]) != (bias["trim_i_code"], bias["trim_tc_code"]):
         raise MeasureError(f"deck {name} biased at trims {trims}, the bias deck at {bias}")
     edges = {}
-    for tap, fine in runs:
+    for tap, fine in first + settled:
         wave = read_wrdata(run_dir / f"{name}_{tap}_{fine}.txt")
         edges[tap, fine] = rising_delays_ps(wave["time"], wave["v(in)"], wave["v(out)"], vdd / 2)
     return edges
 
 
-def measure_codes(run_dir, vdd, runs, name, bias, settled=False):
-    """Segment delay at each (tap, fine): the first rising edge after one fall,
-    or with settled the settled delay of ten cycles at 800 MHz."""
-    if not settled:
-        return {key: edges[0] for key, edges in segment_runs(run_dir, vdd, runs, name, bias,
-                                                             SEGMENT_STOP_NS).items()}
-    return {key: settled_delay_ps(edges) for key, edges in segment_runs(run_dir, vdd, runs, name, bias,
-                                                                        SETTLE_STOP_NS).items()}
+def measure_carried(run_dir, vdd, runs, codes, name, bias):
+    """First rising-edge delay at each (tap, fine) of runs, carried to the settled
+    state by the settling measured at tap 0 at codes, all from one deck. A run at
+    tap 0 on one of those codes takes its first edge from the settled run."""
+    drift_runs = [(0, code) for code in codes]
+    edges = segment_runs(run_dir, vdd, name, bias, first=[key for key in runs if key not in drift_runs],
+                         settled=drift_runs)
+    drift = {fine: settled_delay_ps(edges[0, fine]) - edges[0, fine][0] for fine in codes}
+    return add_drift({key: edges[key][0] for key in runs}, drift)
 
 
-def measure_drift(run_dir, vdd, codes, name, bias):
-    """Settled less first-edge delay at tap 0 for each code, from one deck."""
-    edges = segment_runs(run_dir, vdd, [(0, code) for code in codes], name, bias, SETTLE_STOP_NS)
-    return {fine: settled_delay_ps(delays) - delays[0] for (_, fine), delays in edges.items()}
+def measure_settled(run_dir, vdd, runs, name, bias):
+    """Settled delay of ten cycles at 800 MHz at each (tap, fine), from one deck."""
+    return {key: settled_delay_ps(edges) for key, edges in segment_runs(run_dir, vdd, name, bias,
+                                                                        settled=runs).items()}
 
 
 def add_drift(points, drift):
@@ -218,8 +237,7 @@ def add_drift(points, drift):
 def measure_tables(run_dir, vdd, bias):
     runs = [(tap, WALK_FINE) for tap in range(TAPS)]
     runs += [(tap, fine) for tap in MEASURED_FINE_TAPS for fine in range(CODES)]
-    delays = add_drift(measure_codes(run_dir, vdd, runs, "seg", bias),
-                       measure_drift(run_dir, vdd, DRIFT_CODES, "drift", bias))
+    delays = measure_carried(run_dir, vdd, runs, DRIFT_CODES, "seg", bias)
     tap_ps = [delays[tap, WALK_FINE] for tap in range(TAPS)]
     fine_ps = {tap: [delays[tap, fine] for fine in range(CODES)] for tap in MEASURED_FINE_TAPS}
     return tap_ps, fine_ps
@@ -227,7 +245,10 @@ def measure_tables(run_dir, vdd, bias):
 
 # Detector offset
 
-def detector_deck(name, skews_ps, vdd):
+def detector_deck(name, vdd):
+    """The whole offset search in one deck: both ends of the bracket, then each
+    halving at the skew that the decision before it leaves. A run's file is
+    named by the skew's step from the low end."""
     period_ns = 1e3 / DETECTOR_RATE_MHZ
     start_ns = 0.5
     outputs = "v(load) " + " ".join(f"v(w{k})" for k in range(WORD_BITS))
@@ -260,17 +281,34 @@ xdiv rclk ctl_clk load vdd vss div8
 cctl ctl_clk vss 50f
 """)
 
-    lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit")
     stop_ns = start_ns + DETECTOR_CYCLES * period_ns
     width_ns = period_ns / 2 - 0.06
-    for index, skew in enumerate(skews_ps):
-        delay_ns = start_ns + skew / 1000
-        lines.append(f"alter @vclk[pulse] = [ 0 {vdd} {delay_ns:.5f}n 60p 60p {width_ns:.5f}n {period_ns:.5f}n ]")
-        lines.append(f"tran 8p {stop_ns:.4f}n")
-        lines.append(f"wrdata {name}_{index}.txt {outputs}")
-        lines.append("destroy all")
+
+    def run(step):
+        delay_ns = start_ns + offset_skew_ps(step) / 1000
+        return [f"alter @vclk[pulse] = [ 0 {vdd} {delay_ns:.5f}n 60p 60p {width_ns:.5f}n {period_ns:.5f}n ]",
+                f"tran 8p {stop_ns:.4f}n", f"wrdata {name}_{step}.txt {outputs}"]
+
+    # The deck branches on the newest bit alone, and the bench then reads every
+    # run's whole word, so a deck that went the other way leaves a file missing.
+    def halvings(low, high, left):
+        if not left:
+            return []
+        middle = (low + high) // 2
+        return [*run(middle), f"let decision = v(w0)[length(v(w0)) - 1] gt {vdd / 2:g}", "if decision",
+                "destroy all", *halvings(low, middle, left - 1), "else", "destroy all",
+                *halvings(middle, high, left - 1), "end"]
+
+    lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\noption klu")
+    lines.append(f"save {outputs}")
+    lines += [*run(0), "destroy all", *run(OFFSET_POINTS), "destroy all", *halvings(0, OFFSET_POINTS, OFFSET_STEPS)]
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
+
+
+def offset_skew_ps(step):
+    """Skew of the search's point `step` steps of the final resolution above the bracket's low end."""
+    return -OFFSET_BRACKET_PS + step * 2 * OFFSET_BRACKET_PS / OFFSET_POINTS
 
 
 def decision_from_level(volts, vdd):
@@ -292,13 +330,6 @@ def word_decision(wave, vdd, period_ns):
     return word[0]
 
 
-def detector_decisions(run_dir, name, skews_ps, vdd):
-    run_ngspice(run_dir, name, detector_deck(name, skews_ps, vdd))
-    period_ns = 1e3 / DETECTOR_RATE_MHZ
-    return [(skew, word_decision(read_wrdata(run_dir / f"{name}_{index}.txt"), vdd, period_ns))
-            for index, skew in enumerate(skews_ps)]
-
-
 def flip_skew_ps(points):
     """Skew (clk minus ref) at which the decision goes from early (0) to late (1)."""
     ordered = sorted(points)
@@ -310,15 +341,29 @@ def flip_skew_ps(points):
     return (ordered[i - 1][0] + ordered[i][0]) / 2
 
 
-def measure_offset(run_dir, vdd):
-    low, high = -OFFSET_BRACKET_PS, OFFSET_BRACKET_PS
-    points = detector_decisions(run_dir, "detector_ends", [low, high], vdd)
+def measure_offset(run_dir, vdd, name="detector"):
+    for stale in run_dir.glob(f"{name}_*.txt"):
+        stale.unlink()
+    run_ngspice(run_dir, name, detector_deck(name, vdd))
+    period_ns = 1e3 / DETECTOR_RATE_MHZ
+
+    def decision(step):
+        return offset_skew_ps(step), word_decision(read_wrdata(run_dir / f"{name}_{step}.txt"), vdd, period_ns)
+
+    steps = [0, OFFSET_POINTS]
+    points = [decision(step) for step in steps]
     flip_skew_ps(points)
-    for step in range(OFFSET_STEPS):
-        middle = (low + high) / 2
-        points += detector_decisions(run_dir, f"detector_{step}", [middle], vdd)
+    low, high = 0, OFFSET_POINTS
+    for _ in range(OFFSET_STEPS):
+        middle = (low + high) // 2
+        steps.append(middle)
+        points.append(decision(middle))
         if points[-1][1]:
             high = middle
         else:
             low = middle
+    written = {path.name for path in run_dir.glob(f"{name}_*.txt")}
+    expected = {f"{name}_{step}.txt" for step in steps}
+    if written != expected:
+        raise MeasureError(f"the offset deck ran {sorted(written)}, the search reads {sorted(expected)}")
     return flip_skew_ps(points)

@@ -242,6 +242,65 @@ def fine_search_tap(model):
     return early[0]
 
 
+def hyperbola_through(points):
+    """The curve a + b / (c - code) through three (code, delay) points, with its
+    pole c above them, or None where the points do not bend up that way."""
+    (x1, y1), (x2, y2), (x3, y3) = sorted(points)
+    if not (x1 < x2 < x3 and y1 < y2 < y3):
+        return None
+    ratio = (y2 - y1) / (y3 - y2)
+    denominator = (x2 - x1) - ratio * (x3 - x2)
+    if denominator == 0:
+        return None
+    pole = ((x2 - x1) * x3 - ratio * (x3 - x2) * x1) / denominator
+    if pole <= x3:
+        return None
+    scale = (y2 - y1) / (1 / (pole - x2) - 1 / (pole - x1))
+    base = y1 - scale / (pole - x1)
+    return lambda code: base + scale / (pole - code)
+
+
+def guessed_segment_ps(model, tap, fine):
+    """Segment delay at any code from the walk points alone, for a first guess.
+
+    The fine part below the walk code is drawn through the walk's codes at tap 0
+    and above it through those at the last tap. We take the starved stage's
+    hyperbola where the points allow one and straight lines otherwise.
+    """
+    last = TAPS - 1
+    codes = (0, WALK_FINE_LOW, WALK_FINE) if fine <= WALK_FINE else (WALK_FINE, WALK_FINE_HIGH, CODES - 1)
+    curve_tap = 0 if fine <= WALK_FINE else last
+    known = [(code, model.segment_ps(curve_tap, code)) for code in codes]
+    curve = hyperbola_through(known)
+    if curve is None:
+        (low, below), (high, above) = next(pair for pair in zip(known, known[1:]) if pair[0][0] <= fine <= pair[1][0])
+        value = below + (above - below) * (fine - low) / (high - low)
+    else:
+        value = curve(fine)
+    return model.segment_ps(tap, WALK_FINE) + value - model.segment_ps(curve_tap, WALK_FINE)
+
+
+def guess_lock_code(model, tap, low, high):
+    """First code above low that the guessed delays read late, high when none does."""
+    for fine in range(low + 1, high):
+        if model.late(4 * guessed_segment_ps(model, tap, fine)):
+            return fine
+    return high
+
+
+def tightest_bracket(model, tap, low, high, codes):
+    """The closest early and late codes at a tap among the measured codes between
+    low (early) and high (late), or low and high again when the decisions there
+    do not rise once from early to late."""
+    inside = sorted(code for code in set(codes) if low < code < high)
+    ladder = [(low, 0), *((code, model.decision(tap, code)) for code in inside), (high, 1)]
+    decisions = [decision for _, decision in ladder]
+    if decisions != sorted(decisions):
+        return low, high
+    first_late = decisions.index(1)
+    return ladder[first_late - 1][0], ladder[first_late][0]
+
+
 def walk_step_max_frac(model):
     points = walk_points()
     crossing = walk_crossing(model)

@@ -8,13 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from blocks import add_drift, measure_bias, measure_codes, measure_drift, measure_offset, measure_tables  # noqa: E402
+from blocks import measure_bias, measure_carried, measure_offset, measure_settled, measure_tables  # noqa: E402
 from driver import run_closed_loop, run_model_cases  # noqa: E402
 from loop_model import (CODES, MEASURED_FINE_TAPS, TAPS, WALK_FINE, WALK_FINE_LOW, WALK_STEP_LIMIT, LoopModel,  # noqa: E402
                         MeasureError, above_range_holds, above_range_mhz, below_range_holds, below_range_mhz,
-                        dither_span, fine_monotonic, fine_step_at_lock_ps, lock_record, period_ps, plan_tables,
-                        room_below_lock_ps, room_below_lock_share, walk_crossing, walk_points,
-                        walk_step_max_frac, worst_fine_step_ps)
+                        dither_span, fine_monotonic, fine_step_at_lock_ps, guess_lock_code, lock_record, period_ps,
+                        plan_tables, room_below_lock_ps, room_below_lock_share, walk_crossing, walk_points,
+                        tightest_bracket, walk_step_max_frac, worst_fine_step_ps)
 from spice import kit_cells  # noqa: E402
 
 __all__ = ["WALK_FINE", "WALK_FINE_LOW", "LoopModel", "plan_tables", "run_closed_loop", "main"]
@@ -125,20 +125,21 @@ def model_bench(run_dir):
     return []
 
 
-def lock_search(run_dir, vdd, bias, period, offset):
+def lock_search(run_dir, vdd, bias, period, offset, below=0, above=1):
     """Walk points, the tap of the lock and the model's lock code at that tap.
 
     The tap follows the walk and its landing vote as the logic takes them, and
     the lock code (the first code that reads late above one that reads early)
-    is found by halving the fine codes between an early and a late point, one
-    segment run a step. Returns the tap table, every measured point, the tap,
-    the lock code and the points that were run settled.
+    is found by halving the fine codes between an early and a late point. The
+    codes that the model visits later (from below under the lock code to above
+    over it) are run settled first, in one deck around a guess of the lock
+    code, and the halving starts from the closest early and late codes among
+    them. Returns the tap table, every measured point, the tap and the lock code.
     """
     # The walk points from their first edges, carried to the settled state by the
     # settling measured at their codes; every later point is run settled.
     walk_codes = sorted({fine for _, fine in walk_points()})
-    points = add_drift(measure_codes(run_dir, vdd, walk_points(), "walk", bias),
-                       measure_drift(run_dir, vdd, walk_codes, "walk_drift", bias))
+    points = measure_carried(run_dir, vdd, walk_points(), walk_codes, "walk", bias)
     tap_ps = [points[tap, WALK_FINE] for tap in range(TAPS)]
 
     def model():
@@ -146,11 +147,18 @@ def lock_search(run_dir, vdd, bias, period, offset):
 
     settled = set()
 
+    def settle(keys, name):
+        keys = [key for key in dict.fromkeys(keys) if key not in settled]
+        if keys:
+            points.update(measure_settled(run_dir, vdd, keys, name, bias))
+            settled.update(keys)
+
     def late(tap, fine):
-        if (tap, fine) not in settled:
-            points.update(measure_codes(run_dir, vdd, [(tap, fine)], f"point_{tap}_{fine}", bias, settled=True))
-            settled.add((tap, fine))
+        settle([(tap, fine)], f"point_{tap}_{fine}")
         return model().decision(tap, fine)
+
+    def window(tap, fine):
+        return [(tap, code) for code in range(max(fine - below, 0), min(fine + above, CODES))]
 
     crossing = walk_crossing(model())
     if crossing is None:
@@ -165,6 +173,8 @@ def lock_search(run_dir, vdd, bias, period, offset):
         # Code 63 itself may put the master past 1.5 T, where it reads early.
         tap, low, high = early[0], early[1], CODES
 
+    settle(window(tap, guess_lock_code(model(), tap, low, high)), "window")
+    low, high = tightest_bracket(model(), tap, low, high, [fine for at, fine in settled if at == tap])
     while high - low > 1:
         middle = (low + high) // 2
         if late(tap, middle):
@@ -173,7 +183,8 @@ def lock_search(run_dir, vdd, bias, period, offset):
             low = middle
     if high == CODES:
         raise MeasureError(f"the fine search at tap {tap} ends above code {CODES - 1}")
-    return tap_ps, points, tap, high, settled
+    settle(window(tap, high), "window_rest")
+    return tap_ps, points, tap, high
 
 
 def print_codes(name, records, count):
@@ -196,7 +207,8 @@ def loop_bench(run_dir):
     bias = start_run(run_dir, vdd)
     offset = measure_offset(run_dir, vdd)
     emit("detector_offset_ps", offset)
-    tap_ps, points, tap, lock_fine, settled_keys = lock_search(run_dir, vdd, bias, period, offset)
+    tap_ps, points, tap, lock_fine = lock_search(run_dir, vdd, bias, period, offset, MODEL_WINDOW,
+                                                 STEP_OFFSET + MODEL_WINDOW)
     start = lock_fine + STEP_OFFSET
     if start >= CODES:
         raise MeasureError(f"lock code {lock_fine} leaves no room for a {STEP_OFFSET}-code step above it")
@@ -204,11 +216,6 @@ def loop_bench(run_dir):
     emit("lock_fine_800", lock_fine)
     emit("step_start_fine", start)
     emit("step_offset_codes", STEP_OFFSET)
-
-    # codes the model visits from the preset down to the lock and its dither
-    window = [(tap, fine) for fine in range(max(lock_fine - MODEL_WINDOW, 0), min(start + MODEL_WINDOW, CODES))]
-    points.update(measure_codes(run_dir, vdd, [key for key in window if key not in settled_keys], "window", bias,
-                                settled=True))
     (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "offset_ps": offset, **bias,
                                                      "points": [[*key, value] for key, value in points.items()]}))
 

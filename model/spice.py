@@ -15,6 +15,10 @@ SUPPLY_NODES = ("vdd", "source", "0")
 # what ngspice prints when a transient ends on a `stop when` condition
 STOP_MET = re.compile(r"^\s*\d+\s*: condition met: stop\s+when ", re.M)
 STOP_LINES = re.compile(r"^(doAnalyses: pause requested|tran simulation interrupted)\s*$", re.M)
+# Under a met condition ngspice reports the pause with the last error message it
+# holds, which is the operating point's when gmin stepping was needed there
+# ("Too many iterations without convergence"), so that line is the pause's own.
+PAUSE_REPORT = re.compile(r"^(\s*\d+\s*: condition met: stop\s+when [^\n]*\n)doAnalyses: [^\n]*$", re.M)
 FAILED_RUN = re.compile(r"^\s*error|simulation\(s\) aborted|doAnalyses|cannot|no such", re.IGNORECASE | re.MULTILINE)
 
 
@@ -36,7 +40,7 @@ def run_ngspice(run_dir, name, text, may_stop=False):
 def log_failure(log, may_stop=False):
     """The first line of an ngspice log that shows a failed run, or None."""
     if may_stop and STOP_MET.search(log):
-        log = STOP_LINES.sub("", log)
+        log = STOP_LINES.sub("", PAUSE_REPORT.sub(r"\1", log))
     return FAILED_RUN.search(log)
 
 

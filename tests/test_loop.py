@@ -542,36 +542,60 @@ def test_read_operating_point_missing_fails(tmp_path):
 
 # Lock search of the loop bench
 
-def no_drift(run_dir, vdd, codes, name, bias):
-    return {code: 0.0 for code in codes}
-
-
 def fake_segment(tap, fine):
     return 190.0 + 45.0 * tap + 25.0 * 72 / (72 - fine)
 
 
+def fake_runs(monkeypatch, segment, settled_runs=None):
+    """Segment runs replaced by a delay curve, with no settling, recording the settled runs."""
+    def measure_carried(run_dir, vdd, runs, codes, name, bias):
+        return {key: segment(*key) for key in runs}
+
+    def measure_settled(run_dir, vdd, runs, name, bias):
+        if settled_runs is not None:
+            settled_runs.append(list(runs))
+        return {key: segment(*key) for key in runs}
+
+    monkeypatch.setattr(macrostrobe, "measure_carried", measure_carried)
+    monkeypatch.setattr(macrostrobe, "measure_settled", measure_settled)
+
+
+def whole_table_lock(segment, period, offset):
+    tables = {t: [segment(t, fine) for fine in range(loop_model.CODES)] for t in range(loop_model.TAPS)}
+    whole = loop_model.LoopModel([segment(t, loop_model.WALK_FINE) for t in range(loop_model.TAPS)],
+                                 tables, period, offset, required_taps=())
+    tap = loop_model.fine_search_tap(whole)
+    return tap, loop_model.tracking_lock_code(whole, tap)
+
+
 @pytest.mark.parametrize("rate_mhz, offset", [(800, 0.0), (800, 30.0), (700, 0.0), (900, -20.0)])
 def test_lock_search_finds_the_lock_code_of_the_whole_table(monkeypatch, rate_mhz, offset):
-    measured = []
-
-    def measure_codes(run_dir, vdd, runs, name, bias, settled=False):
-        measured.extend(runs)
-        return {(tap, fine): fake_segment(tap, fine) for tap, fine in runs}
-
-    monkeypatch.setattr(macrostrobe, "measure_codes", measure_codes)
-    monkeypatch.setattr(macrostrobe, "measure_drift", no_drift)
+    decks = []
+    fake_runs(monkeypatch, fake_segment, decks)
     period = loop_model.period_ps(rate_mhz)
-    tap_ps, points, tap, lock, settled = macrostrobe.lock_search(None, 1.8, {}, period, offset)
+    tap_ps, points, tap, lock = macrostrobe.lock_search(None, 1.8, {}, period, offset, 3, 8)
 
-    tables = {t: [fake_segment(t, fine) for fine in range(loop_model.CODES)] for t in range(loop_model.TAPS)}
-    whole = loop_model.LoopModel([fake_segment(t, loop_model.WALK_FINE) for t in range(loop_model.TAPS)],
-                                 tables, period, offset, required_taps=())
-    assert tap == loop_model.fine_search_tap(whole)
-    assert lock == loop_model.tracking_lock_code(whole, tap)
+    assert (tap, lock) == whole_table_lock(fake_segment, period, offset)
     assert tap_ps == [fake_segment(t, loop_model.WALK_FINE) for t in range(loop_model.TAPS)]
-    # the walk, at most one landing point and a halving of at most 64 codes
-    assert len(measured) <= len(loop_model.walk_points()) + 1 + 6
-    assert all(points[key] == fake_segment(*key) for key in measured)
+    assert all(points[key] == fake_segment(*key) for key in points)
+    # a landing point at most, then the window about an exact guess, with no halving left
+    window = {(tap, fine) for fine in range(max(lock - 3, 0), min(lock + 8, loop_model.CODES))}
+    assert window <= set(points)
+    assert len(decks) <= 2 and sum(map(len, decks)) <= 1 + len(window)
+
+
+@pytest.mark.parametrize("rate_mhz", [533, 650, 800, 950])
+def test_lock_search_after_a_poor_guess_still_finds_the_lock_code(monkeypatch, rate_mhz):
+    # a curve far from the starved stage's hyperbola, so the guess misses and the halving has work to do
+    def segment(tap, fine):
+        return 180.0 + 60.0 * tap + 0.05 * fine ** 2 + (12.0 if fine > 40 else 0.0)
+
+    decks = []
+    fake_runs(monkeypatch, segment, decks)
+    period = loop_model.period_ps(rate_mhz)
+    tap_ps, points, tap, lock = macrostrobe.lock_search(None, 1.8, {}, period, 0.0, 3, 8)
+    assert (tap, lock) == whole_table_lock(segment, period, 0.0)
+    assert {(tap, fine) for fine in range(max(lock - 3, 0), min(lock + 8, loop_model.CODES))} <= set(points)
 
 
 def test_lock_search_on_the_lower_tap_past_one_and_a_half_periods(monkeypatch):
@@ -581,23 +605,66 @@ def test_lock_search_on_the_lower_tap_past_one_and_a_half_periods(monkeypatch):
     def segment(tap, fine):
         return 230.0 + 100.0 * tap + 25.2 * fine / (68 - fine)
 
-    monkeypatch.setattr(macrostrobe, "measure_codes",
-                        lambda run_dir, vdd, runs, name, bias, settled=False: {key: segment(*key) for key in runs})
-    monkeypatch.setattr(macrostrobe, "measure_drift", no_drift)
-    tap_ps, points, tap, lock, settled = macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
+    fake_runs(monkeypatch, segment)
+    tap_ps, points, tap, lock = macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
     model = loop_model.LoopModel(tap_ps, {0: [segment(0, fine) for fine in range(64)]}, 1250.0, 0.0,
                                  required_taps=())
     assert not model.decision(0, 63) and model.decision(1, 0)
     assert tap == 0 and lock == loop_model.tracking_lock_code(model, 0) == 53
-    assert (0, 63) not in points
+    assert (0, 63) not in points or points[0, 63] == segment(0, 63)
 
 
 def test_lock_search_without_crossing_fails(monkeypatch):
-    monkeypatch.setattr(macrostrobe, "measure_codes",
-                        lambda run_dir, vdd, runs, name, bias, settled=False: {key: 100.0 for key in runs})
-    monkeypatch.setattr(macrostrobe, "measure_drift", no_drift)
+    fake_runs(monkeypatch, lambda tap, fine: 100.0)
     with pytest.raises(loop_model.MeasureError):
         macrostrobe.lock_search(None, 1.8, {}, 1250.0, 0.0)
+
+
+def test_hyperbola_through_three_points_known_answer():
+    curve = loop_model.hyperbola_through([(0, fake_segment(0, 0)), (25, fake_segment(0, 25)), (50, fake_segment(0, 50))])
+    assert curve(37) == pytest.approx(fake_segment(0, 37))
+    assert curve(10) == pytest.approx(fake_segment(0, 10))
+    # straight, falling or bending the wrong way: no curve of that kind
+    assert loop_model.hyperbola_through([(0, 1.0), (1, 2.0), (2, 3.0)]) is None
+    assert loop_model.hyperbola_through([(0, 3.0), (1, 2.0), (2, 1.0)]) is None
+    assert loop_model.hyperbola_through([(0, 1.0), (1, 3.0), (2, 4.0)]) is None
+
+
+def test_guess_from_the_walk_points_of_a_starved_stage_is_exact():
+    points = {key: fake_segment(*key) for key in loop_model.walk_points()}
+    tap_ps = [fake_segment(t, loop_model.WALK_FINE) for t in range(loop_model.TAPS)]
+    model = loop_model.LoopModel(tap_ps, {}, 1250.0, 0.0, required_taps=(), points=points)
+    for tap, fine in [(0, 10), (1, 34), (4, 50), (6, 60)]:
+        assert loop_model.guessed_segment_ps(model, tap, fine) == pytest.approx(fake_segment(tap, fine))
+    tables = {t: [fake_segment(t, fine) for fine in range(64)] for t in range(loop_model.TAPS)}
+    whole = loop_model.LoopModel(tap_ps, tables, 1250.0, 0.0, required_taps=())
+    assert loop_model.guess_lock_code(model, 1, 0, 50) == loop_model.tracking_lock_code(whole, 1)
+    # no late code inside the bracket gives its high end
+    assert loop_model.guess_lock_code(model, 0, 0, 5) == 5
+
+
+def bracket_model(change=None):
+    values = {(2, fine): fake_segment(2, fine) for fine in range(64)}
+    values.update(change or {})
+    return loop_model.LoopModel([fake_segment(t, 50) for t in range(10)], {}, 1250.0, 0.0, required_taps=(),
+                                points=values)
+
+
+def test_tightest_bracket_from_measured_codes():
+    model = bracket_model()
+    lock = next(fine for fine in range(1, 64) if model.decision(2, fine))
+    assert lock == 17
+    assert loop_model.tightest_bracket(model, 2, 0, 50, range(lock - 3, lock + 8)) == (lock - 1, lock)
+    assert loop_model.tightest_bracket(model, 2, 0, 50, [lock + 2, lock + 5]) == (0, lock + 2)
+    assert loop_model.tightest_bracket(model, 2, 0, 50, [lock - 4]) == (lock - 4, 50)
+    # codes outside the bracket are not read, and no codes leave it as it was
+    assert loop_model.tightest_bracket(model, 2, lock, 50, [lock - 1, lock + 1]) == (lock, lock + 1)
+    assert loop_model.tightest_bracket(model, 2, 0, 50, []) == (0, 50)
+
+
+def test_tightest_bracket_keeps_the_whole_bracket_where_decisions_fall_back():
+    model = bracket_model({(2, 19): fake_segment(2, 10)})
+    assert loop_model.tightest_bracket(model, 2, 0, 50, range(14, 25)) == (0, 50)
 
 
 # The model from the preset, in Icarus

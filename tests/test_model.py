@@ -658,3 +658,126 @@ def test_drift_is_added_between_the_codes_where_it_was_measured():
         blocks.add_drift({(0, 5): 100.0}, {8: 1.0, 63: 2.0})
     with pytest.raises(lm.MeasureError):
         blocks.add_drift({(0, 5): 100.0}, {})
+
+
+def test_carried_runs_take_the_first_edge_of_a_settled_run_on_the_same_code(monkeypatch):
+    asked = {}
+
+    def segment_runs(run_dir, vdd, name, bias, first=(), settled=()):
+        asked.update(first=list(first), settled=list(settled))
+        edges = {key: [100.0 + key[1]] for key in first}
+        # settled runs that approach 8 ps above their first edge
+        edges.update({key: [100.0 + key[1] + 8.0 * (1 - 0.5 ** k) for k in range(10)] for key in settled})
+        return edges
+
+    monkeypatch.setattr(blocks, "segment_runs", segment_runs)
+    carried = blocks.measure_carried(None, 1.8, [(0, 0), (0, 8), (0, 4), (3, 8)], (0, 8), "seg", {})
+    assert asked == {"first": [(0, 4), (3, 8)], "settled": [(0, 0), (0, 8)]}
+    assert carried == {key: pytest.approx(108.0 + key[1]) for key in [(0, 0), (0, 8), (0, 4), (3, 8)]}
+
+
+# Segment and detector decks
+
+@pytest.fixture
+def deck_paths(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def control_lines(deck):
+    return deck.split(".control\nset num_threads=1\nset wr_singlescale")[1].splitlines()
+
+
+def test_segment_deck_stops_first_edge_runs_on_their_edge(deck_paths):
+    deck = blocks.segment_deck([(3, 50)], [(0, 8)], 1.8, "seg", trims={"trim_i_code": 16, "trim_tc_code": 8})
+    lines = control_lines(deck)
+    first = lines[lines.index("alter vsel3 dc=1.8"):lines.index("wrdata seg_3_50.txt v(in) v(out)")]
+    assert [line for line in first if not line.startswith("alter")] == [
+        "stop when v(out) < 0.18", "tran 5p 3.0n", "delete all", "stop when v(out) > 1.62", "resume", "delete all"]
+    settled = lines[lines.index("wrdata seg_3_50.txt v(in) v(out)") + 1:lines.index("wrdata seg_0_8.txt v(in) v(out)")]
+    assert [line for line in settled if not line.startswith("alter")] == ["destroy all", "tran 5p 12.6n"]
+    assert "option klu" in lines and "save v(in) v(out)" in lines
+    with pytest.raises(ValueError):
+        blocks.segment_runs(None, 1.8, "seg", {}, first=[(0, 8)], settled=[(0, 8)])
+
+
+STOP_REPORTS = """Note: Dynamic gmin stepping completed
+1 : condition met: stop  when v(out) < 0.18
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+2 : condition met: stop  when v(out) > 1.62
+doAnalyses: pause requested
+
+simulation interrupted
+"""
+
+
+def test_a_pause_reported_with_the_operating_points_message_is_no_failure():
+    assert spice.log_failure(STOP_REPORTS, may_stop=True) is None
+    assert spice.log_failure(STOP_REPORTS) is not None
+    # the same message away from a met condition is a failed run
+    assert spice.log_failure(STOP_REPORTS + "doAnalyses: Too many iterations without convergence\n",
+                             may_stop=True) is not None
+    assert spice.log_failure(STOP_REPORTS + "tran simulation(s) aborted\n", may_stop=True) is not None
+
+
+def skews_in_run_order(deck):
+    return [float(re.search(r"\[ 0 1\.8 (\S+)n", line).group(1)) * 1000 - 500
+            for line in control_lines(deck) if line.startswith("alter @vclk")]
+
+
+def test_detector_deck_holds_the_ends_and_every_halving(deck_paths):
+    deck = blocks.detector_deck("detector", 1.8)
+    skews = skews_in_run_order(deck)
+    assert skews[:3] == pytest.approx([-40.0, 40.0, 0.0])
+    # late at 0 ps goes down to -20 ps first, depth first
+    assert skews[3:8] == pytest.approx([-20.0, -30.0, -35.0, -37.5, -38.75])
+    assert len(skews) == 2 + 63 and len(set(skews)) == 65
+    assert sorted(skews) == pytest.approx([-40.0 + 1.25 * step for step in range(65)])
+    # a bare '>' in a control line is a redirection
+    assert not [line for line in control_lines(deck) if ">" in line and not line.startswith("stop")]
+    assert "let decision = v(w0)[length(v(w0)) - 1] gt 0.9" in control_lines(deck)
+
+
+def write_word(path, late, vdd=1.8):
+    wave = word_wave([vdd if late else 0.0] * 8, [5.0, 15.0, 25.0], vdd)
+    names = ["time", "v(load)"] + [f"v(w{k})" for k in range(8)]
+    rows = [" ".join(f"{wave[name][i]:.6e}" for name in names) for i in range(len(wave["time"]))]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def fake_offset_deck(monkeypatch, flip_ps, wrong_step=None, extra=False):
+    def run_ngspice(run_dir, name, text, may_stop=False):
+        def run(step):
+            late = blocks.offset_skew_ps(step) > flip_ps
+            write_word(run_dir / f"{name}_{step}.txt", late)
+            return late != (step == wrong_step)
+
+        run(0)
+        run(blocks.OFFSET_POINTS)
+        low, high = 0, blocks.OFFSET_POINTS
+        for _ in range(blocks.OFFSET_STEPS):
+            middle = (low + high) // 2
+            low, high = (low, middle) if run(middle) else (middle, high)
+        if extra:
+            write_word(run_dir / f"{name}_1.txt", False)
+        return ""
+
+    monkeypatch.setattr(blocks, "run_ngspice", run_ngspice)
+
+
+def test_offset_from_one_deck_known_answer(monkeypatch, tmp_path, deck_paths):
+    fake_offset_deck(monkeypatch, 1.9)
+    # the flip lies between 1.25 and 2.5 ps
+    assert blocks.measure_offset(tmp_path, 1.8) == pytest.approx(1.875)
+    fake_offset_deck(monkeypatch, -13.0)
+    assert blocks.measure_offset(tmp_path, 1.8) == pytest.approx(-13.125)
+
+
+@pytest.mark.parametrize("wrong_step, extra", [(32, False), (None, True)])
+def test_offset_deck_that_left_the_search_fails(monkeypatch, tmp_path, deck_paths, wrong_step, extra):
+    # the deck branched on a decision that the word then contradicts, or ran a point the search never reads
+    fake_offset_deck(monkeypatch, 1.9, wrong_step, extra)
+    with pytest.raises(lm.MeasureError):
+        blocks.measure_offset(tmp_path, 1.8)
