@@ -27,6 +27,7 @@ SETTLED_RATIO = 0.9
 # step row's 8 ps (Transistor loop runs, Step limits).
 SEGMENT_TMAX_PS = 5
 DETECTOR_RATE_MHZ = 800
+# A run stops on its first load after the shift register has filled, so this bounds only a divider that never loads.
 DETECTOR_CYCLES = 24
 # The offset measured 0.6 to 1.8 ps at every corner, so a bracket of 40 ps and
 # six halvings (1.25 ps) do the work of the 300 ps and nine that came first.
@@ -102,13 +103,9 @@ def measure_bias(run_dir, vdd):
 
 # Segment delay
 
-def segment_deck(first, settled, vdd, prefix, trims=None):
-    """One deck for both kinds of segment run: a first-edge run pauses once the
-    output has fallen and stops once it has risen again, and a settled run lasts
-    ten input cycles."""
+def segment_netlist(key, vdd, trims=None):
     period_ns = 1e3 / SEGMENT_RATE_MHZ
     ports = " ".join(f"sel{k}" for k in range(TAPS)) + " " + " ".join(f"f{k}" for k in range(6))
-    runs = [*first, *settled]
     lines = [deck_head("* macrostrobe segment delay", vdd)]
     lines.append(f"""* The input starts high and falls first, so the measured rising edge follows
 * a full cycle of activity, as it does in the running line.
@@ -130,8 +127,17 @@ xrep out rep_out vdd vss rep
 {bias_lines(segment_on_ib1=True, trims=trims)}
 """)
     lines.append("* codes")
-    for port, level in code_levels(*runs[0], vdd).items():
+    for port, level in code_levels(*key, vdd).items():
         lines.append(f"v{port} {port} 0 dc {level}")
+    return "\n".join(lines)
+
+
+def segment_deck(first, settled, vdd, prefix, trims=None):
+    """One deck for both kinds of segment run: a first-edge run pauses once the
+    output has fallen and stops once it has risen again, and a settled run lasts
+    ten input cycles."""
+    runs = [*first, *settled]
+    lines = [segment_netlist(runs[0], vdd, trims)]
 
     # The bias include's own control block runs its operating point first, on the
     # default solver, so its echo is the bias deck's.
@@ -181,6 +187,12 @@ def settled_delay_ps(delays):
     return last
 
 
+def check_trims(log, name, bias):
+    trims = parse_bias(log)
+    if (trims["trim_i_code"], trims["trim_tc_code"]) != (bias["trim_i_code"], bias["trim_tc_code"]):
+        raise MeasureError(f"deck {name} biased at trims {trims}, the bias deck at {bias}")
+
+
 def segment_runs(run_dir, vdd, name, bias, first=(), settled=()):
     """Rising-edge delays at every (tap, fine) of first and settled, from one
     deck biased at the bias deck's trims. A first-edge run gives one edge."""
@@ -189,10 +201,8 @@ def segment_runs(run_dir, vdd, name, bias, first=(), settled=()):
         raise ValueError(f"points run both ways: {sorted(set(first) & set(settled))}")
     if not first and not settled:
         raise ValueError("no segment run asked for")
-    log = run_ngspice(run_dir, name, segment_deck(first, settled, vdd, name, trims=bias), may_stop=bool(first))
-    trims = parse_bias(log)
-    if (trims["trim_i_code"], trims["trim_tc_code"]) != (bias["trim_i_code"], bias["trim_tc_code"]):
-        raise MeasureError(f"deck {name} biased at trims {trims}, the bias deck at {bias}")
+    deck = segment_deck(first, settled, vdd, name, trims=bias)
+    check_trims(run_ngspice(run_dir, name, deck, may_stop=bool(first)), name, bias)
     edges = {}
     for tap, fine in first + settled:
         wave = read_wrdata(run_dir / f"{name}_{tap}_{fine}.txt")
@@ -213,8 +223,8 @@ def measure_carried(run_dir, vdd, runs, codes, name, bias):
 
 def measure_settled(run_dir, vdd, runs, name, bias):
     """Settled delay of ten cycles at 800 MHz at each (tap, fine), from one deck."""
-    return {key: settled_delay_ps(edges) for key, edges in segment_runs(run_dir, vdd, name, bias,
-                                                                        settled=runs).items()}
+    edges = segment_runs(run_dir, vdd, name, bias, settled=runs)
+    return {key: settled_delay_ps(delays) for key, delays in edges.items()}
 
 
 def add_drift(points, drift):
@@ -279,15 +289,28 @@ xrep_clk clk_in pdclk vdd vss rep
 xpd pdclk pdref rclk load w0 w1 w2 w3 w4 w5 w6 w7 vdd vss pd
 xdiv rclk ctl_clk load vdd vss div8
 cctl ctl_clk vss 50f
+
+* time in ns, for the stops
+velapsed elapsed 0 pwl(0 0 1u 1000)
 """)
 
     stop_ns = start_ns + DETECTOR_CYCLES * period_ns
     width_ns = period_ns / 2 - 0.06
 
+    # A run ends with the first load pulse that starts once the shift register has
+    # filled, so its last word is the first one that word_decision accepts. The
+    # elapsed time is read off a ramp, because a stop on the time itself is set
+    # against the time where the run before paused and is dropped as past.
+    fill_ns = (WORD_BITS + 2) * period_ns
+    stops = [f"v(elapsed) > {fill_ns:g}", f"v(load) < {vdd / 2:g}", f"v(load) > {vdd / 2:g}",
+             f"v(load) < {vdd / 2:g}"]
+
     def run(step):
         delay_ns = start_ns + offset_skew_ps(step) / 1000
-        return [f"alter @vclk[pulse] = [ 0 {vdd} {delay_ns:.5f}n 60p 60p {width_ns:.5f}n {period_ns:.5f}n ]",
-                f"tran 8p {stop_ns:.4f}n", f"wrdata {name}_{step}.txt {outputs}"]
+        lines = [f"alter @vclk[pulse] = [ 0 {vdd} {delay_ns:.5f}n 60p 60p {width_ns:.5f}n {period_ns:.5f}n ]"]
+        for index, condition in enumerate(stops):
+            lines += [f"stop when {condition}", f"tran 8p {stop_ns:.4f}n" if index == 0 else "resume", "delete all"]
+        return [*lines, f"wrdata {name}_{step}.txt {outputs}"]
 
     # The deck branches on the newest bit alone, and the bench then reads every
     # run's whole word, so a deck that went the other way leaves a file missing.
@@ -300,7 +323,7 @@ cctl ctl_clk vss 50f
                 *halvings(middle, high, left - 1), "end"]
 
     lines.append("\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption noinit\noption klu")
-    lines.append(f"save {outputs}")
+    lines.append(f"save {outputs} v(elapsed)")
     lines += [*run(0), "destroy all", *run(OFFSET_POINTS), "destroy all", *halvings(0, OFFSET_POINTS, OFFSET_STEPS)]
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
@@ -344,7 +367,7 @@ def flip_skew_ps(points):
 def measure_offset(run_dir, vdd, name="detector"):
     for stale in run_dir.glob(f"{name}_*.txt"):
         stale.unlink()
-    run_ngspice(run_dir, name, detector_deck(name, vdd))
+    run_ngspice(run_dir, name, detector_deck(name, vdd), may_stop=True)
     period_ns = 1e3 / DETECTOR_RATE_MHZ
 
     def decision(step):

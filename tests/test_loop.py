@@ -621,7 +621,7 @@ def test_lock_search_without_crossing_fails(monkeypatch):
 
 
 def test_hyperbola_through_three_points_known_answer():
-    curve = loop_model.hyperbola_through([(0, fake_segment(0, 0)), (25, fake_segment(0, 25)), (50, fake_segment(0, 50))])
+    curve = loop_model.hyperbola_through([(code, fake_segment(0, code)) for code in (0, 25, 50)])
     assert curve(37) == pytest.approx(fake_segment(0, 37))
     assert curve(10) == pytest.approx(fake_segment(0, 10))
     # straight, falling or bending the wrong way: no curve of that kind
