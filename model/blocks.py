@@ -134,8 +134,8 @@ xrep out rep_out vdd vss rep
 
 def segment_deck(first, settled, vdd, prefix, trims=None):
     """One deck for both kinds of segment run: a first-edge run pauses once the
-    output has fallen and stops once it has risen again, and a settled run lasts
-    ten input cycles."""
+    output has fallen and stops once it has risen through half the supply again,
+    and a settled run lasts ten input cycles."""
     runs = [*first, *settled]
     lines = [segment_netlist(runs[0], vdd, trims)]
 
@@ -149,8 +149,9 @@ def segment_deck(first, settled, vdd, prefix, trims=None):
         if (tap, fine) in settled:
             lines.append(f"tran {SEGMENT_TMAX_PS}p {SETTLE_STOP_NS}n")
         else:
+            # The run stops on the first point past the crossing that the delay is read at.
             lines += [f"stop when v(out) < {0.1 * vdd:g}", f"tran {SEGMENT_TMAX_PS}p {SEGMENT_STOP_NS}n", "delete all",
-                      f"stop when v(out) > {0.9 * vdd:g}", "resume", "delete all"]
+                      f"stop when v(out) > {vdd / 2:g}", "resume", "delete all"]
         lines.append(f"wrdata {prefix}_{tap}_{fine}.txt v(in) v(out)")
         lines.append("destroy all")
     lines.append(".endc\n.end\n")

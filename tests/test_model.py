@@ -693,7 +693,7 @@ def test_segment_deck_stops_first_edge_runs_on_their_edge(deck_paths):
     lines = control_lines(deck)
     first = lines[lines.index("alter vsel3 dc=1.8"):lines.index("wrdata seg_3_50.txt v(in) v(out)")]
     assert [line for line in first if not line.startswith("alter")] == [
-        "stop when v(out) < 0.18", "tran 5p 3.0n", "delete all", "stop when v(out) > 1.62", "resume", "delete all"]
+        "stop when v(out) < 0.18", "tran 5p 3.0n", "delete all", "stop when v(out) > 0.9", "resume", "delete all"]
     settled = lines[lines.index("wrdata seg_3_50.txt v(in) v(out)") + 1:lines.index("wrdata seg_0_8.txt v(in) v(out)")]
     assert [line for line in settled if not line.startswith("alter")] == ["destroy all", "tran 5p 12.6n"]
     assert "option klu" in lines and "save v(in) v(out)" in lines
