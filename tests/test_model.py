@@ -741,13 +741,16 @@ def test_detector_deck_holds_the_ends_and_every_halving(deck_paths):
 
 
 def test_detector_run_ends_on_its_first_load_after_the_fill(deck_paths):
-    lines = control_lines(blocks.detector_deck("detector", 1.8))
-    first = lines[lines.index("wrdata detector_0.txt v(load) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)") - 12:]
-    assert first[:12] == ["stop when v(elapsed) > 12.5", "tran 8p 30.5000n", "delete all",
-                          "stop when v(load) < 0.9", "resume", "delete all",
-                          "stop when v(load) > 0.9", "resume", "delete all",
-                          "stop when v(load) < 0.9", "resume", "delete all"]
-    assert "velapsed elapsed 0 pwl(0 0 1u 1000)" in blocks.detector_deck("detector", 1.8).splitlines()
+    deck = blocks.detector_deck("detector", 1.8)
+    lines = control_lines(deck)
+    writes = [index for index, line in enumerate(lines) if line.startswith("wrdata detector_")]
+    assert len(writes) == 65
+    for index in writes:
+        assert lines[index - 12:index] == ["stop when v(elapsed) > 12.5", "tran 8p 30.5000n", "delete all",
+                                           "stop when v(load) < 0.9", "resume", "delete all",
+                                           "stop when v(load) > 0.9", "resume", "delete all",
+                                           "stop when v(load) < 0.9", "resume", "delete all"]
+    assert "velapsed elapsed 0 pwl(0 0 1u 1000)" in deck.splitlines()
 
 
 def write_word(path, late, vdd=1.8):

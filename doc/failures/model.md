@@ -110,3 +110,9 @@ The operating point is not the running state of the fine stage. Each tail's gate
 The loop bench now runs every point of its lock search and its model window for ten input cycles and takes the settled delay, extrapolated from the last three rising edges where they still approach geometrically. The walk points keep their first edges, carried to the settled state by the settling measured at their own codes on tap 0. The model bench's whole tables do the same with the settling measured at nine codes and taken linearly between them. At tt the settled tables moved the model's lock from tap 1, code 38 to code 35, at ss from tap 0, code 51 to 48 and at ff from tap 1, code 48 to 45 (loop benches at commit "Segment tables in the settled state", schematic). The tables are still measured at 800 MHz, so the model's cases at 533 MHz carry the 800 MHz settling. The mismatch bench still takes the first edge of each run. Its figure is the difference of a sample and the nominal circuit, both on first edges.
 
 The real fix is a fine stage whose tails do not kick, as the stop device of attempt 8 in the segment's failure notes showed. It would also end the slow settling after a code step at the high codes.
+
+## Stops that ngspice dropped or reported as errors
+
+The first deck that ended each offset run on its first load after the shift register filled paused on `stop when time > 12.5n`. From the second run on, ngspice printed "command 'stop' would set breakpoint in the past, ignored", because it sets a stop on the time as a breakpoint against the time at which the run before had paused, so those runs went to the end and their `resume` lines started fresh runs (plain ngspice on the bench's detector deck at tt). The offset still came out at 1.875 ps, which is why the warning, and not the figure, showed the fault. The deck now reads the elapsed time off a ramp source of its own (`velapsed`, 1 V a nanosecond, connected to nothing else), and a unit test holds the four stops of every run.
+
+Two more things turned up in the same decks. A bare `>` in a control line is a redirection, so `let decision = v(w0)[...] > 0.9` wrote a file named `0.9` and left the decision at the word's level; the deck uses `gt`, and a unit test fails on a bare `>` outside a `stop` line. Under every met condition of a segment run, ngspice reported the pause with the operating point's last error message ("Too many iterations without convergence", left from the first try before gmin stepping) where it otherwise prints "pause requested". The log reader now takes the line straight after a met condition as the pause's own report, and still fails on the same message anywhere else.
