@@ -131,10 +131,11 @@ def lock_search(run_dir, vdd, bias, period, offset, below=0, above=1):
     The tap follows the walk and its landing vote as the logic takes them, and
     the lock code (the first code that reads late above one that reads early)
     is found by halving the fine codes between an early and a late point. The
-    codes that the model visits later (from below under the lock code to above
-    over it) are run settled first, in one deck around a guess of the lock
-    code, and the halving starts from the closest early and late codes among
-    them. Returns the tap table, every measured point, the tap and the lock code.
+    codes that the model visits later (`below` codes under the lock code up to
+    `above` codes over it) are run settled first, in one deck around a guess of
+    the lock code, and the halving starts from the closest early and late codes
+    among them. Returns the tap table, every measured point, the tap and the
+    lock code.
     """
     # The walk points from their first edges, carried to the settled state by the
     # settling measured at their codes; every later point is run settled.
