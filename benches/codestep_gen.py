@@ -98,6 +98,13 @@ def deck():
         "",
         "xreg ctl_clk d0 d1 d2 d3 d4 d5 f0 f1 f2 f3 f4 f5 vddr 0 codereg",
         "",
+        "* The register's masters can hold either level at the operating point, and",
+        "* the solver decides which. They are held at the first code, so the line",
+        "* starts from it whatever the solver.",
+    ]
+    lines += [f".ic v(xreg.xff{bit}.m)={0 if codes[0] >> bit & 1 else '{vdd}'}" for bit in range(6)]
+    lines += [
+        "",
         "* segment at tap 0 on the first reference output",
         "xdut din dout vdd 0 0 0 0 0 0 0 0 0 f0 f1 f2 f3 f4 f5 ib1 vdd 0 seg",
         "",
@@ -119,6 +126,11 @@ def deck():
         "option method=trap",
         "let maxstep = step",
         "let minstep = step / 2",
+        "* The transient runs on KLU. The reference's trim search stays on the default",
+        "* solver, as in the other block benches, because its pick between close codes",
+        "* can follow the solver.",
+        "option klu",
+        "save v(din) v(dout) v(vdd) i(vreg)",
         f"tran $&minstep {stop_ns:.3f}n 0 $&maxstep",
         "",
         "let vh = mean(v(vdd)) / 2",

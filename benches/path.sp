@@ -13,6 +13,7 @@ macrostrobe path bench: pad to sampler inputs through rx, the slave's drive, sla
 .param tper={1e-6/rate_mhz}
 .param tedge=60p
 .csparam tper={tper}
+.csparam supply={vdd}
 
 vvdd vdd 0 {vdd}
 
@@ -101,12 +102,13 @@ xsa16 far vdd 0 sampler_clk_load
 .control
 set num_threads=1
 
-op
-let supply = v(vdd)
-set supply = "$&supply"
-destroy all
-let level = $supply
+let level = supply
 let vm = level / 2
+
+* The transients run on KLU, after the reference's trim search in the bias
+* include, which stays on the default solver so that its codes and ib1 hold.
+option klu
+save v(pad) v(d5) v(slave) v(near) v(far)
 
 * The loop holds taps 0 to 9 at any fine code, so the slave is run at the four
 * corners of that range and the duty farthest from 50% is kept. Cycle 4 is

@@ -11,20 +11,21 @@ macrostrobe segment bench: delay at the codes the rows and the model need
 * of its 3 ps row, where 10 ps against 5 ps moved it by 0.41 ps.
 .param step=5p
 .csparam step={step}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
 option method=trap
 
-* supply level for the code sources, kept in a shell variable across plots
-op
-let vop = v(vdd)
-set supply = "$&vop"
-destroy all
-let level = $supply
+let level = supply
 let vm = 0.5 * level
 let maxstep = step
 let minstep = step / 2
+
+* The transients run on KLU, after the reference's trim search in the bias
+* include, which stays on the default solver so that its codes and ib1 hold.
+option klu
+save v(din) v(dout) i(vseg)
 
 * points: taps 0 and 9, each at codes 0, 31, 32, 49, 50, 62 and 63
 * Codes 49 and 50 give the largest step the 800 MHz lock can sit on, because
@@ -62,7 +63,10 @@ while k < 14
     let j = j + 1
   end
 
-  tran $&minstep 9.3n 0 $&maxstep
+  * Each run stops about 0.7 ns after the slowest output fall that its tap
+  * gives at ss, which is where the output's last edge is measured.
+  let stop = 9.3e-9 - (9 - tap) * 0.15e-9
+  tran $&minstep $&stop 0 $&maxstep
   let tr = -1
   let tf = -1
   meas tran tr trig v(din) val=$&vm rise=1 targ v(dout) val=$&vm rise=1
@@ -183,7 +187,7 @@ while k < 2
     alter vf$&j = $&lvl
     let j = j + 1
   end
-  tran $&minstep 15.5n 0 $&maxstep
+  tran $&minstep 14.8n 0 $&maxstep
   let t0 = -1
   let t1 = -1
   let tlast = -1

@@ -20,7 +20,7 @@
 .csparam sweep0 = {sweep0}
 .csparam sweepstep = {sweepstep}
 
-.options method=trap
+.options method=trap klu
 
 * supplies, pd and div8 at 800 MHz on their own sources for power
 vsup vdd 0 {vdd}
