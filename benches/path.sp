@@ -124,7 +124,9 @@ let fines[1] = 63
 let fines[2] = 0
 let fines[3] = 63
 let duties = 0 * vector(8)
-let stop = 5.25 * tper + 3n
+* Each run ends about 1.3 ns after the last edge it reads at tt (far samplers,
+* fifth rise, tap 9, fine 63), which leaves room for the slower corners.
+let stop = 4.25 * tper + 3n
 let tstep = tper / 200
 
 let k = 0
