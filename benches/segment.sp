@@ -63,9 +63,9 @@ while k < 14
     let j = j + 1
   end
 
-  * Each run stops about 0.7 ns after the slowest output fall that its tap
-  * gives at ss, which is where the output's last edge is measured.
-  let stop = 9.3e-9 - (9 - tap) * 0.15e-9
+  * A run stops 0.7 ns after the latest second output fall at its tap at ss
+  * (code 63, 7.2 ns at tap 0 and 8.0 ns at tap 9), the last edge it reads.
+  let stop = 7.95e-9 + tap * 0.0833e-9
   tran $&minstep $&stop 0 $&maxstep
   let tr = -1
   let tf = -1
@@ -187,6 +187,7 @@ while k < 2
     alter vf$&j = $&lvl
     let j = j + 1
   end
+  * The run ends 0.6 ns after the output rise that follows the window at ss.
   tran $&minstep 14.8n 0 $&maxstep
   let t0 = -1
   let t1 = -1
