@@ -13,6 +13,7 @@ macrostrobe path bench: pad to sampler inputs through rx, the slave's drive, sla
 .param tper={1e-6/rate_mhz}
 .param tedge=60p
 .csparam tper={tper}
+.csparam supply={vdd}
 
 vvdd vdd 0 {vdd}
 
@@ -101,12 +102,13 @@ xsa16 far vdd 0 sampler_clk_load
 .control
 set num_threads=1
 
-op
-let supply = v(vdd)
-set supply = "$&supply"
-destroy all
-let level = $supply
+let level = supply
 let vm = level / 2
+
+* The transients run on KLU, after the reference's trim search in the bias
+* include, which stays on the default solver so that its codes and ib1 hold.
+option klu
+save v(pad) v(d5) v(slave) v(near) v(far)
 
 * The loop holds taps 0 to 9 at any fine code, so the slave is run at the four
 * corners of that range and the duty farthest from 50% is kept. Cycle 4 is
@@ -122,7 +124,9 @@ let fines[1] = 63
 let fines[2] = 0
 let fines[3] = 63
 let duties = 0 * vector(8)
-let stop = 5.25 * tper + 3n
+* Each run ends about 1.3 ns after the last edge it reads at tt (far samplers,
+* fifth rise, tap 9, fine 63), which leaves room for the slower corners.
+let stop = 4.25 * tper + 3n
 let tstep = tper / 200
 
 let k = 0
