@@ -93,7 +93,14 @@ cr3 r3 0 5f
 cpdclk pdclk 0 10f
 cr5 r5 0 5f
 
-.options method=trap
+* KLU, with Newton allowed 200 iterations before gmin stepping
+* KLU's Newton needs 102 iterations at the nominal lock (tap 1, code 37), where
+* the sparse solver needs fewer than 100. At the default limit of 100 KLU falls
+* back to gmin stepping, which costs about 3 s a run and lands on another point
+* within tolerance (nominal falling error 15.44 ps against 13.96). At 200 every
+* edge of sample 1 and of the nominal runs is the sparse solver's to the printed
+* digit.
+.options method=trap klu itl1=200
 
 .control
 set num_threads=1
@@ -103,6 +110,18 @@ let vm = level / 2
 let maxstep = step
 let minstep = step / 2
 let stop = 0.67n + target + 0.65n
+let pole = 95
+
+* end of a run once every edge is in
+* A run ends at the first point past early_end with the detector's clock high
+* and the slave low. The clock's falling edge leads its rising one by half a
+* period, so any master that still rises before stop has fallen by early_end
+* (150 ps left for the line's duty error), and a high clock there is its rising
+* edge. The slave is low from its second falling edge until its next rise,
+* which follows the clock's for every measured master; where it does not, the
+* run goes on to stop. Do not write this with time on the left: a stop on time
+* sets a breakpoint and moves every time point after it.
+let early_end = stop - target / 2 + 0.15n
 echo "trim_i_code = 16"
 echo "trim_tc_code = 8"
 
@@ -113,14 +132,17 @@ echo "trim_tc_code = 8"
 * locks on tap 1 with tap 0 early at code 50 by about five codes. Code 25 of the
 * late tap is read next: early leaves codes 25 to 50, and late sends the read to
 * code 0, which decides the tap as the loop's read there does.
-* Inside the bracket the next code is interpolated on 1/(75 - code), because the
-* DAC's current falls by one of its 75 units a code and the starved delay
-* follows its inverse. A code whose master lies within one fine step of the
+* Inside the bracket the next code is interpolated on 1/(pole - code), with the
+* pole at 95. The DAC's current falls by one of its 75 units a code, but the
+* master's measured delay from code 25 to 50 follows 1/(95 - code) to within a
+* few picoseconds, where 1/(75 - code) put the first interpolated code late by
+* 18 ps on average and cost every sample a fourth run. The fine step is still
+* taken on 1/(75 - code). A code whose master lies within one fine step of the
 * target is the sample's lock, since the loop dithers about the crossing by a
 * step either way. The error is taken against a quarter of the measured master,
 * so the lock's place within that step does not enter it. A master past the end
-* of a run counts as late, with the run's end as its delay, and is never taken
-* as the lock.
+* of a run counts as late, with stop as its delay, and is never taken as the
+* lock.
 * The nominal circuit starts from the sample's lock code, then jumps to the code
 * that the sample's curve puts nearest the target. A code within half a fine
 * step of the target is its lock. Otherwise it steps a code at a time, and the
@@ -155,6 +177,7 @@ let high_delay = 0
 let high_rise = 0
 let high_fall = 0
 let slope = 0
+let curve = 0
 let fine_step = 0
 let inverse = 0
 let next_code = 0
@@ -173,6 +196,11 @@ while pass < 2
     alterparam MC_MM_SWITCH=0
   end
   reset
+
+  * saves and the end of a run
+  * Both are set after reset, which drops a stop set before it.
+  save v(pdref) v(pdclk) v(sin) v(s5) i(vbias_ib1)
+  stop when v(pdclk) > $&vm when v(s5) < $&vm when $&early_end < time
   let phase = 0
   let count = 0
   let done = 0
@@ -355,8 +383,9 @@ while pass < 2
                     let nominal_late = late
                     let next_code = code + 1 - 2 * late
                     if count = 1
-                      let inverse = 1 / (75 - code) + (target - master) / slope
-                      let next_code = floor(75 - 1 / inverse + 0.5)
+                      let curve = (high_delay - low_delay) / (1 / (pole - high_code) - 1 / (pole - low_code))
+                      let inverse = 1 / (pole - code) + (target - master) / curve
+                      let next_code = floor(pole - 1 / inverse + 0.5)
                       if next_code = code
                         let next_code = code + 1 - 2 * late
                       end
@@ -404,9 +433,9 @@ while pass < 2
           let slave_fall = high_fall
         end
       else
-        let slope = (high_delay - low_delay) / (1 / (75 - high_code) - 1 / (75 - low_code))
-        let inverse = 1 / (75 - low_code) + (target - low_delay) / slope
-        let next_code = floor(75 - 1 / inverse + 0.5)
+        let curve = (high_delay - low_delay) / (1 / (pole - high_code) - 1 / (pole - low_code))
+        let inverse = 1 / (pole - low_code) + (target - low_delay) / curve
+        let next_code = floor(pole - 1 / inverse + 0.5)
         if next_code <= low_code
           let next_code = low_code + 1
         end
