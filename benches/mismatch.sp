@@ -191,7 +191,8 @@ let pass = 0
 while pass < 2
   * The kit's switch leaves the sample's draw behind, and turning it back on
   * would draw a new sample, so the sample is measured first. The reset before
-  * the first pass also shortened every operating point of its runs by a third.
+  * the first pass also makes every Newton iteration of its runs cheaper, so
+  * sample 1's three runs took 12.1 s instead of 17.8 s for the same iterations.
   if pass = 1
     alterparam MC_MM_SWITCH=0
   end

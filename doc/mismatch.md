@@ -14,10 +14,14 @@ The master is what the detector sees: the replica of segment four against the re
 
 1. The walk raises the tap at the walk code (50) until the master is late. It starts at tap 1, because at tt tap 0 is early at code 50 by about five codes.
 2. Code 25 of the late tap is read. If it is early, the lock lies between codes 25 and 50. Otherwise code 0 decides, as the loop's read at code 0 does.
-3. Inside the bracket the next code is interpolated on 1/(75 − code), since the DAC's current falls by one of its 75 units a code. A code whose master lies within one fine step of the target is the sample's lock.
-4. With mismatch off, the nominal circuit starts from the sample's code, jumps to the code that the sample's curve puts nearest the target, and takes the code nearest its own crossing. In every sample of run mm-20-l12 it found tap 1, code 37. Before the bias mirror was lengthened (run mm-20) it found code 36 with its crossing near half way to code 37, and at 10 ps some samples took code 37, whose nominal errors differed by 0.1 ps rising and 0.8 ps falling.
+3. Inside the bracket the next code is interpolated on 1/(95 − code). A code whose master lies within one fine step of the target is the sample's lock, with the fine step taken on 1/(75 − code) as before, since the DAC's current falls by one of its 75 units a code.
+4. With mismatch off, the nominal circuit starts from the sample's code, jumps to the code that the sample's curve puts nearest the target, and takes the code nearest its own crossing. In every sample of runs mm-20-l12 and mm-20-klu it found tap 1, code 37. Before the bias mirror was lengthened (run mm-20) it found code 36 with its crossing near half way to code 37, and at 10 ps some samples took code 37, whose nominal errors differed by 0.1 ps rising and 0.8 ps falling.
 
-A master later than the end of a run counts as late, with the run's end as its delay, and is never taken as a lock (`tclk` is in the bench's `may_fail` for this). A missing edge anywhere else, or a search that does not close in 8 runs, stops the bench with an error.
+The interpolation used 1/(75 − code) until run mm-20-l12. The master's delay from code 25 to 50 bends less than that, and in every sample of that run the first interpolated code came out late, by 18 ps on average, so every sample but three took a fourth run. Estimated from the same runs, 1/(95 − code) puts the first interpolated code within a fine step in 29 of the 30 samples, and in run mm-20-klu the samples took 93 runs where they had taken 118.
+
+A master later than 2.57 ns (the end of a run) counts as late, with 2.57 ns as its end, and is never taken as a lock (`tclk` is in the bench's `may_fail` for this). A missing edge anywhere else, or a search that does not close in 8 runs, stops the bench with an error.
+
+Each run stops at the first time point after 2.095 ns at which the detector's clock is high and the slave is low. The clock's falling edge leads its rising edge by half a period, so a master that rises before 2.57 ns has fallen by then, with 150 ps to spare for the line's duty error, and a high clock after it is the rising edge. The slave's second falling edge has come by then, and its next rise follows the clock's for every measured master. A run that meets neither goes on to 2.57 ns. This leaves out about 20 of a run's 175 time points near the lock, and every edge is the one the full run gives, because the stop is a test on each accepted point. A stop written on `time` itself sets a breakpoint and moves every later time point, so the test puts the number on the left. Only the five vectors that the measures read are saved.
 
 ## Figures
 
@@ -35,22 +39,39 @@ The row used to hold the whole error. That mixes the bench's own systematic erro
 
 ## Results
 
-Schematic, tt, 30 samples, 20 ps step, fine stage with its bias mirror at L = 12 (run mm-20-l12).
+Schematic, tt, 30 samples, 20 ps step, fine stage with its bias mirror at L = 12, KLU and the search of step 3 (run mm-20-klu).
 
 | Figure | Mean (ps) | Sigma (ps) | Mean − 3σ | Mean + 3σ |
 |---|---|---|---|---|
-| Rising edge error | 3.54 | 3.74 | −7.67 | 14.75 |
-| Falling edge error | 15.38 | 3.16 | 5.91 | 24.85 |
-| Mismatch part, rising edge | −0.68 | 3.74 | −11.89 | 10.53 |
-| Mismatch part, falling edge | 1.41 | 3.16 | −8.05 | 10.88 |
-| Mismatch part, worse edge (row) | 0.45 | 4.79 | −13.92 | 14.82 |
-| Whole error, worse edge (earlier definition) | 15.38 | 3.16 | 5.91 | 24.85 |
+| Rising edge error | 3.46 | 3.80 | −7.93 | 14.86 |
+| Falling edge error | 15.28 | 3.15 | 5.83 | 24.73 |
+| Mismatch part, rising edge | −0.76 | 3.80 | −12.16 | 10.64 |
+| Mismatch part, falling edge | 1.32 | 3.15 | −8.13 | 10.77 |
+| Mismatch part, worse edge (row) | 0.15 | 4.83 | −14.35 | 14.65 |
+| Whole error, worse edge (earlier definition) | 15.28 | 3.15 | 5.83 | 24.73 |
 
-The row reads 14.82 ps and meets the specification's 15 ps by 0.18 ps. That is less than the 0.51 ps by which halving the step moved the row in the earlier design (see Time step below), so the row is met without room. No 10 ps run of this design has been made. The nominal errors are +4.22 ps rising and +13.96 ps falling at tap 1, code 37. In 14 samples the rising edge is the worse one, and the two edges' mismatch parts are correlated by 0.60.
+The row reads 14.65 ps and meets the specification's 15 ps by 0.35 ps. That is less than the 0.51 ps by which halving the step moved the row in the earlier design (see Time step below), so the row is met without room. No 10 ps run of this design has been made. The nominal errors are +4.22 ps rising and +13.96 ps falling at tap 1, code 37. In 14 samples the rising edge is the worse one, and the two edges' mismatch parts are correlated by 0.53.
 
-Run mm-20, with the bias mirror at L = 4, gave the row −1.19 ps mean and 4.89 ps sigma (−15.84 and +13.47 ps at 3σ), a rising error of 3.73 ps mean and 4.11 ps sigma, a falling error of 15.32 ps mean and 4.02 ps sigma, and nominal errors of +4.65 and +16.16 ps. The same seeds under the earlier definition gave 27.4 ps.
+Run mm-20-l12 is the same bench on the sparse solver with the search on 1/(75 − code). It gave the row 0.45 ps mean and 4.79 ps sigma (−13.92 and +14.82 ps at 3σ), a rising error of 3.54 ps mean and 3.74 ps sigma, and a falling error of 15.38 ps mean and 3.16 ps sigma, with the same nominal errors. Rerun at the same commit, it gave every figure again to the printed digit.
 
-Each edge's sigma fell with the longer mirror, the falling edge's by a fifth, but the row's sigma fell only from 4.89 to 4.79 ps. The mirror is common to both ramps, so taking it out leaves the two edges less alike, and the row's pick of the larger edge with its sign then widens the spread. The mean moved from −1.19 to +0.45 ps, which brought the lower end inside the limit.
+Between the two runs 15 samples gave the same figures to the printed digit, 3 moved by 0.16 ps or less, and 12 moved by more than 0.3 ps. In 11 of the 12 the new search stopped on a neighbouring code inside the same fine step:
+
+| Sample | Lock code, l12 and klu | Row figure (ps), l12 and klu | Rising (ps) | Falling (ps) |
+|---|---|---|---|---|
+| 5 | 38, 37 | 7.39, 4.03 | 4.77, 5.08 | 21.35, 17.99 |
+| 8 | 40, 39 | 4.59, 2.89 | 5.84, 5.49 | 18.56, 16.85 |
+| 9 | 38, 37 | 0.27, −2.31 | 4.49, 1.91 | 13.76, 14.45 |
+| 14 | 39, 38 | −2.77, −3.64 | 1.46, 0.58 | 12.79, 13.43 |
+| 16 | 37, 38 | 3.13, 5.75 | 3.86, 4.06 | 17.09, 19.71 |
+| 17 | 37, 38 | −3.83, −5.47 | 1.56, −1.24 | 10.13, 11.58 |
+| 22 | 37, 38 | 3.15, 3.83 | 7.37, 8.05 | 15.81, 15.89 |
+| 23 | 37, 36 | −2.59, −1.83 | 1.63, 4.13 | 13.85, 12.13 |
+| 27 | 35, 34 | −1.37, −2.84 | 3.68, 4.38 | 12.60, 11.12 |
+| 28 | 40, 39 | −1.65, −4.33 | 3.70, 2.51 | 12.31, 9.64 |
+| 29 | 35, 34 | 3.56, 3.88 | 7.78, 8.10 | 17.50, 17.74 |
+| 7 | 35, 35 | −13.27, −12.55 | −9.05, −8.33 | 12.89, 14.98 |
+
+A neighbouring code moves a sample's figures by up to 3.4 ps, which is more than the ramp's own slope gives. The nominal circuit on codes 36 and 37 shows why. At the 20 ps step the two codes differ by 0.78 ps rising and 1.86 ps falling, and at 10 ps by 0.14 and 0.35 ps, so most of a code's move is the 20 ps step's noise, which run mm-10 also showed as 1.3 ps sigma a sample (the nominal runs are run mm-nominal-steps, under Solver below). Sample 7 kept its code but came to it after another run, and KLU went through gmin stepping there where the sparse solver had not, which moved its falling error by 2.1 ps. A run's operating point also depends a little on the run before it, and samples 11, 12 and 15 moved by 0.16 ps or less for that reason.
 
 ## Time step
 
@@ -60,6 +81,20 @@ Each edge's sigma fell with the longer mirror, the falling edge's by a fifth, bu
 | mm-10 | 10 ps | −16.35 / 13.92 | 4.24 | 4.33 |
 
 The row's figure moved by 0.51 ps, under a tenth of its 15 ps, so the bench keeps 20 ps. A single sample's figure moved by up to 2.45 ps (1.32 ps sigma over the 30 pairs), so each sample carries about a picosecond of numerical noise. The whole error moved by 2.6 ps, most of it in the nominal falling edge (16.2 against 17.5 to 18.3 ps), which the row no longer holds. Both runs took about 23 CPU minutes on the shared machine.
+
+## Solver
+
+The bench runs on KLU with Newton allowed 200 iterations before gmin stepping (`itl1=200`). We compared the solvers first on the nominal circuit at codes 36 and 37 of tap 1, at the 20 ps step and at 10 ps (run mm-nominal-steps, made outside `signoff` on the deck it wrote for sample 1, with mismatch off).
+
+| Solver, step | Code 37 master (ps) | Code 37 rising, falling (ps) | Code 36 rising, falling (ps) |
+|---|---|---|---|
+| sparse, 20 ps | 1256.74 | 4.22, 13.96 | 5.00, 15.82 |
+| KLU, 20 ps | 1256.89 | 4.21, 15.44 | 5.00, 15.82 |
+| KLU with `itl1=200`, 20 ps | 1256.74 | 4.22, 13.96 | 5.00, 15.82 |
+| sparse, 10 ps | 1241.22 | 4.23, 17.39 | 4.09, 17.04 |
+| KLU, 10 ps | 1241.32 | 4.23, 17.39 | 4.09, 17.04 |
+
+KLU's Newton needs 102 iterations at code 37, two more than the default limit, where the sparse solver converges within it. KLU then went through gmin stepping, which cost about 3 s and landed on another point within the solver's tolerance. At 10 ps that point moves the errors by under 0.01 ps, and at 20 ps it moved the falling error by 1.48 ps, the step's noise again. With the limit at 200 KLU reaches the sparse solver's point, and every edge of sample 1's runs and of the nominal runs is the same to the printed digit on both. So the limit keeps the sparse solver's figures and saves the gmin stepping, and the choice does not rest on the direction in which either point moved the row. The whole bench on KLU with the default limit (run mm-20-klu100) went through gmin stepping 76 times, against 42 in run mm-20-klu and 25 on the sparse solver, and gave the row −0.65 ps mean and 4.54 ps sigma (−14.28 and +12.99 ps at 3σ), mostly because every sample's falling mismatch part was taken against a nominal falling error of 15.44 ps. The first run of a sample (tap 1, code 50, straight after the reset) mostly goes through gmin stepping on both solvers, and on sample 1 Newton did not converge there in 1000 iterations.
 
 ## Sources of the spread
 
@@ -108,4 +143,11 @@ The mirror's gate area grows from 72 to 216 µm², and the reference charges it 
 
 ## Cost
 
-Run mm-20-l12 took 22.7 CPU minutes (user plus system, `-j 1`). Earlier, the 30 samples took 22.9 CPU minutes (user plus system of `signoff sim signoff/macrostrobe.toml mismatch --corner tt --samples 30 -j 3`, run mm-20, on a machine shared with other jobs; one sample alone took 40 CPU seconds). A sample takes 3 to 5 runs to lock and the nominal circuit 2 or 3, each about 2.6 ns of 800 MHz clock. The earlier bench took about 28 CPU minutes with one rising edge from rest. The 12 minutes aimed at are not reached: the clock's leading half period adds a third to every run, and the nominal circuit costs about as much as the sample.
+A sample takes 3 runs to lock (4 in three samples) and the nominal circuit 2 or 3, each a transient of up to 2.57 ns of 800 MHz clock, and the kit's load and the two resets take about 6.5 CPU seconds of a sample. The table gives user plus system time of `signoff sim signoff/macrostrobe.toml mismatch --corner tt -j 1` on the shared machine, where one figure carries about 15% of load noise.
+
+| Run | Bench | Runs of the 30 samples | CPU minutes |
+|---|---|---|---|
+| mm-20-l12, rerun | sparse, search on 1/(75 − code), full runs, all vectors saved | 194 (118 sample, 76 nominal) | 17.5 |
+| mm-20-klu | KLU with `itl1=200`, search on 1/(95 − code), runs ended at the clock's edge, five vectors saved | 171 (93 sample, 78 nominal) | 13.5 |
+
+Samples 1 and 2 alone, run twice in turn on each bench (`--samples 2`), took 79.1 and 73.1 CPU seconds on the earlier bench and 46.6 and 54.5 on this one, a third less. The same 30 samples took 22.7 CPU minutes in run mm-20-l12 and about 26 in the sign-off run of CI, so the machine's load alone moves the figure by half. The 12 CPU minutes aimed at in CI are not shown to be reached. The clock's leading half period is a third of every run, the nominal circuit costs nearly as much as the sample, and the first operating point of every sample goes through gmin stepping. Runs mm-20 and earlier are described under Time step and in the attempts above.
