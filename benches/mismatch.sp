@@ -140,9 +140,10 @@ echo "trim_tc_code = 8"
 * taken on 1/(75 - code). A code whose master lies within one fine step of the
 * target is the sample's lock, since the loop dithers about the crossing by a
 * step either way. The error is taken against a quarter of the measured master,
-* so the lock's place within that step does not enter it. A master past the end
-* of a run counts as late, with stop as its delay, and is never taken as the
-* lock.
+* so the lock's place within that step enters it by a few tenths of a
+* picosecond at a 10 ps step. At 20 ps a neighbouring code moved a sample by up
+* to 3.4 ps, which is the step's noise. A master past the end of a run counts
+* as late, with stop as its delay, and is never taken as the lock.
 * The nominal circuit starts from the sample's lock code, then jumps to the code
 * that the sample's curve puts nearest the target. A code within half a fine
 * step of the target is its lock. Otherwise it steps a code at a time, and the
