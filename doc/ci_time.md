@@ -9,7 +9,7 @@ CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eigh
 | loop | 36.8 at tt (24.7 transistor run, about 5 flow power run), 29.5 at ss (23.9), 49.7 at ff (40.7, of which about 16 the operating point) | tt, ss, ff | 116 | step runs in the loop-run notes |
 | model | 7.1 at ss | tt, ss, ff, and again for the MSB-leg fault | about 43 | model bench at ss, commit 72c2c65 model code |
 | harm | 3.6 at tt, 3.7 at ss, 5.2 at ff | tt, ss, ff | about 13 | runs tt-after, ss-after and ff-after (section "Bench CPU time") |
-| mismatch | 22.7 for 30 samples | tt | 22.7 | run mm-20-l12 |
+| mismatch | 13.5 for 30 samples | tt | 13.5 | run mm-20-klu |
 | segment | 5.5 to 6.1, both temperatures | tt, ss, ff, and again for the MSB-leg fault | about 35 | crossing runs; run seg-ss-l12 |
 | codestep | 6.3 to 6.4 | tt, ss, ff | about 19 | crossing runs |
 | wordgap | 4.0 to 5.1 | tt, ss, ff | about 13 | crossing runs |
@@ -41,6 +41,7 @@ CPU time is user plus system time of `signoff sim signoff/macrostrobe.toml BENCH
 | codestep | tt | 5.45 | 4.52 | codestep-tt-before, codestep-tt-after1 |
 | codestep | ss | | 4.10 | codestep-ss-after |
 | iref | tt | 0.61 | bench unchanged, not rerun | iref-tt-before |
+| mismatch | tt | 17.5 | 13.5 | mm-20-l12 rerun at commit 545d49c, mm-20-klu |
 
 ### Harm bench
 
@@ -107,3 +108,7 @@ This takes over the solver change first made on an older base (commit 05f7c74). 
 ### Reference trim search
 
 The search in the bias include stays on the default solver. A probe of the segment deck at tt and −40 °C ran the search on KLU with the same trims and `ib_ua` (9.62533 µA) but no faster (20.7 against 19.4 CPU seconds), since the operating points spend their time in device evaluation too. The iref bench's transient on KLU took 0.65 CPU minutes against 0.61 and was left as it was. A cheaper search needs operating points at −40 °C that converge without gmin stepping, or a narrower TC search, in the bias include that the harm bench and the model share.
+
+### Mismatch bench
+
+The mismatch bench now runs on KLU with Newton allowed 200 iterations before gmin stepping, ends each transient once the detector's clock has risen and the slave has fallen for the second time, saves only the five vectors its measures read, and interpolates the lock search on 1/(95 − code) instead of 1/(75 − code). The samples, seeds, edges, step limit, lock rule and figures are unchanged. The 30 samples took 171 transients instead of 194, and samples 1 and 2 alone, run twice in turn on each bench, took a third less CPU time (76.1 against 50.6 s on average). Every figure of the nominal circuit and of 15 samples is the same to the printed digit. Eleven samples stopped on a neighbouring code inside the same fine step and one came to its code through gmin stepping, and they moved by up to 3.4 ps, most of which is the 20 ps step's noise (mismatch notes, under Results). The row quarter_mismatch went from 14.82 ps (mean 0.45, sigma 4.79) to 14.65 ps (mean 0.15, sigma 4.83), the rising error from 3.54 ± 3.74 to 3.46 ± 3.80 ps and the falling error from 15.38 ± 3.16 to 15.28 ± 3.15 ps (mean ± sigma). In CI the same samples took about 26 CPU minutes before, so the 12 aimed at there are not shown to be reached.
