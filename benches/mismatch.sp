@@ -12,10 +12,11 @@ macrostrobe mismatch bench: slave segment against a quarter of the master line, 
 .csparam supply_level={vdd}
 
 * time step limit
-* Halving it to 10 ps moved the row's three-sigma figure by 0.5 ps, under a
-* tenth of its 15 ps. A single sample's figure moved by up to 2.5 ps (1.3 ps
-* sigma), which the three-sigma figure carries as noise.
-.param step=20p
+* Halving it to 5 ps moved the row's two three-sigma ends by 0.30 and 0.59 ps,
+* under a tenth of its 15 ps. From 20 ps to 10 ps the upper end had moved by
+* 3.2 ps, mostly through the nominal circuit's lock code, and 10 ps costs no
+* more CPU, since fewer codes straddle the target.
+.param step=10p
 .csparam step={step}
 
 vsup vdd 0 {vdd}

@@ -39,7 +39,7 @@ The row used to hold the whole error. That mixes the bench's own systematic erro
 
 ## Results
 
-Schematic, tt, 30 samples, 20 ps step, fine stage with its bias mirror at L = 12, KLU and the search of step 3 (run mm-20-klu).
+Schematic, tt, 30 samples, 20 ps step (the step before the runs under Time step below), fine stage with its bias mirror at L = 12, KLU and the search of step 3 (run mm-20-klu).
 
 | Figure | Mean (ps) | Sigma (ps) | Mean − 3σ | Mean + 3σ |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ Schematic, tt, 30 samples, 20 ps step, fine stage with its bias mirror at L = 12
 | Mismatch part, worse edge (row) | 0.15 | 4.83 | −14.35 | 14.65 |
 | Whole error, worse edge (earlier definition) | 15.28 | 3.15 | 5.83 | 24.73 |
 
-The row reads 14.65 ps and meets the specification's 15 ps by 0.35 ps. That is less than the 0.51 ps by which halving the step moved the row in the earlier design (see Time step below), so the row is met without room. No 10 ps run of this design has been made. The nominal errors are +4.22 ps rising and +13.96 ps falling at tap 1, code 37. In 14 samples the rising edge is the worse one, and the two edges' mismatch parts are correlated by 0.53.
+At this 20 ps step the row read 14.65 ps. Halving the step then moved the row's upper end by 3.15 ps (see Time step below), so the bench now runs at 10 ps, where the row reads −14.18 ps (run mm-10-klu) and −14.47 ps at 5 ps. The nominal errors are +4.22 ps rising and +13.96 ps falling at tap 1, code 37. In 14 samples the rising edge is the worse one, and the two edges' mismatch parts are correlated by 0.53.
 
 Run mm-20-l12 is the same bench on the sparse solver with the search on 1/(75 − code). It gave the row 0.45 ps mean and 4.79 ps sigma (−13.92 and +14.82 ps at 3σ), a rising error of 3.54 ps mean and 3.74 ps sigma, and a falling error of 15.38 ps mean and 3.16 ps sigma, with the same nominal errors. Rerun at the same commit, it gave every figure again to the printed digit.
 
@@ -75,12 +75,17 @@ A neighbouring code moves a sample's figures by up to 3.4 ps, which is more than
 
 ## Time step
 
-| Run | Step | Row figure (mean ± 3σ) | Rising sigma | Falling sigma |
-|---|---|---|---|---|
-| mm-20 | 20 ps | −15.84 / 13.47 | 4.11 | 4.02 |
-| mm-10 | 10 ps | −16.35 / 13.92 | 4.24 | 4.33 |
+| Run | Step | Row figure (mean ± 3σ) | Rising sigma | Falling sigma | CPU minutes |
+|---|---|---|---|---|---|
+| mm-20 (earlier fine stage) | 20 ps | −15.84 / 13.47 | 4.11 | 4.02 | about 23 |
+| mm-10 (earlier fine stage) | 10 ps | −16.35 / 13.92 | 4.24 | 4.33 | about 23 |
+| mm-20-klu | 20 ps | −14.35 / 14.65 | 3.80 | 3.15 | 13.5 |
+| mm-10-klu | 10 ps | −14.18 / 11.50 | 3.58 | 3.41 | 13.7 |
+| mm-5-klu | 5 ps | −14.47 / 12.08 | 3.61 | 3.52 | 20.8 |
 
-The row's figure moved by 0.51 ps, under a tenth of its 15 ps, so the bench keeps 20 ps. A single sample's figure moved by up to 2.45 ps (1.32 ps sigma over the 30 pairs), so each sample carries about a picosecond of numerical noise. The whole error moved by 2.6 ps, most of it in the nominal falling edge (16.2 against 17.5 to 18.3 ps), which the row no longer holds. Both runs took about 23 CPU minutes on the shared machine.
+The last three runs are today's bench at tt (`signoff sim ... mismatch --corner tt --at step=...`, schematic), with the search and solver above. From 20 ps to 10 ps the row's lower end moved by 0.17 ps but its upper end by 3.15 ps, more than a tenth of the 15 ps limit. Most of that came from the nominal circuit, which took code 38 at 10 ps where it took 37 at 20 ps (falling error 17.94 against 13.96 ps), so every sample's mismatch part moved with it. From 10 ps to 5 ps the two ends moved by 0.30 and 0.59 ps, so the bench now runs at 10 ps. It costs about the same CPU as 20 ps, because the nominal circuit mostly locks in one or two runs there. On the earlier fine stage, halving 20 ps had moved the row by only 0.51 ps, and the bench had kept 20 ps.
+
+A single sample's figure carries about a picosecond of numerical noise at 20 ps (1.32 ps sigma over the 30 pairs of the earlier runs), most of it from the code a sample lands on.
 
 ## Solver
 
