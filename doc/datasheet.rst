@@ -129,7 +129,7 @@ The codes are from the bias include's search in the segment, model and loop benc
 Power
 -----
 
-Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, sign-off run of CI at commit 06537f8, locked window 345.8 to 385.8 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
+Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, sign-off run of CI at commit 7693f95, locked window 345.8 to 385.8 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
 
 .. list-table::
    :header-rows: 1

@@ -20,15 +20,16 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 06537f8 (`signoff run signoff/macrostrobe.toml`), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 63.0 minutes on eight cores and 298.1 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 7693f95 (`signoff run signoff/macrostrobe.toml`), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 44.9 minutes on eight cores and 205.9 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | Segment delay, tap 0 fine 0 | ≤ 280 ps | 212.7 ps | ss, 125 °C | segment bench | met |
 | Segment delay, tap 9 fine 63 | ≥ 510 ps | 987.8 ps | ff, -40 °C | segment bench | met |
 | Fine range in coarse steps | ≥ 3 | 3.91 | ss, 125 °C | segment bench | met |
+| Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.018 LSB | ss | carry bench | met |
 | Rise minus fall, one segment (project) | ≤ 3 ps | 10.86 ps (4.5 to 10.9 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | 14.82 ps (mismatch part of the worse edge, mean 0.45, σ 4.79) | tt, 30 samples | mismatch bench | met |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | -14.18 ps (mismatch part of the worse edge, mean -1.34, σ 4.28) | tt, 30 samples | mismatch bench, 10 ps step | met |
 | Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
 | Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 11.31 ps (tt 7.28, ss 10.43) | ff, falling edge | loop bench, step run | met |
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
@@ -43,7 +44,7 @@ Every figure is from the schematic, since no block is drawn yet, unless it says 
 | Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
 | Walk step, largest master move (project) | ≤ 0.45 T | 0.355 T | ss | model bench | met |
 | Fine step at the 800 MHz lock (project) | ≤ 8 ps | 6.35 ps | ss | model bench | met |
-| Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
+| Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff, and the four crossings on the bench before its CPU cut | harm bench | met |
 | Word change to ctl_clk rise (project) | ≥ 2 ns | 5.22 ns (5.11 ns at the ss_cold crossing) | ff | wordgap bench | met |
 | Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.5 ps (1.49 to 2.5; 5.59 ps at the ss_cold crossing) | tt | codestep bench | missed |
 | Logic bench | 0 failures, ≥ 6 cases | 0 failures in 29 cases, one listed miss | | cocotb and Icarus | met |
@@ -70,7 +71,7 @@ The rows still missed stand in `signoff/pending` with their figures and the note
 
 These are averages over the locked window of the tt step run of the loop bench in the CI run above (schematic), each from its block's own supply. One segment in the loop draws 1.03 to 1.04 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1 and code 50 draws 924.6 µW at -40 °C and 964.4 µW at 125 °C (`power_uw`, CI run).
 
-The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. In the CI run the transistor run took 24.1, 22.3 and 29.7 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. In a run of the loop bench alone at ff before the fine stage's bias mirror was lengthened, the operating point took about 16 minutes, because gmin stepping failed there and source stepping had to finish the job (loop-run notes).
+The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. In the CI run the transistor run took 22.2, 21.0 and 27.4 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. At ff about 5 minutes of that is the operating point, where dynamic gmin stepping fails before true gmin stepping finishes (loop-run notes).
 
 ## Set-up and use
 

@@ -2,25 +2,30 @@
 
 ## Budget by bench
 
-CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eight cores, so that a two-core machine still finishes inside 120 minutes. `signoff run` runs every bench at every corner it names, and each planted fault reruns the bench of its row at every corner. The table gives each bench's CPU minutes a corner, from `signoff sim` runs of that bench alone on this machine (schematic), and what it adds up to in CI.
+CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eight cores, so that a two-core machine still finishes inside 120 minutes. `signoff run` runs every bench at every corner it names, and each planted fault reruns the bench of its row at every corner.
 
-| Bench | CPU minutes a corner | Runs in CI | CI minutes | Run |
-|---|---|---|---|---|
-| loop | 36.8 at tt (24.7 transistor run, about 5 flow power run), 29.5 at ss (23.9), 49.7 at ff (40.7, of which about 16 the operating point) | tt, ss, ff | 116 | step runs in the loop-run notes |
-| model | 7.1 at ss | tt, ss, ff, and again for the MSB-leg fault | about 43 | model bench at ss, commit 72c2c65 model code |
-| harm | 3.6 at tt, 3.7 at ss, 5.2 at ff | tt, ss, ff | about 13 | runs tt-after, ss-after and ff-after (section "Bench CPU time") |
-| mismatch | 13.5 for 30 samples | tt | 13.5 | run mm-20-klu |
-| segment | 5.5 to 6.1, both temperatures | tt, ss, ff, and again for the MSB-leg fault | about 35 | crossing runs; run seg-ss-l12 |
-| codestep | 6.3 to 6.4 | tt, ss, ff | about 19 | crossing runs |
-| wordgap | 4.0 to 5.1 | tt, ss, ff | about 13 | crossing runs |
-| path | 3.0 to 3.3 | tt, ss, ff | about 10 | crossing runs |
-| iref | 0.6 to 0.9 | tt, ss, ff, and again for the reference fault | about 4 | crossing runs |
-| flow | about 5 | once | about 5 | |
-| logic and the walk fault | under 1 | twice | about 1 | |
-| unit tests, segment configuration | about 2 | once | about 2 | |
-| sum | | | about 284 | |
+The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes (203.8 user, 2.1 system) and 44.9 minutes of wall time on eight cores, against 298.1 and 63.0 at commit 06537f8. The budget is still missed by 46 minutes. The table gives each bench's share from that run, as the wall time of each of its simulations (first to last file of its run folder). Eight simulations shared eight cores, so each one's wall time is close to its CPU time, and the column adds up to 204 of the 205.9 minutes.
 
-The sign-off run of CI on a clean clone at commit 06537f8 took 298.1 CPU minutes (295.4 user, 2.7 system) and 63.0 minutes of wall time on eight cores. Its loop benches took 24.1, 22.3 and 29.7 CPU minutes for their transistor runs, since the ff operating point there needed no source stepping. The budget is missed by about a factor of two. The loop's three step runs take about 40% of it, and the ff operating point took up to 16 minutes in a run of the bench alone. The two fault reruns of whole benches (model and segment for the MSB leg) take another 14%. What would bring CI inside 160 minutes, none of it done yet: an operating point at ff that converges without source stepping, a fault aimed at a bench that reads only the fine table, and a loop deck that costs less a simulated nanosecond (about 3.4 s at tt and 5 s at ff, of which about 70% is device evaluation).
+| Bench | Runs in CI | CI minutes at 7693f95 | CI minutes at 06537f8 |
+|---|---|---|---|
+| loop | tt, ss, ff | 88.2 (transistor runs 22.2, 21.0 and 27.4, flow power run at tt 4.3) | 116 |
+| mismatch | 30 samples at tt | 15.2 | 26.4 |
+| codestep | tt, ss, ff | 14.7 | 23.1 |
+| model | tt, ss, ff | 13.8 | about 20 |
+| model, MSB-leg fault | tt, ss, ff | 11.8 | about 19 |
+| harm | tt, ss, ff | 12.9 | 33.3 |
+| segment | three corners at both temperature ends | 12.1 | 18.0 |
+| segment, MSB-leg fault | | now on the carry bench | about 14 |
+| wordgap | tt, ss, ff | 9.5 | 14.8 |
+| path | three corners at both rates | 8.3 | 13.5 |
+| flow | once | 5.1 | about 5 |
+| carry, and its MSB-leg fault | tt, ss, ff, twice | 5.1 | |
+| iref, and the reference fault | tt, ss, ff, twice | 3.8 | 5.6 |
+| segment configuration | three corners at both temperature ends | 3.2 | |
+| logic and the walk fault | twice | 0.4 | |
+| unit tests, set-up | once | under 2 | |
+
+The loop's three step runs are now 43% of CI. They cost about 3.7 CPU seconds a simulated nanosecond over 386 ns each, plus the operating point (about 5 minutes at ff, where dynamic gmin stepping fails first), and tolerances do not bring that down (loop-run notes, Cost of the deck). The length of a run is set by the logic: a code an update of four logic cycles, five codes to come down, two reversals for `locked` and one update held. What is left to win elsewhere is small against the 46 minutes: the reference's trim search, which every deck bench runs at its corner (20 to 38 s a run, mostly operating points at -40 °C in gmin stepping), and the model bench's fault rerun.
 
 ## Bench CPU time
 
@@ -42,6 +47,8 @@ CPU time is user plus system time of `signoff sim signoff/macrostrobe.toml BENCH
 | codestep | ss | | 4.10 | codestep-ss-after |
 | iref | tt | 0.61 | bench unchanged, not rerun | iref-tt-before |
 | mismatch | tt | 17.5 | 13.5 | mm-20-l12 rerun at commit 545d49c, mm-20-klu |
+| mismatch, 10 ps step | tt | | 13.7 | mm-10-klu (the bench's step since then, Mismatch bench notes) |
+| carry (new) | tt | | 0.66 | carry-tt |
 
 ### Harm bench
 

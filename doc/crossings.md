@@ -15,6 +15,8 @@ The segment and path benches run at both temperature ends and both rates whateve
 
 Every figure is from the schematic, with the fine stage at half its standing current (1 µA DAC unit, four-times tails and code diode) and the reference at the trims that the bias include finds at each corner. The benches ran with `signoff sim crossings/macrostrobe.toml BENCH --corner C -j 1` at commit 72c2c65. The harmonic check was run again on the next commit, whose probes read the third rising edge of segment 2 itself (harm runs harm3 and harm4), and its figures are from that run.
 
+The harm, segment, path, code-step and word-gap benches were cut in CPU after these runs (KLU for their transients, shorter runs, kept harm probes; notes on CI time). At tt, ss and ff their figures came out the same, or within the hundredths of a picosecond listed there, but the crossings have not been run again on the cut benches.
+
 | Row | Unit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | segment_delay_min, worse of −40 and 125 °C | ps | 212.7 | 169.3 | 212.8 | 163.0 |

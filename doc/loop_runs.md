@@ -54,6 +54,8 @@ At ff the operating-point run without bypass took about 16 CPU minutes, against 
 
 In the sign-off run of CI on a clean clone at commit 06537f8, with the fine stage's bias mirror at L = 12, the step runs landed on the same lock codes, agreed with the model in every logic cycle (0%, lock codes equal) and locked at every corner. The quarter error was 7.28 ps at tt (rising 3.34 to 3.90, falling 6.75 to 7.28), 10.43 ps at ss (rising 5.67 to 6.09, falling 9.99 to 10.43) and 11.31 ps at ff (rising 4.23 to 5.36, falling 9.51 to 11.31). The transistor runs took 24.1, 22.3 and 29.7 CPU minutes. At ff the operating point there needed true gmin stepping but no source stepping.
 
+The sign-off run of CI at commit 7693f95, after the CPU cuts in the model's measuring decks and the new lock search from the settled window, found the same lock codes (tt tap 1 code 35, ss tap 0 code 48, ff tap 1 code 45), agreed with the model in every logic cycle again and gave the same quarter errors (7.28, 10.43 and 11.31 ps). Its transistor runs took 22.2, 21.0 and 27.4 CPU minutes.
+
 ## Power by block at tt
 
 | Block | Power | Plan |
@@ -79,6 +81,10 @@ These are the tt step run's, over its locked window (345.8 to 385.8 ns). The seg
 We timed the deck before the step run was built (tt, trims 16 and 8, forced to tap 1, fine 41 after reset, receiver-driven segments). ngspice's own accounting (`rusage all`) gives 6.3 to 6.9 s of subcircuit and parameter expansion and 2.3 to 2.5 s of parsing in every run of this deck, not the 136 s recorded for an earlier deck (section "CPU time" below). The operating-point run took 53.5 to 77 s, 47 s of it in 1244 Newton iterations without bypass. A 40 ns transient from that point took 127.3 CPU seconds with its own setup, about 2.8 s a simulated nanosecond once the 16 s of setup are taken out, and a 20 ns probe took 71.0 s of transient analysis, 3.55 s a nanosecond, in 2184 time points of 4.4 iterations each, so the steps sit at the 10 ps limit. In the tt step run above the transient took 1064.7 s for 305.8 ns, 3.48 s a nanosecond.
 
 Since the expansion is small, the run's cost was cut through its length: the codes are preset at reset and the force goes with the release of reset (20.8 ns against 41 ns before), and the run stops one update after the logic's lock instead of at a fixed time. The loads were left alone, because the sixteen samplers are already two kit-multiplied instances and the route two pi sections. The step limit stays at 10 ps (next section).
+
+Tolerances and the operating point were tried next, on copies of the tt and ff decks of the sign-off run of CI at commit 06537f8, run in plain ngspice with the run folder's own `.spiceinit` settings. A 40 ns transient of the tt deck from its operating point took 19,166 Newton iterations in 4361 time points (4.4 a point) and 120.8 CPU seconds. With `reltol` at 2e-3 it took 18,756 iterations and 127.6 s, and it moved the slave's edges by up to 1.23 ps. With `reltol` 2e-3, `vntol` 1e-5 and `abstol` 1e-11 it took 18,355 iterations, and with `vntol` 1e-5 and `abstol` 1e-10 alone 18,752, both about as slow. The iterations are set by the circuit's activity rather than by the tolerances, so the deck keeps ngspice's defaults. The same probe run again on a quieter machine took 141.9 s, so two runs of one deck differ by about 20%.
+
+The ff operating-point run took 5.2 CPU minutes on its own, where dynamic gmin stepping fails and true gmin stepping finishes. With `gminsteps=20` ngspice goes straight to the older gmin stepping, which failed, and then source stepping failed too, after which the run was stopped. The transient operating point (`optran 0 0 0 100n 10u 0`) failed on a time step too small at once, and with a 1 ns step for 1 us it found a point in the first of its two solves and failed in the second. The operating point stays as it is.
 
 ## Step limits
 

@@ -50,7 +50,7 @@ Schematic, tt, 30 samples, 20 ps step (the step before the runs under Time step 
 | Mismatch part, worse edge (row) | 0.15 | 4.83 | −14.35 | 14.65 |
 | Whole error, worse edge (earlier definition) | 15.28 | 3.15 | 5.83 | 24.73 |
 
-At this 20 ps step the row read 14.65 ps. Halving the step then moved the row's upper end by 3.15 ps (see Time step below), so the bench now runs at 10 ps, where the row reads −14.18 ps (run mm-10-klu) and −14.47 ps at 5 ps. The nominal errors are +4.22 ps rising and +13.96 ps falling at tap 1, code 37. In 14 samples the rising edge is the worse one, and the two edges' mismatch parts are correlated by 0.53.
+At this 20 ps step the row read 14.65 ps. Halving the step then moved the row's upper end by 3.15 ps (see Time step below), so the bench now runs at 10 ps, where the row reads −14.18 ps (run mm-10-klu) and −14.47 ps at 5 ps. The sign-off run of CI at commit 7693f95 gave the 10 ps figure again (ends −14.175 and 11.495 ps, mean −1.34, sigma 4.28). The nominal errors are +4.22 ps rising and +13.96 ps falling at tap 1, code 37. In 14 samples the rising edge is the worse one, and the two edges' mismatch parts are correlated by 0.53.
 
 Run mm-20-l12 is the same bench on the sparse solver with the search on 1/(75 − code). It gave the row 0.45 ps mean and 4.79 ps sigma (−13.92 and +14.82 ps at 3σ), a rising error of 3.54 ps mean and 3.74 ps sigma, and a falling error of 15.38 ps mean and 3.16 ps sigma, with the same nominal errors. Rerun at the same commit, it gave every figure again to the printed digit.
 
@@ -145,6 +145,7 @@ The mirror's gate area grows from 72 to 216 µm², and the reference charges it 
 | 1. Earlier fine stage, receiver straight into the segments, one rising edge from rest, whole error | sign-off run of CI | 23.0 ps | the two edges' systematic offsets in one spread; short tails and `vn` diode |
 | 2. Fine stage resized, tails and `vn` diode four times the gate area, drives and clock as the loop has them, mismatch part | mm-20 | 15.84 ps (whole error on the same seeds 27.4 ps) | the reference's output mirrors and the fine stage's bias mirror, at 2.5 to 3% and 1.5% of current |
 | 3. Fine stage's bias mirror (12/4 and 6/4) lengthened to L = 12 at the same widths, gm/ID 11 to 7 | mm-20-l12 | 14.82 ps, met by 0.18 ps (mean 0.45, sigma 4.79) | the margin is under the 0.51 ps that halving the step moved the row before; the `vn` diode now sets about two fifths of a segment's variance, then each ramp's tail, steering and sense pfets, the reference's output mirror and the `vp` diode at 6 to 12% each |
+| Same design, bench on KLU with the search on 1/(95 − code), then at a 10 ps step (no design change) | mm-20-klu, mm-10-klu, sign-off run of CI at 7693f95 | 14.65 ps at 20 ps, −14.18 ps at 10 ps (mean −1.34, sigma 4.28) | halving 20 ps moved the upper end by 3.15 ps, so the row is taken at 10 ps, where halving moves it by 0.59 ps; the margin is 0.82 ps |
 
 ## Cost
 
