@@ -209,8 +209,8 @@ The design as it stood after the corners was reviewed by reading its fine stage,
    * - 33
      - Typical corner, mismatch: 23.0 ps at three sigma against 15, with a short code-current diode and tails, and a figure that mixed the two edges' systematic offsets into one spread.
      - breaks quarter_mismatch
-     - The code-current diode and the tails have four times their earlier gate area. The figure is the mismatch part of each sample (its error less the same bench's error with the mismatch switched off), on the edge of larger magnitude, with its sign; each edge's mean and sigma are printed as stretch rows. Both definitions on the same 30 seeds are in ``doc/mismatch.md``.
-     - ``mismatch`` bench, 30 samples at tt.
+     - The code-current diode and the tails have four times their earlier gate area. The figure is the mismatch part of each sample (its error less the same bench's error with the mismatch switched off), on the edge of larger magnitude, with its sign; each edge's mean and sigma are printed as stretch rows. Both definitions on the same 30 seeds are in ``doc/mismatch.md``. The bench runs at a 10 ps step, because halving its earlier 20 ps moved the row's upper end by 3.15 ps, and halving 10 ps moves it by 0.59 ps.
+     - ``mismatch`` bench, 30 samples at tt, runs mm-10-klu and mm-5-klu.
    * - 34
      - Crossing ss_cold. The harmonic check misread its 46% and 54% duty cases, and a line slowed by extraction moves the minimum master towards the check's thresholds.
      - likely breaks lock after extraction
