@@ -20,7 +20,7 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 7693f95 (`signoff run signoff/macrostrobe.toml`), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 44.9 minutes on eight cores and 205.9 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 7693f95 (`signoff run signoff/macrostrobe.toml`), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 44.9 minutes on eight cores and 205.9 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows, and a second run at commit 0ca6b38 gave the same figures in 53.6 minutes and 235.7 CPU minutes. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eight cores, so that a two-core machine still finishes inside 120 minutes. `signoff run` runs every bench at every corner it names, and each planted fault reruns the bench of its row at every corner.
 
-The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes (203.8 user, 2.1 system) and 44.9 minutes of wall time on eight cores, against 298.1 and 63.0 at commit 06537f8. The budget is still missed by 46 minutes. The table gives each bench's share from that run, as the wall time of each of its simulations (first to last file of its run folder). Eight simulations shared eight cores, so each one's wall time is close to its CPU time, and the column adds up to 204 of the 205.9 minutes.
+The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes (203.8 user, 2.1 system) and 44.9 minutes of wall time on eight cores, against 298.1 and 63.0 at commit 06537f8. The budget is still missed by 46 minutes. A second run at commit 0ca6b38, which differs only in the carry bench's figures being read from an include of their own, took 235.7 CPU minutes (233.4 user, 2.4 system) and 53.6 minutes of wall time, with every figure the same. Each bench came out 10 to 20% slower than in the first run (the loop's transistor runs 25.2, 23.9 and 32.2 minutes), so two runs of one CI on this machine differ by about 15%. The table gives each bench's share from that run, as the wall time of each of its simulations (first to last file of its run folder). Eight simulations shared eight cores, so each one's wall time is close to its CPU time, and the column adds up to 204 of the 205.9 minutes.
 
 | Bench | Runs in CI | CI minutes at 7693f95 | CI minutes at 06537f8 |
 |---|---|---|---|
