@@ -64,7 +64,7 @@ At ff the bench is still 0.24 CPU minutes over the 5 minutes it was meant to tak
 
 ### Model bench and the loop bench's measuring part
 
-The loop bench's measuring part is everything it runs before the transistor deck. Its runs were stopped once `loop_op.sp` appeared, so its figures are the wall time from `command.log.cmd` to `loop_op.sp`, with no other run of the same designer's going. The model and loop runs named "before" are at commit 545d49c and those named "after" at commit f3929a1.
+The loop bench's measuring part is everything it runs before the transistor deck. Its runs were stopped once `loop_op.sp` appeared, so its figures are the wall time from `command.log.cmd` to `loop_op.sp`, with no other simulation of the same series running. The model and loop runs named "before" are at commit 545d49c and those named "after" at commit f3929a1.
 
 Both benches miss the share that CI leaves them: the model bench comes to 3.41 and 3.25 minutes against 3, and the loop bench's measuring part to 3.59 against 3.5. In CI the model bench runs six times and the measuring part three times, so together they now save about 25 CPU minutes a run of CI.
 
