@@ -9,21 +9,21 @@ macrostrobe carry bench: fine step across the DAC's top carry at tap 0
 * time step limit, as in the segment bench
 .param step=5p
 .csparam step={step}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
-option method=trap klu
+option method=trap
 
-* supply level for the code sources, kept in a shell variable across plots
-op
-let vop = v(vdd)
-set supply = "$&vop"
-destroy all
-let level = $supply
+let level = supply
 let vm = 0.5 * level
 alter vsel0 = $&level
 let maxstep = step
 let minstep = step / 2
+
+* transients on KLU, after the bias include's trim search on the default solver
+option klu
+save v(din) v(dout)
 
 * codes 30 to 33: the step 31 to 32 turns the MSB leg on and the five lower
 * legs off, and the steps on either side of it give the local LSB, since the
@@ -39,7 +39,8 @@ while k < 4
     alter vf$&j = $&lvl
     let j = j + 1
   end
-  tran $&minstep 9.3n 0 $&maxstep
+  * the segment bench's stop at tap 0, set by code 63, well past these codes' edges
+  tran $&minstep 7.95n 0 $&maxstep
   let tr = -1
   let tf = -1
   meas tran tr trig v(din) val=$&vm rise=1 targ v(dout) val=$&vm rise=1

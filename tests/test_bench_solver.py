@@ -24,7 +24,7 @@ def test_includes_are_expanded():
     assert SEARCH in deck_lines("segment.sp")
 
 
-@pytest.mark.parametrize("name", ["segment.sp", "path.sp", "codestep.sp"])
+@pytest.mark.parametrize("name", ["segment.sp", "path.sp", "codestep.sp", "carry.sp"])
 def test_trim_search_runs_before_klu(name):
     # the bias include's own control block runs first, on the default solver
     lines = deck_lines(name)

@@ -25,7 +25,7 @@ The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes
 | logic and the walk fault | twice | 0.4 | |
 | unit tests, set-up | once | under 2 | |
 
-The loop's three step runs are now 43% of CI. They cost about 3.7 CPU seconds a simulated nanosecond over 386 ns each, plus the operating point (about 5 minutes at ff, where dynamic gmin stepping fails first), and tolerances do not bring that down (loop-run notes, Cost of the deck). The length of a run is set by the logic: a code an update of four logic cycles, five codes to come down, two reversals for `locked` and one update held. What is left to win elsewhere is small against the 46 minutes: the reference's trim search, which every deck bench runs at its corner (20 to 38 s a run, mostly operating points at -40 °C in gmin stepping), and the model bench's fault rerun.
+The loop's three step runs are now 43% of CI. They cost about 3.7 CPU seconds a simulated nanosecond over 386 ns each, plus the operating point (about 5 minutes at ff, where dynamic gmin stepping fails first), and tolerances do not bring that down (loop-run notes, Cost of the deck). The length of a run is set by the logic: a code an update of four logic cycles, five codes to come down, two reversals for `locked` and one update held. What is left to win elsewhere is small against the 46 minutes: the reference's trim search, which every deck bench runs at its corner (20 to 38 s a run, mostly operating points at -40 °C in gmin stepping), and the model bench's fault rerun. The flow's routing is another: its detailed routing takes about 3.7 of the flow's 5.6 CPU minutes, and a run of the flow at 35% core utilisation in place of 45% (`python3 flow/run_flow.py` on a copy of the project) took 7.2 CPU minutes, so the utilisation stays.
 
 ## Bench CPU time
 
