@@ -44,9 +44,9 @@ Every figure is from the schematic, since no block is drawn yet, unless it says 
 | Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
 | Walk step, largest master move (project) | ≤ 0.45 T | 0.355 T | ss | model bench | met |
 | Fine step at the 800 MHz lock (project) | ≤ 8 ps | 6.35 ps | ss | model bench | met |
-| Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff, and the four crossings on the bench before its CPU cut | harm bench | met |
+| Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
 | Word change to ctl_clk rise (project) | ≥ 2 ns | 5.22 ns (5.11 ns at the ss_cold crossing) | ff | wordgap bench | met |
-| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.5 ps (1.49 to 2.5; 5.59 ps at the ss_cold crossing) | tt | codestep bench | missed |
+| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.5 ps (1.49 to 2.5; 5.33 ps at the ss_cold crossing) | tt | codestep bench | missed |
 | Logic bench | 0 failures, ≥ 6 cases | 0 failures in 29 cases, one listed miss | | cocotb and Icarus | met |
 | Logic setup and hold slack, routed | ≥ 0 ns | 1.028 and 0.162 ns, 0 violations, 1084 cells | slow and fast | flow, sky130hd, 5% derate | met |
 

@@ -27,6 +27,14 @@ The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes
 
 The loop's three step runs are now 43% of CI. They cost about 3.7 CPU seconds a simulated nanosecond over 386 ns each, plus the operating point (about 5 minutes at ff, where dynamic gmin stepping fails first), and tolerances do not bring that down (loop-run notes, Cost of the deck). The length of a run is set by the logic: a code an update of four logic cycles, five codes to come down, two reversals for `locked` and one update held. What is left to win elsewhere is small against the 46 minutes: the reference's trim search, which every deck bench runs at its corner (20 to 38 s a run, mostly operating points at -40 °C in gmin stepping), and the model bench's fault rerun. The flow's routing is another: its detailed routing takes about 3.7 of the flow's 5.6 CPU minutes, and a run of the flow at 35% core utilisation in place of 45% (`python3 flow/run_flow.py` on a copy of the project) took 7.2 CPU minutes, so the utilisation stays.
 
+## What the budget still needs
+
+Two rounds of cuts have been made against the budget. The first cut each bench's own deck (solver, saved vectors, stop times, searches and the faults' benches) and took CI from 298.1 to 205.9 CPU minutes. The second tried the loop deck's tolerances, its operating point at ff and the flow's core utilisation, and none of them cut the time (loop-run notes, Cost of the deck). The remaining 46 minutes or more cannot come from the benches' decks alone, because the three loop step runs take about 70 CPU minutes and the other benches are at their step limits with their searches already narrowed.
+
+We also timed the model bench at tt (`signoff sim` of the model bench, 2.4 CPU minutes, schematic) to see what its MSB-leg fault could save if the bench stopped after a fine table that does not rise. The table takes 100 s of the 145, the detector offset 28 s and the model's Icarus cases 16 s, so stopping there would save about 3.5 CPU minutes of CI and lose every model figure of a run whose table fails. That was not done.
+
+The length of a step run is what the budget needs to shrink. It is set by the logic: after every code change three words are skipped, because the first word loaded after the change still holds decisions made on the old codes, and the sequencer reads the registered vote a cycle after the first clean word. So an update takes four logic cycles (40 ns at 800 MHz), and the run needs five updates down, two reversals and one held update after the release of reset. The design review's other remedy for the registered vote, a word load moved earlier so that fewer words are skipped (its row L12), is a change to the detector's timing, the logic and the model's word pipeline. A shorter update would also shorten the lock from reset. It has not been tried, so CI stays over its budget until it is.
+
 ## Bench CPU time
 
 CPU time is user plus system time of `signoff sim signoff/macrostrobe.toml BENCH --corner C -j 1`, taken with `/usr/bin/time` on the shared eight-core machine while other simulations ran, so a single figure carries about 15% of load noise. "Before" is the bench at the start of the cut and "after" the committed one. Every figure is from the schematic.

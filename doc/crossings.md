@@ -13,31 +13,29 @@ The segment and path benches run at both temperature ends and both rates whateve
 
 ## Results
 
-Every figure is from the schematic, with the fine stage at half its standing current (1 µA DAC unit, four-times tails and code diode) and the reference at the trims that the bias include finds at each corner. The benches ran with `signoff sim crossings/macrostrobe.toml BENCH --corner C -j 1` at commit 72c2c65. The harmonic check was run again on the next commit, whose probes read the third rising edge of segment 2 itself (harm runs harm3 and harm4), and its figures are from that run.
-
-The harm, segment, path, code-step and word-gap benches were cut in CPU after these runs (KLU for their transients, shorter runs, kept harm probes; notes on CI time). At tt, ss and ff their figures came out the same, or within the hundredths of a picosecond listed there, but the crossings have not been run again on the cut benches.
+Every figure is from the schematic, with the fine stage at half its standing current (1 µA DAC unit, four-times tails and code diode) and the reference at the trims that the bias include finds at each corner. The benches ran at commit 308d976, after their CPU cuts (notes on CI time), with the commands of `make crossings` (`signoff sim crossings/macrostrobe.toml BENCH --corner C -j 1`), one corner a process and the four corners side by side. Against the earlier runs at commit 72c2c65, before the cuts, the segment's figures moved by at most 0.4 ps in its minimum and 8 ps in its maximum delay, `fine_span` by at most 0.02 coarse steps and the reference's settling by 1 ns. The code step came out 0.05 to 0.27 ps lower at each crossing.
 
 | Row | Unit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
-| segment_delay_min, worse of −40 and 125 °C | ps | 212.7 | 169.3 | 212.8 | 163.0 |
-| segment_delay_max, worse of −40 and 125 °C | ps | 1399.3 | 1087.5 | 1387.5 | 999.3 |
-| fine_span, lower of −40 and 125 °C | | 3.92 | 4.58 | 3.90 | 5.21 |
-| edge_skew, worse of −40 and 125 °C | ps | 10.89 | 6.34 | 10.87 | 8.45 |
+| segment_delay_min, worse of −40 and 125 °C | ps | 212.7 | 169.4 | 212.7 | 163.4 |
+| segment_delay_max, worse of −40 and 125 °C | ps | 1391.5 | 1082.8 | 1380.0 | 996.0 |
+| fine_span, lower of −40 and 125 °C | | 3.92 | 4.59 | 3.89 | 5.23 |
+| edge_skew, worse of −40 and 125 °C | ps | 10.86 | 6.32 | 10.83 | 8.41 |
 | segment_monotonic | | 1 | 1 | 1 | 1 |
-| code_step | ps | 5.59 | 1.29 | 1.40 | 2.10 |
+| code_step | ps | 5.33 | 1.24 | 1.35 | 2.06 |
 | word_gap | ns | 5.108 | 5.300 | 5.379 | 5.223 |
-| iref_temperature | % | 1.75 | 1.77 | 1.61 | 1.78 |
-| iref_settling | ns | 167.5 | 174.3 | 262.6 | 196.2 |
-| duty_cycle, worse of 533 and 800 MHz | % | 46.81 | 48.73 | 48.31 | 48.33 |
+| iref_temperature | % | 1.76 | 1.77 | 1.61 | 1.78 |
+| iref_settling | ns | 168.5 | 175.3 | 262.6 | 196.2 |
+| duty_cycle, worse of 533 and 800 MHz | % | 46.81 | 48.73 | 48.31 | 48.35 |
 | insertion_delay, 533 MHz | ps | 590.1 | 473.6 | 617.8 | 378.9 |
 | harmonic_below, above, duty | | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| harmonic_slow_line (line against the shortest master) | | 1 (1.37) | 1 (1.35) | 1 (1.36) | 1 (1.35) |
-| harmonic_near_above (master just above T) | | 1 (1303.9 ps) | 1 (1301.1 ps) | 1 (1301.2 ps) | 1 (1302.4 ps) |
+| harmonic_slow_line (line against the shortest master) | | 1 (1.36) | 1 (1.35) | 1 (1.36) | 1 (1.35) |
+| harmonic_near_above (master just above T) | | 1 (1306.0 ps) | 1 (1301.9 ps) | 1 (1301.0 ps) | 1 (1303.8 ps) |
 
 ## What misses
 
-Two rows miss at every crossing, as they do at the CI corners: `edge_skew` (rise minus fall, 6.3 to 10.9 ps against 3) and `code_step` (1.3 to 5.6 ps against 1, worst at ss_cold on the carry 31 to 32, where the code-40-to-41 step also leaves 4.1 ps). Both stand in `signoff/pending` and wait for a fine stage symmetric by construction and the regulated dump.
+Two rows miss at every crossing, as they do at the CI corners: `edge_skew` (rise minus fall, 6.3 to 10.9 ps against 3) and `code_step` (1.24 to 5.33 ps against 1, worst at ss_cold on the carry 31 to 32, while the steps 40 to 41 and 44 to 45 leave 0.15 and 0.69 ps there). Both stand in `signoff/pending` and wait for a fine stage symmetric by construction and the regulated dump.
 
-The harmonic check misread nothing once its probes read the right edge, here and at tt, ss and ff (1.35 to 1.37 times the shortest master for the slower line, 1300 to 1306 ps for the master just above T). With the fine stage at half its standing current, the first edge from the operating point runs slower than the third, and the first probes, which read the first edge, put the slower line at 1.27 times the shortest master and the master near T at 0.99 T at tt. Probing the level of segment 2's output at the target on the third cycle then failed at ss_cold and ss_passives_low: by the third cycle an earlier pulse can hold the output high, so the searches walked up to taps 7 and 8 and the duty and slower-line cases ran on a master of 3.5 to 3.8 ns (run of commit 72c2c65). The probe now takes the time of the third rising edge itself and reads late when the edge does not come within its run.
+The harmonic check misread nothing once its probes read the right edge, here and at tt, ss and ff (1.35 to 1.36 times the shortest master for the slower line, 1301 to 1306 ps for the master just above T). With the fine stage at half its standing current, the first edge from the operating point runs slower than the third, and the first probes, which read the first edge, put the slower line at 1.27 times the shortest master and the master near T at 0.99 T at tt. Probing the level of segment 2's output at the target on the third cycle then failed at ss_cold and ss_passives_low: by the third cycle an earlier pulse can hold the output high, so the searches walked up to taps 7 and 8 and the duty and slower-line cases ran on a master of 3.5 to 3.8 ns (run of commit 72c2c65). The probe now takes the time of the third rising edge itself and reads late when the edge does not come within its run.
 
 The duty at the samplers comes to 46.81% at ss_cold and 800 MHz, within the 46 to 54% of the specification by 0.8%, its least margin anywhere. The reference's settling, 262.6 ns at ss_passives_low, keeps half its limit.
