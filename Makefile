@@ -2,7 +2,7 @@
 CONFIG := signoff/macrostrobe.toml
 CORNER ?= tt
 
-.PHONY: model loop logic flow test unit signoff crossings plots clean
+.PHONY: model loop logic flow test unit signoff crossings plots layout clean
 
 # tables and the model's lock from reset, both rates
 model:
@@ -38,6 +38,16 @@ crossings:
 	      || echo "crossing $$bench $$corner: failed"; \
 	  done; \
 	done
+
+# segment layout, build/gds/seg.gds, with the line and the coarse cells on their own
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/seg.gds build/gds/seg_line.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seg.tcl < /dev/null > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@grep -i "^error\|seg:" build/layout.log || true
+	test -s build/gds/seg.gds -a -s build/gds/seg_line.gds
 
 clean:
 	rm -rf build

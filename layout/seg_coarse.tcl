@@ -12,13 +12,13 @@ set coarse(y_p) 6.7
 set coarse(height) 12.08
 
 # metal3 tracks
-set coarse(t_hb) 3.85
-set coarse(t_turn) 4.55
-set coarse(t_fo) 5.25
+set coarse(t_hb) 2.95
+set coarse(t_turn) 3.95
+set coarse(t_fo) 4.95
 set coarse(t_fwd) 5.95
-set coarse(t_ret) 6.65
-set coarse(t_ro) 7.35
-set coarse(t_h) 8.05
+set coarse(t_ret) 6.95
+set coarse(t_ro) 7.95
+set coarse(t_h) 8.95
 
 proc rect {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
@@ -390,3 +390,58 @@ coarse_cell seg_coarse_out \
     {{2.5 2} {7.5 2} {6 2} {0.42 1}} \
     {{4 2} {9 2} {9 2} {8 2}} \
     {} 1
+
+# the line: cell 0 at the left, nearest the output
+proc coarse_line {} {
+    global coarse
+    load seg_line -silent
+    drc off
+    set cells [concat seg_coarse_out seg_coarse_feed [lrepeat 8 seg_coarse]]
+    set x 0
+    set index 0
+    foreach cell $cells {
+        box [format %.3fum $x] 0um [format %.3fum $x] 0um
+        getcell $cell child 0 0 parent [format %.3fum $x] 0um
+        set coarse(x,$index) $x
+        set x [expr {$x + $coarse(width,$cell)}]
+        incr index
+    }
+    set x_end $x
+
+    # cell 9: rin and hinb to vdd, hin to vss
+    set x_rin [expr {$x_end + 0.5}]
+    set x_hinb [expr {$x_end + 1.0}]
+    set x_hin [expr {$x_end + 1.5}]
+    set x1 [expr {$x_end + 1.9}]
+    rect m1 [expr {$x_end - 0.3}] 0 $x1 0.48
+    rect m1 [expr {$x_end - 0.3}] 11.6 $x1 $coarse(height)
+    foreach xv [list $x_rin $x_hinb] y [list $coarse(t_ret) $coarse(t_hb)] {
+        m3_run $y [expr {$x_end - 0.3}] [expr {$xv + 0.165}]
+        via2_at $xv $y
+        rect m2 [expr {$xv - 0.14}] [expr {$y - 0.185}] [expr {$xv + 0.14}] 12.0
+        rect via1 [expr {$xv - 0.13}] 11.71 [expr {$xv + 0.13}] 11.97
+    }
+    m3_run $coarse(t_h) [expr {$x_end - 0.3}] [expr {$x_hin + 0.165}]
+    via2_at $x_hin $coarse(t_h)
+    rect m2 [expr {$x_hin - 0.14}] 0.08 [expr {$x_hin + 0.14}] [expr {$coarse(t_h) + 0.185}]
+    rect via1 [expr {$x_hin - 0.13}] 0.11 [expr {$x_hin + 0.13}] 0.37
+
+    # ports
+    set y $coarse(t_fwd)
+    rect m3 0 [expr {$y - 0.17}] 0.3 [expr {$y + 0.17}]
+    pin fwd0 metal3 0 [expr {$y - 0.17}] 0.3 [expr {$y + 0.17}] 1
+    set y $coarse(t_ret)
+    rect m3 0 [expr {$y - 0.17}] 0.3 [expr {$y + 0.17}]
+    pin out metal3 0 [expr {$y - 0.17}] 0.3 [expr {$y + 0.17}] 2
+    for {set i 0} {$i < 10} {incr i} {
+        set xs [expr {$coarse(x,$i) + $coarse(sel,[lindex $cells $i])}]
+        rect m2 [expr {$xs - 0.14}] 0 [expr {$xs + 0.14}] 0.28
+        pin sel$i metal2 [expr {$xs - 0.14}] 0 [expr {$xs + 0.14}] 0.28 [expr {$i + 3}]
+        set coarse(pin,sel$i) $xs
+    }
+    pin vdd metal1 [expr {$x_end - 0.3}] 11.6 $x1 $coarse(height) 13
+    pin vss metal1 [expr {$x_end - 0.3}] 0 $x1 0.48 14
+    set coarse(width,seg_line) $x1
+}
+
+coarse_line
