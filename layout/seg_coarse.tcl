@@ -12,13 +12,13 @@ set coarse(y_p) 6.7
 set coarse(height) 12.08
 
 # metal3 tracks
-set coarse(t_hb) 2.95
-set coarse(t_turn) 3.95
-set coarse(t_fo) 4.95
-set coarse(t_fwd) 5.95
-set coarse(t_ret) 6.95
-set coarse(t_ro) 7.95
-set coarse(t_h) 8.95
+set coarse(t_hb) 2.55
+set coarse(t_turn) 3.55
+set coarse(t_fo) 4.55
+set coarse(t_fwd) 5.55
+set coarse(t_ret) 6.55
+set coarse(t_ro) 7.55
+set coarse(t_h) 9.55
 
 proc rect {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
@@ -286,7 +286,7 @@ proc pin {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
-# one coarse cell: the thermometer, then the forward, turn, return and dummy NANDs
+# one coarse cell: the thermometer, then the dummy, return, turn and forward NANDs
 # Sizes are {w nf} as in the schematic. The return NAND of cell 0 takes turn on
 # its output side, so its A and B tracks swap.
 proc coarse_cell {name forward turn return dummy return_turn_on_a} {
@@ -295,15 +295,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     drc off
     set x_jog_ret 0.45
     lassign [thermometer 0.9] x_hout x_sel x_hin x_houtb x
-    lassign [nand [expr {$x + 0.6}] {*}$forward] f_gb f_ga f_out x
-    lassign [nand [expr {$x + 0.6}] {*}$turn] t_gb t_ga t_out x
-    lassign [nand [expr {$x + 0.6}] {*}$return] r_gb r_ga r_out x
-    if {$return_turn_on_a} {
-        set r_turn $r_ga; set r_rin $r_gb
-    } else {
-        set r_turn $r_gb; set r_rin $r_ga
-    }
-    set rout_taps [list $r_out]
+    set rout_taps {}
     if {[llength $dummy]} {
         lassign [nand [expr {$x + 0.6}] {*}$dummy] d_gb d_ga d_out x
         lappend rout_taps $d_ga
@@ -311,6 +303,15 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
         rect m2 [expr {$d_gb - 0.14}] 0.08 [expr {$d_gb + 0.14}] [expr {$coarse(y_n) + 0.3}]
         rect via1 [expr {$d_gb - 0.13}] 0.11 [expr {$d_gb + 0.13}] 0.37
     }
+    lassign [nand [expr {$x + 0.6}] {*}$return] r_gb r_ga r_out x
+    lappend rout_taps $r_out
+    if {$return_turn_on_a} {
+        set r_turn $r_ga; set r_rin $r_gb
+    } else {
+        set r_turn $r_gb; set r_rin $r_ga
+    }
+    lassign [nand [expr {$x + 0.6}] {*}$turn] t_gb t_ga t_out x
+    lassign [nand [expr {$x + 0.6}] {*}$forward] f_gb f_ga f_out x
     set x_jog_fwd [expr {$x + 0.45}]
     set width [expr {$x_jog_fwd + 0.45}]
     frame $width
@@ -318,7 +319,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
 
     # forward in and out
     foreach xg [list $f_ga $t_ga] { to_track $xg $y_mid $coarse(t_fwd) }
-    m3_run $coarse(t_fwd) 0 [expr {$t_ga + 0.165}]
+    m3_run $coarse(t_fwd) 0 [expr {$f_ga + 0.165}]
     to_track $f_out $y_mid $coarse(t_fo)
     m3_run $coarse(t_fo) [expr {$f_out - 0.165}] [expr {$x_jog_fwd + 0.165}]
     via2_at $x_jog_fwd $coarse(t_fo)
@@ -337,7 +338,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     # turn
     to_track $t_out $y_mid $coarse(t_turn)
     to_track $r_turn $y_mid $coarse(t_turn)
-    m3_run $coarse(t_turn) [expr {$t_out - 0.165}] [expr {$r_turn + 0.165}]
+    m3_run $coarse(t_turn) [expr {$r_turn - 0.165}] [expr {$t_out + 0.165}]
 
     # thermometer chain
     to_track $f_gb $y_mid $coarse(t_h)
