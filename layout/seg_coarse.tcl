@@ -191,18 +191,24 @@ proc nand {x0 n_a n_b p_a p_b} {
 }
 
 # thermometer stage: houtb = not (sel or hin), hout = not houtb
-# Wide 0.73 um sources and drains leave room for the metal2 risers between
-# the fingers. The gates run through from nmos to pmos, as the chain is static.
+# The two wide drains leave room for the metal2 risers between the fingers.
+# The gates run through from nmos to pmos, as the chain is static.
 proc thermometer {x0} {
     global coarse
     set y_n $coarse(y_n)
     set y_p $coarse(y_p)
-    set length 3.37
     set xs {}; set xg {}
-    for {set i 0} {$i < 4} {incr i} { lappend xs [expr {$x0 + 0.365 + 0.88 * $i}] }
-    for {set j 1} {$j < 4} {incr j} { lappend xg [expr {$x0 + 0.88 * $j - 0.075}] }
+    set x $x0
+    foreach region {0.29 0.29 0.73 0.73} {
+        lappend xs [expr {$x + $region / 2}]
+        set x [expr {$x + $region}]
+        lappend xg [expr {$x + 0.075}]
+        set x [expr {$x + 0.15}]
+    }
+    set length [expr {$x - 0.15 - $x0}]
     lassign $xs s0 s1 s2 s3
     lassign $xg g1 g2 g3
+    set xg [lrange $xg 0 2]
 
     rect ndiff $x0 [expr {$y_n - 0.42}] [expr {$x0 + $length}] $y_n
     rect pdiff $x0 $y_p [expr {$x0 + $length}] [expr {$y_p + 0.42}]
@@ -293,8 +299,8 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     global coarse
     load $name -silent
     drc off
-    set x_jog_ret 0.45
-    lassign [thermometer 0.9] x_hout x_sel x_hin x_houtb x
+    set x_jog_ret 0.3
+    lassign [thermometer 0.75] x_hout x_sel x_hin x_houtb x
     set rout_taps {}
     if {[llength $dummy]} {
         lassign [nand [expr {$x + 0.6}] {*}$dummy] d_gb d_ga d_out x
@@ -303,17 +309,17 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
         rect m2 [expr {$d_gb - 0.14}] 0.08 [expr {$d_gb + 0.14}] [expr {$coarse(y_n) + 0.3}]
         rect via1 [expr {$d_gb - 0.13}] 0.11 [expr {$d_gb + 0.13}] 0.37
     }
-    lassign [nand [expr {$x + 0.6}] {*}$return] r_gb r_ga r_out x
+    lassign [nand [expr {$x + ([llength $dummy] ? 0.3 : 0.6)}] {*}$return] r_gb r_ga r_out x
     lappend rout_taps $r_out
     if {$return_turn_on_a} {
         set r_turn $r_ga; set r_rin $r_gb
     } else {
         set r_turn $r_gb; set r_rin $r_ga
     }
-    lassign [nand [expr {$x + 0.6}] {*}$turn] t_gb t_ga t_out x
-    lassign [nand [expr {$x + 0.6}] {*}$forward] f_gb f_ga f_out x
-    set x_jog_fwd [expr {$x + 0.45}]
-    set width [expr {$x_jog_fwd + 0.45}]
+    lassign [nand [expr {$x + 0.3}] {*}$turn] t_gb t_ga t_out x
+    lassign [nand [expr {$x + 0.3}] {*}$forward] f_gb f_ga f_out x
+    set x_jog_fwd [expr {$x + 0.2}]
+    set width [expr {$x_jog_fwd + 0.3}]
     frame $width
     set y_mid [expr {($coarse(y_n) + $coarse(y_p)) / 2}]
 
@@ -333,7 +339,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     m3_run $coarse(t_ro) [expr {$x_jog_ret - 0.165}] [expr {[lindex $rout_taps end] + 0.165}]
     via2_at $x_jog_ret $coarse(t_ro)
     to_track $x_jog_ret $coarse(t_ro) $coarse(t_ret)
-    m3_run $coarse(t_ret) 0 [expr {$x_jog_ret + 0.35}]
+    m3_run $coarse(t_ret) 0 [expr {$x_jog_ret + 0.55}]
 
     # turn
     to_track $t_out $y_mid $coarse(t_turn)
