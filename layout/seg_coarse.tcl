@@ -1,11 +1,10 @@
 # Coarse cells of the delay segment and the line of ten
 #
-# All three cells share one frame. The nmos row hangs from y_n, the pmos row
-# stands on y_p, and the gate pads sit in the band between. Devices connect
-# through vertical metal2 to horizontal metal3 tracks, which are at the same
-# heights in every cell so that the cells abut. A net that leaves a cell on the
-# side it came from jogs to its neighbour's track in a metal2 slot at the cell
-# end.
+# The nmos row hangs from y_n and the pmos row stands on y_p, with the gate pads
+# in the band between. Metal3 tracks sit at the same heights in every cell, so
+# the cells abut. A cell takes its input and gives its output at the same
+# height, so inside the cell the output runs on a second track and changes over
+# in a metal2 slot at the cell end.
 
 set coarse(y_n) 5.4
 set coarse(y_p) 6.7
@@ -303,13 +302,13 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     lassign [thermometer 0.75] x_hout x_sel x_hin x_houtb x
     set rout_taps {}
     if {[llength $dummy]} {
-        lassign [nand [expr {$x + 0.6}] {*}$dummy] d_gb d_ga d_out x
+        lassign [nand [expr {$x + 0.3}] {*}$dummy] d_gb d_ga d_out x
         lappend rout_taps $d_ga
         # dummy B gate on vss
         rect m2 [expr {$d_gb - 0.14}] 0.08 [expr {$d_gb + 0.14}] [expr {$coarse(y_n) + 0.3}]
         rect via1 [expr {$d_gb - 0.13}] 0.11 [expr {$d_gb + 0.13}] 0.37
     }
-    lassign [nand [expr {$x + ([llength $dummy] ? 0.3 : 0.6)}] {*}$return] r_gb r_ga r_out x
+    lassign [nand [expr {$x + 0.3}] {*}$return] r_gb r_ga r_out x
     lappend rout_taps $r_out
     if {$return_turn_on_a} {
         set r_turn $r_ga; set r_rin $r_gb
