@@ -298,8 +298,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     global coarse
     load $name -silent
     drc off
-    set x_jog_ret 0.3
-    lassign [thermometer 0.75] x_hout x_sel x_hin x_houtb x
+    lassign [thermometer 0.35] x_hout x_sel x_hin x_houtb x
     set rout_taps {}
     if {[llength $dummy]} {
         lassign [nand [expr {$x + 0.3}] {*}$dummy] d_gb d_ga d_out x
@@ -308,8 +307,8 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
         rect m2 [expr {$d_gb - 0.14}] 0.08 [expr {$d_gb + 0.14}] [expr {$coarse(y_n) + 0.3}]
         rect via1 [expr {$d_gb - 0.13}] 0.11 [expr {$d_gb + 0.13}] 0.37
     }
-    lassign [nand [expr {$x + 0.3}] {*}$return] r_gb r_ga r_out x
-    lappend rout_taps $r_out
+    set x_jog_ret [expr {$x + 0.3}]
+    lassign [nand [expr {$x_jog_ret + 0.6}] {*}$return] r_gb r_ga r_out x
     if {$return_turn_on_a} {
         set r_turn $r_ga; set r_rin $r_gb
     } else {
@@ -334,11 +333,12 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     # return in and out
     to_track $r_rin $y_mid $coarse(t_ret)
     m3_run $coarse(t_ret) [expr {$r_rin - 0.165}] $width
-    foreach xg $rout_taps { to_track $xg $y_mid $coarse(t_ro) }
-    m3_run $coarse(t_ro) [expr {$x_jog_ret - 0.165}] [expr {[lindex $rout_taps end] + 0.165}]
+    to_track $r_out $y_mid $coarse(t_ro)
+    m3_run $coarse(t_ro) [expr {$x_jog_ret - 0.165}] [expr {$r_out + 0.165}]
     via2_at $x_jog_ret $coarse(t_ro)
     to_track $x_jog_ret $coarse(t_ro) $coarse(t_ret)
-    m3_run $coarse(t_ret) 0 [expr {$x_jog_ret + 0.55}]
+    foreach xg $rout_taps { to_track $xg $y_mid $coarse(t_ret) }
+    m3_run $coarse(t_ret) 0 [expr {$x_jog_ret + 0.165}]
 
     # turn
     to_track $t_out $y_mid $coarse(t_turn)
@@ -348,7 +348,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     # thermometer chain
     to_track $f_gb $y_mid $coarse(t_h)
     m3_run $coarse(t_h) [expr {$x_hin - 0.165}] $width
-    m3_run $coarse(t_h) 0 [expr {$x_hout + 0.165}]
+    m3_run $coarse(t_h) 0 [expr {$x_hout + 0.4}]
     to_track $t_gb $y_mid $coarse(t_hb)
     m3_run $coarse(t_hb) [expr {$t_gb - 0.165}] $width
     m3_run $coarse(t_hb) 0 [expr {$x_houtb + 0.165}]
