@@ -19,7 +19,14 @@ set coarse(t_ret) 6.55
 set coarse(t_ro) 7.55
 set coarse(t_h) 9.55
 
+# A unit drawn with coarse(mirror) set is reflected about x = coarse(mirror) / 2.
+set coarse(mirror) {}
+
 proc rect {layer x0 y0 x1 y1} {
+    global coarse
+    if {$coarse(mirror) ne ""} {
+        lassign [list [expr {$coarse(mirror) - $x1}] [expr {$coarse(mirror) - $x0}]] x0 x1
+    }
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
 }
@@ -129,9 +136,9 @@ proc to_track {x y_from y} {
 }
 
 # two-input NAND: A on the output side of the nmos stack, B below it
-# Each device is {w nf}. Returns the metal2 x of gate B, gate A and the output,
-# and the right edge.
-proc nand {x0 n_a n_b p_a p_b} {
+# Each device is {w nf}. Mirrored, B sits to the right of A. Returns the metal2
+# x of gate B, gate A and the output, and the right edge.
+proc nand {x0 mirror n_a n_b p_a p_b} {
     global coarse
     set y_n $coarse(y_n)
     set y_p $coarse(y_p)
@@ -141,6 +148,10 @@ proc nand {x0 n_a n_b p_a p_b} {
     lassign $p_b wpb nfpb
     set w_b [expr {max([island_length $nfnb], [island_length $nfpb])}]
     set xa [expr {$x0 + $w_b + 0.27}]
+    set x_right [expr {$xa + max([island_length $nfna], [island_length $nfpa])}]
+    if {$mirror} {
+        set coarse(mirror) [expr {$x0 + $x_right}]
+    }
 
     island nlvt $x0 [expr {double($wnb) / $nfnb}] $nfnb $y_n
     island nlvt $xa [expr {double($wna) / $nfna}] $nfna $y_n
@@ -185,8 +196,12 @@ proc nand {x0 n_a n_b p_a p_b} {
     rect m2 [expr {$x_ga - 0.14}] [expr {$y_n + 0.135}] [expr {$x_ga + 0.14}] [expr {$y_p - 0.16}]
     rect m2 [expr {$x_out - 0.14}] [expr {$y_n - 0.35}] [expr {$x_out + 0.14}] [expr {$y_p + 0.35}]
 
-    set x1 [expr {$xa + max([island_length $nfna], [island_length $nfpa])}]
-    return [list $x_gb $x_ga $x_out $x1]
+    set xs [list $x_gb $x_ga $x_out]
+    if {$mirror} {
+        set xs [lmap x $xs {expr {$coarse(mirror) - $x}}]
+        set coarse(mirror) {}
+    }
+    return [concat $xs $x_right]
 }
 
 # thermometer stage: houtb = not (sel or hin), hout = not houtb
@@ -292,6 +307,7 @@ proc pin {name layer x0 y0 x1 y1 index} {
 }
 
 # one coarse cell: the thermometer, then the dummy, return, turn and forward NANDs
+# The return side runs right to left, so its NANDs are mirror images.
 # Sizes are {w nf} as in the schematic. The return NAND of cell 0 takes turn on
 # its output side, so its A and B tracks swap.
 proc coarse_cell {name forward turn return dummy return_turn_on_a} {
@@ -301,21 +317,21 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     lassign [thermometer 0.35] x_hout x_sel x_hin x_houtb x
     set rout_taps {}
     if {[llength $dummy]} {
-        lassign [nand [expr {$x + 0.3}] {*}$dummy] d_gb d_ga d_out x
+        lassign [nand [expr {$x + 0.3}] 1 {*}$dummy] d_gb d_ga d_out x
         lappend rout_taps $d_ga
         # dummy B gate on vss
         rect m2 [expr {$d_gb - 0.14}] 0.08 [expr {$d_gb + 0.14}] [expr {$coarse(y_n) + 0.3}]
         rect via1 [expr {$d_gb - 0.13}] 0.11 [expr {$d_gb + 0.13}] 0.37
     }
     set x_jog_ret [expr {$x + 0.3}]
-    lassign [nand [expr {$x_jog_ret + 0.6}] {*}$return] r_gb r_ga r_out x
+    lassign [nand [expr {$x_jog_ret + 0.6}] 1 {*}$return] r_gb r_ga r_out x
     if {$return_turn_on_a} {
         set r_turn $r_ga; set r_rin $r_gb
     } else {
         set r_turn $r_gb; set r_rin $r_ga
     }
-    lassign [nand [expr {$x + 0.3}] {*}$turn] t_gb t_ga t_out x
-    lassign [nand [expr {$x + 0.3}] {*}$forward] f_gb f_ga f_out x
+    lassign [nand [expr {$x + 0.3}] 0 {*}$turn] t_gb t_ga t_out x
+    lassign [nand [expr {$x + 0.3}] 0 {*}$forward] f_gb f_ga f_out x
     set x_jog_fwd [expr {$x + 0.2}]
     set width [expr {$x_jog_fwd + 0.3}]
     frame $width
