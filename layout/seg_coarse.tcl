@@ -205,7 +205,8 @@ proc nand {x0 mirror n_a n_b p_a p_b} {
 }
 
 # thermometer stage: houtb = not (sel or hin), hout = not houtb
-# The two wide drains leave room for the metal2 risers between the fingers.
+# The two wide diffusions on the right leave room for the metal2 risers between
+# the fingers.
 # The gates run through from nmos to pmos, as the chain is static.
 proc thermometer {x0} {
     global coarse
