@@ -16,8 +16,11 @@ drc off
 # fine stage
 # seg_fine.tcl draws the cell seg_fine and gives each of its ports in
 # fine_pin(name) as {layer x0 y0 x1 y1}, in the cell's own microns. Its rails
-# are at the line's heights and reach its right edge, and fwd0 is on metal3.
+# are at the line's heights and reach its right edge. fwd0 may sit on any
+# metal from metal1 to metal3; it drops to metal1 in the gap and enters the
+# line on the forward track.
 set x_line 0
+set vdd_y0 [expr {$coarse(height) - 0.48}]
 if {$have_fine} {
     foreach name {in fwd0 f0 f1 f2 f3 f4 f5 ibias vdd vss} {
         if {![info exists fine_pin($name)]} {
@@ -36,18 +39,37 @@ if {$have_fine} {
     set x_gap [expr {$x_fine + $fine_x1}]
     set x_line [expr {$x_gap + 2.0}]
 
-    # fwd0 across the gap, on metal3
+    # fwd0 across the gap, down to metal1 at x_turn
     lassign $fine_pin(fwd0) layer x0 y0 x1 y1
     set y_pin [expr {($y0 + $y1) / 2}]
     set x_turn [expr {$x_gap + 1.0}]
-    m3_run $y_pin [expr {$x_fine + $x1 - 0.3}] [expr {$x_turn + 0.17}]
-    rect m3 [expr {$x_turn - 0.17}] [expr {min($y_pin, $coarse(t_fwd)) - 0.17}] \
-        [expr {$x_turn + 0.17}] [expr {max($y_pin, $coarse(t_fwd)) + 0.17}]
-    m3_run $coarse(t_fwd) [expr {$x_turn - 0.17}] [expr {$x_line + 0.3}]
+    set y_fwd $coarse(t_fwd)
+    switch -- $layer {
+        metal1 { set level 1 }
+        metal2 { set level 2 }
+        metal3 { set level 3 }
+        default { error "fine_pin(fwd0) on $layer, not metal1 to metal3" }
+    }
+    set wire [lindex {{} m1 m2 m3} $level]
+    rect $wire [expr {$x_fine + $x1 - 0.3}] [expr {$y_pin - 0.17}] [expr {$x_turn + 0.17}] [expr {$y_pin + 0.17}]
+    if {$level == 1} {
+        rect m1 [expr {$x_turn - 0.07}] [expr {min($y_pin, $y_fwd) - 0.07}] \
+            [expr {$x_turn + 0.07}] [expr {max($y_pin, $y_fwd) + 0.07}]
+    } else {
+        if {$level == 3} {
+            via2_at $x_turn $y_pin
+            rect m2 [expr {$x_turn - 0.14}] [expr {$y_pin - 0.16}] [expr {$x_turn + 0.14}] [expr {$y_pin + 0.16}]
+        }
+        rect m2 [expr {$x_turn - 0.14}] [expr {min($y_pin, $y_fwd) - 0.16}] \
+            [expr {$x_turn + 0.14}] [expr {max($y_pin, $y_fwd) + 0.16}]
+        rect via1 [expr {$x_turn - 0.13}] [expr {$y_fwd - 0.13}] [expr {$x_turn + 0.13}] [expr {$y_fwd + 0.13}]
+        rect m1 [expr {$x_turn - 0.145}] [expr {$y_fwd - 0.145}] [expr {$x_turn + 0.145}] [expr {$y_fwd + 0.145}]
+    }
+    m1_run $y_fwd [expr {$x_turn - 0.07}] [expr {$x_line + 0.3}]
 
     # rails across the gap
     rect m1 [expr {$x_gap - 0.3}] 0 [expr {$x_line + 0.3}] 0.48
-    rect m1 [expr {$x_gap - 0.3}] 11.6 [expr {$x_line + 0.3}] $coarse(height)
+    rect m1 [expr {$x_gap - 0.3}] $vdd_y0 [expr {$x_line + 0.3}] $coarse(height)
 
     foreach name {in f0 f1 f2 f3 f4 f5 ibias} {
         lassign $fine_pin($name) layer x0 y0 x1 y1
@@ -59,14 +81,14 @@ if {$have_fine} {
 box [format %.3fum $x_line] 0um [format %.3fum $x_line] 0um
 getcell seg_line child 0 0 parent [format %.3fum $x_line] 0um
 set y $coarse(t_ret)
-rect m3 $x_line [expr {$y - 0.17}] [expr {$x_line + 0.3}] [expr {$y + 0.17}]
+rect m1 $x_line [expr {$y - 0.07}] [expr {$x_line + 0.3}] [expr {$y + 0.07}]
 for {set i 0} {$i < 10} {incr i} {
     set xs [expr {$x_line + $coarse(pin,sel$i)}]
     rect m2 [expr {$xs - 0.14}] 0 [expr {$xs + 0.14}] 0.28
 }
 set x_end [expr {$x_line + $coarse(width,seg_line)}]
 rect m1 [expr {$x_end - 1.0}] 0 $x_end 0.48
-rect m1 [expr {$x_end - 1.0}] 11.6 $x_end $coarse(height)
+rect m1 [expr {$x_end - 1.0}] $vdd_y0 $x_end $coarse(height)
 
 # ports in the order of the schematic
 set index 1
@@ -75,7 +97,7 @@ if {$have_fine} {
     pin in $layer [expr {$x_fine + $x0}] $y0 [expr {$x_fine + $x1}] $y1 $index
 }
 incr index
-pin out metal3 $x_line [expr {$y - 0.17}] [expr {$x_line + 0.3}] [expr {$y + 0.17}] $index
+pin out metal1 $x_line [expr {$y - 0.07}] [expr {$x_line + 0.3}] [expr {$y + 0.07}] $index
 for {set i 0} {$i < 10} {incr i} {
     set xs [expr {$x_line + $coarse(pin,sel$i)}]
     pin sel$i metal2 [expr {$xs - 0.14}] 0 [expr {$xs + 0.14}] 0.28 [incr index]
@@ -88,7 +110,7 @@ if {$have_fine} {
 } else {
     incr index 7
 }
-pin vdd metal1 [expr {$x_end - 1.0}] 11.6 $x_end $coarse(height) [incr index]
+pin vdd metal1 [expr {$x_end - 1.0}] $vdd_y0 $x_end $coarse(height) [incr index]
 pin vss metal1 [expr {$x_end - 1.0}] 0 $x_end 0.48 [incr index]
 
 # GDS of the segment, and of the line and its cells alone
