@@ -16,11 +16,13 @@ drc off
 # fine stage
 # seg_fine.tcl draws the cell seg_fine and gives each of its ports in
 # fine_pin(name) as {layer x0 y0 x1 y1}, in the cell's own microns. Its rails
-# are at the line's heights and reach its right edge. fwd0 may sit on any
-# metal from metal1 to metal3; it drops to metal1 in the gap and enters the
-# line on the forward track.
+# are at the line's heights, vss at the bottom and top edges and vdd in the
+# middle, and reach its right edge. fwd0 may be on metal1, metal2 or metal3.
+# It drops to metal1 in the gap and enters the line on the forward track.
 set x_line 0
-set vdd_y0 [expr {$coarse(height) - 0.48}]
+set vdd_y0 [expr {$coarse(y_m) - 0.24}]
+set vdd_y1 [expr {$coarse(y_m) + 0.24}]
+set h $coarse(height)
 if {$have_fine} {
     foreach name {in fwd0 f0 f1 f2 f3 f4 f5 ibias vdd vss} {
         if {![info exists fine_pin($name)]} {
@@ -67,9 +69,10 @@ if {$have_fine} {
     }
     m1_run $y_fwd [expr {$x_turn - 0.07}] [expr {$x_line + 0.3}]
 
-    # rails across the gap
-    rect m1 [expr {$x_gap - 0.3}] 0 [expr {$x_line + 0.3}] 0.48
-    rect m1 [expr {$x_gap - 0.3}] $vdd_y0 [expr {$x_line + 0.3}] $coarse(height)
+    # rails across the gap, vss at both edges and vdd in the middle
+    foreach {y0 y1} [list 0 0.48 $vdd_y0 $vdd_y1 [expr {$h - 0.48}] $h] {
+        rect m1 [expr {$x_gap - 0.3}] $y0 [expr {$x_line + 0.3}] $y1
+    }
 
     foreach name {in f0 f1 f2 f3 f4 f5 ibias} {
         lassign $fine_pin($name) layer x0 y0 x1 y1
@@ -87,8 +90,9 @@ for {set i 0} {$i < 10} {incr i} {
     rect m2 [expr {$xs - 0.14}] 0 [expr {$xs + 0.14}] 0.28
 }
 set x_end [expr {$x_line + $coarse(width,seg_line)}]
-rect m1 [expr {$x_end - 1.0}] 0 $x_end 0.48
-rect m1 [expr {$x_end - 1.0}] $vdd_y0 $x_end $coarse(height)
+foreach {y0 y1} [list 0 0.48 $vdd_y0 $vdd_y1 [expr {$h - 0.48}] $h] {
+    rect m1 [expr {$x_end - 1.0}] $y0 $x_end $y1
+}
 
 # ports in the order of the schematic
 set index 1
@@ -110,7 +114,7 @@ if {$have_fine} {
 } else {
     incr index 7
 }
-pin vdd metal1 [expr {$x_end - 1.0}] $vdd_y0 $x_end $coarse(height) [incr index]
+pin vdd metal1 [expr {$x_end - 1.0}] $vdd_y0 $x_end $vdd_y1 [incr index]
 pin vss metal1 [expr {$x_end - 1.0}] 0 $x_end 0.48 [incr index]
 
 # GDS of the segment, and of the line and its cells alone

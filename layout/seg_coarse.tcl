@@ -1,39 +1,52 @@
 # Coarse cells of the delay segment and the line of ten
 #
-# The nmos row hangs from y_n and the pmos row stands on y_p. Every gate is
-# contacted in the band between them, nmos pads low and pmos pads high, and the
-# two pads of one input are joined by a local interconnect riser. The chain runs
-# on two metal1 tracks in the middle of the band, forward low and return high,
-# split at each NAND into its input and output parts. The static thermometer
-# nets run on metal3 over the device rows, away from the chain.
+# A cell has two rows on a shared vdd rail: the forward row (turn-around and
+# forward NANDs) at the bottom, and the return row (dummy and return NANDs)
+# drawn upside down above it. In each row the nmos hang from y_n and the pmos
+# stand on y_p, in the row's own frame. Every gate is contacted in the band
+# between them, nmos pads low and pmos pads high, and the two pads of an input
+# are joined by a local interconnect riser. The chain runs on one metal1 track
+# in the middle of each band, split at each NAND into its input and output
+# parts. The thermometer nets run on metal3 over the vdd rail.
 
 set coarse(y_n) 2.7
-set coarse(y_p) 4.7
-set coarse(height) 7.4
+set coarse(y_p) 4.2
+set coarse(y_m) 6.65
+set coarse(height) [expr {2 * $coarse(y_m)}]
 
-# metal1 chain tracks and the metal2 turn track
-set coarse(t_fwd) [expr {$coarse(y_n) + 0.7}]
-set coarse(t_ret) [expr {$coarse(y_p) - 0.73}]
-set coarse(t_turn) [expr {$coarse(y_n) + 0.295}]
+# metal1 chain track, the forward one; the return track is its image
+set coarse(t_fwd) [expr {$coarse(y_n) + 0.74}]
+set coarse(t_ret) [expr {$coarse(height) - $coarse(t_fwd)}]
 
 # metal3 thermometer tracks
-set coarse(t_h) 1.2
-set coarse(t_hb) 6.2
+set coarse(t_h) [expr {$coarse(y_m) - 0.42}]
+set coarse(t_hb) [expr {$coarse(y_m) + 0.42}]
 
 # pad rows for vias, the nmos pads' and the pmos pads'
 set coarse(z_n) [expr {$coarse(y_n) + 0.295}]
 set coarse(z_p) [expr {$coarse(y_p) - 0.32}]
 
-# A unit drawn with coarse(mirror) set is reflected about x = coarse(mirror) / 2.
+# A unit drawn with coarse(mirror) set is reflected about x = coarse(mirror) / 2,
+# and the return row, drawn with coarse(flip) set, about the vdd rail.
 set coarse(mirror) {}
+set coarse(flip) 0
 
 proc rect {layer x0 y0 x1 y1} {
     global coarse
     if {$coarse(mirror) ne ""} {
         lassign [list [expr {$coarse(mirror) - $x1}] [expr {$coarse(mirror) - $x0}]] x0 x1
     }
+    if {$coarse(flip)} {
+        lassign [list [expr {$coarse(height) - $y1}] [expr {$coarse(height) - $y0}]] y0 y1
+    }
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
+}
+
+# a height of the cell in the frame of the row being drawn
+proc row_y {y} {
+    global coarse
+    expr {$coarse(flip) ? $coarse(height) - $y : $y}
 }
 
 # finger geometry, 0.29 um source and drain, 0.15 um gate
@@ -93,7 +106,7 @@ proc gate_bar {kind x0 nf ref cx} {
 proc stripe_rail {kind x y0 y1} {
     global coarse
     if {$kind eq "p"} {
-        rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] [expr {$coarse(height) - 0.2}]
+        rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $coarse(y_m)
     } else {
         rect li [expr {$x - 0.085}] 0.2 [expr {$x + 0.085}] $y0
     }
@@ -227,102 +240,143 @@ proc nand {x0 mirror n_a n_b p_a p_b {tie_b 0}} {
     return [concat $xs $x_right]
 }
 
-# thermometer stage: houtb = not (sel or hin), hout = not houtb
-# The two wide diffusions on the right leave room for the metal2 risers between
-# the fingers. The gates run through from nmos to pmos, as the chain is static.
-proc thermometer {x0} {
+# thin gate pad in one of the pad rows, for the thermometer stages
+proc stage_pad {kind g cx} {
+    global coarse
+    if {$kind eq "p"} {
+        set ref $coarse(y_p)
+        set bar_y0 [expr {$ref - 0.485}]; set pc_y0 [expr {$ref - 0.405}]; set li_y0 [expr {$ref - 0.435}]
+        set cy $coarse(z_p)
+    } else {
+        set ref $coarse(y_n)
+        set bar_y0 [expr {$ref + 0.13}]; set pc_y0 [expr {$ref + 0.21}]; set li_y0 $pc_y0
+        set cy $coarse(z_n)
+    }
+    rect poly [expr {min($g - 0.075, $cx - 0.135)}] $bar_y0 [expr {max($g + 0.075, $cx + 0.135)}] [expr {$bar_y0 + 0.33}]
+    rect li [expr {$cx - 0.165}] $li_y0 [expr {$cx + 0.165}] [expr {$li_y0 + 0.2}]
+    rect pc [expr {$cx - 0.085}] $pc_y0 [expr {$cx + 0.085}] [expr {$pc_y0 + 0.17}]
+    rect mcon [expr {$cx - 0.085}] $pc_y0 [expr {$cx + 0.085}] [expr {$pc_y0 + 0.17}]
+    rect m1 [expr {$cx - 0.16}] [expr {$cy - 0.13}] [expr {$cx + 0.16}] [expr {$cy + 0.13}]
+    rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
+}
+
+# minimum devices with gates running through the band, one x per gate
+proc stage_devices {x0 regions} {
     global coarse
     set y_n $coarse(y_n)
     set y_p $coarse(y_p)
     set xs {}; set xg {}
     set x $x0
-    foreach region {0.29 0.29 0.73 0.73} {
+    foreach region $regions {
         lappend xs [expr {$x + $region / 2}]
         set x [expr {$x + $region}]
         lappend xg [expr {$x + 0.075}]
         set x [expr {$x + 0.15}]
     }
-    set length [expr {$x - 0.15 - $x0}]
-    lassign $xs s0 s1 s2 s3
-    lassign $xg g1 g2 g3
-    set xg [lrange $xg 0 2]
-
-    rect ndiff $x0 [expr {$y_n - 0.42}] [expr {$x0 + $length}] $y_n
-    rect pdiff $x0 $y_p [expr {$x0 + $length}] [expr {$y_p + 0.42}]
+    set x_end [expr {$x - 0.15}]
+    set xg [lrange $xg 0 end-1]
+    rect ndiff $x0 [expr {$y_n - 0.42}] $x_end $y_n
+    rect pdiff $x0 $y_p $x_end [expr {$y_p + 0.42}]
     foreach g $xg {
         rect poly [expr {$g - 0.075}] [expr {$y_n - 0.55}] [expr {$g + 0.075}] [expr {$y_p + 0.55}]
         rect nfet [expr {$g - 0.075}] [expr {$y_n - 0.42}] [expr {$g + 0.075}] $y_n
         rect pfet [expr {$g - 0.075}] $y_p [expr {$g + 0.075}] [expr {$y_p + 0.42}]
     }
-    foreach s $xs {
-        rect li [expr {$s - 0.085}] [expr {$y_n - 0.46}] [expr {$s + 0.085}] [expr {$y_n + 0.04}]
-        rect ndc [expr {$s - 0.085}] [expr {$y_n - 0.38}] [expr {$s + 0.085}] [expr {$y_n - 0.04}]
-    }
-    foreach s [list $s0 $s1 $s3] {
-        rect li [expr {$s - 0.085}] [expr {$y_p - 0.04}] [expr {$s + 0.085}] [expr {$y_p + 0.46}]
-        rect pdc [expr {$s - 0.085}] [expr {$y_p + 0.04}] [expr {$s + 0.085}] [expr {$y_p + 0.38}]
-    }
-
-    # sources to the rails
-    foreach s [list $s1 $s3] { stripe_rail n $s [expr {$y_n - 0.42}] $y_n }
-    stripe_rail p $s1 $y_p [expr {$y_p + 0.42}]
-
-    # drains up to metal2
-    foreach s [list $s0 $s2] { stripe_via n $s $y_n }
-    foreach s [list $s0 $s3] { stripe_via p $s $y_p }
-
-    # gate pads, houtb in the pmos row of pads and the inputs in the nmos row
-    foreach g $xg kind {p n n} {
-        if {$kind eq "p"} {
-            set bar_y0 [expr {$y_p - 0.485}]; set pc_y0 [expr {$y_p - 0.405}]; set li_y0 [expr {$y_p - 0.435}]
-        } else {
-            set bar_y0 [expr {$y_n + 0.13}]; set pc_y0 [expr {$y_n + 0.21}]; set li_y0 $pc_y0
-        }
-        rect poly [expr {$g - 0.135}] $bar_y0 [expr {$g + 0.135}] [expr {$bar_y0 + 0.33}]
-        rect li [expr {$g - 0.165}] $li_y0 [expr {$g + 0.165}] [expr {$li_y0 + 0.2}]
-        rect pc [expr {$g - 0.085}] $pc_y0 [expr {$g + 0.085}] [expr {$pc_y0 + 0.17}]
-        rect mcon [expr {$g - 0.085}] $pc_y0 [expr {$g + 0.085}] [expr {$pc_y0 + 0.17}]
-    }
-    set cy $coarse(z_p)
-    rect m1 [expr {$g1 - 0.145}] [expr {$cy - 0.13}] [expr {$s2 + 0.16}] [expr {$cy + 0.13}]
-    rect via1 [expr {$s2 - 0.13}] [expr {$cy - 0.13}] [expr {$s2 + 0.13}] [expr {$cy + 0.13}]
-    set cy $coarse(z_n)
-    foreach g [list $g2 $g3] {
-        rect m1 [expr {$g - 0.16}] [expr {$cy - 0.13}] [expr {$g + 0.16}] [expr {$cy + 0.13}]
-        rect via1 [expr {$g - 0.13}] [expr {$cy - 0.13}] [expr {$g + 0.13}] [expr {$cy + 0.13}]
-    }
-
-    # houtb: nmos drain, inverter gate and pmos drain, then up to its track
-    rect m2 [expr {$s2 - 0.14}] [expr {$y_n - 0.35}] [expr {$s2 + 0.14}] [expr {$y_p + 0.35}]
-    rect m2 [expr {$s2 - 0.14}] [expr {$y_p + 0.03}] [expr {$s3 + 0.14}] [expr {$y_p + 0.35}]
-    to_track $s3 [expr {$y_p + 0.2}] $coarse(t_hb)
-
-    # hout down to its track, sel from the cell edge, hin from its track
-    rect m2 [expr {$s0 - 0.14}] [expr {$y_n - 0.35}] [expr {$s0 + 0.14}] [expr {$y_p + 0.35}]
-    to_track $s0 [expr {$y_n - 0.2}] $coarse(t_h)
-    rect m2 [expr {$g2 - 0.14}] 0 [expr {$g2 + 0.14}] [expr {$coarse(z_n) + 0.16}]
-    to_track $g3 $coarse(z_n) $coarse(t_h)
-
-    return [list $s0 $g2 $g3 $s3 [expr {$x0 + $length}]]
+    return [list $xs $xg $x_end]
 }
 
-# rails, taps and well
+proc stage_contact {kind s} {
+    global coarse
+    if {$kind eq "p"} {
+        set y $coarse(y_p)
+        rect li [expr {$s - 0.085}] [expr {$y - 0.04}] [expr {$s + 0.085}] [expr {$y + 0.46}]
+        rect pdc [expr {$s - 0.085}] [expr {$y + 0.04}] [expr {$s + 0.085}] [expr {$y + 0.38}]
+    } else {
+        set y $coarse(y_n)
+        rect li [expr {$s - 0.085}] [expr {$y - 0.46}] [expr {$s + 0.085}] [expr {$y + 0.04}]
+        rect ndc [expr {$s - 0.085}] [expr {$y - 0.38}] [expr {$s + 0.085}] [expr {$y - 0.04}]
+    }
+}
+
+# thermometer gate in the forward row: houtb = not (sel or hin)
+# The nmos drains sit at both ends, so the pmos drain above the right one is
+# joined to them by a local interconnect riser. The wide right diffusion keeps
+# the hin and houtb risers apart.
+proc nor_stage {x0} {
+    global coarse
+    set y_n $coarse(y_n)
+    set y_p $coarse(y_p)
+    lassign [stage_devices $x0 {0.29 0.29 0.73}] xs xg x_end
+    lassign $xs s1 s2 s3
+    lassign $xg g_sel g_hin
+    foreach s $xs { stage_contact n $s }
+    foreach s [list $s1 $s3] { stage_contact p $s }
+    stripe_rail n $s2 [expr {$y_n - 0.42}] $y_n
+    stripe_rail p $s1 $y_p [expr {$y_p + 0.42}]
+
+    # houtb: both nmos drains, the pmos drain, then up to its track
+    foreach s [list $s1 $s3] {
+        rect mcon [expr {$s - 0.085}] [expr {$y_n - 0.275}] [expr {$s + 0.085}] [expr {$y_n - 0.105}]
+    }
+    rect m1 [expr {$s1 - 0.13}] [expr {$y_n - 0.35}] [expr {$s3 + 0.13}] [expr {$y_n - 0.03}]
+    rect li [expr {$s3 - 0.085}] $y_n [expr {$s3 + 0.085}] $y_p
+    stripe_via p $s3 $y_p
+    to_track $s3 [expr {$y_p + 0.2}] $coarse(t_hb)
+
+    # sel from the cell edge, hin from its track
+    stage_pad n $g_sel $g_sel
+    rect m2 [expr {$g_sel - 0.14}] 0 [expr {$g_sel + 0.14}] [expr {$coarse(z_n) + 0.16}]
+    stage_pad p $g_hin $g_hin
+    to_track $g_hin $coarse(z_p) $coarse(t_h)
+
+    return [list $g_sel $g_hin $s3 $x_end]
+}
+
+# thermometer inverter in the return row: hout = not houtb
+proc inverter_stage {x0} {
+    global coarse
+    set y_n $coarse(y_n)
+    set y_p $coarse(y_p)
+    lassign [stage_devices $x0 {0.29 0.29}] xs xg x_end
+    lassign $xs s0 s1
+    set g [lindex $xg 0]
+    foreach s $xs { stage_contact n $s; stage_contact p $s }
+    stripe_rail n $s1 [expr {$y_n - 0.42}] $y_n
+    stripe_rail p $s1 $y_p [expr {$y_p + 0.42}]
+
+    # hout across the band and on to its track
+    rect li [expr {$s0 - 0.085}] $y_n [expr {$s0 + 0.085}] $y_p
+    stripe_via p $s0 $y_p
+    to_track $s0 [expr {$y_p + 0.2}] [row_y $coarse(t_h)]
+
+    # houtb from its track, contacted over the vdd stripe
+    stage_pad p $g $s1
+    to_track $s1 $coarse(z_p) [row_y $coarse(t_hb)]
+
+    return [list $s0 $s1 $x_end]
+}
+
+# rails, taps and well: vss at both edges and vdd in the middle
 proc frame {width} {
     global coarse
     set h $coarse(height)
+    set y_m $coarse(y_m)
     set x0 0.18; set x1 [expr {$width - 0.18}]
     set c0 0.3; set c1 [expr {$width - 0.3}]
-    rect nwell 0 [expr {($coarse(y_n) + $coarse(y_p)) / 2}] $width [expr {$h + 0.12}]
-    rect m1 0 0 $width 0.48
-    rect m1 0 [expr {$h - 0.48}] $width $h
-    rect psd $x0 0.07 $x1 0.41
-    rect li $x0 0.07 $x1 0.41
-    rect psc $c0 0.155 $c1 0.325
-    rect mcon $c0 0.155 $c1 0.325
-    rect nsd $x0 [expr {$h - 0.41}] $x1 [expr {$h - 0.07}]
-    rect li $x0 [expr {$h - 0.41}] $x1 [expr {$h - 0.07}]
-    rect nsc $c0 [expr {$h - 0.325}] $c1 [expr {$h - 0.155}]
-    rect mcon $c0 [expr {$h - 0.325}] $c1 [expr {$h - 0.155}]
+    set y_well [expr {($coarse(y_n) + $coarse(y_p)) / 2 + 0.25}]
+    rect nwell 0 $y_well $width [expr {$h - $y_well}]
+    foreach y [list 0.24 [expr {$h - 0.24}]] {
+        rect m1 0 [expr {$y - 0.24}] $width [expr {$y + 0.24}]
+        rect psd $x0 [expr {$y - 0.17}] $x1 [expr {$y + 0.17}]
+        rect li $x0 [expr {$y - 0.17}] $x1 [expr {$y + 0.17}]
+        rect psc $c0 [expr {$y - 0.085}] $c1 [expr {$y + 0.085}]
+        rect mcon $c0 [expr {$y - 0.085}] $c1 [expr {$y + 0.085}]
+    }
+    rect m1 0 [expr {$y_m - 0.24}] $width [expr {$y_m + 0.24}]
+    rect nsd $x0 [expr {$y_m - 0.17}] $x1 [expr {$y_m + 0.17}]
+    rect li $x0 [expr {$y_m - 0.17}] $x1 [expr {$y_m + 0.17}]
+    rect nsc $c0 [expr {$y_m - 0.085}] $c1 [expr {$y_m + 0.085}]
+    rect mcon $c0 [expr {$y_m - 0.085}] $c1 [expr {$y_m + 0.085}]
 }
 
 proc pin {name layer x0 y0 x1 y1 index} {
@@ -331,15 +385,28 @@ proc pin {name layer x0 y0 x1 y1 index} {
     port make $index
 }
 
-# one coarse cell: the thermometer, then the dummy, return, turn and forward NANDs
-# The return side runs right to left, so its NANDs are mirror images. The
-# forward input and the return output leave at the left edge, on their tracks.
-# The return NAND of cell 0 takes turn on its output side, so its inputs swap.
+# one coarse cell
+# Forward row: the thermometer gate, then the turn-around and forward NANDs.
+# Return row: the thermometer inverter, then the dummy and return NANDs, which
+# are mirror images as the return side runs right to left. Forward input and
+# return output leave at the left edge. The return NAND of cell 0 takes turn on
+# its output side, so its inputs swap.
 proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     global coarse
     load $name -silent
     drc off
-    lassign [thermometer 0.3] x_hout x_sel x_hin x_houtb x
+    set h $coarse(height)
+    set y_m $coarse(y_m)
+
+    # forward row
+    lassign [nor_stage 0.3] x_sel x_hin x_houtb x
+    lassign [nand [expr {$x + 0.3}] 0 {*}$turn] t_gb t_ga t_out x
+    lassign [nand [expr {$x + 0.3}] 0 {*}$forward] f_gb f_ga f_out x
+    set width [expr {$x + 0.3}]
+
+    # return row
+    set coarse(flip) 1
+    lassign [inverter_stage 0.3] x_hout x_hbtap x
     set rout_taps {}
     if {[llength $dummy]} {
         lassign [nand [expr {$x + 0.3}] 1 {*}$dummy 1] d_gb d_ga d_out x
@@ -351,9 +418,14 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     } else {
         set r_turn $r_gb; set r_rin $r_ga
     }
-    lassign [nand [expr {$x + 0.3}] 0 {*}$turn] t_gb t_ga t_out x
-    lassign [nand [expr {$x + 0.3}] 0 {*}$forward] f_gb f_ga f_out x
-    set width [expr {$x + 0.3}]
+    set width [expr {max($width, $x + 0.3)}]
+
+    # return in and out, on the image of the forward track
+    li_tap $r_rin $coarse(t_fwd)
+    m1_run $coarse(t_fwd) $r_rin $width
+    foreach xg [concat $r_out $rout_taps] { li_tap $xg $coarse(t_fwd) }
+    m1_run $coarse(t_fwd) 0 $r_out
+    set coarse(flip) 0
     frame $width
 
     # forward in and out
@@ -362,25 +434,37 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     li_tap $f_out $coarse(t_fwd)
     m1_run $coarse(t_fwd) $f_out $width
 
-    # return in and out
-    li_tap $r_rin $coarse(t_ret)
-    m1_run $coarse(t_ret) $r_rin $width
-    foreach xg [concat $r_out $rout_taps] { li_tap $xg $coarse(t_ret) }
-    m1_run $coarse(t_ret) 0 $r_out
-
-    # turn
-    foreach xg [list $t_out $r_turn] { pad_via $xg $coarse(t_turn) }
-    rect m2 $r_turn [expr {$coarse(t_turn) - 0.07}] $t_out [expr {$coarse(t_turn) + 0.07}]
+    # turn, across the vdd rail and along the return pmos row
+    # Along the rail itself the metal2 would pick up 0.15 fF/um to vdd.
+    set z_r [expr {$h - $coarse(z_p)}]
+    set y_turn [expr {$y_m + 1.05}]
+    pad_via $t_out $coarse(z_p)
+    pad_via $r_turn $z_r
+    rect m2 [expr {$t_out - 0.07}] $coarse(z_p) [expr {$t_out + 0.07}] [expr {$y_turn + 0.07}]
+    rect m2 [expr {$t_out - 0.07}] [expr {$y_turn - 0.07}] [expr {$r_turn + 0.07}] [expr {$y_turn + 0.07}]
+    rect m2 [expr {$r_turn - 0.07}] [expr {$y_turn - 0.07}] [expr {$r_turn + 0.07}] $z_r
 
     # thermometer chain
-    pad_via $f_gb $coarse(z_n)
-    to_track $f_gb $coarse(z_n) $coarse(t_h)
+    pad_via $f_gb $coarse(z_p)
+    to_track $f_gb $coarse(z_p) $coarse(t_h)
     m3_run $coarse(t_h) [expr {$x_hin - 0.165}] $width
-    m3_run $coarse(t_h) 0 [expr {$x_hout + 0.4}]
+    rect m3 0 [expr {$coarse(t_h) - 0.2}] [expr {$x_hout + 0.165}] [expr {$coarse(t_h) + 0.2}]
     pad_via $t_gb $coarse(z_p)
     to_track $t_gb $coarse(z_p) $coarse(t_hb)
     m3_run $coarse(t_hb) [expr {$t_gb - 0.165}] $width
     m3_run $coarse(t_hb) 0 [expr {$x_houtb + 0.165}]
+
+    # the two vss rails joined on metal4 at the left edge
+    set x 0.2
+    foreach y [list 0.24 [expr {$h - 0.24}]] s {1 -1} {
+        set y3 [expr {$y + $s * 0.38}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+        via2_at $x $y
+        rect m3 [expr {$x - 0.19}] [expr {min($y, $y3) - 0.2}] [expr {$x + 0.19}] [expr {max($y, $y3) + 0.2}]
+        rect via3 [expr {$x - 0.16}] [expr {$y3 - 0.16}] [expr {$x + 0.16}] [expr {$y3 + 0.16}]
+    }
+    rect m4 [expr {$x - 0.17}] 0.3 [expr {$x + 0.17}] [expr {$h - 0.3}]
 
     # ports in the order of the schematic
     set w $width
@@ -395,7 +479,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
         hout 0 0.3 $coarse(t_h) 8 houtb 0 0.3 $coarse(t_hb) 9] {
         pin $port metal3 $x0 [expr {$y - 0.17}] $x1 [expr {$y + 0.17}] $index
     }
-    pin vdd metal1 0 [expr {$coarse(height) - 0.48}] $width $coarse(height) 10
+    pin vdd metal1 0 [expr {$y_m - 0.24}] $width [expr {$y_m + 0.24}] 10
     pin vss metal1 0 0 $width 0.48 11
 
     set coarse(width,$name) $width
@@ -433,6 +517,7 @@ proc coarse_line {} {
     load seg_line -silent
     drc off
     set h $coarse(height)
+    set y_m $coarse(y_m)
     set cells [concat seg_coarse_out seg_coarse_feed [lrepeat 8 seg_coarse]]
     set x 0
     set index 0
@@ -450,14 +535,15 @@ proc coarse_line {} {
     set x_hinb [expr {$x_end + 0.9}]
     set x_hin [expr {$x_end + 1.4}]
     set x1 [expr {$x_end + 1.8}]
-    rect m1 [expr {$x_end - 0.3}] 0 $x1 0.48
-    rect m1 [expr {$x_end - 0.3}] [expr {$h - 0.48}] $x1 $h
+    foreach y [list 0.24 $y_m [expr {$h - 0.24}]] {
+        rect m1 [expr {$x_end - 0.3}] [expr {$y - 0.24}] $x1 [expr {$y + 0.24}]
+    }
     m1_run $coarse(t_ret) [expr {$x_end - 0.3}] [expr {$x_rin + 0.07}]
-    rect m1 [expr {$x_rin - 0.07}] [expr {$coarse(t_ret) - 0.07}] [expr {$x_rin + 0.07}] $h
+    rect m1 [expr {$x_rin - 0.07}] $y_m [expr {$x_rin + 0.07}] [expr {$coarse(t_ret) + 0.07}]
     m3_run $coarse(t_hb) [expr {$x_end - 0.3}] [expr {$x_hinb + 0.165}]
     via2_at $x_hinb $coarse(t_hb)
-    rect m2 [expr {$x_hinb - 0.14}] [expr {$coarse(t_hb) - 0.185}] [expr {$x_hinb + 0.14}] [expr {$h - 0.08}]
-    rect via1 [expr {$x_hinb - 0.13}] [expr {$h - 0.37}] [expr {$x_hinb + 0.13}] [expr {$h - 0.11}]
+    rect m2 [expr {$x_hinb - 0.14}] [expr {$y_m - 0.16}] [expr {$x_hinb + 0.14}] [expr {$coarse(t_hb) + 0.185}]
+    rect via1 [expr {$x_hinb - 0.13}] [expr {$y_m - 0.13}] [expr {$x_hinb + 0.13}] [expr {$y_m + 0.13}]
     m3_run $coarse(t_h) [expr {$x_end - 0.3}] [expr {$x_hin + 0.165}]
     via2_at $x_hin $coarse(t_h)
     rect m2 [expr {$x_hin - 0.14}] 0.08 [expr {$x_hin + 0.14}] [expr {$coarse(t_h) + 0.185}]
@@ -474,7 +560,7 @@ proc coarse_line {} {
         pin sel$i metal2 [expr {$xs - 0.14}] 0 [expr {$xs + 0.14}] 0.28 [expr {$i + 3}]
         set coarse(pin,sel$i) $xs
     }
-    pin vdd metal1 [expr {$x_end - 0.3}] [expr {$h - 0.48}] $x1 $h 13
+    pin vdd metal1 [expr {$x_end - 0.3}] [expr {$y_m - 0.24}] $x1 [expr {$y_m + 0.24}] 13
     pin vss metal1 [expr {$x_end - 0.3}] 0 $x1 0.48 14
     set coarse(width,seg_line) $x1
 }
