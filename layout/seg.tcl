@@ -59,13 +59,13 @@ if {$have_fine} {
             [expr {$x_turn + 0.07}] [expr {max($y_pin, $y_fwd) + 0.07}]
     } else {
         if {$level == 3} {
+            rect m3 [expr {$x_turn - 0.2}] [expr {$y_pin - 0.2}] [expr {$x_turn + 0.2}] [expr {$y_pin + 0.2}]
             via2_at $x_turn $y_pin
-            rect m2 [expr {$x_turn - 0.14}] [expr {$y_pin - 0.16}] [expr {$x_turn + 0.14}] [expr {$y_pin + 0.16}]
         }
-        rect m2 [expr {$x_turn - 0.14}] [expr {min($y_pin, $y_fwd) - 0.16}] \
-            [expr {$x_turn + 0.14}] [expr {max($y_pin, $y_fwd) + 0.16}]
+        rect m2 [expr {$x_turn - 0.14}] [expr {min($y_pin, $y_fwd) - 0.185}] \
+            [expr {$x_turn + 0.14}] [expr {max($y_pin, $y_fwd) + 0.185}]
         rect via1 [expr {$x_turn - 0.13}] [expr {$y_fwd - 0.13}] [expr {$x_turn + 0.13}] [expr {$y_fwd + 0.13}]
-        rect m1 [expr {$x_turn - 0.145}] [expr {$y_fwd - 0.145}] [expr {$x_turn + 0.145}] [expr {$y_fwd + 0.145}]
+        rect m1 [expr {$x_turn - 0.16}] [expr {$y_fwd - 0.145}] [expr {$x_turn + 0.16}] [expr {$y_fwd + 0.145}]
     }
     m1_run $y_fwd [expr {$x_turn - 0.07}] [expr {$x_line + 0.3}]
 

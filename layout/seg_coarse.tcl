@@ -14,7 +14,7 @@ set coarse(y_p) 4.2
 set coarse(y_m) 6.65
 set coarse(height) [expr {2 * $coarse(y_m)}]
 
-# metal1 chain track, the forward one; the return track is its image
+# metal1 chain tracks, the return one the image of the forward one
 set coarse(t_fwd) [expr {$coarse(y_n) + 0.74}]
 set coarse(t_ret) [expr {$coarse(height) - $coarse(t_fwd)}]
 
@@ -454,7 +454,8 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     m3_run $coarse(t_hb) [expr {$t_gb - 0.165}] $width
     m3_run $coarse(t_hb) 0 [expr {$x_houtb + 0.165}]
 
-    # the two vss rails joined on metal4 at the left edge
+    # the two vss rails joined at the left edge
+    # Metal4 crosses the chain tracks with the least coupling of any layer.
     set x 0.2
     foreach y [list 0.24 [expr {$h - 0.24}]] s {1 -1} {
         set y3 [expr {$y + $s * 0.38}]
@@ -505,6 +506,7 @@ coarse_cell seg_coarse_feed \
     {} 0
 
 # cell 0, turn on the output side of the return NAND
+# Its 5 um forward nfet has four fingers, as a third of it is off the grid.
 coarse_cell seg_coarse_out \
     {{1.75 1} {5 4} {3.5 2} {0.42 1}} \
     {{2.5 2} {7.5 4} {6 4} {0.42 1}} \
