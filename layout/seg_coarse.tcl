@@ -435,12 +435,16 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     m1_run $coarse(t_fwd) $f_out $width
 
     # turn, across the vdd rail and along the return pmos row
-    # Along the rail itself the metal2 would pick up 0.15 fF/um to vdd.
+    # It leaves from the far end of the pmos drain stripe, 2 um nearer the
+    # return row than the band. Along the rail itself the metal2 would pick up
+    # 0.15 fF/um to vdd.
+    lassign [lindex $turn 2] w nf
+    set y_drain [expr {$coarse(y_p) + double($w) / $nf - 0.2}]
     set z_r [expr {$h - $coarse(z_p)}]
     set y_turn [expr {$y_m + 1.05}]
-    pad_via $t_out $coarse(z_p)
+    pad_via $t_out $y_drain
     pad_via $r_turn $z_r
-    rect m2 [expr {$t_out - 0.07}] $coarse(z_p) [expr {$t_out + 0.07}] [expr {$y_turn + 0.07}]
+    rect m2 [expr {$t_out - 0.07}] $y_drain [expr {$t_out + 0.07}] [expr {$y_turn + 0.07}]
     rect m2 [expr {$t_out - 0.07}] [expr {$y_turn - 0.07}] [expr {$r_turn + 0.07}] [expr {$y_turn + 0.07}]
     rect m2 [expr {$r_turn - 0.07}] [expr {$y_turn - 0.07}] [expr {$r_turn + 0.07}] $z_r
 
