@@ -181,13 +181,15 @@ proc nand {x0 mirror n_a n_b p_a p_b {tie_b 0}} {
 
     island nlvt $x0 [expr {double($wnb) / $nfnb}] $nfnb $y_n
     island nlvt $xa [expr {double($wna) / $nfna}] $nfna $y_n
-    island p $x0 [expr {double($wpb) / $nfpb}] $nfpb $y_p
+    # a narrower pmos B sits against A, for a shorter drain strap
+    set xpb [expr {$x0 + $w_b - [island_length $nfpb]}]
+    island p $xpb [expr {double($wpb) / $nfpb}] $nfpb $y_p
     island p $xa [expr {double($wpa) / $nfpa}] $nfpa $y_p
     set x_gb [stripe_x $x0 1]
     set x_ga [stripe_x $xa 0]
     set x_out [stripe_x $xa 1]
-    foreach kind {nlvt p} ref [list $y_n $y_p] nfb [list $nfnb $nfpb] nfa [list $nfna $nfpa] {
-        gate_bar $kind $x0 $nfb $ref $x_gb
+    foreach kind {nlvt p} ref [list $y_n $y_p] xb [list $x0 $xpb] nfb [list $nfnb $nfpb] nfa [list $nfna $nfpa] {
+        gate_bar $kind $xb $nfb $ref $x_gb
         gate_bar $kind $xa $nfa $ref $x_ga
     }
     foreach x [list $x_gb $x_ga] {
@@ -219,7 +221,7 @@ proc nand {x0 mirror n_a n_b p_a p_b {tie_b 0}} {
 
     # pmos: sources to vdd, drains on one wire
     set outs {}
-    foreach x1 [list $x0 $xa] nf [list $nfpb $nfpa] w [list $wpb $wpa] {
+    foreach x1 [list $xpb $xa] nf [list $nfpb $nfpa] w [list $wpb $wpa] {
         for {set i 0} {$i <= $nf} {incr i 2} {
             stripe_rail p [stripe_x $x1 $i] $y_p [expr {$y_p + double($w) / $nf}]
         }
