@@ -6,7 +6,7 @@ Capacitances here come from Magic's extraction of the line of ten cells (`signof
 
 ## First layout
 
-The first layout drew each cell in one row, 12.2 µm tall and 14.7 µm wide for cells 2 to 9. Every chain net carried about six times the wiring its schematic estimate allows (1 fF on a forward or return net, 0.3 fF on turn).
+The first layout drew each cell in one row, 12.2 µm tall and 14.7 µm wide for cells 2 to 9. The chain nets carried six to eleven times the wiring that the schematic estimates (1 fF on a forward or return net, 0.3 fF on turn).
 
 | Net, cells 2 to 9 | Extracted, fF | To vss and vdd | To chain nets of the other direction | To thermometer nets |
 |---|---|---|---|---|
@@ -20,26 +20,30 @@ At ss the coarse step grew by a third, and the fine range fell below the specifi
 
 ## Fix
 
-Devices wider than 2 µm a finger are folded into more fingers, so that all three cells fit rows 2 µm tall. The two rows halve the cell's width, and with it the length of each chain track, which now lies over nothing but the gate band. Outputs cross the band on one local interconnect stripe, and each input's nmos and pmos pads are joined by a local interconnect riser, so a chain net has no metal above metal1. Turn climbs from the forward band to the return band on metal2, and runs along the return pmos row rather than over the vdd rail, where it would pick up 0.15 fF/µm. The two vss rails are joined on metal4 at each cell's left edge, which crosses the chain tracks with the least coupling.
+Devices wider than 2 µm a finger are folded into more fingers, so that all three cells fit rows 2 µm tall. The two rows halve the cell's width, and with it the length of each chain track, which now lies over nothing but the gate band. Outputs cross the band on one local interconnect stripe, and each input's nmos and pmos pads are joined by a local interconnect riser, so a chain net has no metal above metal1. A pmos B narrower than its nmos sits against the A island, which shortens the drain strap. Turn leaves from the far end of the turn-around NAND's pfet drain stripe, climbs to the return row on metal2 and runs along the return pmos row rather than over the vdd rail, where it would pick up 0.15 fF/µm. The two vss rails are joined on metal4 at each cell's left edge, which crosses the chain tracks with the least coupling.
 
 | Net | First layout, fF | Two rows, fF |
 |---|---|---|
-| Forward, fwd2 to fwd8 | 6.00 | 3.52 |
-| Return, ret3 to ret8 | 6.11 | 3.76 |
-| Turn, cells 2 to 9 | 3.38 | 2.87 |
-| fwd1 | 5.88 | 4.36 |
-| ret1, ret2 | 5.60, 6.28 | 4.52, 4.44 |
-| Turn, cells 0 and 1 | 4.03, 3.92 | 3.88, 3.74 |
+| Forward, fwd2 to fwd8 | 6.00 | 3.39 |
+| Return, ret3 to ret8 | 6.11 | 3.75 |
+| Turn, cells 2 to 9 | 3.38 | 2.54 |
+| fwd1 | 5.88 | 4.10 |
+| ret1, ret2 | 5.60, 6.28 | 4.57, 4.43 |
+| Turn, cells 0 and 1 | 4.03, 3.92 | 3.56, 3.41 |
 
 | Segment bench at ss | Schematic | First layout | Two rows |
 |---|---|---|---|
-| Coarse step, −40 and 125 °C (ps) | 87.4, 92.8 | 118.3, 123.2 | 105.2, 110.2 |
-| Fine range in coarse steps, −40 and 125 °C | 4.72, 3.92 | 3.49, 2.95 | 3.92, 3.29 |
-| Minimum delay, −40 and 125 °C (ps) | 197.6, 212.7 | 219.5, 231.2 | 217.4, 229.2 |
-| Rise minus fall, −40 and 125 °C (ps) | 10.9, 8.3 | 16.5, 9.3 | 15.9, 7.7 |
+| Coarse step, −40 and 125 °C (ps) | 87.4, 92.8 | 118.3, 123.2 | 104.7, 109.7 |
+| Fine range in coarse steps, −40 and 125 °C | 4.72, 3.92 | 3.49, 2.95 | 3.94, 3.31 |
+| Minimum delay, −40 and 125 °C (ps) | 197.6, 212.7 | 219.5, 231.2 | 216.4, 228.3 |
+| Rise minus fall, −40 and 125 °C (ps) | 10.9, 8.3 | 16.5, 9.3 | 15.5, 7.7 |
 
-The fine range is back above 3 coarse steps. The minimum delay hardly moved. Its path runs through cell 0's turn-around and return NANDs, whose turn and output nets are loaded mostly by cell 0's own large gates and drains and fell by only 0.15 and 0.29 fF.
+The fine range is back above 3 coarse steps. The minimum delay hardly moved. Its path runs through cell 0's turn-around and return NANDs, whose turn and output nets are loaded mostly by cell 0's own large gates and drains and fell by only 0.47 and 0.35 fF.
 
 ## What is left
 
-A forward net still carries 3.5 fF against 1 fF in the schematic. By Magic's area and edge coefficients, about 0.6 fF of it is the metal1 track and about 0.75 fF the field poly of the input gates, mostly the bars that join each input's fingers. The rest sits on the drains' local interconnect, the pmos drain strap and the crossings of other gates' risers. A return net carries 0.24 fF more than a forward one. The layout accounts for none of that difference. With the return NAND's turn pfet drawn at the forward NAND's 0.42 µm in a trial copy, the return net came to 3.44 fF against the forward net's 3.52 fF, so the difference is the wiring around the schematic's larger turn pfet (4 µm in two fingers). Turn climbs about 5.5 µm between the rows, which the one-row layout did not need, and this keeps it near 2.9 fF.
+A forward net still carries 3.4 fF against 1 fF in the schematic. By Magic's area and edge coefficients, about 0.6 fF of it is the metal1 track and about 0.75 fF the field poly of the input gates, mostly the bars that join each input's fingers. The rest sits on the drains' local interconnect, the pmos drain strap and the crossings of other gates' risers.
+
+A return net carries 0.36 fF more than a forward one, and the layout accounts for little of that. With the return NAND's turn pfet drawn at the forward NAND's 0.42 µm in a trial copy, the return net came to 3.33 fF against the forward net's 3.39 fF. The difference is the wiring around the schematic's larger turn pfet (4 µm in two fingers), a second drain stripe 2 µm long between two of its gates.
+
+Turn still climbs about 3.4 µm between the rows and runs 2 µm along, which the one-row layout did not need, and this keeps it near 2.5 fF.
