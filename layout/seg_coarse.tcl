@@ -408,7 +408,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
 
     # return row
     set coarse(flip) 1
-    lassign [inverter_stage 0.3] x_hout x_hbtap x
+    lassign [inverter_stage 0.3] x_hout x_hout_gate x
     set rout_taps {}
     if {[llength $dummy]} {
         lassign [nand [expr {$x + 0.3}] 1 {*}$dummy 1] d_gb d_ga d_out x
@@ -454,6 +454,7 @@ proc coarse_cell {name forward turn return dummy return_turn_on_a} {
     pad_via $f_gb $coarse(z_p)
     to_track $f_gb $coarse(z_p) $coarse(t_h)
     m3_run $coarse(t_h) [expr {$x_hin - 0.165}] $width
+    # the hout stub is widened to the metal3 minimum area
     rect m3 0 [expr {$coarse(t_h) - 0.2}] [expr {$x_hout + 0.165}] [expr {$coarse(t_h) + 0.2}]
     pad_via $t_gb $coarse(z_p)
     to_track $t_gb $coarse(z_p) $coarse(t_hb)
