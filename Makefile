@@ -2,7 +2,7 @@
 CONFIG := signoff/macrostrobe.toml
 CORNER ?= tt
 
-.PHONY: model loop logic flow test unit signoff crossings plots clean
+.PHONY: model loop logic flow test unit signoff crossings plots clean layout_fine
 
 # tables and the model's lock from reset, both rates
 model:
@@ -38,6 +38,12 @@ crossings:
 	      || echo "crossing $$bench $$corner: failed"; \
 	  done; \
 	done
+
+# fine stage of the segment alone
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout_fine:
+	mkdir -p build/gds
+	$(MAGIC) layout/seg_fine_gds.tcl
 
 clean:
 	rm -rf build
