@@ -1,9 +1,11 @@
 # Fine stage of the delay segment, cell seg_fine
 #
-# Devices sit in rows, each row with a channel of horizontal metal2 tracks above
-# it. Every source, drain and gate rises on metal1 to the track of its net, and
-# nets that leave a channel run on vertical metal3 trunks. The true ramp is the
-# left half of rows A and B and the complement ramp its mirror image about xc.
+# Devices sit in rows, and each row faces a channel of horizontal metal2
+# tracks. Every source, drain and gate reaches the track of its net on metal1,
+# and nets that leave a channel run on vertical metal3 trunks. Devices are
+# aligned on the edge that faces their channel, so that the short nodes of the
+# ramps stay short. The ramp nfets and pfets face one shared channel, the true
+# ramp on the left of xc and the complement ramp its mirror image on the right.
 
 namespace eval seg_fine {
     variable drawing 1
@@ -11,12 +13,15 @@ namespace eval seg_fine {
     variable channels {}
     variable trunks {}
     variable ports {}
+    variable anchors {}
 }
 
 # painting
 proc seg_fine::rect {layer x1 y1 x2 y2} {
     variable drawing
     if {!$drawing} return
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
@@ -26,100 +31,109 @@ proc seg_fine::pin {channel net x y} {
     lappend pins [list $channel $net $x $y]
 }
 
-# one device, fingers left to right, gate pad on one side
-# Returns the right edge of what it drew.
-proc seg_fine::mos {channel kind x y w l nf nets gate {side left} {pad 1}} {
+# one device, fingers left to right
+# The diffusion's edge toward the channel lies at y, the channel above for
+# face 1 and below for face -1; the gate bar runs along the far edge, with its
+# pad on one side. Returns the right edge of what it drew.
+proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} {
     lassign [dict get {nfet {ndiff ndc nmos} nlvt {ndiff ndc nmoslvt} pfet {pdiff pdc pmos}} $kind] diff cont gatetype
     set wf [expr {double($w) / $nf}]
     set len [expr {0.29 * ($nf + 1) + $nf * $l}]
+    set far [expr {$y - $face * $wf}]
     set xd $x
     if {$pad && $side eq "left"} {set xd [expr {$x + 0.725}]}
-    set yd [expr {$y + 1.16}]
-    set top [expr {$yd + $wf}]
-    rect $diff $xd $yd [expr {$xd + $len}] $top
+    rect $diff $xd $y [expr {$xd + $len}] $far
 
     for {set i 0} {$i < $nf} {incr i} {
         set gx [expr {$xd + 0.29 + $i * ($l + 0.29)}]
-        rect $gatetype $gx $yd [expr {$gx + $l}] $top
-        rect poly $gx [expr {$y + 0.61}] [expr {$gx + $l}] $yd
-        rect poly $gx $top [expr {$gx + $l}] [expr {$top + 0.13}]
+        rect $gatetype $gx $y [expr {$gx + $l}] $far
+        rect poly $gx $far [expr {$gx + $l}] [expr {$far - $face * 0.55}]
+        rect poly $gx $y [expr {$gx + $l}] [expr {$y + $face * 0.13}]
     }
-    rect poly [expr {$xd + 0.29}] [expr {$y + 0.61}] [expr {$xd + $len - 0.29}] [expr {$y + 0.96}]
+    set bar1 [expr {$far - $face * 0.2}]
+    set bar2 [expr {$far - $face * 0.55}]
+    rect poly [expr {$xd + 0.29}] $bar1 [expr {$xd + $len - 0.29}] $bar2
 
     if {$pad} {
         if {$side eq "left"} {
             set px [expr {$xd - 0.55}]
-            rect poly [expr {$px - 0.175}] [expr {$y + 0.61}] [expr {$xd + 0.29}] [expr {$y + 0.96}]
+            rect poly [expr {$px - 0.175}] $bar1 [expr {$xd + 0.29}] $bar2
         } else {
             set px [expr {$xd + $len + 0.55}]
-            rect poly [expr {$xd + $len - 0.29}] [expr {$y + 0.61}] [expr {$px + 0.175}] [expr {$y + 0.96}]
+            rect poly [expr {$xd + $len - 0.29}] $bar1 [expr {$px + 0.175}] $bar2
         }
-        gatepad $channel $px $y $gate
+        gatepad $channel $px [expr {$far - $face * 0.375}] $gate
     }
 
     for {set j 0} {$j <= $nf} {incr j} {
         set cx [expr {$xd + 0.145 + $j * ($l + 0.29)}]
-        rect $cont [expr {$cx - 0.085}] [expr {$yd + 0.06}] [expr {$cx + 0.085}] [expr {$top - 0.06}]
-        rect li [expr {$cx - 0.085}] [expr {$yd - 0.02}] [expr {$cx + 0.085}] [expr {$top + 0.02}]
-        rect mcon [expr {$cx - 0.085}] [expr {$yd + 0.06}] [expr {$cx + 0.085}] [expr {$top - 0.06}]
-        rect m1 [expr {$cx - 0.115}] $yd [expr {$cx + 0.115}] $top
-        pin $channel [lindex $nets $j] $cx $yd
+        set c1 [expr {$y - $face * 0.06}]
+        set c2 [expr {$far + $face * 0.06}]
+        rect $cont [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
+        rect li [expr {$cx - 0.085}] [expr {$y + $face * 0.02}] [expr {$cx + 0.085}] [expr {$far - $face * 0.02}]
+        rect mcon [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
+        rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] $far
+        pin $channel [lindex $nets $j] $cx $y
     }
     if {$pad && $side eq "right"} {return [expr {$xd + $len + 0.725}]}
     return [expr {$xd + $len}]
 }
 
-proc seg_fine::gatepad {channel px y net} {
-    rect poly [expr {$px - 0.175}] [expr {$y + 0.61}] [expr {$px + 0.175}] [expr {$y + 0.96}]
-    rect pc [expr {$px - 0.085}] [expr {$y + 0.70}] [expr {$px + 0.085}] [expr {$y + 0.87}]
-    rect li [expr {$px - 0.175}] [expr {$y + 0.61}] [expr {$px + 0.175}] [expr {$y + 0.96}]
-    rect mcon [expr {$px - 0.085}] [expr {$y + 0.70}] [expr {$px + 0.085}] [expr {$y + 0.87}]
-    rect m1 [expr {$px - 0.175}] [expr {$y + 0.61}] [expr {$px + 0.175}] [expr {$y + 0.96}]
-    pin $channel $net $px [expr {$y + 0.61}]
+proc seg_fine::gatepad {channel px yc net} {
+    rect poly [expr {$px - 0.175}] [expr {$yc - 0.175}] [expr {$px + 0.175}] [expr {$yc + 0.175}]
+    rect pc [expr {$px - 0.085}] [expr {$yc - 0.085}] [expr {$px + 0.085}] [expr {$yc + 0.085}]
+    rect li [expr {$px - 0.175}] [expr {$yc - 0.175}] [expr {$px + 0.175}] [expr {$yc + 0.175}]
+    rect mcon [expr {$px - 0.085}] [expr {$yc - 0.085}] [expr {$px + 0.085}] [expr {$yc + 0.085}]
+    rect m1 [expr {$px - 0.175}] [expr {$yc - 0.175}] [expr {$px + 0.175}] [expr {$yc + 0.175}]
+    pin $channel $net $px $yc
 }
 
-# the mirror image of a device about xc, with its own nets
-proc seg_fine::mirror {channel kind xc x y w l nf nets gate} {
-    set len [expr {0.29 * ($nf + 1) + $nf * $l}]
-    set width [expr {$len + 0.725}]
-    set right [mos $channel $kind $x $y $w $l $nf [lindex $nets 1] [lindex $gate 1] right]
-    mos $channel $kind [expr {2 * $xc - $x - $width}] $y $w $l $nf [lindex $nets 0] [lindex $gate 0] left
+# a device and its mirror image about xc, each with its own nets and gate
+# The right one is placed at x with its pad outside. Returns its right edge.
+proc seg_fine::mirror {channel kind xc x y face w l nf nets gate} {
+    set width [expr {0.29 * ($nf + 1) + $nf * $l + 0.725}]
+    set right [mos $channel $kind $x $y $face $w $l $nf [lindex $nets 1] [lindex $gate 1] right]
+    mos $channel $kind [expr {2 * $xc - $x - $width}] $y $face $w $l $nf [lindex $nets 0] [lindex $gate 0] left
     return $right
 }
 
-# substrate or well tap along the bottom of a row
-proc seg_fine::tap {channel kind x1 x2 y net} {
+# substrate or well tap along the far side of a row, from y away from the devices
+proc seg_fine::tap {channel kind x1 x2 y face net} {
     if {$kind eq "pfet"} {lassign {nsd nsc} diff cont} else {lassign {psd psc} diff cont}
-    rect $diff $x1 $y $x2 [expr {$y + 0.41}]
-    rect $cont [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
-    rect li [expr {$x1 + 0.04}] [expr {$y + 0.12}] [expr {$x2 - 0.04}] [expr {$y + 0.29}]
-    rect mcon [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.29}]
-    rect m1 [expr {$x1 + 0.06}] [expr {$y + 0.09}] [expr {$x2 - 0.06}] [expr {$y + 0.32}]
-    pin $channel $net [expr {$x1 + 0.3}] [expr {$y + 0.09}]
+    set ym [expr {$y - $face * 0.205}]
+    rect $diff $x1 $y $x2 [expr {$y - $face * 0.41}]
+    rect $cont [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
+    rect m1 [expr {$x1 + 0.06}] [expr {$ym - 0.115}] [expr {$x2 - 0.06}] [expr {$ym + 0.115}]
+    pin $channel $net [expr {$x1 + 0.3}] $ym
 }
 
-proc seg_fine::well {x1 x2 y height} {
-    rect nwell [expr {$x1 - 0.18}] [expr {$y - 0.18}] [expr {$x2 + 0.18}] [expr {$y + 1.16 + $height + 0.18}]
-}
-
-# high-po resistor lying along x, contacts at both ends
-proc seg_fine::resistor {channel x y nets} {
-    set yc [expr {$y + 1.16 + 0.175}]
+# high-po resistor lying along x, its edge toward the channel at y
+proc seg_fine::resistor {channel x y face nets} {
+    set yc [expr {$y - $face * 0.175}]
     foreach {x1 x2 net} [list $x [expr {$x + 2.16}] [lindex $nets 0] [expr {$x + 3.08}] [expr {$x + 5.24}] [lindex $nets 1]] {
         rect xpc $x1 [expr {$yc - 0.175}] $x2 [expr {$yc + 0.175}]
         rect mcon [expr {$x1 + 0.09}] [expr {$yc - 0.095}] [expr {$x2 - 0.09}] [expr {$yc + 0.095}]
         rect m1 [expr {$x1 + 0.03}] [expr {$yc - 0.125}] [expr {$x2 - 0.03}] [expr {$yc + 0.125}]
-        pin $channel $net [expr {($x1 + $x2) / 2}] [expr {$yc - 0.125}]
+        pin $channel $net [expr {($x1 + $x2) / 2}] $yc
     }
     rect xhrpoly [expr {$x + 2.16}] [expr {$yc - 0.175}] [expr {$x + 3.08}] [expr {$yc + 0.175}]
     return [expr {$x + 5.24}]
 }
 
-# channel above a row, slots from the bottom, each slot a list of nets
+# channel from y up, slots from the bottom, each slot a list of nets
+# Returns the top of the channel.
 proc seg_fine::channel {name y slots} {
     variable channels
     dict set channels $name [list $y $slots]
-    return [expr {$y + 0.3 + 0.6 * [llength $slots] + 0.4}]
+    return [expr {$y + 0.6 * [llength $slots] + 0.3}]
+}
+
+# a point that a track must reach, with no stub
+proc seg_fine::anchor {channel net x} {
+    variable anchors
+    lappend anchors [list $channel $net $x]
 }
 
 proc seg_fine::trunk {net x {edge ""}} {
@@ -133,9 +147,11 @@ proc seg_fine::route {bottom top} {
     variable channels
     variable trunks
     variable ports
+    variable anchors
     set reach [dict create]
     dict for {name channel} $channels {
         lassign $channel y slots
+        set stubs {}
         foreach slot $slots k [lsearch -all $slots *] {
             set ty [expr {$y + 0.15 + 0.6 * $k}]
             set spans {}
@@ -145,14 +161,38 @@ proc seg_fine::route {bottom top} {
                     lassign $p c n x ys
                     if {$c ne $name || $n ne $net} continue
                     lappend xs $x
-                    rect m1 [expr {$x - 0.115}] $ys [expr {$x + 0.115}] [expr {$ty + 0.31}]
+                    set y1 [expr {min($ys, $ty - 0.01)}]
+                    set y2 [expr {max($ys, $ty + 0.31)}]
+                    set mine [list [list [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2] \
+                        [list [expr {$x - 0.16}] [expr {$ty - 0.01}] [expr {$x + 0.16}] [expr {$ty + 0.31}]]]
+                    foreach stub $stubs {
+                        lassign $stub sn a1 b1 a2 b2
+                        if {$sn eq $net} continue
+                        foreach r $mine {
+                            lassign $r c1 d1 c2 d2
+                            if {$c1 < $a2 + 0.14 && $c2 > $a1 - 0.14 && $d1 < $b2 + 0.14 && $d2 > $b1 - 0.14} {
+                                error "seg_fine: $net meets $sn at x $x in channel $name"
+                            }
+                        }
+                    }
+                    foreach r $mine {lappend stubs [list $net {*}$r]}
+                    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
                     rect m1 [expr {$x - 0.16}] [expr {$ty - 0.01}] [expr {$x + 0.16}] [expr {$ty + 0.31}]
-                    rect via1 [expr {$x - 0.13}] [expr {$ty + 0.02}] [expr {$x + 0.13}] [expr {$ty + 0.28}]
                 }
                 if {[llength $xs] == 0} continue
+
+                # stubs closer than a via pitch share one pad and one via
                 set xs [lsort -real $xs]
-                foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
-                    if {$xb - $xa < 0.7} {rect m1 [expr {$xa - 0.16}] [expr {$ty - 0.01}] [expr {$xb + 0.16}] [expr {$ty + 0.31}]}
+                set last -1e9
+                foreach xa $xs xb [lrange $xs 1 end] {
+                    if {$xb ne "" && $xb - $xa < 0.7} {rect m1 [expr {$xa - 0.16}] [expr {$ty - 0.01}] [expr {$xb + 0.16}] [expr {$ty + 0.31}]}
+                    if {$xa - $last < 0.45} continue
+                    rect via1 [expr {$xa - 0.13}] [expr {$ty + 0.02}] [expr {$xa + 0.13}] [expr {$ty + 0.28}]
+                    set last $xa
+                }
+                foreach anchor $anchors {
+                    lassign $anchor c n x
+                    if {$c eq $name && $n eq $net} {lappend xs $x}
                 }
                 if {[dict exists $trunks $net]} {
                     set tx [lindex [dict get $trunks $net] 0]
@@ -178,7 +218,7 @@ proc seg_fine::route {bottom top} {
         }
     }
 
-    set bars {}
+    variable bars {}
     dict for {net trunk} $trunks {
         lassign $trunk x edge
         if {![dict exists $reach $net]} {error "seg_fine: trunk $net reaches no track"}
@@ -193,8 +233,8 @@ proc seg_fine::route {bottom top} {
         }
         lappend bars [list $net $x $y1 $y2]
         rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-        if {$edge in {bottom both}} {lappend ports [list $net $x $bottom]}
         if {$edge in {top both}} {lappend ports [list $net $x [expr {$top - 0.4}]]}
+        if {$edge in {bottom both}} {lappend ports [list $net $x $bottom]}
     }
 }
 
@@ -208,17 +248,27 @@ proc seg_fine::label_ports {} {
         if {$net in $done} continue
         lappend done $net
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
-        label $net c metal3
+        label [lindex [split $net .] 0] c metal3
         port make
     }
 }
 
-# decoupling MIM on vp, bottom plate on vdd, as the kit draws it
-proc seg_fine::mim {x y} {
+# decoupling MIM on vp over the middle of the DAC, bottom plate on vdd
+# Its plate at x, y is drawn as the kit draws it, and it reaches the vdd and vp
+# tracks of the channel at ch, whose slots 0 and 1 they are.
+proc seg_fine::mim {x y ch} {
     rect m3 $x $y [expr {$x + 10.8}] [expr {$y + 10.4}]
     rect mimcap [expr {$x + 0.4}] [expr {$y + 0.2}] [expr {$x + 10.4}] [expr {$y + 10.2}]
     rect mimcapcontact [expr {$x + 0.6}] [expr {$y + 0.4}] [expr {$x + 10.2}] [expr {$y + 10.0}]
     rect m4 [expr {$x + 0.595}] [expr {$y + 0.395}] [expr {$x + 10.205}] [expr {$y + 10.005}]
+
+    rect m3 [expr {$x - 1.0}] [expr {$ch + 0.135}] [expr {$x + 0.1}] [expr {$ch + 0.465}]
+    rect via2 [expr {$x - 0.74}] [expr {$ch + 0.16}] [expr {$x - 0.46}] [expr {$ch + 0.44}]
+
+    rect m3 [expr {$x + 12.1}] [expr {$ch + 0.6}] [expr {$x + 12.7}] [expr {$ch + 1.2}]
+    rect m4 [expr {$x + 10.0}] [expr {$ch + 0.6}] [expr {$x + 12.7}] [expr {$ch + 1.2}]
+    rect via2 [expr {$x + 12.26}] [expr {$ch + 0.76}] [expr {$x + 12.54}] [expr {$ch + 1.04}]
+    rect via3 [expr {$x + 12.24}] [expr {$ch + 0.74}] [expr {$x + 12.56}] [expr {$ch + 1.06}]
 }
 
 # DAC islands, each drawn once and placed
@@ -227,15 +277,15 @@ proc seg_fine::mim {x y} {
 proc seg_fine::island {kind x y {channel none} {a a} {b b}} {
     switch $kind {
         pair {
-            mos $channel pfet $x $y 4 4 2 [list $a vdd $b] vp left 0
+            mos $channel pfet $x $y 1 4 4 2 [list $a vdd $b] vp left 0
         }
         left {
-            mos $channel pfet $x $y 2 4 1 {vdd vdd} vdd left
-            mos $channel pfet [expr {$x + 5.015}] $y 2 4 1 [list vdd $b] vp left 0
+            mos $channel pfet $x $y 1 2 4 1 {vdd vdd} vdd left
+            mos $channel pfet [expr {$x + 5.015}] $y 1 2 4 1 [list vdd $b] vp left 0
         }
         right {
-            mos $channel pfet $x $y 2 4 1 [list $a vdd] vp left 0
-            mos $channel pfet [expr {$x + 4.29}] $y 2 4 1 {vdd vdd} vdd right
+            mos $channel pfet $x $y 1 2 4 1 [list $a vdd] vp left 0
+            mos $channel pfet [expr {$x + 4.29}] $y 1 2 4 1 {vdd vdd} vdd right
         }
     }
 }
@@ -246,7 +296,7 @@ proc seg_fine::islands {} {
         select top cell
         erase *
         island $kind 0 0
-        rect nwell -0.18 0.98 [expr {$kind eq "pair" ? 9.05 : 9.775}] 3.34
+        rect nwell -0.18 -2.18 [expr {$kind eq "pair" ? 9.05 : 9.775}] 0.18
     }
 }
 
@@ -256,14 +306,16 @@ proc seg_fine::build {} {
     variable channels {}
     variable trunks {}
     variable ports {}
+    variable anchors {}
 
-    set caller [cellname list self]
+    set caller [cellname list window]
+    set savesnap [snap list]
+    snap internal
     islands
     set pins {}
     load seg_fine -silent
     select top cell
     erase *
-    snap internal
 
     # DAC rows set the width, five rows of sixteen units on a common centroid
     # Legs 0 to 5 are b0 to b5, F the fixed leg, P the vp diode, D a dummy.
@@ -283,52 +335,51 @@ proc seg_fine::build {} {
     set width [expr {[lindex $islandx end] + 8.87 + 1.325}]
 
     # bias row, diode fingers around the mirror's two
-    set y 0.0
-    tap bias nlvt 0.0 $width $y vss
-    set x [expr {$xc - 37.0 - 0.725}]
-    mos bias nlvt $x $y 18 12 6 {vss ibias vss vp vss ibias vss} ibias
-    set y [channel bias [expr {$y + 1.16 + 3 + 0.45}] {vss ibias vp}]
+    set y [expr {1.16 + 3}]
+    tap bias nlvt 0.0 $width [expr {$y - 3 - 0.75}] 1 vss
+    mos bias nlvt [expr {$xc - 37.74}] $y 1 18 12 6 {vss ibias vss vp vss ibias vss} ibias
+    set y [channel bias [expr {$y + 0.45}] {vss ibias vp}]
 
     # row C, code inverter nfets, vn and dump diodes, tail filters
+    set y [expr {$y + 1.16 + 4}]
     set yc $y
-    tap rowc nfet 0.0 $width $y vss
+    tap rowc nfet 0.0 $width [expr {$y - 4 - 0.75}] 1 vss
     set bitx {}
     set x 3.0
     foreach i {0 1 2} {
         lappend bitx $x
-        mos rowc nfet $x $y 0.84 0.15 1 [list fb$i vss] f$i
+        mos rowc nfet $x $y 1 0.84 0.15 1 [list fb$i vss] f$i
         set x [expr {$x + 6.2}]
     }
-    set x [expr {$xc + 1.8}]
-    set x [mos rowc nlvt $x $y 4 1.4 1 {vss vn} vn right]
-    set x [expr {$x + 1.0}]
-    set x [resistor rowc $x $y {vn vnc}]
-    set x [mos rowc nlvt [expr {$x + 1.0}] $y 3 3 1 {vss vss} vnc right]
+    set x [mos rowc nlvt [expr {$xc + 1.8}] $y 1 4 1.4 1 {vss vn} vn right]
+    set x [resistor rowc [expr {$x + 1.0}] $y 1 {vn vnc}]
+    set x [mos rowc nlvt [expr {$x + 1.0}] $y 1 3 3 1 {vss vss} vnc right]
     set left [expr {2 * $xc - $x}]
-    resistor rowc [expr {$left + 5.305}] $y {vnt vn}
-    mos rowc nlvt $left $y 3 3 1 {vss vss} vnt left
-    mos rowc nlvt [expr {$xc - 3.4}] $y 1.6 1 1 {dump vss} dump
+    resistor rowc [expr {$left + 5.305}] $y 1 {vnt vn}
+    mos rowc nlvt $left $y 1 3 3 1 {vss vss} vnt left
+    mos rowc nlvt [expr {$xc - 3.4}] $y 1 1.6 1 1 {dump vss} dump
     set x [expr {$x + 2.0}]
     foreach i {3 4 5} {
         lappend bitx $x
-        mos rowc nfet $x $y 0.84 0.15 1 [list fb$i vss] f$i
+        mos rowc nfet $x $y 1 0.84 0.15 1 [list fb$i vss] f$i
         set x [expr {$x + 6.2}]
     }
-    set y [channel rowc [expr {$y + 1.16 + 4 + 0.45}] {vss vn dump {vnt vnc} {f0 f1 f2 f3 f4 f5} {fb0 fb1 fb2 fb3 fb4 fb5}}]
+    set y [channel rowc [expr {$y + 0.45}] {vss vn dump {vnt vnc} {f0 f1 f2 f3 f4 f5} {fb0 fb1 fb2 fb3 fb4 fb5}}]
 
     # row D, leg switches, dumps and code inverter pfets
+    set y [expr {$y + 1.16 + 3.36}]
     set yd $y
-    tap rowd pfet 0.0 $width $y vdd
-    well 0.0 $width $y 3.36
+    tap rowd pfet 0.0 $width [expr {$y - 3.36 - 0.75}] 1 vdd
+    rect nwell -0.18 [expr {$y - 3.36 - 1.34}] [expr {$width + 0.18}] [expr {$y + 0.18}]
     set switch {0.42 0.42 0.42 0.84 1.68 3.36}
     foreach i {0 1 2 3 4 5} x $bitx {
         set w [lindex $switch $i]
-        set x [mos rowd pfet $x $y 0.42 0.5 1 [list vdd fb$i] f$i]
-        set x [mos rowd pfet [expr {$x + 0.3}] $y $w 0.15 1 [list vn db$i] f$i]
-        mos rowd pfet [expr {$x + 0.3}] $y $w 0.15 1 [list db$i dump] fb$i
+        set x [mos rowd pfet $x $y 1 0.42 0.5 1 [list vdd fb$i] f$i]
+        set x [mos rowd pfet [expr {$x + 0.3}] $y 1 $w 0.15 1 [list vn db$i] f$i]
+        mos rowd pfet [expr {$x + 0.3}] $y 1 $w 0.15 1 [list db$i dump] fb$i
     }
-    mos rowd pfet [expr {$xc - 0.8}] $y 1.26 0.15 1 {dfix vn} vss
-    set y [channel rowd [expr {$y + 1.16 + 3.36 + 0.45}] {vdd vss vn dump dfix {db0 db1 db2 db3 db4 db5} {fb0 fb1 fb2 fb3 fb4 fb5} {f0 f1 f2 f3 f4 f5}}]
+    mos rowd pfet [expr {$xc - 0.8}] $y 1 1.26 0.15 1 {dfix vn} vss
+    set y [channel rowd [expr {$y + 0.45}] {vdd vss vn dump dfix {db0 db1 db2 db3 db4 db5} {fb0 fb1 fb2 fb3 fb4 fb5} {f0 f1 f2 f3 f4 f5}}]
 
     # DAC rows
     # The vp pads sit in the two gaps either side of the middle island.
@@ -337,11 +388,12 @@ proc seg_fine::build {} {
     foreach line $pattern {
         incr n
         set name dac$n
-        tap $name pfet 0.0 $width $y vdd
-        well 0.0 $width $y 2
-        rect poly [expr {[lindex $islandx 0] + 4.87}] [expr {$y + 0.61}] [expr {[lindex $islandx end] + 4.0}] [expr {$y + 0.96}]
+        set y [expr {$y + 1.16 + 2}]
+        tap $name pfet 0.0 $width [expr {$y - 2.75}] 1 vdd
+        rect nwell -0.18 [expr {$y - 3.34}] [expr {$width + 0.18}] [expr {$y + 0.18}]
+        rect poly [expr {[lindex $islandx 0] + 4.87}] [expr {$y - 2.2}] [expr {[lindex $islandx end] + 4.0}] [expr {$y - 2.55}]
         foreach k {3 4} {
-            gatepad $name [expr {[lindex $islandx $k] + 9.47}] $y vp
+            gatepad $name [expr {[lindex $islandx $k] + 9.47}] [expr {$y - 2.375}] vp
         }
         foreach x $islandx k {0 1 2 3 4 5 6 7 8} {
             set kind [expr {$k == 0 ? "left" : ($k == 8 ? "right" : "pair")}]
@@ -356,38 +408,58 @@ proc seg_fine::build {} {
             island $kind $x $y $name $a $b
             set drawing 1
         }
-        set y [channel $name [expr {$y + 1.16 + 2 + 0.45}] {vdd vp db0 db1 db2 db3 db4 db5 dfix}]
+        if {$n == 3} {set ymim [expr {$y + 0.45}]}
+        set y [channel $name [expr {$y + 0.45}] {vdd vp db0 db1 db2 db3 db4 db5 dfix}]
     }
 
-    # row A, ramp nfets, complement side to the right of xc
+    # ramp nfets below the shared channel, the complement side right of xc
+    # Nets in and comp each run on two tracks, in.l and comp.r on one and comp.l
+    # and in.r on the next, so that each ramp sees its own input where its
+    # mirror sees the other's. in changes track at xc on metal2 and comp on
+    # metal3 beside it.
+    set y [expr {$y + 1.16 + 7}]
     set ya $y
-    tap rowa nfet 0.0 $width $y vss
-    mos rowa nlvt [expr {$xc - 0.73}] $y 1.4 0.15 1 {vss comp} in
+    tap ramps nfet 0.0 $width [expr {$y - 7 - 0.75}] 1 vss
     set x [expr {$xc + 1.2}]
-    set x [mirror rowa nlvt $xc $x $y 1.5 0.15 1 {{rampt tailt} {tailc rampc}} {in comp}]
-    set x [mirror rowa nlvt $xc [expr {$x + 0.4}] $y 14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}]
-    set x [mirror rowa nlvt $xc [expr {$x + 0.4}] $y 0.42 0.15 1 {{senset vss} {vss sensec}} {rampt rampc}]
-    set x [mirror rowa nlvt $xc [expr {$x + 0.4}] $y 1 0.15 1 {{vss senset} {sensec vss}} {comp in}]
-    set x [mirror rowa nlvt $xc [expr {$x + 0.4}] $y 3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}]
-    set y [channel rowa [expr {$y + 1.16 + 7 + 0.45}] {vss {rampt rampc} {tailt tailc} {senset sensec} in comp gate out {vnt vnc}}]
+    set x [mirror ramps nlvt $xc $x $y 1 1.5 0.15 1 {{rampt tailt} {tailc rampc}} {in.l comp.r}]
+    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 0.42 0.15 1 {{senset vss} {vss sensec}} {rampt rampc}]
+    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 1 0.15 1 {{vss senset} {sensec vss}} {comp.l in.r}]
+    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}]
+    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}]
+    set tailx [expr {$x + 0.6}]
+    mos ramps nlvt [expr {$x + 1.2}] $y 1 1.4 0.15 1 {comp.r vss} in.r right
+    set rampslots {vss {vnt vnc} {tailt tailc} {in.l comp.r} {comp.l in.r} {rampt rampc} {senset sensec} gate out vdd}
+    set yx [expr {$y + 0.45 + 0.15 + 0.6 * 3}]
+    set y [channel ramps [expr {$y + 0.45}] $rampslots]
+    anchor ramps in.l [expr {$xc + 0.15}]
+    anchor ramps in.r [expr {$xc - 0.15}]
+    anchor ramps comp.r [expr {$xc + 0.85}]
+    anchor ramps comp.l [expr {$xc - 0.85}]
+    rect m2 [expr {$xc - 0.15}] $yx [expr {$xc + 0.15}] [expr {$yx + 0.9}]
+    foreach {vx vy} [list [expr {$xc + 0.85}] $yx [expr {$xc - 0.85}] [expr {$yx + 0.6}]] {
+        rect via2 [expr {$vx - 0.14}] [expr {$vy + 0.01}] [expr {$vx + 0.14}] [expr {$vy + 0.29}]
+        rect m3 [expr {$vx - 0.2}] [expr {$vy - 0.015}] [expr {$vx + 0.2}] [expr {$vy + 0.315}]
+    }
+    rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc + 1.05}] [expr {$yx + 0.25}]
+    rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc - 0.65}] [expr {$yx + 0.915}]
 
-    # row B, ramp pfets and the output pull-up
+    # ramp pfets and the output pull-up above the shared channel
+    set y [expr {$y + 0.15}]
     set yb $y
-    tap rowb pfet 0.0 $width $y vdd
-    well 0.0 $width $y 2.25
-    mos rowb pfet [expr {$xc - 0.95}] $y 3 0.15 2 {vdd comp vdd} in
+    tap ramps pfet 0.0 $width [expr {$y + 2.25 + 0.75}] -1 vdd
+    rect nwell -0.18 [expr {$y - 0.18}] [expr {$width + 0.18}] [expr {$y + 2.25 + 1.34}]
     set x [expr {$xc + 1.5}]
-    set x [mirror rowb pfet $xc $x $y 0.75 0.15 1 {{rampt vdd} {vdd rampc}} {in comp}]
-    set x [mirror rowb pfet $xc [expr {$x + 0.4}] $y 1.5 0.15 1 {{vdd tailt} {tailc vdd}} {in comp}]
-    set x [mirror rowb pfet $xc [expr {$x + 0.4}] $y 3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}]
-    set x [mirror rowb pfet $xc [expr {$x + 0.4}] $y 2 0.15 1 {{gate vdd} {vdd vdd}} {senset sensec}]
-    mos rowb pfet [expr {2 * $xc - $x - 3.0}] $y 4.5 0.15 2 {vdd out vdd} gate
-    set y [channel rowb [expr {$y + 1.16 + 2.25 + 0.45}] {vdd {rampt rampc} {tailt tailc} {senset sensec} in comp gate out}]
-    set top [expr {$y + 0.6}]
+    set x [mirror ramps pfet $xc $x $y -1 0.75 0.15 1 {{rampt vdd} {vdd rampc}} {in.l comp.r}]
+    set x [mirror ramps pfet $xc [expr {$x + 1.8}] $y -1 3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}]
+    set x [mirror ramps pfet $xc [expr {$x + 0.4}] $y -1 2 0.15 1 {{gate vdd} {vdd vdd}} {senset sensec}]
+    set x [mirror ramps pfet $xc [expr {$x + 0.4}] $y -1 1.5 0.15 1 {{vdd tailt} {tailc vdd}} {in.l comp.r}]
+    mos ramps pfet [expr {$x + 1.2}] $y -1 3 0.15 2 {vdd comp.r vdd} in.r right
+    set outx [expr {2 * $xc - $x - 3.0}]
+    mos ramps pfet $outx $y -1 4.5 0.15 2 {vdd out vdd} gate
+    set top [expr {$y + 2.25 + 1.16 + 0.4}]
     set bottom 0.0
 
     puts "seg_fine: xc $xc width $width rows at [list $yc $yd $ydac $ya $yb] top $top"
-    set drawing 1
 
     # trunks
     trunk vdd -0.4 both
@@ -401,27 +473,19 @@ proc seg_fine::build {} {
         trunk fb$i [expr {$x + 2.0}]
         trunk db$i [expr {$x + 3.0}]
     }
-    trunk dfix [expr {$xc + 1.4}]
-    trunk vnt [expr {$xc - 12.0}]
-    trunk vnc [expr {$xc + 12.0}]
-    foreach {t c d} {rampt rampc 3.0 tailt tailc 4.0 senset sensec 9.0} {
-        trunk $t [expr {$xc - $d}]
-        trunk $c [expr {$xc + $d}]
-    }
-    trunk in [expr {$xc - 2.0}] top
-    trunk comp [expr {$xc + 2.0}]
-    trunk gate [expr {$xc - 14.0}]
-    trunk out [expr {$xc - 16.0}] top
+    trunk dfix [expr {$xc + 8.0}]
+    trunk vnt [expr {2 * $xc - $tailx}]
+    trunk vnc $tailx
+    trunk in.r $xc top
+    trunk out [expr {$outx + 0.6}] top
 
     route $bottom $top
-    mim -12.0 [expr {$ydac + 4.0}]
-    rect m3 -1.2 [expr {$ydac + 4.0}] -0.4 [expr {$ydac + 14.4}]
-    rect m4 -2.0 [expr {$ydac + 8.0}] 0.6 [expr {$ydac + 9.0}]
-    rect via3 0.24 [expr {$ydac + 8.34}] 0.56 [expr {$ydac + 8.66}]
+    mim [expr {$xc - 5.4}] [expr {$ymim - 4.2}] $ymim
     label_ports
 
     select top cell
     if {$caller ne "" && $caller ne "seg_fine"} {load $caller -silent}
+    snap $savesnap
 }
 
 seg_fine::build
