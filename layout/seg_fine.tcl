@@ -14,6 +14,7 @@ namespace eval seg_fine {
     variable trunks {}
     variable ports {}
     variable anchors {}
+    variable shift 0.6
 }
 
 # painting
@@ -240,6 +241,7 @@ proc seg_fine::route {bottom top} {
 
 proc seg_fine::label_ports {} {
     variable ports
+    variable shift
     variable drawing
     if {!$drawing} return
     set done {}
@@ -250,6 +252,7 @@ proc seg_fine::label_ports {} {
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
         label [lindex [split $net .] 0] c metal3
         port make
+        puts [string map {-0.000 0.000} [format "seg_fine: port %s on metal3 at %.3f %.3f %.3f %.3f" [lindex [split $net .] 0] [expr {$x + $shift - 0.2}] $y [expr {$x + $shift + 0.2}] [expr {$y + 0.4}]]]
     }
 }
 
@@ -301,6 +304,7 @@ proc seg_fine::islands {} {
 }
 
 proc seg_fine::build {} {
+    variable shift
     variable drawing
     variable pins {}
     variable channels {}
@@ -428,20 +432,31 @@ proc seg_fine::build {} {
     set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}]
     set tailx [expr {$x + 0.6}]
     mos ramps nlvt [expr {$x + 1.2}] $y 1 1.4 0.15 1 {comp.r vss} in.r right
-    set rampslots {vss {vnt vnc} {tailt tailc} {in.l comp.r} {comp.l in.r} {rampt rampc} {senset sensec} gate out vdd}
-    set yx [expr {$y + 0.45 + 0.15 + 0.6 * 3}]
+    set rampslots {vss {vnt vnc} {in.l comp.r} {tailt tailc} {comp.l in.r} {rampt rampc} {senset sensec} gate out vdd}
+    set yx [expr {$y + 0.45 + 0.15 + 0.6 * [lsearch $rampslots {in.l comp.r}]}]
+    set yy [expr {$y + 0.45 + 0.15 + 0.6 * [lsearch $rampslots {comp.l in.r}]}]
     set y [channel ramps [expr {$y + 0.45}] $rampslots]
     anchor ramps in.l [expr {$xc + 0.15}]
     anchor ramps in.r [expr {$xc - 0.15}]
     anchor ramps comp.r [expr {$xc + 0.85}]
     anchor ramps comp.l [expr {$xc - 0.85}]
-    rect m2 [expr {$xc - 0.15}] $yx [expr {$xc + 0.15}] [expr {$yx + 0.9}]
-    foreach {vx vy} [list [expr {$xc + 0.85}] $yx [expr {$xc - 0.85}] [expr {$yx + 0.6}]] {
+
+    # the comp inverter lies right of the ramps, so in.l and comp.l reach as far left
+    foreach {near far} {in.l comp.r comp.l in.r} {
+        set xs {}
+        foreach p $pins {
+            lassign $p c n x
+            if {$c eq "ramps" && $n eq $far} {lappend xs $x}
+        }
+        anchor ramps $near [expr {2 * $xc - [tcl::mathfunc::max {*}$xs]}]
+    }
+    rect m2 [expr {$xc - 0.15}] $yx [expr {$xc + 0.15}] [expr {$yy + 0.3}]
+    foreach {vx vy} [list [expr {$xc + 0.85}] $yx [expr {$xc - 0.85}] $yy] {
         rect via2 [expr {$vx - 0.14}] [expr {$vy + 0.01}] [expr {$vx + 0.14}] [expr {$vy + 0.29}]
         rect m3 [expr {$vx - 0.2}] [expr {$vy - 0.015}] [expr {$vx + 0.2}] [expr {$vy + 0.315}]
     }
     rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc + 1.05}] [expr {$yx + 0.25}]
-    rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc - 0.65}] [expr {$yx + 0.915}]
+    rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc - 0.65}] [expr {$yy + 0.315}]
 
     # ramp pfets and the output pull-up above the shared channel
     set y [expr {$y + 0.15}]
@@ -483,6 +498,11 @@ proc seg_fine::build {} {
     mim [expr {$xc - 5.4}] [expr {$ymim - 4.2}] $ymim
     label_ports
 
+    # origin at the lower left corner
+    select top cell
+    select area
+    move e ${shift}um
+    select clear
     select top cell
     if {$caller ne "" && $caller ne "seg_fine"} {load $caller -silent}
     snap $savesnap
