@@ -15,6 +15,7 @@ namespace eval seg_fine {
     variable ports {}
     variable anchors {}
     variable shift 0.6
+    variable barside far
 }
 
 # painting
@@ -34,25 +35,32 @@ proc seg_fine::pin {channel net x y} {
 
 # one device, fingers left to right
 # The diffusion's edge toward the channel lies at y, the channel above for
-# face 1 and below for face -1; the gate bar runs along the far edge, with its
-# pad on one side. Returns the right edge of what it drew.
+# face 1 and below for face -1. The gate bar runs along the far edge, or along
+# the near one in rows where barside is near, with its pad on one side.
+# Returns the right edge of what it drew.
 proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} {
+    variable barside
     lassign [dict get {nfet {ndiff ndc nmos} nlvt {ndiff ndc nmoslvt} pfet {pdiff pdc pmos}} $kind] diff cont gatetype
     set wf [expr {double($w) / $nf}]
     set len [expr {0.29 * ($nf + 1) + $nf * $l}]
     set far [expr {$y - $face * $wf}]
+    if {$barside eq "near"} {
+        lassign [list $y $far $face] root tip out
+    } else {
+        lassign [list $far $y [expr {-$face}]] root tip out
+    }
     set xd $x
     if {$pad && $side eq "left"} {set xd [expr {$x + 0.725}]}
     rect $diff $xd $y [expr {$xd + $len}] $far
 
+    set bar1 [expr {$root + $out * 0.2}]
+    set bar2 [expr {$root + $out * 0.55}]
     for {set i 0} {$i < $nf} {incr i} {
         set gx [expr {$xd + 0.29 + $i * ($l + 0.29)}]
         rect $gatetype $gx $y [expr {$gx + $l}] $far
-        rect poly $gx $far [expr {$gx + $l}] [expr {$far - $face * 0.55}]
-        rect poly $gx $y [expr {$gx + $l}] [expr {$y + $face * 0.13}]
+        rect poly $gx $root [expr {$gx + $l}] $bar2
+        rect poly $gx $tip [expr {$gx + $l}] [expr {$tip - $out * 0.13}]
     }
-    set bar1 [expr {$far - $face * 0.2}]
-    set bar2 [expr {$far - $face * 0.55}]
     rect poly [expr {$xd + 0.29}] $bar1 [expr {$xd + $len - 0.29}] $bar2
 
     if {$pad} {
@@ -63,7 +71,7 @@ proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} 
             set px [expr {$xd + $len + 0.55}]
             rect poly [expr {$xd + $len - 0.29}] $bar1 [expr {$px + 0.175}] $bar2
         }
-        gatepad $channel $px [expr {$far - $face * 0.375}] $gate
+        gatepad $channel $px [expr {$root + $out * 0.375}] $gate
     }
 
     for {set j 0} {$j <= $nf} {incr j} {
@@ -99,15 +107,16 @@ proc seg_fine::mirror {channel kind xc x y face w l nf nets gate} {
 }
 
 # substrate or well tap along the far side of a row, from y away from the devices
-proc seg_fine::tap {channel kind x1 x2 y face net} {
+proc seg_fine::tap {channel kind x1 x2 y face net {px ""}} {
     if {$kind eq "pfet"} {lassign {nsd nsc} diff cont} else {lassign {psd psc} diff cont}
+    if {$px eq ""} {set px [expr {$x1 + 0.3}]}
     set ym [expr {$y - $face * 0.205}]
     rect $diff $x1 $y $x2 [expr {$y - $face * 0.41}]
     rect $cont [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
     rect li [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
     rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
     rect m1 [expr {$x1 + 0.06}] [expr {$ym - 0.115}] [expr {$x2 - 0.06}] [expr {$ym + 0.115}]
-    pin $channel $net [expr {$x1 + 0.3}] $ym
+    pin $channel $net $px $ym
 }
 
 # high-po resistor lying along x, its edge toward the channel at y
@@ -416,26 +425,70 @@ proc seg_fine::build {} {
         set y [channel $name [expr {$y + 0.45}] {vdd vp db0 db1 db2 db3 db4 db5 dfix}]
     }
 
-    # ramp nfets below the shared channel, the complement side right of xc
-    # Nets in and comp each run on two tracks, in.l and comp.r on one and comp.l
-    # and in.r on the next, so that each ramp sees its own input where its
-    # mirror sees the other's. in changes track at xc on metal2 and comp on
-    # metal3 beside it.
+    # ramp row, n and p groups under one channel, the complement side right of xc
+    # Gate bars face the channel, so every stub is short. The true ramp is the
+    # mirror image of the complement ramp, xgatep and xgaten standing where
+    # xtwin and xoutn stand.
+    variable barside near
     set y [expr {$y + 1.16 + 7}]
     set ya $y
-    tap ramps nfet 0.0 $width [expr {$y - 7 - 0.75}] 1 vss
-    set x [expr {$xc + 1.2}]
-    set x [mirror ramps nlvt $xc $x $y 1 1.5 0.15 1 {{rampt tailt} {tailc rampc}} {in.l comp.r}]
-    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 0.42 0.15 1 {{senset vss} {vss sensec}} {rampt rampc}]
-    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 1 0.15 1 {{vss senset} {sensec vss}} {comp.l in.r}]
-    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}]
-    set x [mirror ramps nlvt $xc [expr {$x + 0.4}] $y 1 14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}]
-    set tailx [expr {$x + 0.6}]
-    mos ramps nlvt [expr {$x + 1.2}] $y 1 1.4 0.15 1 {comp.r vss} in.r right
-    set rampslots {vss {vnt vnc} {in.l comp.r} {tailt tailc} {comp.l in.r} {rampt rampc} {senset sensec} gate out vdd}
-    set yx [expr {$y + 0.45 + 0.15 + 0.6 * [lsearch $rampslots {in.l comp.r}]}]
-    set yy [expr {$y + 0.45 + 0.15 + 0.6 * [lsearch $rampslots {comp.l in.r}]}]
-    set y [channel ramps [expr {$y + 0.45}] $rampslots]
+    set x [expr {$xc + 0.6}]
+    set groups {}
+    foreach {kind specs} {
+        pfet {{1.5 0.15 1 {{tailt vdd} {vdd tailc}} {in.l comp.r}}}
+        nlvt {{14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}}
+              {1.5 0.15 1 {{rampt tailt} {tailc rampc}} {in.l comp.r}}
+              {0.42 0.15 1 {{senset vss} {vss sensec}} {rampt rampc}}}
+        pfet {{0.75 0.15 1 {{vdd rampt} {rampc vdd}} {in.l comp.r}}
+              {3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}}
+              {2 0.15 1 {{gate vdd} {vdd vdd}} {senset sensec}}}
+        nlvt {{1 0.15 1 {{vss senset} {sensec vss}} {comp.l in.r}}
+              {3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}}
+    } {
+        set x1 $x
+        set x [expr {$x + 0.6}]
+        foreach spec $specs {
+            lassign $spec w l nf nets gate
+            set x [expr {[mirror ramps $kind $xc $x $y 1 $w $l $nf $nets $gate] + 0.4}]
+        }
+        set x [expr {$x - 0.4}]
+        lappend groups $kind $x1 $x
+        set x [expr {$x + 0.6}]
+    }
+
+    # comp inverter at the right end, output pull-up at the left
+    # Their footprints are mirror images, so their groups' taps and wells are too.
+    set x [mos ramps nlvt [expr {$x - 0.2}] $y 1 1.4 0.15 1 {comp.r vss} in.r right]
+    lset groups end $x
+    set x1 [expr {$x + 0.6}]
+    set x [mos ramps pfet [expr {$x1 + 0.6}] $y 1 3 0.15 2 {vdd comp.r vdd} in.r right]
+    lappend groups pfet $x1 $x
+    set outx [expr {2 * $xc - $x}]
+    mos ramps pfet $outx $y 1 4.5 0.15 2 {vdd out vdd} gate left
+
+    # taps and wells of each group and its mirror image
+    set ytap [expr {$y - 7 - 0.75}]
+    foreach {kind x1 x2} $groups {
+        set net [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+        tap ramps $kind $x1 $x2 $ytap 1 $net
+        tap ramps $kind [expr {2 * $xc - $x2}] [expr {2 * $xc - $x1}] $ytap 1 $net [expr {2 * $xc - $x1 - 0.3}]
+        if {$kind eq "pfet"} {
+            rect nwell [expr {$x1 - 0.2}] [expr {$ytap - 0.59}] [expr {$x2 + 0.2}] [expr {$y + 0.18}]
+            rect nwell [expr {2 * $xc - $x2 - 0.2}] [expr {$ytap - 0.59}] [expr {2 * $xc - $x1 + 0.2}] [expr {$y + 0.18}]
+        }
+    }
+    rect nwell [expr {$xc - 0.8}] [expr {$ytap - 0.59}] [expr {$xc + 0.8}] [expr {$y + 0.18}]
+    variable barside far
+
+    # Nets in and comp each run on two tracks, in.l and comp.r on one and comp.l
+    # and in.r on the other, so that each ramp sees its own input where its
+    # mirror sees the other's. in changes track at xc on metal2 and comp on
+    # metal3 beside it.
+    set rampslots {{rampt rampc} {tailt tailc} {senset sensec} {in.l comp.r} gate {comp.l in.r} out {vnt vnc} vss vdd}
+    set base [expr {$y + 0.6}]
+    set yx [expr {$base + 0.15 + 0.6 * [lsearch $rampslots {in.l comp.r}]}]
+    set yy [expr {$base + 0.15 + 0.6 * [lsearch $rampslots {comp.l in.r}]}]
+    set top [expr {[channel ramps $base $rampslots] + 0.4}]
     anchor ramps in.l [expr {$xc + 0.15}]
     anchor ramps in.r [expr {$xc - 0.15}]
     anchor ramps comp.r [expr {$xc + 0.85}]
@@ -457,24 +510,8 @@ proc seg_fine::build {} {
     }
     rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc + 1.05}] [expr {$yx + 0.25}]
     rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc - 0.65}] [expr {$yy + 0.315}]
-
-    # ramp pfets and the output pull-up above the shared channel
-    set y [expr {$y + 0.15}]
-    set yb $y
-    tap ramps pfet 0.0 $width [expr {$y + 2.25 + 0.75}] -1 vdd
-    rect nwell -0.18 [expr {$y - 0.18}] [expr {$width + 0.18}] [expr {$y + 2.25 + 1.34}]
-    set x [expr {$xc + 1.5}]
-    set x [mirror ramps pfet $xc $x $y -1 0.75 0.15 1 {{rampt vdd} {vdd rampc}} {in.l comp.r}]
-    set x [mirror ramps pfet $xc [expr {$x + 1.8}] $y -1 3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}]
-    set x [mirror ramps pfet $xc [expr {$x + 0.4}] $y -1 2 0.15 1 {{gate vdd} {vdd vdd}} {senset sensec}]
-    set x [mirror ramps pfet $xc [expr {$x + 0.4}] $y -1 1.5 0.15 1 {{vdd tailt} {tailc vdd}} {in.l comp.r}]
-    mos ramps pfet [expr {$x + 1.2}] $y -1 3 0.15 2 {vdd comp.r vdd} in.r right
-    set outx [expr {2 * $xc - $x - 3.0}]
-    mos ramps pfet $outx $y -1 4.5 0.15 2 {vdd out vdd} gate
-    set top [expr {$y + 2.25 + 1.16 + 0.4}]
     set bottom 0.0
 
-    puts "seg_fine: xc $xc width $width rows at [list $yc $yd $ydac $ya $yb] top $top"
 
     # trunks
     trunk vdd -0.4 both
@@ -488,11 +525,13 @@ proc seg_fine::build {} {
         trunk fb$i [expr {$x + 2.0}]
         trunk db$i [expr {$x + 3.0}]
     }
-    trunk dfix [expr {$xc + 8.0}]
-    trunk vnt [expr {2 * $xc - $tailx}]
-    trunk vnc $tailx
+    trunk dfix [expr {$xc + 12.0}]
+    foreach p $pins {
+        lassign $p c n x
+        if {$c eq "ramps" && $n in {vnt vnc}} {trunk $n $x}
+    }
     trunk in.r $xc top
-    trunk out [expr {$outx + 0.6}] top
+    trunk out [expr {$outx + 0.725 + 0.145 + 0.44}] top
 
     route $bottom $top
     mim [expr {$xc - 5.4}] [expr {$ymim - 4.2}] $ymim
