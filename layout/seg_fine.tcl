@@ -116,7 +116,7 @@ proc seg_fine::tap {channel kind x1 x2 y face net {px ""}} {
     rect li [expr {$x1 + 0.04}] [expr {$ym - 0.085}] [expr {$x2 - 0.04}] [expr {$ym + 0.085}]
     rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
     rect m1 [expr {$x1 + 0.06}] [expr {$ym - 0.115}] [expr {$x2 - 0.06}] [expr {$ym + 0.115}]
-    pin $channel $net $px $ym
+    if {$px ne "none"} {pin $channel $net $px $ym}
 }
 
 # high-po resistor lying along x, its edge toward the channel at y
@@ -428,25 +428,39 @@ proc seg_fine::build {} {
     # ramp row, n and p groups under one channel, the complement side right of xc
     # Gate bars face the channel, so every stub is short. The true ramp is the
     # mirror image of the complement ramp, xgatep and xgaten standing where
-    # xtwin and xoutn stand.
+    # xtwin and xoutn stand. The output pull-up and the comp inverter sit in the
+    # middle, so that out, gate, in and comp stay short.
     variable barside near
     set y [expr {$y + 1.16 + 7}]
-    set ya $y
-    set x [expr {$xc + 0.6}]
+    set ytap [expr {$y - 7 - 0.75}]
+    mos ramps pfet [expr {$xc - 2.02}] $y 1 4.5 0.15 2 {vdd out vdd} gate right
+    mos ramps pfet [expr {$xc + 0.125}] $y 1 3 0.15 2 {vdd comp.r vdd} in.r left
+    tap ramps pfet [expr {$xc - 2.02}] [expr {$xc + 2.02}] $ytap 1 vdd none
+    foreach x [list [expr {$xc - 1.875}] [expr {$xc + 1.875}]] {
+        rect m1 [expr {$x - 0.115}] [expr {$ytap - 0.32}] [expr {$x + 0.115}] [expr {$y - 1.5}]
+    }
+    rect nwell [expr {$xc - 2.22}] [expr {$ytap - 0.59}] [expr {$xc + 2.22}] [expr {$y + 0.18}]
+
+    set x [expr {$xc + 2.62}]
     set groups {}
     foreach {kind specs} {
-        pfet {{1.5 0.15 1 {{tailt vdd} {vdd tailc}} {in.l comp.r}}}
-        nlvt {{14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}}
-              {1.5 0.15 1 {{rampt tailt} {tailc rampc}} {in.l comp.r}}
-              {0.42 0.15 1 {{senset vss} {vss sensec}} {rampt rampc}}}
-        pfet {{0.75 0.15 1 {{vdd rampt} {rampc vdd}} {in.l comp.r}}
+        nlvt {{3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}
+              {1 0.15 1 {{senset vss} {vss sensec}} {comp.l in.r}}}
+        pfet {{2 0.15 1 {{vdd gate} {vdd vdd}} {senset sensec}}
               {3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}}
-              {2 0.15 1 {{gate vdd} {vdd vdd}} {senset sensec}}}
-        nlvt {{1 0.15 1 {{vss senset} {sensec vss}} {comp.l in.r}}
-              {3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}}
+              {0.75 0.15 1 {{rampt vdd} {vdd rampc}} {in.l comp.r}}}
+        nlvt {{0.42 0.15 1 {{vss senset} {sensec vss}} {rampt rampc}}
+              {1.5 0.15 1 {{tailt rampt} {rampc tailc}} {in.l comp.r}}
+              {14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}}}
+        pfet {{1.5 0.15 1 {{vdd tailt} {tailc vdd}} {in.l comp.r}}}
     } {
         set x1 $x
         set x [expr {$x + 0.6}]
+
+        # The comp inverter's nfet leads the first group on the complement side alone.
+        if {$groups eq ""} {
+            set x [expr {[mos ramps nlvt $x $y 1 1.4 0.15 1 {comp.r vss} in.r right] + 0.4}]
+        }
         foreach spec $specs {
             lassign $spec w l nf nets gate
             set x [expr {[mirror ramps $kind $xc $x $y 1 $w $l $nf $nets $gate] + 0.4}]
@@ -456,18 +470,7 @@ proc seg_fine::build {} {
         set x [expr {$x + 0.6}]
     }
 
-    # comp inverter at the right end, output pull-up at the left
-    # Their footprints are mirror images, so their groups' taps and wells are too.
-    set x [mos ramps nlvt [expr {$x - 0.2}] $y 1 1.4 0.15 1 {comp.r vss} in.r right]
-    lset groups end $x
-    set x1 [expr {$x + 0.6}]
-    set x [mos ramps pfet [expr {$x1 + 0.6}] $y 1 3 0.15 2 {vdd comp.r vdd} in.r right]
-    lappend groups pfet $x1 $x
-    set outx [expr {2 * $xc - $x}]
-    mos ramps pfet $outx $y 1 4.5 0.15 2 {vdd out vdd} gate left
-
     # taps and wells of each group and its mirror image
-    set ytap [expr {$y - 7 - 0.75}]
     foreach {kind x1 x2} $groups {
         set net [expr {$kind eq "pfet" ? "vdd" : "vss"}]
         tap ramps $kind $x1 $x2 $ytap 1 $net
@@ -477,14 +480,13 @@ proc seg_fine::build {} {
             rect nwell [expr {2 * $xc - $x2 - 0.2}] [expr {$ytap - 0.59}] [expr {2 * $xc - $x1 + 0.2}] [expr {$y + 0.18}]
         }
     }
-    rect nwell [expr {$xc - 0.8}] [expr {$ytap - 0.59}] [expr {$xc + 0.8}] [expr {$y + 0.18}]
     variable barside far
 
     # Nets in and comp each run on two tracks, in.l and comp.r on one and comp.l
     # and in.r on the other, so that each ramp sees its own input where its
     # mirror sees the other's. in changes track at xc on metal2 and comp on
     # metal3 beside it.
-    set rampslots {{rampt rampc} {tailt tailc} {senset sensec} {in.l comp.r} gate {comp.l in.r} out {vnt vnc} vss vdd}
+    set rampslots {{rampt rampc} {tailt tailc} {senset sensec} {in.l comp.r} {comp.l in.r} gate out {vnt vnc} vss vdd}
     set base [expr {$y + 0.6}]
     set yx [expr {$base + 0.15 + 0.6 * [lsearch $rampslots {in.l comp.r}]}]
     set yy [expr {$base + 0.15 + 0.6 * [lsearch $rampslots {comp.l in.r}]}]
@@ -526,12 +528,10 @@ proc seg_fine::build {} {
         trunk db$i [expr {$x + 3.0}]
     }
     trunk dfix [expr {$xc + 12.0}]
-    foreach p $pins {
-        lassign $p c n x
-        if {$c eq "ramps" && $n in {vnt vnc}} {trunk $n $x}
-    }
+    trunk vnt [expr {$xc - 10.0}]
+    trunk vnc [expr {$xc + 10.0}]
     trunk in.r $xc top
-    trunk out [expr {$outx + 0.725 + 0.145 + 0.44}] top
+    trunk out [expr {$xc - 2.5}] top
 
     route $bottom $top
     mim [expr {$xc - 5.4}] [expr {$ymim - 4.2}] $ymim
