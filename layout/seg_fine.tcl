@@ -3,9 +3,9 @@
 # Devices sit in rows, and each row faces a channel of horizontal metal2
 # tracks. Every source, drain and gate reaches the track of its net on metal1,
 # and nets that leave a channel run on vertical metal3 trunks. Devices are
-# aligned on the edge that faces their channel, so that the short nodes of the
-# ramps stay short. The ramp nfets and pfets face one shared channel, the true
-# ramp on the left of xc and the complement ramp its mirror image on the right.
+# aligned on the edge that faces their channel. The ramps' nfets and pfets
+# share the top row, the true ramp left of xc and the complement ramp its
+# mirror image on the right.
 
 namespace eval seg_fine {
     variable drawing 1
@@ -120,6 +120,8 @@ proc seg_fine::tap {channel kind x1 x2 y face net {px ""}} {
 }
 
 # high-po resistor lying along x, its edge toward the channel at y
+# Its body is 0.35 by 0.92, which Magic extracts as l = 1.08, the kit's drawn
+# widths having nothing at the 0.5 of the first schematic.
 proc seg_fine::resistor {channel x y face nets} {
     set yc [expr {$y - $face * 0.175}]
     foreach {x1 x2 net} [list $x [expr {$x + 2.16}] [lindex $nets 0] [expr {$x + 3.08}] [expr {$x + 5.24}] [lindex $nets 1]] {
@@ -355,7 +357,6 @@ proc seg_fine::build {} {
 
     # row C, code inverter nfets, vn and dump diodes, tail filters
     set y [expr {$y + 1.16 + 4}]
-    set yc $y
     tap rowc nfet 0.0 $width [expr {$y - 4 - 0.75}] 1 vss
     set bitx {}
     set x 3.0
@@ -381,7 +382,6 @@ proc seg_fine::build {} {
 
     # row D, leg switches, dumps and code inverter pfets
     set y [expr {$y + 1.16 + 3.36}]
-    set yd $y
     tap rowd pfet 0.0 $width [expr {$y - 3.36 - 0.75}] 1 vdd
     rect nwell -0.18 [expr {$y - 3.36 - 1.34}] [expr {$width + 0.18}] [expr {$y + 0.18}]
     set switch {0.42 0.42 0.42 0.84 1.68 3.36}
@@ -396,7 +396,6 @@ proc seg_fine::build {} {
 
     # DAC rows
     # The vp pads sit in the two gaps either side of the middle island.
-    set ydac $y
     set n 0
     foreach line $pattern {
         incr n
@@ -417,6 +416,8 @@ proc seg_fine::build {} {
                 box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
                 getcell seg_fine_unit_$kind child 0 0
             }
+
+            # pins alone, the island's cell is drawn already
             set drawing 0
             island $kind $x $y $name $a $b
             set drawing 1
@@ -496,15 +497,6 @@ proc seg_fine::build {} {
     anchor ramps comp.r [expr {$xc + 0.85}]
     anchor ramps comp.l [expr {$xc - 0.85}]
 
-    # the comp inverter lies right of the ramps, so in.l and comp.l reach as far left
-    foreach {near far} {in.l comp.r comp.l in.r} {
-        set xs {}
-        foreach p $pins {
-            lassign $p c n x
-            if {$c eq "ramps" && $n eq $far} {lappend xs $x}
-        }
-        anchor ramps $near [expr {2 * $xc - [tcl::mathfunc::max {*}$xs]}]
-    }
     rect m2 [expr {$xc - 0.15}] $yx [expr {$xc + 0.15}] [expr {$yy + 0.3}]
     foreach {vx vy} [list [expr {$xc + 0.85}] $yx [expr {$xc - 0.85}] $yy] {
         rect via2 [expr {$vx - 0.14}] [expr {$vy + 0.01}] [expr {$vx + 0.14}] [expr {$vy + 0.29}]
@@ -512,8 +504,6 @@ proc seg_fine::build {} {
     }
     rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc + 1.05}] [expr {$yx + 0.25}]
     rect m3 [expr {$xc - 1.05}] [expr {$yx - 0.05}] [expr {$xc - 0.65}] [expr {$yy + 0.315}]
-    set bottom 0.0
-
 
     # trunks
     trunk vdd -0.4 both
@@ -533,7 +523,7 @@ proc seg_fine::build {} {
     trunk in.r $xc top
     trunk out [expr {$xc - 2.5}] top
 
-    route $bottom $top
+    route 0.0 $top
     mim [expr {$xc - 5.4}] [expr {$ymim - 4.2}] $ymim
     label_ports
 
