@@ -120,8 +120,8 @@ proc seg_fine::tap {channel kind x1 x2 y face net {px ""}} {
 }
 
 # high-po resistor lying along x, its edge toward the channel at y
-# Its body is 0.35 by 0.92, which Magic extracts as l = 1.08, the kit's drawn
-# widths having nothing at the 0.5 of the first schematic.
+# Its body is 0.35 by 0.92, which Magic extracts as l = 1.08. The kit draws
+# this resistor at fixed widths only, and 0.35 is the nearest to the earlier 0.5.
 proc seg_fine::resistor {channel x y face nets} {
     set yc [expr {$y - $face * 0.175}]
     foreach {x1 x2 net} [list $x [expr {$x + 2.16}] [lindex $nets 0] [expr {$x + 3.08}] [expr {$x + 5.24}] [lindex $nets 1]] {
