@@ -16,6 +16,7 @@ namespace eval seg_fine {
     variable anchors {}
     variable shift 0.6
     variable barside far
+    variable rails {}
 }
 
 # painting
@@ -40,6 +41,7 @@ proc seg_fine::pin {channel net x y} {
 # Returns the right edge of what it drew.
 proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} {
     variable barside
+    variable rails
     lassign [dict get {nfet {ndiff ndc nmos} nlvt {ndiff ndc nmoslvt} pfet {pdiff pdc pmos}} $kind] diff cont gatetype
     set wf [expr {double($w) / $nf}]
     set len [expr {0.29 * ($nf + 1) + $nf * $l}]
@@ -82,7 +84,12 @@ proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} 
         rect li [expr {$cx - 0.085}] [expr {$y + $face * 0.02}] [expr {$cx + 0.085}] [expr {$far - $face * 0.02}]
         rect mcon [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
         rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] $far
-        pin $channel [lindex $nets $j] $cx $y
+        set net [lindex $nets $j]
+        if {[dict exists $rails $net]} {
+            rect m1 [expr {$cx - 0.115}] $far [expr {$cx + 0.115}] [dict get $rails $net]
+        } else {
+            pin $channel $net $cx $y
+        }
     }
     if {$pad && $side eq "right"} {return [expr {$xd + $len + 0.725}]}
     return [expr {$xd + $len}]
@@ -117,6 +124,15 @@ proc seg_fine::tap {channel kind x1 x2 y face net {px ""}} {
     rect mcon [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
     rect m1 [expr {$x1 + 0.06}] [expr {$ym - 0.115}] [expr {$x2 - 0.06}] [expr {$ym + 0.115}]
     if {$px ne "none"} {pin $channel $net $px $ym}
+}
+
+# vias from metal1 up to a trunk of metal3
+proc seg_fine::stack {x y {reach 0}} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    rect m1 $x [expr {$y - 0.115}] $reach [expr {$y + 0.115}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # high-po resistor lying along x, its edge toward the channel at y
@@ -426,72 +442,63 @@ proc seg_fine::build {} {
         set y [channel $name [expr {$y + 0.45}] {vdd vp db0 db1 db2 db3 db4 db5 dfix}]
     }
 
-    # ramp row, n and p groups under one channel, the complement side right of xc
-    # Gate bars face the channel, so every stub is short. The true ramp is the
-    # mirror image of the complement ramp, xgatep and xgaten standing where
-    # xtwin and xoutn stand. The output pull-up and the comp inverter sit in the
-    # middle, so that out, gate, in and comp stay short.
+    # fast cluster, nfets below one channel and pfets above it
+    # The complement side lies right of xc and the true side is its mirror
+    # image, xgaten and xgatep standing where xoutn and xtwin stand. The output
+    # pull-up and the comp inverter sit at xc. Sources run to the row taps, so
+    # the channel carries signals only and every track spans a few devices.
     variable barside near
-    set y [expr {$y + 1.16 + 7}]
-    set ytap [expr {$y - 7 - 0.75}]
-    mos ramps pfet [expr {$xc - 2.02}] $y 1 4.5 0.15 2 {vdd out vdd} gate right
-    mos ramps pfet [expr {$xc + 0.125}] $y 1 3 0.15 2 {vdd comp.r vdd} in.r left
-    tap ramps pfet [expr {$xc - 2.02}] [expr {$xc + 2.02}] $ytap 1 vdd none
-    foreach x [list [expr {$xc - 1.875}] [expr {$xc + 1.875}]] {
-        rect m1 [expr {$x - 0.115}] [expr {$ytap - 0.32}] [expr {$x + 0.115}] [expr {$y - 1.5}]
-    }
-    rect nwell [expr {$xc - 2.22}] [expr {$ytap - 0.59}] [expr {$xc + 2.22}] [expr {$y + 0.18}]
+    variable rails
+    set yn [expr {$y + 1.16 + 7}]
+    set ytapn [expr {$yn - 7.75}]
+    set slots {{vnt vnc} {tailt tailc} {rampt rampc} {in.l comp.r} {comp.l in.r} {senset sensec} gate out}
+    set base [expr {$yn + 0.6}]
+    set yp [expr {[channel ramps $base $slots] + 0.3}]
+    set ytapp [expr {$yp + 3.0}]
+    set top [expr {$ytapp + 0.6}]
+    set rails [dict create vss [expr {$ytapn - 0.205}] vdd [expr {$ytapp + 0.205}]]
+    tap ramps nlvt 0.0 $width $ytapn 1 vss none
+    tap ramps pfet 0.0 $width $ytapp -1 vdd none
+    stack -0.4 [expr {$ytapp + 0.205}] 0.1
+    stack [expr {$width + 0.6}] [expr {$ytapn - 0.205}] [expr {$width - 0.1}]
 
-    set x [expr {$xc + 2.62}]
-    set groups {}
-    foreach {kind specs} {
-        nlvt {{3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}
-              {1 0.15 1 {{senset vss} {vss sensec}} {comp.l in.r}}}
-        pfet {{2 0.15 1 {{vdd gate} {vdd vdd}} {senset sensec}}
-              {3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}}
-              {0.75 0.15 1 {{rampt vdd} {vdd rampc}} {in.l comp.r}}}
-        nlvt {{0.42 0.15 1 {{vss senset} {sensec vss}} {rampt rampc}}
-              {1.5 0.15 1 {{tailt rampt} {rampc tailc}} {in.l comp.r}}
-              {14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}}}
-        pfet {{1.5 0.15 1 {{vdd tailt} {tailc vdd}} {in.l comp.r}}}
+    mos ramps nlvt [expr {$xc - 0.4}] $yn 1 1.4 0.15 1 {vss comp.r} in.l left
+    set x [expr {$xc + 1.455}]
+    foreach spec {
+        {3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}
+        {1 0.15 1 {{vss senset} {sensec vss}} {comp.l in.r}}
+        {0.42 0.15 1 {{vss senset} {sensec vss}} {rampt rampc}}
+        {1.5 0.15 1 {{tailt rampt} {rampc tailc}} {in.l comp.r}}
+        {14 1.4 2 {{vss tailt vss} {vss tailc vss}} {vnt vnc}}
     } {
-        set x1 $x
-        set x [expr {$x + 0.6}]
-
-        # The comp inverter's nfet leads the first group on the complement side alone.
-        if {$groups eq ""} {
-            set x [expr {[mos ramps nlvt $x $y 1 1.4 0.15 1 {comp.r vss} in.r right] + 0.4}]
-        }
-        foreach spec $specs {
-            lassign $spec w l nf nets gate
-            set x [expr {[mirror ramps $kind $xc $x $y 1 $w $l $nf $nets $gate] + 0.4}]
-        }
-        set x [expr {$x - 0.4}]
-        lappend groups $kind $x1 $x
-        set x [expr {$x + 0.6}]
+        lassign $spec w l nf nets gate
+        set x [expr {[mirror ramps nlvt $xc $x $yn 1 $w $l $nf $nets $gate] + 0.4}]
     }
 
-    # taps and wells of each group and its mirror image
-    foreach {kind x1 x2} $groups {
-        set net [expr {$kind eq "pfet" ? "vdd" : "vss"}]
-        tap ramps $kind $x1 $x2 $ytap 1 $net
-        tap ramps $kind [expr {2 * $xc - $x2}] [expr {2 * $xc - $x1}] $ytap 1 $net [expr {2 * $xc - $x1 - 0.3}]
-        if {$kind eq "pfet"} {
-            rect nwell [expr {$x1 - 0.2}] [expr {$ytap - 0.59}] [expr {$x2 + 0.2}] [expr {$y + 0.18}]
-            rect nwell [expr {2 * $xc - $x2 - 0.2}] [expr {$ytap - 0.59}] [expr {2 * $xc - $x1 + 0.2}] [expr {$y + 0.18}]
-        }
+    mos ramps pfet [expr {$xc - 2.02}] $yp -1 4.5 0.15 2 {vdd out vdd} gate right
+    mos ramps pfet [expr {$xc + 0.125}] $yp -1 3 0.15 2 {vdd comp.r vdd} in.r left
+    set x [expr {$xc + 2.65}]
+    foreach spec {
+        {2 0.15 1 {{vdd gate} {vdd vdd}} {senset sensec}}
+        {3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}}
+        {0.75 0.15 1 {{vdd rampt} {rampc vdd}} {in.l comp.r}}
+        {1.5 0.15 1 {{tailt vdd} {vdd tailc}} {in.l comp.r}}
+    } {
+        lassign $spec w l nf nets gate
+        set x [expr {[mirror ramps pfet $xc $x $yp -1 $w $l $nf $nets $gate] + 0.4}]
     }
+    set x [expr {$x - 0.4 - $xc + 0.2}]
+    rect nwell [expr {$xc - $x}] [expr {$yp - 0.2}] [expr {$xc + $x}] [expr {$ytapp + 0.59}]
+    rect nwell -0.18 [expr {$ytapp - 0.3}] [expr {$width + 0.18}] [expr {$ytapp + 0.59}]
+    set rails {}
     variable barside far
 
     # Nets in and comp each run on two tracks, in.l and comp.r on one and comp.l
     # and in.r on the other, so that each ramp sees its own input where its
     # mirror sees the other's. in changes track at xc on metal2 and comp on
     # metal3 beside it.
-    set rampslots {{rampt rampc} {tailt tailc} {senset sensec} {in.l comp.r} {comp.l in.r} gate out {vnt vnc} vss vdd}
-    set base [expr {$y + 0.6}]
-    set yx [expr {$base + 0.15 + 0.6 * [lsearch $rampslots {in.l comp.r}]}]
-    set yy [expr {$base + 0.15 + 0.6 * [lsearch $rampslots {comp.l in.r}]}]
-    set top [expr {[channel ramps $base $rampslots] + 0.4}]
+    set yx [expr {$base + 0.15 + 0.6 * [lsearch $slots {in.l comp.r}]}]
+    set yy [expr {$base + 0.15 + 0.6 * [lsearch $slots {comp.l in.r}]}]
     anchor ramps in.l [expr {$xc + 0.15}]
     anchor ramps in.r [expr {$xc - 0.15}]
     anchor ramps comp.r [expr {$xc + 0.85}]
@@ -521,7 +528,7 @@ proc seg_fine::build {} {
     trunk vnt [expr {$xc - 10.0}]
     trunk vnc [expr {$xc + 10.0}]
     trunk in.r $xc top
-    trunk out [expr {$xc - 2.5}] top
+    trunk out [expr {$xc + 2.04}] top
 
     route 0.0 $top
     mim [expr {$xc - 5.4}] [expr {$ymim - 4.2}] $ymim
