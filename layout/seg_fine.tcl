@@ -451,7 +451,7 @@ proc seg_fine::build {} {
     variable rails
     set yn [expr {$y + 1.16 + 7}]
     set ytapn [expr {$yn - 7.75}]
-    set slots {{vnt vnc} {tailt tailc} {rampt rampc} {in.l comp.r} {comp.l in.r} {senset sensec} gate out}
+    set slots {{vnt tailt out tailc vnc} {in.l comp.r} {comp.l in.r} {senset sensec} {rampt gate rampc}}
     set base [expr {$yn + 0.6}]
     set yp [expr {[channel ramps $base $slots] + 0.3}]
     set ytapp [expr {$yp + 3.0}]
@@ -525,8 +525,8 @@ proc seg_fine::build {} {
         trunk db$i [expr {$x + 3.0}]
     }
     trunk dfix [expr {$xc + 12.0}]
-    trunk vnt [expr {$xc - 10.0}]
-    trunk vnc [expr {$xc + 10.0}]
+    trunk vnt [expr {$xc - 14.6}]
+    trunk vnc [expr {$xc + 14.6}]
     trunk in.r $xc top
     trunk out [expr {$xc + 2.04}] top
 
