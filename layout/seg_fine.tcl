@@ -451,7 +451,7 @@ proc seg_fine::build {} {
     variable rails
     set yn [expr {$y + 1.16 + 7}]
     set ytapn [expr {$yn - 7.75}]
-    set slots {{vnt tailt out tailc vnc} {in.l comp.r} {comp.l in.r} {senset sensec} {rampt gate rampc}}
+    set slots {{vnt tailt out tailc vnc} {in.l comp.r} {senset sensec} {rampt comp.l in.r rampc} gate}
     set base [expr {$yn + 0.6}]
     set yp [expr {[channel ramps $base $slots] + 0.3}]
     set ytapp [expr {$yp + 3.0}]
@@ -477,7 +477,7 @@ proc seg_fine::build {} {
 
     mos ramps pfet [expr {$xc - 2.02}] $yp -1 4.5 0.15 2 {vdd out vdd} gate right
     mos ramps pfet [expr {$xc + 0.125}] $yp -1 3 0.15 2 {vdd comp.r vdd} in.r left
-    set x [expr {$xc + 2.65}]
+    set x [expr {$xc + 3.1}]
     foreach spec {
         {2 0.15 1 {{vdd gate} {vdd vdd}} {senset sensec}}
         {3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}}
@@ -497,8 +497,8 @@ proc seg_fine::build {} {
     # and in.r on the other, so that each ramp sees its own input where its
     # mirror sees the other's. in changes track at xc on metal2 and comp on
     # metal3 beside it.
-    set yx [expr {$base + 0.15 + 0.6 * [lsearch $slots {in.l comp.r}]}]
-    set yy [expr {$base + 0.15 + 0.6 * [lsearch $slots {comp.l in.r}]}]
+    set yx [expr {$base + 0.15 + 0.6 * [lsearch $slots {*in.l*}]}]
+    set yy [expr {$base + 0.15 + 0.6 * [lsearch $slots {*in.r*}]}]
     anchor ramps in.l [expr {$xc + 0.15}]
     anchor ramps in.r [expr {$xc - 0.15}]
     anchor ramps comp.r [expr {$xc + 0.85}]
