@@ -82,10 +82,23 @@ proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} 
         set c2 [expr {$far + $face * 0.06}]
         rect $cont [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
         rect li [expr {$cx - 0.085}] [expr {$y + $face * 0.02}] [expr {$cx + 0.085}] [expr {$far - $face * 0.02}]
-        rect mcon [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
-        rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] $far
         set net [lindex $nets $j]
-        if {[dict exists $rails $net]} {
+        set rail [dict exists $rails $net]
+
+        # In the fast cluster, li1 alone runs along a finger up to 3 um long, and
+        # metal1 lands at the end where the column leaves the device. Full
+        # metal1 columns side by side added a third of a femtofarad to each
+        # ramp node.
+        if {$rails ne "" && $wf <= 3} {
+            if {$rail} {lassign [list $far $y] end other} else {lassign [list $y $far] end other}
+            set dir [expr {$end == $y ? -$face : $face}]
+            rect mcon [expr {$cx - 0.085}] [expr {$end + $dir * 0.06}] [expr {$cx + 0.085}] [expr {$end + $dir * 0.29}]
+            rect m1 [expr {$cx - 0.115}] $end [expr {$cx + 0.115}] [expr {$end + $dir * 0.35}]
+        } else {
+            rect mcon [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
+            rect m1 [expr {$cx - 0.115}] $y [expr {$cx + 0.115}] $far
+        }
+        if {$rail} {
             rect m1 [expr {$cx - 0.115}] $far [expr {$cx + 0.115}] [dict get $rails $net]
         } else {
             pin $channel $net $cx $y
