@@ -3,9 +3,9 @@
 # Devices sit in rows, and each row faces a channel of horizontal metal2
 # tracks. Every source, drain and gate reaches the track of its net on metal1,
 # and nets that leave a channel run on vertical metal3 trunks. Devices are
-# aligned on the edge that faces their channel. The ramps' nfets and pfets
-# share the top row, the true ramp left of xc and the complement ramp its
-# mirror image on the right.
+# aligned on the edge that faces their channel. The fast path is one cluster
+# at the top edge, an nfet row and a pfet row facing one channel, the true
+# ramp left of xc and the complement ramp its mirror image on the right.
 
 namespace eval seg_fine {
     variable drawing 1
