@@ -85,11 +85,13 @@ proc seg_fine::mos {channel kind x y face w l nf nets gate {side left} {pad 1}} 
         set net [lindex $nets $j]
         set rail [dict exists $rails $net]
 
-        # In the fast cluster, li1 alone runs along a finger up to 3 um long, and
-        # metal1 lands at the end where the column leaves the device. Full
-        # metal1 columns side by side added a third of a femtofarad to each
-        # ramp node.
-        if {$rails ne "" && $wf <= 3} {
+        # In the fast cluster a column is li1 along its finger, with metal1 only
+        # where it leaves the device, since full metal1 columns side by side
+        # added a third of a femtofarad to each ramp node. Source columns of
+        # fingers over 3 um keep their metal1, so that the tails see no source
+        # resistance. Along the 7 um of li1 of a tail's drain column the code-0
+        # tail current drops less than 0.1 V.
+        if {$rails ne "" && (!$rail || $wf <= 3)} {
             if {$rail} {lassign [list $far $y] end other} else {lassign [list $y $far] end other}
             set dir [expr {$end == $y ? -$face : $face}]
             rect mcon [expr {$cx - 0.085}] [expr {$end + $dir * 0.06}] [expr {$cx + 0.085}] [expr {$end + $dir * 0.29}]
@@ -495,7 +497,7 @@ proc seg_fine::build {} {
         {2 0.15 1 {{vdd gate} {vdd vdd}} {senset sensec}}
         {3 0.15 2 {{vdd senset vdd} {vdd sensec vdd}} {rampt rampc}}
         {0.75 0.15 1 {{vdd rampt} {rampc vdd}} {in.l comp.r}}
-        {1.5 0.15 1 {{tailt vdd} {vdd tailc}} {in.l comp.r}}
+        {1.5 0.15 1 {{vdd tailt} {tailc vdd}} {in.l comp.r}}
     } {
         lassign $spec w l nf nets gate
         set x [expr {[mirror ramps pfet $xc $x $yp -1 $w $l $nf $nets $gate] + 0.4}]
