@@ -128,6 +128,30 @@ proc seg_fine::mirror {channel kind xc x y face w l nf nets gate} {
     return $right
 }
 
+# a gate pad bridged on metal1 to the drain column beside it, in the zone of
+# the gate bars, with the column's own stub dropped
+# The pad and the column are given by their offsets from xc on the right,
+# and the left side is joined alike.
+proc seg_fine::bridge {channel nets xc pad column y face} {
+    variable pins
+    set yj [expr {$y + $face * 0.375}]
+    foreach net $nets sign {-1 1} {
+        set ends {}
+        foreach want [list $pad $column] {
+            set hit [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $pins $channel] $net]
+            set hit [lmap p $hit {expr {abs([lindex $p 2] - $xc - $sign * $want) < 0.01 ? $p : [continue]}}]
+            if {[llength $hit] != 1} {error "seg_fine: no pin of $net at $want from xc"}
+            lappend ends [lindex $hit 0]
+        }
+        lassign $ends padpin colpin
+        lassign $padpin - - a
+        lassign $colpin - - b ycol
+        rect m1 $a [expr {$yj - 0.115}] $b [expr {$yj + 0.115}]
+        rect m1 [expr {$b - 0.115}] $ycol [expr {$b + 0.115}] $yj
+        set pins [lsearch -all -inline -not -exact $pins $colpin]
+    }
+}
+
 # substrate or well tap along the far side of a row, from y away from the devices
 proc seg_fine::tap {channel kind x1 x2 y face net {px ""}} {
     if {$kind eq "pfet"} {lassign {nsd nsc} diff cont} else {lassign {psd psc} diff cont}
@@ -502,6 +526,9 @@ proc seg_fine::build {} {
         lassign $spec w l nf nets gate
         set x [expr {[mirror ramps pfet $xc $x $yp -1 $w $l $nf $nets $gate] + 0.4}]
     }
+    bridge ramps {senset sensec} $xc 4.38 5.54 $yp -1
+    bridge ramps {rampt rampc} $xc 6.885 7.605 $yn 1
+
     set x [expr {$x - 0.4 - $xc + 0.2}]
     rect nwell [expr {$xc - $x}] [expr {$yp - 0.2}] [expr {$xc + $x}] [expr {$ytapp + 0.59}]
     rect nwell -0.18 [expr {$ytapp - 0.3}] [expr {$width + 0.18}] [expr {$ytapp + 0.59}]
