@@ -528,6 +528,8 @@ proc seg_fine::build {} {
     }
     bridge ramps {senset sensec} $xc 4.38 5.54 $yp -1
     bridge ramps {rampt rampc} $xc 6.885 7.605 $yn 1
+    bridge ramps {senset sensec} $xc 3.175 3.895 $yn 1
+    bridge ramps {rampt rampc} $xc 6.675 7.395 $yp -1
 
     set x [expr {$x - 0.4 - $xc + 0.2}]
     rect nwell [expr {$xc - $x}] [expr {$yp - 0.2}] [expr {$xc + $x}] [expr {$ytapp + 0.59}]
