@@ -136,6 +136,7 @@ proc seg_fine::bridge {channel nets xc pad column y face} {
     variable pins
     set yj [expr {$y + $face * 0.375}]
     foreach net $nets sign {-1 1} {
+        if {$net eq ""} continue
         set ends {}
         foreach want [list $pad $column] {
             set hit [lsearch -all -inline -index 1 -exact [lsearch -all -inline -index 0 -exact $pins $channel] $net]
@@ -514,7 +515,7 @@ proc seg_fine::build {} {
         set x [expr {[mirror ramps nlvt $xc $x $yn 1 $w $l $nf $nets $gate] + 0.4}]
     }
 
-    mos ramps pfet [expr {$xc - 2.02}] $yp -1 4.5 0.15 2 {vdd out vdd} gate right
+    mos ramps pfet [expr {$xc - 2.02}] $yp -1 4.5 0.15 2 {vdd out vdd} gate left
     mos ramps pfet [expr {$xc + 0.125}] $yp -1 3 0.15 2 {vdd comp.r vdd} in.r left
     set x [expr {$xc + 3.1}]
     foreach spec {
@@ -530,6 +531,7 @@ proc seg_fine::build {} {
     bridge ramps {rampt rampc} $xc 6.885 7.605 $yn 1
     bridge ramps {senset sensec} $xc 3.175 3.895 $yn 1
     bridge ramps {rampt rampc} $xc 6.675 7.395 $yp -1
+    bridge ramps {gate {}} $xc 1.845 3.245 $yp -1
 
     set x [expr {$x - 0.4 - $xc + 0.2}]
     rect nwell [expr {$xc - $x}] [expr {$yp - 0.2}] [expr {$xc + $x}] [expr {$ytapp + 0.59}]
