@@ -491,7 +491,7 @@ proc seg_fine::build {} {
     variable rails
     set yn [expr {$y + 1.16 + 7}]
     set ytapn [expr {$yn - 7.75}]
-    set slots {{tailt tailc senset sensec out} {vnt vnc} {in.l comp.r} {comp.l in.r} {rampt rampc gate}}
+    set slots {{tailt tailc senset sensec out} {gate} {in.l comp.r} {vnt vnc} {rampt rampc comp.l in.r}}
     set base [expr {$yn + 0.6}]
     set yp [expr {[channel ramps $base $slots] + 0.3}]
     set ytapp [expr {$yp + 3.0}]
