@@ -542,7 +542,7 @@ proc seg_fine::build {} {
     # Nets in and comp each run on two tracks, in.l and comp.r on one and comp.l
     # and in.r on the other, so that each ramp sees its own input where its
     # mirror sees the other's. in changes track at xc on metal2 and comp on
-    # metal3 beside it.
+    # metal3 beside it, and the slot between the two carries nothing across xc.
     set yx [expr {$base + 0.15 + 0.6 * [lsearch $slots {*in.l*}]}]
     set yy [expr {$base + 0.15 + 0.6 * [lsearch $slots {*in.r*}]}]
     anchor ramps in.l [expr {$xc + 0.15}]
