@@ -21,13 +21,13 @@ The stage's rise minus fall comes from the difference between its two ramps, so 
 | `in` and `comp` on two tracks each, changing tracks at the centre (metal2 for `in`, metal3 for `comp`) | 5.54, 5.54 fF | 5.64, 5.64 fF | Equal, but still large. Putting 5.6 and 6.3 fF on the schematic's ramp and tail nodes moved the delay at code 63 from 472 to 728 ps. |
 | One row of mirrored nfet and pfet groups under one channel, gate bars facing it | 3.39, 3.39 fF | 4.13, 4.13 fF | Every stub is short. `out` ran from one end of the row to the other (12.7 fF). |
 | Output stages inward, the pull-up and the `comp` inverter in the middle | 2.83, 2.83 fF | 4.16, 4.16 fF | `senset` and `sensec` carry 5.92 and 5.93 fF, `out` 5.39 fF, `in` and `comp` 11.85 and 11.88 fF. |
-| Fast path as one cluster, described below | 2.14, 2.15 fF | 3.27, 3.28 fF | Present layout. |
+| Fast path as one cluster, described below | 1.91, 1.92 fF | 2.50, 2.50 fF | Present layout. |
 
 ## Fast path spread over one long row
 
-With every fast device in one row of about 50 µm and a channel of ten tracks above it, the extracted stage was 45 to 67% slower than its schematic. At code 0 rise minus fall moved from -9.7 to -32.1 ps. The tracks of `in` and `comp` ran the length of the row, the `vdd` and `vss` tracks ran through the channel beside the signal tracks, and every contact column carried metal1 over its whole finger. We measured the schematic's sensitivity at code 0 with 1 fF added to one node at a time. The two ramps together add 3.6 ps to rise and to fall, the two sense nodes 3.2 and 3.3 ps, `comp` nothing to rise and 2.4 ps to fall, `gate` 1.4 and 0.3 ps, `out` 1.3 and 0.8 ps and the tails nothing. The loaded `comp` alone therefore explained much of the fall.
+With every fast device in one row of about 50 µm and a channel of ten tracks above it, the extracted stage was 45 to 67% slower than its schematic, and at code 0 rise minus fall moved from -9.7 to -32.1 ps. The tracks of `in` and `comp` ran the length of the row, the `vdd` and `vss` tracks ran through the channel beside the signal tracks, and every contact column carried metal1 over its whole finger. We measured the schematic's sensitivity at code 0 with 1 fF added to one node at a time. The two ramps together add 3.6 ps to rise and to fall, the two sense nodes 3.2 and 3.3 ps, `comp` nothing to rise and 2.4 ps to fall, `gate` 1.4 and 0.3 ps, `out` 1.3 and 0.8 ps and the tails nothing. The extracted netlist with all wiring capacitance removed gives 89.1 and 99.5 ps, slightly faster than the schematic with its 0.5 fF ramp estimates, so the whole slowdown is wiring.
 
-The fast path is now one cluster, about 30 µm wide and 16 µm tall, at the top edge of the stage. Its nfets sit in a row below one channel and its pfets in a row above it, both with the gate bar toward the channel, the complement side right of the centre and the true side its mirror image. The comp inverter and the output pull-up stand at the centre, and the tails at the two outer ends, where their gates leave for the filters on metal3. Sources run away from the channel straight to the row taps, so the channel carries signals only. It has five slots, and nets whose spans do not overlap share one. The sense tracks lie between the `in` and `comp` tracks, so that the two inputs no longer run side by side where they change sides at the centre. Along a finger up to 3 µm long the contact column is li1 alone, and metal1 lands only where the column leaves the device.
+The fast path is now one cluster, about 30 µm wide and 16 µm tall, at the top edge of the stage. Its nfets sit in a row below one channel and its pfets in a row above it, both with the gate bar toward the channel, the complement side right of the centre and the true side its mirror image. The comp inverter and the output pull-up stand at the centre, and the tails at the two outer ends, where their gates leave for the filters on metal3. Sources run away from the channel straight to the row taps, so the channel carries signals only. It has five slots, and nets whose spans do not overlap share one. The `gate` and tail filter tracks lie between the `in` and `comp` tracks, so that the two inputs do not run side by side where they change sides at the centre, and the tail filter tracks also separate the tail tracks from the inputs. A contact column is li1 along its finger, and metal1 lands only where the column leaves the device. Where a gate pad stands beside a drain of its own net, a short piece of metal1 joins them in the zone of the gate bars, so that only one of the two crosses the channel.
 
 | Step | rampt, rampc | tailt, tailc | senset, sensec | gate | out | in | comp |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +35,45 @@ The fast path is now one cluster, about 30 µm wide and 16 µm tall, at the top 
 | Cluster, channel of eight slots | 2.90, 2.90 | 4.06, 4.06 | 3.91, 3.90 | 3.14 | 3.49 | 8.22 | 7.79 |
 | Five slots, shared where spans allow | 2.57, 2.57 | 3.64, 3.64 | 3.44, 3.44 | 2.91 | 3.74 | 7.77 | 7.42 |
 | Sense tracks between `in` and `comp` | 2.40, 2.41 | 3.62, 3.62 | 3.67, 3.67 | 3.04 | 3.73 | 7.48 | 7.35 |
-| li1 along the fingers (present) | 2.14, 2.15 | 3.27, 3.28 | 3.23, 3.23 | 2.48 | 3.03 | 7.42 | 6.86 |
+| li1 along the fingers up to 3 µm | 2.14, 2.15 | 3.27, 3.28 | 3.23, 3.23 | 2.48 | 3.03 | 7.42 | 6.86 |
+| li1 along the tails' drains, filter tracks beside the tails | 2.14, 2.14 | 2.54, 2.54 | 2.97, 2.98 | 2.47 | 2.85 | 7.40 | 6.75 |
+| Sense and ramp pads joined to the drains beside them | 1.91, 1.91 | 2.50, 2.50 | 2.71, 2.72 | 2.47 | 2.85 | 7.18 | 6.53 |
+| Pull-up pad joined to the drain of `xgatep` | 1.91, 1.91 | 2.50, 2.50 | 2.70, 2.72 | 1.91 | 2.76 | 7.17 | 6.43 |
+| `gate` track between `in` and `comp` (present) | 1.91, 1.92 | 2.50, 2.50 | 2.76, 2.77 | 1.96 | 2.78 | 6.91 | 6.27 |
 
-All figures are extracted wiring in femtofarads. Each mirror pair agrees within 0.01 fF. Two further changes were tried and dropped. With the helper nfets next to the centre, `in` and `comp` lost 0.5 fF, but the sense nodes, `gate` and `out` gained 0.3 to 0.4 fF each. With 0.2 µm instead of 0.4 µm between devices, no slot order kept the sense tracks between the inputs, and the code-0 fall came out 1 ps slower.
+All figures are extracted wiring in femtofarads, and each mirror pair agrees within 0.02 fF. The delays of the same steps follow. The schematic gives 91.7 and 101.4 ps at code 0 and 472.0 and 476.6 ps at code 63.
 
-| Code, input period | Schematic rise, fall | Extracted before, rise, fall | Extracted now, rise, fall |
-|---|---|---|---|
-| 0, 1.25 ns | 91.7, 101.4 ps | 136.7, 168.8 ps | 120.6, 143.1 ps |
-| 63, 5 ns | 472.0, 476.6 ps | 684.1, 683.1 ps | 646.5, 648.3 ps |
+| Step | Code 0 rise, fall | Code 63 rise, fall |
+|---|---|---|
+| One long row (before) | 136.7, 168.8 ps | 684.1, 683.1 ps |
+| Five slots | 124.5, 149.4 ps | 668.9, 670.6 ps |
+| Sense tracks between `in` and `comp` | 124.4, 147.2 ps | 660.9, 661.4 ps |
+| li1 along the fingers up to 3 µm | 120.6, 143.1 ps | 646.5, 648.3 ps |
+| li1 along the tails' drains, filter tracks beside the tails | 118.9, 143.1 ps | 622.8, 626.6 ps |
+| Sense and ramp pads joined | 116.0, 139.9 ps | 608.8, 614.0 ps |
+| Pull-up pad joined | 114.7, 139.3 ps | 606.8, 613.5 ps |
+| `gate` track between `in` and `comp` (present) | 115.1, 138.2 ps | 605.6, 611.9 ps |
 
-At code 0 rise minus fall is now -22.5 ps against the schematic's -9.7 ps. The extracted stage is still 32 to 41% slower than its schematic at code 0 and 36 to 37% at code 63, and that remains open. Much of what is left belongs to the devices rather than to the routing. The tail's drain column, 7 µm long between its two gate fingers, couples 1.0 fF to `vnt`, and each short contact column next to a gate adds a few tenths of a femtofarad. The stubs still cross the channel, which is 4.2 µm from row edge to row edge. `comp` stays the largest of the fast nodes (6.86 fF), since the devices it drives lie 7 to 10 µm from the comp inverter on the complement side and its helper taps it on the true side.
+The code-0 rows come from a deck of 1.25 ns period and the code-63 rows from one of 5 ns. Three further changes were tried and dropped. With the helper nfets next to the centre, `in` and `comp` lost 0.5 fF, but the sense nodes, `gate` and `out` gained 0.3 to 0.4 fF each. With 0.2 µm instead of 0.4 µm between devices, no slot order kept the inputs apart, and the code-0 fall came out 1 ps slower. A channel of four slots put the tail and sense tracks beside the inputs and was 0.6 to 4 ps slower.
+
+The extraction holds capacitance only, so the resistance of li1 along the fingers is not in these figures. The longest li1 column is a tail's drain, 7 µm, and at the code-0 tail current of 260 µA it drops less than 0.1 V at the kit's highest li1 sheet resistance. The tails' source columns keep their metal1 so that they see no source resistance.
+
+At code 0 rise minus fall is now -23.1 ps against the schematic's -9.7 ps, and the extracted stage is still 26 to 36% slower than its schematic at code 0 and 28% at code 63. That remains open. The targets we drew up for the cluster (1 fF on each ramp, 1.5 fF on each tail, 2 fF on the sense nodes, `gate` and `out`, 4 fF on `in` and `comp`) are met only by `gate`. Much of what is left belongs to the devices rather than the routing. Each contact column beside a gate couples to it, and the tail drain between its two 7 µm fingers still couples 0.67 fF to `vnt`. The stubs cross a channel of 4.2 µm between the rows. `comp` stays the largest fast node, since the three devices it drives on the complement side lie 7 to 10 µm from the crossing at the centre and its helper taps it on the true side, so its span is set by the mirror itself.
+
+To see what the remaining wiring costs, we removed every capacitor touching one group of nets from the present extracted netlist and ran the same decks. The table gives how much faster the stage became.
+
+| Nets stripped | Code 0 rise, fall | Code 63 rise, fall |
+|---|---|---|
+| `comp` | 2.7, 21.2 ps | 7.0, 56.4 ps |
+| `in` | 5.3, 7.0 ps | 52.2, 11.1 ps |
+| `rampt`, `rampc` | 8.1, 9.9 ps | 53.4, 55.0 ps |
+| `tailt`, `tailc` | 1.9, 3.3 ps | 76.3, 74.4 ps |
+| `senset`, `sensec` | 12.5, 12.6 ps | 27.0, 26.5 ps |
+| `gate` | 5.0, 1.2 ps | 8.2, 0.5 ps |
+| `out` | 4.4, 4.2 ps | 4.8, 6.4 ps |
+| `vn`, `vnt`, `vnc` | 0.1, 0.2 ps | 18.1, 19.8 ps |
+
+The wiring on `comp` alone holds most of the fall at code 0. The comp inverter was sized with no wiring on `comp`, and by a rough hand estimate the 6.3 fF now add about half again to the 4.75 µm of gates and the drains it drives. In these decks `in` comes from an ideal source, so its wiring matters only through what it couples into the stage, chiefly `tailt` (0.67 fF) and `comp` (1.0 fF). A larger comp inverter would be a change of the schematic and was not made here.
 
 The cluster's ports are on metal3 at the top edge of the cell, which is 88.98 by 88.80 µm.
 
