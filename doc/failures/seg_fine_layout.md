@@ -25,7 +25,7 @@ The stage's rise minus fall comes from the difference between its two ramps, so 
 
 ## Fast path spread over one long row
 
-With every fast device in one row of about 50 µm and a channel of ten tracks above it, the extracted stage was 45 to 67% slower than its schematic, and at code 0 rise minus fall moved from -9.7 to -32.1 ps. The tracks of `in` and `comp` ran the length of the row, the `vdd` and `vss` tracks ran through the channel beside the signal tracks, and every contact column carried metal1 over its whole finger. We measured the schematic's sensitivity at code 0 with 1 fF added to one node at a time. The two ramps together add 3.6 ps to rise and to fall, the two sense nodes 3.2 and 3.3 ps, `comp` nothing to rise and 2.4 ps to fall, `gate` 1.4 and 0.3 ps, `out` 1.3 and 0.8 ps and the tails nothing. The extracted netlist with all wiring capacitance removed gives 89.1 and 99.5 ps, slightly faster than the schematic with its 0.5 fF ramp estimates, so the whole slowdown is wiring.
+With every fast device in one row of about 50 µm and a channel of ten tracks above it, the extracted stage was 45 to 67% slower than its schematic, and at code 0 rise minus fall moved from -9.7 to -32.1 ps. The tracks of `in` and `comp` ran the length of the row, the `vdd` and `vss` tracks ran through the channel beside the signal tracks, and every contact column carried metal1 over its whole finger. We measured the schematic's sensitivity at code 0 with 1 fF added to one node at a time. The two ramps together add 3.6 ps to rise and to fall, the two sense nodes 3.2 and 3.3 ps, `comp` nothing to rise and 2.4 ps to fall, `gate` 1.4 and 0.3 ps, `out` 1.3 and 0.8 ps and the tails nothing. At code 0 the extracted netlist with all wiring capacitance removed gave 89.1 and 99.5 ps, slightly faster than the schematic with its 0.5 fF ramp estimates, so the whole slowdown is wiring.
 
 The fast path is now one cluster, about 30 µm wide and 16 µm tall, at the top edge of the stage. Its nfets sit in a row below one channel and its pfets in a row above it, both with the gate bar toward the channel, the complement side right of the centre and the true side its mirror image. The comp inverter and the output pull-up stand at the centre, and the tails at the two outer ends, where their gates leave for the filters on metal3. Sources run away from the channel straight to the row taps, so the channel carries signals only. It has five slots, and nets whose spans do not overlap share one. The `gate` and tail filter tracks lie between the `in` and `comp` tracks, so that the two inputs do not run side by side where they change sides at the centre, and the tail filter tracks also separate the tail tracks from the inputs. A contact column is li1 along its finger, and metal1 lands only where the column leaves the device. Where a gate pad stands beside a drain of its own net, a short piece of metal1 joins them in the zone of the gate bars, so that only one of the two crosses the channel.
 
@@ -54,11 +54,11 @@ All figures are extracted wiring in femtofarads, and each mirror pair agrees wit
 | Pull-up pad joined | 114.7, 139.3 ps | 606.8, 613.5 ps |
 | `gate` track between `in` and `comp` (present) | 115.1, 138.2 ps | 605.6, 611.9 ps |
 
-The code-0 rows come from a deck of 1.25 ns period and the code-63 rows from one of 5 ns. Three further changes were tried and dropped. With the helper nfets next to the centre, `in` and `comp` lost 0.5 fF, but the sense nodes, `gate` and `out` gained 0.3 to 0.4 fF each. With 0.2 µm instead of 0.4 µm between devices, no slot order kept the inputs apart, and the code-0 fall came out 1 ps slower. A channel of four slots put the tail and sense tracks beside the inputs and was 0.6 to 4 ps slower.
+The code-0 rows come from a deck of 1.25 ns period and the code-63 rows from one of 5 ns. Three further changes were tried and dropped. With the helper nfets next to the centre, `in` and `comp` lost 0.5 fF, but the sense nodes, `gate` and `out` gained 0.3 to 0.4 fF each. With 0.2 µm instead of 0.4 µm between devices, no slot order kept the inputs apart, and the code-0 fall came out 1 ps slower. A channel of four slots put the tail and sense tracks beside the inputs and was 0.1 to 3.8 ps slower.
 
-The extraction holds capacitance only, so the resistance of li1 along the fingers is not in these figures. The longest li1 column is a tail's drain, 7 µm, and at the code-0 tail current of 260 µA it drops less than 0.1 V at the kit's highest li1 sheet resistance. The tails' source columns keep their metal1 so that they see no source resistance.
+The extraction holds capacitance only, so the resistance of li1 along the fingers is not in these figures. The longest li1 column is a tail's drain, 7 µm, and at the code-0 tail current of 260 µA it drops less than 0.1 V even at 17 Ω per square, the highest li1 sheet resistance in the kit's Magic rules. The tails' source columns keep their metal1 so that they see no source resistance.
 
-At code 0 rise minus fall is now -23.1 ps against the schematic's -9.7 ps, and the extracted stage is still 26 to 36% slower than its schematic at code 0 and 28% at code 63. That remains open. The targets we drew up for the cluster (1 fF on each ramp, 1.5 fF on each tail, 2 fF on the sense nodes, `gate` and `out`, 4 fF on `in` and `comp`) are met only by `gate`. Much of what is left belongs to the devices rather than the routing. Each contact column beside a gate couples to it, and the tail drain between its two 7 µm fingers still couples 0.67 fF to `vnt`. The stubs cross a channel of 4.2 µm between the rows. `comp` stays the largest fast node, since the three devices it drives on the complement side lie 7 to 10 µm from the crossing at the centre and its helper taps it on the true side, so its span is set by the mirror itself.
+At code 0 rise minus fall is now -23.1 ps against the schematic's -9.7 ps, and the extracted stage is still 26 to 36% slower than its schematic at code 0 and 28% at code 63. That remains open. The cluster was aimed at 1 fF on each ramp, 1.5 fF on each tail, 2 fF on the sense nodes, `gate` and `out` and 4 fF on `in` and `comp`, and only `gate` meets its aim. Much of what is left belongs to the devices rather than the routing. Each contact column beside a gate couples to it, and the tail drain between its two 7 µm fingers still couples 0.67 fF to `vnt`. The stubs cross a channel of 4.2 µm between the rows. `comp` stays the largest fast node, since the three devices it drives on the complement side lie 7 to 10 µm from the crossing at the centre and its helper taps it on the true side, so its span is set by the mirror itself.
 
 To see what the remaining wiring costs, we removed every capacitor touching one group of nets from the present extracted netlist and ran the same decks. The table gives how much faster the stage became.
 
