@@ -39,15 +39,15 @@ crossings:
 	  done; \
 	done
 
-# segment layout, build/gds/seg.gds, with the line and the coarse cells on their own
+# segment layout, build/gds/seg.gds, with the fine stage, the line and the coarse cells on their own
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/gds
-	rm -f build/gds/seg.gds build/gds/seg_line.gds
+	rm -f build/gds/seg.gds build/gds/seg_fine.gds build/gds/seg_line.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/seg.tcl < /dev/null > build/layout.log 2>&1 \
 	  || { tail -20 build/layout.log; exit 1; }
 	@grep -i "^error\|seg:" build/layout.log || true
-	test -s build/gds/seg.gds -a -s build/gds/seg_line.gds
+	test -s build/gds/seg.gds -a -s build/gds/seg_fine.gds -a -s build/gds/seg_line.gds
 
 clean:
 	rm -rf build
