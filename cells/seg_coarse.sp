@@ -53,11 +53,6 @@ xhp2 houtb hin hmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 
 xin1 hout houtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip1 hout houtb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wiring, one cell pitch
-cfout fout vss 1.0f
-crout rout vss 1.0f
-cturn turn vss 0.3f
-
 .ends seg_coarse
 
 
@@ -102,11 +97,6 @@ xhp1 hmid sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd
 xhp2 houtb hin hmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=0.42 ps=1.42
 xin1 hout houtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip1 hout houtb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wiring, one cell pitch
-cfout fout vss 1.0f
-crout rout vss 1.0f
-cturn turn vss 0.3f
 
 .ends seg_coarse_feed
 
@@ -155,10 +145,5 @@ xhp1 hmid sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.088 pd
 xhp2 houtb hin hmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.088 as=0.122 pd=0.42 ps=1.42
 xin1 hout houtb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xip1 hout houtb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* wiring
-cfout fout vss 1.0f
-crout rout vss 1.0f
-cturn turn vss 0.3f
 
 .ends seg_coarse_out

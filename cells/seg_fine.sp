@@ -75,7 +75,6 @@ xdump dump dump vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1 nf=1 ad=0.464 as=0
 * earlier 2.85/0.5 and 10/0.5 devices, whose offsets set about 5% of the ramp
 * current.
 xvn vn vn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cvn vn vss 2f
 
 * tail bias, one low-pass a ramp
 * Each tail re-enters saturation at the opposite edge and kicks its gate with
@@ -111,14 +110,12 @@ xpret rampt in vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.
 xint rampt in tailt vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtailt tailt vnt vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
 xsteert tailt in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-crampt rampt vss 0.5f
 
 * complement ramp, same circuit on comp
 xprec rampc comp vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 xinc rampc comp tailc vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtailc tailc vnc vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1.4 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
 xsteerc tailc comp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-crampc rampc vss 0.5f
 
 * sense inverters, identical with identical loads
 * Each ramp ends on the threshold of its own copy of this inverter. The nfet is

@@ -319,7 +319,9 @@ proc seg_fine::label_ports {} {
         rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
         label [lindex [split $net .] 0] c metal3
         port make
-        puts [string map {-0.000 0.000} [format "seg_fine: port %s on metal3 at %.3f %.3f %.3f %.3f" [lindex [split $net .] 0] [expr {$x + $shift - 0.2}] $y [expr {$x + $shift + 0.2}] [expr {$y + 0.4}]]]
+        set name [lindex [split $net .] 0]
+        set ::fine_pin($name) [list metal3 [expr {$x + $shift - 0.2}] $y [expr {$x + $shift + 0.2}] [expr {$y + 0.4}]]
+        puts [string map {-0.000 0.000} [format "seg_fine: port %s on metal3 at %.3f %.3f %.3f %.3f" $name {*}[lrange $::fine_pin($name) 1 end]]]
     }
 }
 

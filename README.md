@@ -73,9 +73,15 @@ These are averages over the locked window of the tt step run of the loop bench i
 
 The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. In the CI run the transistor run took 22.2, 21.0 and 27.4 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. At ff about 5 minutes of that is the operating point, where dynamic gmin stepping fails before true gmin stepping finishes (loop-run notes).
 
+## Layout
+
+![layout](doc/layout.png)
+
+The delay segment is the one drawn block: `layout/seg.tcl` draws it in Magic on the kit's layers, and `make layout` writes `build/gds/seg.gds`. The fine stage (lower left) holds the common-centroid DAC with its decoupling MIM, the bias pair, the tail filters and, at its top edge, the two mirrored ramps with the output pair. The ten coarse cells sit in a row above it, each with its forward row below a shared vdd rail and its return row mirrored above, so that the forward and return NANDs are drawn alike. The segment takes 131.4 by 104.3 µm, 13,698 µm² by the sign-off figure, of which the fine stage is 7,913 µm² and the coarse line 1,113 µm². It passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen (275 devices), and its capacitance-only extraction carries 1102 fF of wiring (sign-off run of the segment configuration). The plot is drawn from the GDS by `layout/plot_layout.py`.
+
 ## Set-up and use
 
-The project needs the tools of this machine image: ngspice 45 with d_cosim (Icarus), Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts with sky130hd in `$FLOW_HOME`, SKY130A in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the tools of this machine image: ngspice 45 with d_cosim (Icarus), Icarus Verilog 13, Yosys with read_slang, Magic, netgen, KLayout's Python module, OpenROAD-flow-scripts with sky130hd in `$FLOW_HOME`, SKY130A in `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine of that image, the main job (segment tables and the model's lock from reset at the typical corner, both rates; about 10 minutes on one core):
 
@@ -85,13 +91,14 @@ and the tests:
 
     python3 -m pip install -r requirements.txt && make test
 
-`bash .ci/run` does what CI does: it installs the packages, runs `make test`, and runs `signoff run` on every configuration in `signoff/`. `make loop CORNER=tt` runs the loop bench at one corner (the step run on transistors and the model from the same preset), `make flow` the logic's physical flow, and `make crossings` each block's shortest bench at the crossings of the ranges (outside CI, results in `doc/crossings.md`).
+`bash .ci/run` does what CI does: it installs the packages, runs `make test`, draws the segment with `make layout`, and runs `signoff run` on every configuration in `signoff/`. `make loop CORNER=tt` runs the loop bench at one corner (the step run on transistors and the model from the same preset), `make flow` the logic's physical flow, and `make crossings` each block's shortest bench at the crossings of the ranges (outside CI, results in `doc/crossings.md`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, with sizing reasons beside the devices; `macrostrobe.sp` wires them |
+| layout/ | the Magic script of the delay segment and the plot of its GDS |
 | benches/ | ngspice testbenches of the blocks, and the sampler and route load models |
 | rtl/ | `dll_ctrl`, the loop logic |
 | tb/ | the logic's cocotb bench, its reset test and the loop-run wrapper |

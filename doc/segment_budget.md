@@ -53,4 +53,12 @@ Two sensitivities help when the fine stage changes. An extra 5 fF on `fwd0` adds
 
 ## Extraction
 
-No layout is drawn yet, so every figure here is from the schematic. The segment configuration will run the extracted segment once it exists, and its row is the specification's 280 ps. With the present 212.7 ps, an extracted segment 10 to 25% slower gives 234 to 266 ps.
+The segment is drawn (layout/seg.tcl, `make layout`), and the segment configuration judges the row on Magic's capacitance-only extraction of it. The schematic cells no longer carry estimated wire loads. In the sign-off run of the segment configuration (`signoff run signoff/segment.toml`, `segment_min` bench at its 5 ps step, extracted layout) the worse edge is the falling one at every corner:
+
+| Corner | −40 °C rising, falling | 125 °C rising, falling |
+|---|---|---|
+| tt | 204.2, 212.3 | 224.9, 235.5 |
+| ss | 254.2, 265.0 | 264.0, 279.4 |
+| ff | 183.2, 188.6 | 201.7, 208.7 |
+
+So the extracted segment meets the specification's 280 ps by 0.6 ps at ss and 125 °C, where the schematic with its estimated wire loads gave 212.7 ps. Extraction added 31%, more than the 10 to 25% this budget assumed. The same bench at a 2.5 ps step gave 279.2 ps, so the figure holds at its step. Most of the increase is in the fine stage. The extracted coarse line with the schematic fine stage gave 228.3 ps there (segment bench at ss in a copy of the project, coarse-cell layout notes), so the line takes about 16 ps of the 67 ps and the fine stage the rest. Its fast path carries 6.9 fF of wiring on `in` and 6.3 fF on `comp`, which the complement inverter was never sized for, and 1.9 to 2.8 fF on each ramp, tail and sense node (the fine-stage layout failure notes). The coarse cells carry 3.4 to 3.8 fF on each forward and return net and 3.6 fF on the turn net of cell 0 (the coarse-cell layout failure notes). A larger complement inverter and a shorter `comp` wire are where the margin can come from.
