@@ -56,6 +56,20 @@ In the sign-off run of CI on a clean clone at commit 06537f8, with the fine stag
 
 The sign-off run of CI at commit 7693f95, after the CPU cuts in the model's measuring decks and the new lock search from the settled window, found the same lock codes (tt tap 1 code 35, ss tap 0 code 48, ff tap 1 code 45), agreed with the model in every logic cycle again and gave the same quarter errors (7.28, 10.43 and 11.31 ps). Its transistor runs took 22.2, 21.0 and 27.4 CPU minutes.
 
+## First run on the extracted segment
+
+Once the segment was drawn we ran the whole sign-off of the loop configuration once with the extracted segment in all five places (`signoff run signoff/macrostrobe.toml --only spec` in a copy of the project at commit 8feac3d, whose configuration gave `seg` its layout key, extracted layout for the segment and schematic for every other block, `segdrv` and `seg_input_load` still with their estimated wire loads). The committed configuration still simulates the segment's schematic, because two rows broke.
+
+| Corner | Lock (tap, code) | Codes, transistors | Agreement, lock codes | Quarter error, rising and falling | Analog power | Transistor CPU |
+|---|---|---|---|---|---|---|
+| tt | 0, 42 | 47 down to 40, dither 40 and 41, `locked` from 385.8 ns | 0%, 1 code | 3.04 and 13.07 ps | 8.67 mW | 42.5 min |
+| ss | 0, 34 | 39 down to 32, dither 32 and 33, `locked` from 386.0 ns | 0%, 1 code | -1.96 and 8.86 ps | 8.15 mW | 42.5 min |
+| ff | 0, 45 | 50 down to 44, dither 44 and 45, `locked` from 345.6 ns | 0%, 0 codes | 7.18 and 16.17 ps | 9.27 mW | 48.9 min |
+
+The loop locked at every corner, and with the line slower the lock moved from tap 1 to tap 0 at tt and ff. At tt and ss the transistors reversed one code below the model, which reversed at the lock code, so the lock codes differ by one, the row's limit. `power_mw` came to 9.70 mW at tt (8.67 analog and 1.03 logic), under the 10 mW row, since each segment draws 0.90 to 0.93 mW at tap 0 against 1.03 mW at tap 1 on the schematic.
+
+Three rows broke. `walk_step` reached 0.452 T at ss against 0.45, because the coarse step grew by a fifth. The mismatch bench stopped in all 30 samples, because its lock search expects the lock above tap 0 and now finds the master late at tap 0, code 50 and at tap 1, code 0. And the transistor runs took 42 to 49 CPU minutes against the limit of 30 (they shared the machine with a run of CI for part of the time), about 6 CPU seconds a simulated nanosecond against 3.5 on the schematic, so CI would grow by about 60 CPU minutes. `edge_skew` (15.4 ps at ss and 125 °C) and `code_step` (6.0 ps at ff) came out worse than on the schematic and stay pending. Every other row passed: the segment rows (minimum delay 279.4 ps, span 4.16, monotonic), the model's lock times (1340 and 1268 cycles), the range flag, the harmonic check, the path's duty and the fine step at lock (6.93 ps at ff). The walk and the lock window still have to be designed from the extracted tables, the mismatch bench's search taught to start at tap 0, and the deck's cost brought down, before the loop configuration takes the layout.
+
 ## Power by block at tt
 
 | Block | Power | Plan |
