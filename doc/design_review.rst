@@ -35,7 +35,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 5
      - Slow corner near 760 MHz. The retimed decision changed 0.73 to 0.83 ns after a receiver edge while the logic clock arrived 0.76 to 0.96 ns after it, so the logic could capture a changing value. Icarus has no clock tree, so no logic run shows this.
      - likely breaks lock in silicon
-     - The detector shifts one decision an input cycle into an eight-bit register, and a word register loads on the divider's ``load``, four input cycles away from the ctl_clk edge.
+     - The detector shifts one decision an input cycle into an eight-bit register, and a word register loads on the divider's ``load``, one input cycle after the ctl_clk rise and seven before the rise that reads it.
      - ``wordgap`` bench (rx, pd and div8) at 533 and 800 MHz, row ``word_gap`` of at least 2 ns at every corner.
    * - 6
      - Slow corner, tracking between codes 15 and 16. If bit 4 switched 50 ps after bits 0 to 3, a passing edge saw code 0 or 31 and moved by up to 150 ps. Ideal bridges switch every bit together, so the loop run hid it.
@@ -157,7 +157,7 @@ The landed design was reviewed again after its first closed loop on transistors,
    * - 26
      - Registering the word adds a cycle, so with one skipped word each vote reads the previous point, the walk stops one point late and tracking dithers over three codes.
      - breaks lock placement
-     - Two words are skipped after each code change. An update now takes three logic cycles instead of two, which costs about 200 input cycles of lock time and makes the loop run longer.
+     - The word now loads one input cycle after the ctl_clk rise, so its majority runs into the sequencer without a register, and two words are skipped after each code change. An update takes three logic cycles (it took four with the vote registered and three words skipped, row 42).
      - logic bench lock cases; the loop run's dither at lock.
    * - 27
      - A 230 ps minimum times 1.25 for extraction is 287.5 ps, above 280, and the rise-minus-fall budget sat under a ±5 ps row.
@@ -254,5 +254,5 @@ The design as it stood after the corners was reviewed by reading its fine stage,
    * - 42
      - Forced five codes above the lock, the transistors' first update moved one code away from lock, because the first vote still read decisions made on the codes before the force. A short transistor run of the detector, divider and code registers showed the second word after a change still holding five old decisions, since the fine stage settles over about two input cycles after its code register switches.
      - breaks model agreement and lock placement
-     - Three words are skipped after every code change, the force included, so an update takes four logic cycles and the worst lock from reset is 1688 input cycles. The model's word pipeline follows each segment's settling after the code register's edge, fitted to that run.
+     - Two words are skipped after every code change, the force included. The word register loads one input cycle after the ctl_clk rise, three before the code registers' edge, so the second word loaded after a change is the first made wholly on the new codes and the vote reads it straight from the word: an update takes three logic cycles and the worst lock from reset is 1504 input cycles (four logic cycles and 1688 with a registered vote and three skipped words). The model's word pipeline follows each segment's settling after the code register's edge, fitted to that run.
      - logic cases ``first_update_after_force_towards_lock`` and ``skipped_words_hold_the_old_sign``; ``loop`` bench at every corner (first correction towards lock).

@@ -20,10 +20,10 @@ set host_inputs [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock ctl_clk -max [expr {0.3 * $period}] $host_inputs
 set_input_delay -clock ctl_clk -min 0.5 $host_inputs
 
-# The detector word is loaded four input cycles away from the ctl_clk rise, which
-# is half a period. The 0.5 ns either way covers the divider and detector paths.
-set_input_delay -clock ctl_clk -max [expr {0.5 * $period + 0.5}] [get_ports {word[*]}]
-set_input_delay -clock ctl_clk -min [expr {0.5 * $period - 0.5}] [get_ports {word[*]}]
+# The detector word is loaded one input cycle after the ctl_clk rise, an eighth
+# of its period. The 0.5 ns either way covers the divider and detector paths.
+set_input_delay -clock ctl_clk -max [expr {0.125 * $period + 0.5}] [get_ports {word[*]}]
+set_input_delay -clock ctl_clk -min [expr {0.125 * $period - 0.5}] [get_ports {word[*]}]
 
 # harm comes from segment 2's sampler on the input clock and enters through a
 # two-flop synchroniser, so it has no timing relation to ctl_clk

@@ -151,7 +151,7 @@ def build(work, cores, activity_vcd, activity_scope):
     # SystemVerilog to plain Verilog for the flow
     netlist = work / f"{DESIGN}.v"
     run(["yosys", "-q", "-p",
-         f"read_slang {RTL} --top {DESIGN}; proc; opt_clean; write_verilog -noattr {netlist}"],
+         f"read_slang {RTL} --top {DESIGN}; proc; opt_clean; write_verilog {netlist}"],
         work / "convert.log", cwd=work)
 
     # Stock flow

@@ -14,13 +14,18 @@ WORD_BITS = 8
 LOGIC_DIVIDE = 8
 FORCE_OFFSET = 16
 
-# Logic cycles from one tracking update to the next: the code change and three
-# skipped words (SKIP_WORDS in dll_ctrl), so the vote reads the word loaded two
-# cycles after the code registers took the code, the first made wholly on it
-UPDATE_CYCLES = 4
+# Logic cycles from one tracking update to the next: the code change and two
+# skipped words (SKIP_WORDS in dll_ctrl), so the vote reads the second word
+# loaded after the code registers took the code, the first made wholly on it
+UPDATE_CYCLES = 3
+
+# Input cycle of a logic cycle (from the ctl_clk rise) on which `load` rises,
+# and the one on which ctl_clk falls and the code registers take the fine code
+LOAD_PHASE = 1
+CODE_PHASE = LOGIC_DIVIDE // 2
 
 # Start of a segment's move to a new fine code, from the receiver's edge on
-# which `load` rises, and the time constant of that move. Both are fitted to the
+# which ctl_clk falls, and the time constant of that move. Both are fitted to the
 # word latency run at tt, where the code registers' outputs switched 0.92 ns
 # after that edge and a 46-code step was 24, 65, 86 and 95% done at the first
 # four edges that followed.
@@ -52,8 +57,9 @@ class WordPipeline:
     receiver clock (duty * T after its rise) and the shift register moves one
     place a fall, so at a `load` rise on input edge c the word register takes
     the latch as it stood at the falls of cycles c - 2 down to c - 9, the newest
-    in bit 0. `load` rises on the receiver edge on which ctl_clk falls, and the
-    segments start to move to the new fine code code_delay_ps after that edge,
+    in bit 0. `load` rises one receiver edge after the ctl_clk rise, and the
+    segments start to move to the new fine code code_delay_ps after the
+    receiver edge on which ctl_clk falls, three edges after a load,
     so the edge in flight crosses some segments on the old code. A segment's
     delay moves from the old code's to the new one's with the time constant
     fine_settle_ps. A word can hold decisions made on the old codes, the new
@@ -161,9 +167,9 @@ async def run_closed_loop(dut, model, input_cycles, drift=None, word_override=No
     """Drive dll_ctrl against the model for input_cycles input cycles from the end of reset.
 
     ctl_clk runs at eight input periods. The tap reaches the segments one input
-    cycle after the ctl_clk rise that sets it, and the fine code through the
-    code registers on the ctl_clk fall, when the word register also loads (see
-    WordPipeline). word_override(logic_cycle, tap, fine, word) may return a word
+    cycle after the ctl_clk rise that sets it, when the word register also
+    loads, and the fine code through the code registers on the ctl_clk fall
+    (see WordPipeline). word_override(logic_cycle, tap, fine, word) may return a word
     to drive in place of the model's, or None. Returns one record a logic cycle,
     taken at the falling edge, with the slave's code.
     """
@@ -201,19 +207,20 @@ async def run_closed_loop(dut, model, input_cycles, drift=None, word_override=No
         phase = cycle % LOGIC_DIVIDE
         tap = tap_from_onehot(dut.tap_sel.value)
         pipeline.set_tap(now_ps, tap)
-        if phase == LOGIC_DIVIDE // 2:
+        if phase == CODE_PHASE:
             fine = int(dut.fine.value)
             pipeline.set_fine(now_ps + pipeline.code_delay_ps, fine)
 
         if phase == 0:
             dut.ctl_clk.value = 1
-        elif phase == LOGIC_DIVIDE // 2:
+        elif phase == LOAD_PHASE:
             word = pipeline.word(cycle)
             if word_override is not None:
-                override = word_override(len(trajectory), tap, fine, word)
+                override = word_override(len(trajectory), tap, int(dut.fine.value), word)
                 if override is not None:
                     word = override
             dut.word.value = word
+        elif phase == CODE_PHASE:
             dut.ctl_clk.value = 0
             trajectory.append({
                 "input_cycle": cycle,

@@ -59,14 +59,15 @@ module dll_ctrl #(
     localparam logic [2:0] A_STATUS  = 3'd5;
     localparam logic [2:0] A_SLAVE   = 3'd6;
 
-    // Words skipped after a code change. The code registers take a new code on
-    // the ctl_clk fall on which the word register loads. The word loaded a cycle
-    // later still holds two decisions from before the change (retiming flop and
-    // first shift stage), the edge in flight and edges that met the segments
-    // still moving to the new code, enough to outvote the rest. The word loaded
-    // two cycles after the change is the first made wholly on the new code, and
-    // the registered vote reads it a cycle after that.
-    localparam logic [1:0] SKIP_WORDS = 2'd3;
+    // Words skipped after a code change. The word register loads one input
+    // cycle after the ctl_clk rise, and the code registers take a new code on
+    // the ctl_clk fall three input cycles later. The word loaded next still
+    // holds decisions from before the change (retiming flop and first shift
+    // stage), the edge in flight and edges that met the segments still moving
+    // to the new code. The word loaded after that is the first made wholly on
+    // the new code, and the sequencer votes on it at the next rise, so a code
+    // change comes three cycles after the last.
+    localparam logic [1:0] SKIP_WORDS = 2'd2;
 
     localparam logic [3:0] RESET_TAP = 4'(TAP_RESET);
     localparam logic [5:0] RESET_FINE = 6'(FINE_RESET);
@@ -129,32 +130,34 @@ module dll_ctrl #(
     end
 
     // Word vote
-    // The word settles half a cycle before the capture edge, so only its majority
-    // is taken in that half cycle and registered; the sequencer reads it a cycle
-    // later from the flops.
+    // The word settles seven input cycles before the rise that reads it, so its
+    // majority runs straight into the sequencer and the vote costs no cycle.
+    // The word passes only in the cycles whose vote is read, so that while
+    // words are skipped its changes do not ripple through the sequencer. The
+    // two vote nets keep their names through synthesis, so that the flow's
+    // power figure takes their switching from the run rather than from a
+    // switching probability carried through the count.
+    logic       listen;
+    logic [7:0] heard;
     logic [3:0] ones;
-    logic       vote_late, vote_early;
+    (* keep *) logic vote_late;
+    (* keep *) logic vote_early;
+
+    assign heard = word & {8{listen}};
 
     always_comb begin
         ones = 4'd0;
         for (int i = 0; i < 8; i++)
-            ones = ones + 4'(word[i]);
-    end
-
-    always_ff @(posedge ctl_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            vote_late <= 1'b0;
-            vote_early <= 1'b0;
-        end else begin
-            vote_late <= ones > 4'd4;
-            vote_early <= ones < 4'd4;
-        end
+            ones = ones + 4'(heard[i]);
+        vote_late = ones > 4'd4;
+        vote_early = ones < 4'd4;
     end
 
     // Harmonic samples
     // harm comes from segment 2's own sampler and is not timed to ctl_clk. It is
-    // static while the codes hold and is read only after the skipped words, so
-    // two flops are enough.
+    // static while the codes hold, and it is read only at the first walk point,
+    // which skips one word more than any other code change, so that the second
+    // flop holds a sample taken on the point's own codes. Two flops are enough.
     logic [1:0] harm_meta, harm_sync;
 
     always_ff @(posedge ctl_clk or negedge rst_n) begin
@@ -271,7 +274,7 @@ module dll_ctrl #(
                         seen_early_next = 1'b0;
                         tap_next = walk_tap(4'd0);
                         fine_next = walk_fine(4'd0);
-                        skip_next = SKIP_WORDS;
+                        skip_next = SKIP_WORDS + 2'd1;
                     end
                 end
 
@@ -429,6 +432,7 @@ module dll_ctrl #(
             state <= S_WAIT;
             count <= 7'd0;
             skip <= 2'd0;
+            listen <= 1'b0;
             seen_early <= 1'b0;
             walk_index <= 4'd0;
             low <= 7'd0;
@@ -447,6 +451,7 @@ module dll_ctrl #(
             state <= state_next;
             count <= count_next;
             skip <= skip_next;
+            listen <= skip_next == 2'd0;
             seen_early <= seen_early_next;
             walk_index <= walk_index_next;
             low <= low_next;

@@ -6,7 +6,7 @@ module loop_harness #(
     parameter int TRIM_I_RESET = 16,
     parameter int TRIM_TC_RESET = 8,
     parameter bit DUMP = 0,
-    parameter int UPDATE_CYCLES = 4
+    parameter int UPDATE_CYCLES = 3
 ) (
     input  logic       ctl_clk,
     input  logic [7:0] word,

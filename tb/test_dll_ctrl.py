@@ -404,10 +404,9 @@ async def fine_search_at_limit(dut):
 async def votes_ties_and_skips(dut):
     model = make_model(800)
 
-    # Walk: the three skipped words read late and two ties follow, so the first
-    # point must stay for six records. The word of the last trim cycle is the
-    # first of the three skipped.
-    walk_words = [0xFF, 0xFF, 0x55, 0x0F]
+    # Walk: the first point skips three words, which read late and would move
+    # the walk on, and two ties follow, so the point must stay for six records.
+    walk_words = [0xFF, 0xFF, 0xFF, 0x55, 0x0F]
     walk_seen = []
 
     def walk_override(cycle, tap, fine, word):
@@ -426,10 +425,10 @@ async def votes_ties_and_skips(dut):
     assert walk_seen[6] != (0, 0), "walk did not move on a clear vote"
 
     # Tracking: ties hold, 5 of 8 is late, 3 of 8 early. After each change the
-    # last word at the old code and the first two at the new one are skipped,
-    # and each of them would move the code if it were read.
+    # first two words loaded on the new code are skipped, and each of them would
+    # move the code if it were read.
     start = 40
-    track_words = [0xFF, 0x00, 0x0F, 0x33, 0x1F, 0x00, 0x00, 0x00, 0x07, 0xFF, 0xFF, 0xF0, 0x0F]
+    track_words = [0xFF, 0x00, 0x0F, 0x33, 0x1F, 0xFF, 0xFF, 0x07, 0x00, 0xFF, 0xF0, 0x0F]
     track_seen = []
 
     def track_override(cycle, tap, fine, word):
@@ -445,7 +444,7 @@ async def votes_ties_and_skips(dut):
         (4, A_CTRL, RUN | FORCE),
     ]))
     await run_closed_loop(dut, model, 200, word_override=track_override)
-    expected = [start] * 6 + [start - 1] * 4 + [start] * 5
+    expected = [start] * 5 + [start - 1] * 3 + [start] * 5
     assert track_seen[:len(expected)] == expected, f"tracking codes {track_seen[:len(expected)]}, expected {expected}"
 
 

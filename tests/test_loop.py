@@ -461,9 +461,9 @@ def test_loop_deck_operating_point_pass_has_no_bypass(monkeypatch):
 
 
 def test_most_stop_time():
-    # the release and the force, then thirteen updates of four logic cycles of 10 ns
-    assert tl.UPDATE_CYCLES == 4
-    assert tl.most_stop_ns(1250.0) == pytest.approx((4 + 13 * 4) * 10.0)
+    # the release and the force, then thirteen updates of three logic cycles of 10 ns
+    assert tl.UPDATE_CYCLES == 3
+    assert tl.most_stop_ns(1250.0) == pytest.approx((4 + 13 * 3) * 10.0)
 
 
 STOPPED_LOG = """ 1 : condition met: stop  when v(done) > 0.9

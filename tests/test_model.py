@@ -504,22 +504,24 @@ def test_word_with_a_change_inside_an_edge():
 
 
 def stepped_pipeline(old, new, load=20, code_delay_ps=driver.CODE_DELAY_PS, fine_settle_ps=driver.FINE_SETTLE_PS):
-    """tap 1 stepped from fine old to new by the code registers after the load edge"""
+    """tap 1 stepped from fine old to new by the code registers, which switch on edge load"""
     pipeline = driver.WordPipeline(plan_model(800), 1, old, code_delay_ps, fine_settle_ps)
     pipeline.set_fine(load * 1250.0 + code_delay_ps, new)
     return pipeline
 
 
-@pytest.mark.parametrize("old, new, stale, mixed, fresh", [(54, 55, 0x00, 0x0F, 0xFF), (55, 54, 0xFF, 0xF0, 0x00)])
+@pytest.mark.parametrize("old, new, stale, mixed, fresh", [(54, 55, 0x00, 0x01, 0xFF), (55, 54, 0xFF, 0xFE, 0x00)])
 def test_first_voted_word_after_a_change_is_all_new(old, new, stale, mixed, fresh):
-    # fine 54 reads early and 55 late, 5.9 ps a segment apart. The word loaded a
-    # cycle after the change still holds two decisions of the old code, one of
-    # the edge in flight, which has passed every segment before they move, and
-    # one of the next edge, which finds them 4.1 of the 5.9 ps short.
+    # fine 54 reads early and 55 late, 5.9 ps a segment apart. The code
+    # registers switch on edge 20, the ctl_clk fall, three edges after a load.
+    # The next word, loaded on edge 25, holds one decision of the new code (the
+    # newest) and seven of the old; the one after, on edge 33, is all new, and
+    # it is the word that the logic votes on.
     pipeline = stepped_pipeline(old, new)
-    first = 20 + driver.LOGIC_DIVIDE * (driver.UPDATE_CYCLES - 2)
-    assert first == 36
-    assert pipeline.word(20) == stale
+    change = 20
+    first = change - driver.CODE_PHASE + driver.LOAD_PHASE + driver.LOGIC_DIVIDE * (driver.UPDATE_CYCLES - 1)
+    assert first == 33
+    assert pipeline.word(first - 2 * driver.LOGIC_DIVIDE) == stale
     assert pipeline.word(first - driver.LOGIC_DIVIDE) == mixed
     assert pipeline.word(first) == fresh
 

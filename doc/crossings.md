@@ -23,7 +23,7 @@ Every figure is from the schematic, with the fine stage at half its standing cur
 | edge_skew, worse of −40 and 125 °C | ps | 10.86 | 6.32 | 10.83 | 8.41 |
 | segment_monotonic | | 1 | 1 | 1 | 1 |
 | code_step | ps | 5.33 | 1.24 | 1.35 | 2.06 |
-| word_gap | ns | 5.108 | 5.300 | 5.379 | 5.223 |
+| word_gap | ns | 8.904 | 9.081 | 9.168 | 9.004 |
 | iref_temperature | % | 1.76 | 1.77 | 1.61 | 1.78 |
 | iref_settling | ns | 168.5 | 175.3 | 262.6 | 196.2 |
 | duty_cycle, worse of 533 and 800 MHz | % | 46.81 | 48.73 | 48.31 | 48.35 |
@@ -39,3 +39,5 @@ Two rows miss at every crossing, as they do at the CI corners: `edge_skew` (rise
 The harmonic check misread nothing once its probes read the right edge, here and at tt, ss and ff (1.35 to 1.36 times the shortest master for the slower line, 1301 to 1306 ps for the master just above T). With the fine stage at half its standing current, the first edge from the operating point runs slower than the third, and the first probes, which read the first edge, put the slower line at 1.27 times the shortest master and the master near T at 0.99 T at tt. Probing the level of segment 2's output at the target on the third cycle then failed at ss_cold and ss_passives_low: by the third cycle an earlier pulse can hold the output high, so the searches walked up to taps 7 and 8 and the duty and slower-line cases ran on a master of 3.5 to 3.8 ns (run of commit 72c2c65). The probe now takes the time of the third rising edge itself and reads late when the edge does not come within its run.
 
 The duty at the samplers comes to 46.81% at ss_cold and 800 MHz, within the 46 to 54% of the specification by 0.8%, its least margin anywhere. The reference's settling, 262.6 ns at ss_passives_low, keeps half its limit.
+
+The word gap was run again at every crossing after the word load moved one input cycle after the ctl_clk rise (runs wg-ss_cold, wg-ff_hot_low, wg-ss_passives_low and wg-ff_passives_high, schematic, `signoff sim crossings/macrostrobe.toml wordgap --corner C -j 1` on the working tree of that change); the table gives those figures, against 5.108, 5.300, 5.379 and 5.223 ns with the load on the ctl_clk fall. The detector's offset there is 1.0 to 1.6 ps.

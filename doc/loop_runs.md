@@ -56,6 +56,18 @@ In the sign-off run of CI on a clean clone at commit 06537f8, with the fine stag
 
 The sign-off run of CI at commit 7693f95, after the CPU cuts in the model's measuring decks and the new lock search from the settled window, found the same lock codes (tt tap 1 code 35, ss tap 0 code 48, ff tap 1 code 45), agreed with the model in every logic cycle again and gave the same quarter errors (7.28, 10.43 and 11.31 ps). Its transistor runs took 22.2, 21.0 and 27.4 CPU minutes.
 
+## Step runs with three-cycle updates
+
+With the word loaded one input cycle after the ctl_clk rise and the vote taken straight from it (the `dll_ctrl` failure notes), an update takes three logic cycles. Every run below is `signoff sim signoff/macrostrobe.toml loop --corner C -j 1` (runs loop4-tt, loop4-ss and loop4-ff), schematic, on the segment without its estimated wire loads.
+
+| Corner | Lock, model | Start | Agreement, lock codes | `locked` from, stop | Quarter error, rising and falling | Power | Transistor CPU | Bench CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | tap 1, fine 37 | 42 | 0%, 1 code | 235.8 ns, 265.9 ns | 4.76 to 5.19 and 8.08 to 9.38 ps | 10.37 mW (9.07 analog, 1.30 logic) | 20.3 min | 33.4 min |
+| ss | tap 0, fine 49 | 54 | 0%, 0 codes | 266.0 ns, 296.1 ns | 6.20 to 6.61 and 10.74 to 11.21 ps | 7.14 mW analog | 21.1 min | 25.8 min |
+| ff | tap 1, fine 47 | 52 | 0%, 0 codes | 265.6 ns, 295.7 ns | 6.87 to 7.59 and 12.23 to 13.65 ps | 9.54 mW analog | 29.4 min | 35.8 min |
+
+The loop locked at every corner, the model and the transistors took the same code in every logic cycle up to the first reversal, and the slave held still over the locked window (`dither_*_slave_codes` = 0), the master dithering over two codes. At tt the transistors reversed one code below the model, the row's limit. The runs stop 80 to 90 ns earlier than with four-cycle updates, and the transistor runs took 2 to 4 CPU minutes less a corner. The bench CPU at tt includes the flow's power run.
+
 ## First run on the extracted segment
 
 Once the segment was drawn we ran the whole sign-off of the loop configuration once with the extracted segment in all five places (`signoff run signoff/macrostrobe.toml --only spec` in a copy of the project at commit 8feac3d, whose configuration gave `seg` its layout key, extracted layout for the segment and schematic for every other block, `segdrv` and `seg_input_load` still with their estimated wire loads). The committed configuration still simulates the segment's schematic, because two rows broke.
@@ -75,20 +87,20 @@ Three rows broke. `walk_step` reached 0.452 T at ss against 0.45, because the co
 | Block | Power | Plan |
 |---|---|---|
 | rx | 0.52 mW | 0.6 |
-| five segments | 5.15 mW (1.02 to 1.03 each) | 2.8 |
-| code registers | 0.18 mW | 0.8 with pd and div8 |
+| five segments | 5.01 mW (1.00 each) | 2.8 |
+| code registers | 0.19 mW | 0.8 with pd and div8 |
 | pd | 0.23 mW | |
-| div8 | 0.18 mW | |
+| div8 | 0.19 mW | |
 | replicas, drive copies and dummy loads | 0.85 mW | 0.3 |
-| obuf, samplers and route | 1.75 mW | 1.5 |
+| obuf, samplers and route | 1.76 mW | 1.5 |
 | harm | 0.18 mW | |
 | iref | 0.13 mW | 0.2 |
-| tap, code and trim drivers | 0.002 mW | 0.2 |
-| analog in all | 9.18 mW | |
-| logic (flow, activity of this run) | 1.05 mW | 1.4 |
-| total (`power_mw`) | 10.23 mW | 7.8, limit 10 |
+| tap, code and trim drivers | 0.004 mW | 0.2 |
+| analog in all | 9.07 mW | |
+| logic (flow, activity of this run) | 1.30 mW | 1.4 |
+| total | 10.37 mW | 7.8, limit 10 |
 
-These are the tt step run's, over its locked window (345.8 to 385.8 ns). The segments take 56% of the analog power, and each fine stage's two tails about half of a segment's (the notes on power).
+These are the tt step run's with three-cycle updates (run loop4-tt, schematic), over its locked window (235.8 to 265.9 ns). The bench itself printed `power_mw` = 10.50 mW, with 1.43 mW of logic from a conversion that still dropped the vote nets' names; the flow run again on the same dump with the names kept gives 1.30 mW (the logic flow failure notes). The segments take 55% of the analog power, and each fine stage's two tails about half of a segment's (the notes on power).
 
 ## Cost of the deck
 

@@ -66,6 +66,28 @@ The model bench figures before the change were 1276 and 1204 at ss and 1324 and 
 
 The first version compared the slave with the master's next code and loaded it from that code after the sequencer's case statement. Synthesis then built the slave's input from the whole next-code logic, and the routed logic grew from 868 to 1247 cells (`make flow`, setup slack 0.706 ns at the slow corner, 1.27 mW with the flow's earlier activity annotation). The compares now use the two registers alone, and each load takes the value that its own branch gives the master.
 
+**Word load one input cycle after the rise (design review L12).** An update took four logic cycles: after each code change three words were skipped, and the sequencer read the registered vote one cycle after the first clean word. The loop's step runs are the largest share of CI's CPU time, and their length is set by the update (the notes on CI time). The word register now loads one input cycle after the ctl_clk rise instead of on its fall: `div8` decodes count 7 with a NAND and an inverter (two gates of hold margin from q1, which moves on the retiming edge) and retimes it, so `load` is high during count 6. The word then stands seven input cycles before the rise that reads it, and the logic takes its majority straight into the sequencer with no register. A word is passed to the count only in the cycles whose vote is read (`listen`), and two words are skipped after each code change, one more after the trim step for the harmonic check's synchroniser.
+
+Counted from the input edge F on which ctl_clk falls and the code registers switch, the fine stage settles by about F + 2 (design review row 42). The word loaded at F + 5 holds decisions of edges F − 4 to F + 3 and is skipped; the one loaded at F + 13 holds F + 4 to F + 11, all on the new codes, two edges after the settling, and the vote at F + 20 reads it. The model's word pipeline follows the new phases (`LOAD_PHASE` 1, `CODE_PHASE` 4, `UPDATE_CYCLES` 3), and its unit test places the first voted word at F + 13 with the stale and mixed words before it.
+
+| Quantity | Registered vote, three skipped words | Vote from the word, two skipped words | Source |
+|---|---|---|---|
+| Logic cycles an update | 4 | 3 | RTL |
+| Lock from reset, 533 MHz, plan tables | 1492 input cycles | 1356 | logic bench `lock_533` |
+| Lock from reset, 800 MHz, plan tables | 1340 | 1244 | logic bench `lock_800` |
+| Lock from reset, model at tt, 533 and 800 MHz | 1372, 1364 | 1268, 1260 | model bench at tt (runs model-tt-head and model-tt-l1), schematic |
+| Worst-case count from the sequence | 1688 | 1504 | 64 + 51 + 14 × 3 + 1 + 3 + 6 × 3 + 3 × 3 logic cycles, × 8 |
+| Word gap at 800 and 533 MHz, tt | 5.1 ns (crossings 5.1 to 5.4) | 9.08 and 13.46 ns (crossings 8.90 to 9.17 at 800 MHz) | wordgap bench, schematic (runs wordgap-tt-l1, wg-ss_cold, wg-ff_hot_low, wg-ss_passives_low, wg-ff_passives_high) |
+| Detector offset, tt | 1.2 ps | 1.2 ps | same run |
+| div8 power, tt | | 200 µW | same run |
+| Step run of the loop at tt: `locked` from, stop | 345.8 ns, 385.8 ns | 235.8 ns, 265.9 ns | loop bench (runs loop4-tt, ss and ff), schematic |
+| Transistor CPU of the step runs, tt, ss, ff | 22.5, 23.7, 33.4 min | 20.3, 21.1, 29.4 min | same runs; the sign-off run of CI at commit 8feac3d before |
+| Routed cells, setup slack slow, hold slack fast | 1084, 1.028 ns, 0.162 ns | 1165, 0.557 ns, 0.147 ns | `python3 flow/run_flow.py` |
+| Logic power, tracking case | 1.05 mW | 1.26 mW | same runs |
+| Logic power, tt step run's switching | 1.05 mW (step run at commit 72c2c65) | 1.30 mW (run loop4-tt) | flow with `--power-vcd` of each run's dump |
+
+The first try kept the load on the ctl_clk fall and took the vote straight from the word. The word then arrived half a logic period before the rise that reads it, and the flow's slow corner gave −1.684 ns of setup slack, so the load had to move. The loop at every corner locked with the model and the transistors on the same code in every logic cycle, and the lock codes at most one apart (the loop-run notes, step runs with three-cycle updates). The logic's power rose by 0.24 mW, because the vote's count now feeds the sequencer's next-state logic within a cycle and the flow carries switching probabilities through it (the logic flow failure notes). In the tt step run the macro takes 10.37 mW (9.07 analog and 1.30 logic), on a row that stays pending (the notes on power).
+
 ## Open
 
 **Slow drift at 533 MHz after a lock at the upper tap.** `drift_slowdown_after_lock` fails. The plan's landing puts the 533 MHz lock at tap 5, code 49 on the plan tables, where the fine range below the lock is 53 ps a segment. The case grows the coarse delay by 12% over 3 µs, which needs 57 ps at tap 5, more than the plan's drift room of 5% of the unstarved delay. On the way down the fine steps shrink to about 1.2 ps a segment near code 33, while the drift moves the master by 3.4 ps in one 45 ns update, so four updates in one direction come at 5606 ns (code 35) and `locked` falls. The fine code reaches 0 at 7407 ns and the flag rises. The old landing kept the lock at tap 4, code 57, with 99 ps of room and larger steps. Passing this case needs a larger room below the lock at 533 MHz (a different walk code, or a landing rule that looks at room), which is a change of plan and not made here.

@@ -59,3 +59,21 @@ With the word's majority registered on the capture edge, nothing but the 8-bit c
 | Slave code, pins off the right edge, annotation behind buffers (`make flow`) | 1084 | 1.028 ns | 0.162 ns | 0 | 1.05 mW |
 
 The runs of the earlier logic were made on a copy of the project with that RTL, outside the project. The loop bench takes the logic's power from the same annotation with the loop run's own dump, so its logic figure falls by about the same 0.3 mW.
+
+## Vote straight from the word
+
+With the word's majority taken into the sequencer without a register (the `dll_ctrl` failure notes, word load one input cycle after the rise), the count and compare sit in front of the sequencer's next-state logic. Each row below is `python3 flow/run_flow.py` on the RTL named, with the tracking case's switching unless a dump is named.
+
+| Run | Cells | Setup slack, slow | Hold slack, fast | Violations | Logic power, typical |
+|---|---|---|---|---|---|
+| Registered vote, three skipped words (run flow_base) | 1084 | 1.028 ns | 0.162 ns | 0 | 1.05 mW |
+| Vote from the word, word loaded on the ctl_clk fall (flow_new) | 1251 | −1.684 ns | 0.163 ns | 0 | 1.76 mW |
+| Word loaded one input cycle after the rise (flow_new2) | 1139 | 0.543 ns | 0.164 ns | 0 | 1.37 mW |
+| Same, word passed to the count only when its vote is read (flow_new3) | 1176 | 0.836 ns | 0.162 ns | 0 | 1.34 mW |
+| Same, with the tt step run's dump (flow_pw4) | 1176 | 0.836 ns | 0.162 ns | 0 | 1.43 mW |
+| Vote nets keep their names through the conversion (flow-cur) | 1165 | 0.557 ns | 0.147 ns | 0 | 1.26 mW |
+| Same, with the tt step run's dump (flow-keep) | 1165 | 0.557 ns | 0.147 ns | 0 | 1.30 mW |
+| Votes masked in place of the word (flow-vm, a copy outside the project) | 1239 | 0.634 ns | 0.161 ns | 0 | 1.38 mW |
+
+**Keep attributes dropped by the conversion.** `vote_late` and `vote_early` carry `(* keep *)` so that the activity reader can set their switching from the dump, but the conversion to plain Verilog wrote its netlist with `-noattr`, which drops every attribute, so the flow's synthesis merged them and OpenSTA carried a switching probability through the count into the sequencer. The conversion now keeps attributes. The two nets then take their switching from the dump, and the logic's power came down by 0.08 to 0.13 mW. It stays 0.21 to 0.24 mW above the registered vote's, because the switching of the count's own nets is still a probability carried from the word's bits. Masking the two votes instead of the word's bits gave more cells and more power, so the word's bits stay masked.
+

@@ -11,3 +11,5 @@ The specification holds the whole macro at 10 mW at the typical corner, 800 MHz,
 | 3 | Fine stage at half its standing current: 1 µA DAC unit, halved ramp devices, tails at 3.5 times the DAC current | loop bench, step run at tt, schematic (loop-run notes, settled tables) | 10.23 mW (9.18 analog, 1.05 logic) | each segment 1.03 mW, of which the two tails take about half |
 
 The third attempt misses by 0.23 mW, and by 0.26 mW (10.26 mW) in the sign-off run of CI at commit 06537f8, after the fine stage's bias mirror was lengthened for matching. Its blocks are in the README's power table. Each tail carries 3.5 times the DAC current at every moment, through its ramp or through its steering pfet, because a ramp lasts only 50 to 300 ps of each 625 ps half period. At the tt lock (code 35, 40 µA from the DAC) that is about 0.5 mW a segment. A tail that flows only while its ramp runs, as the stop device of the segment's attempt 8 showed, would take most of it away. The off legs of the DAC also run into the dump, 35 µA a segment at code 35, which keeps each leg's drain at its level for a clean code step.
+
+Two later changes moved the figure without being attempts at it. The segment's schematic lost its estimated wire loads once the segment was drawn, and the word load moved one input cycle after the ctl_clk rise with the vote taken straight from the word (the `dll_ctrl` failure notes). The tt step run after both (run loop4-tt, schematic) gives 9.07 mW analog, with 1.00 mW in each segment, and the flow gives the logic 1.30 mW with that run's switching, so the macro takes 10.37 mW. The logic's share rose by 0.24 mW with the vote's count in front of the sequencer.
