@@ -130,9 +130,12 @@ echo "trim_tc_code = 8"
 * The master is what the detector sees, the replica of segment four against the
 * reference replica. As the loop does, the walk raises the tap at the walk code
 * (50) until the master is late. It starts at tap 1, because the typical corner
-* locks on tap 1 with tap 0 early at code 50 by about five codes. Code 25 of the
-* late tap is read next: early leaves codes 25 to 50, and late sends the read to
-* code 0, which decides the tap as the loop's read there does.
+* of the schematic locks on tap 1 with tap 0 early at code 50 by about five
+* codes. Code 25 of the late tap is read next: early leaves codes 25 to 50, and
+* late sends the read to code 0, which decides the tap as the loop's read there
+* does. A late code 0 at tap 1 with no early point yet sends the read to code 50
+* of tap 0, and if that is late too, tap 0 is the late tap and its codes 25 and
+* 0 are read, since the extracted line locks on tap 0 at the typical corner.
 * Inside the bracket the next code is interpolated on 1/(pole - code), with the
 * pole at 95. The DAC's current falls by one of its 75 units a code, but the
 * master's measured delay from code 25 to 50 follows 1/(95 - code) to within a
@@ -334,17 +337,25 @@ while pass < 2
       else
 
         * code 50 of the tap below, where the walk did not run it
+        * A late code 50 here makes this the late tap: its codes 25 and 0 are
+        * read next, as at the walk's late tap.
         if phase = 5
           if late
-            echo "ERROR: the master is late at tap $&tap code 50 and at the tap above, code 0"
-            quit 1
+            let high_code = code
+            let high_delay = master
+            let high_measured = measured
+            let high_rise = slave_rise
+            let high_fall = slave_fall
+            let code = 25
+            let phase = 1
+          else
+            let low_code = 50
+            let low_delay = master
+            let low_rise = slave_rise
+            let low_fall = slave_fall
+            let code = 63
+            let phase = 2
           end
-          let low_code = 50
-          let low_delay = master
-          let low_rise = slave_rise
-          let low_fall = slave_fall
-          let code = 63
-          let phase = 2
         else
 
           * code 63 of the tap below

@@ -10,7 +10,7 @@ Each segment is a fine stage followed by a ten-cell NAND coarse line. The tap (0
 
 A StrongARM bang-bang detector compares the master output with the next input edge through matched replicas. One decision an input cycle goes into an eight-bit shift register, and a word register hands eight decisions at a time to the logic, which runs on the input clock divided by eight. The word register loads one input cycle after the logic clock's rise, and the code registers take a new code on its fall three input cycles later. The logic takes the word's majority straight into its sequencer at the next rise and skips the two words after each code change, so an update takes three logic cycles and every vote is taken on decisions made on the codes in use. The two words cover the code register's edge, the fine stage's settling over about two input cycles, the detector's shift register and the word register.
 
-After reset the logic waits 64 logic cycles for the reference and loads the trims. A harmonic check then reads segment 2's spare replica output against the detector's reference, once on each edge, at the minimum-delay point. If the master already lies between one and two periods there, the flag is raised and the walk never starts, so the loop cannot lock at 2T. Otherwise the walk steps the tap up from the minimum delay with the fine code at 50 (one third of the fine delay range), with one extra point at fine 25 on tap 0, until the detector goes from early to late. One vote at (late tap, fine 0) then decides where the lock lands: if it reads early, the fine code is bisected between 0 and 50 at the late tap, where the steps are small; otherwise between 50 and 63 at the tap below. Tracking moves the fine code by one on a majority of eight decisions, and a tie holds it. Lock is declared after two reversals, and lost after four steps in one direction.
+After reset the logic waits 64 logic cycles for the reference and loads the trims. A harmonic check then reads segment 2's spare replica output against the detector's reference, once on each edge, at the minimum-delay point. If the master already lies between one and two periods there, the flag is raised and the walk never starts, so the loop cannot lock at 2T. Otherwise the walk steps the tap up from the minimum delay with the fine code at 50 (one third of the fine delay range), with one extra point at fine 38 on tap 0, until the detector goes from early to late. One vote at (late tap, fine 0) then decides where the lock lands: if it reads early, the fine code is bisected between 0 and 50 at the late tap, where the steps are small; otherwise between 50 and 63 at the tap below. Tracking moves the fine code by one on a majority of eight decisions, and a tie holds it. Lock is declared after two reversals, and lost after four steps in one direction.
 
 The slave segment has a code of its own. It is loaded from the master's code when tracking begins and on force, and in tracking it steps one code towards the master's only when the two differ by more than one, so it rests at the centre of the master's dither. ``locked`` holds only while the two are within one code.
 

@@ -65,7 +65,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - 11
      - Lock at 533 MHz and 1.89 V just above code 21. Code 21 is only 6% of the fine delay range, so the lock has about 14 ps of fine delay below it, while each segment has about 420 ps of unstarved delay. A supply fall to 1.71 V slows that part by more than 3.4%, tracking runs into code 0, cannot change the tap, and the loop loses lock. Corner benches lock afresh at fixed conditions, so no row shows it.
      - breaks lock in the field
-     - The walk holds the fine code at one third of the fine delay range (code 50, the ``WALK_FINE`` parameter), which leaves about 80 ps of room below the lock at the slow corner. It visits (tap 0, fine 25) on the way, because the climb from code 0 to code 50 alone moved the master by 0.47 T at tt with the measured tables. The fine step in the new lock window is printed and held against the quarter-cycle budget.
+     - The walk holds the fine code at one third of the fine delay range (code 50, the ``WALK_FINE`` parameter), which leaves about 80 ps of room below the lock at the slow corner. It visits (tap 0, fine 38) on the way, because the climb from code 0 to code 50 alone moved the master by 0.47 T at tt with the measured tables. The point was at fine 25 until the extracted segment's tables at ss put 0.452 T between codes 25 and 50 and 0.078 T below; code 38 splits that climb into two moves of about 0.28 T. The fine step in the new lock window is printed and held against the quarter-cycle budget.
      - logic case ``drift_slowdown_after_lock`` (the coarse part slows by 12% after a lock at 533 MHz and tracking must hold lock with the flag low); ``worst_fine_step_ps`` and ``walk_step_max_frac`` (row ``walk_step``) from the ``model`` bench.
    * - 12
      - The n-well buffer was biased from the core, which carries no current while ``en`` is low, so the 0.5 pF n-well drifted on junction leakage. When ``en`` rose, the core needed the n-well bias to start and the buffer needed the core's current to drive it, so start-up depended on leakage and on how long ``en`` had been low.

@@ -2,7 +2,7 @@
 
 import math
 
-WALK_FINE_LOW = 25
+WALK_FINE_LOW = 38
 WALK_FINE = 50
 WALK_FINE_HIGH = 57
 TAPS = 10

@@ -10,7 +10,7 @@
 // follows the master's only when the two differ by more than one, so the master's
 // dither never reaches the strobe.
 module dll_ctrl #(
-    parameter int WALK_FINE_LOW = 25,
+    parameter int WALK_FINE_LOW = 38,
     parameter int WALK_FINE = 50,
     parameter int WALK_FINE_HIGH = 57,
     parameter int WAIT_CYCLES = 64,
@@ -75,6 +75,8 @@ module dll_ctrl #(
     // Walk points in rising delay
     // The extra point at WALK_FINE_LOW splits the climb from code 0 to the walk
     // code, which alone moves the master by nearly half a period at 800 MHz.
+    // The starved stage's delay bends up towards the walk code, so code 38
+    // splits the climb into two nearly equal moves on the measured tables.
     function automatic logic [3:0] walk_tap(input logic [3:0] index);
         if (index <= 4'd2)
             return 4'd0;

@@ -317,7 +317,7 @@ async def reset_mid_run(dut):
 @cocotb.test()
 async def walk_takes_first_late_after_early(dut):
     model = make_model(800)
-    forced = {(0, 0): 0xFF, (0, 25): 0xFF, (0, 50): 0xFF, (1, 50): 0x00, (2, 50): 0x00, (3, 50): 0xFF}
+    forced = {(0, 0): 0xFF, (0, WALK_FINE_LOW): 0xFF, (0, 50): 0xFF, (1, 50): 0x00, (2, 50): 0x00, (3, 50): 0xFF}
     seen = []
 
     def override(cycle, tap, fine, word):

@@ -252,11 +252,12 @@ def test_bad_simulator_output_raises(name):
 # Walk and range case
 
 def test_walk_step_known_answer():
-    # Split at fine 25, the climb to the walk code moves the master by 4 x 25 x (72/22 - 72/47) ps,
+    # Split at fine 38, the climb to the walk code moves the master by 4 x 25 x (72/22 - 72/34) ps,
     # so the largest step at 800 MHz is one coarse step of the master, 4 x 45 ps.
     model = plan_model(800)
     assert lm.walk_step_max_frac(model) == pytest.approx(4 * 45 / 1250)
-    assert model.master_ps(0, 50) - model.master_ps(0, 25) == pytest.approx(4 * 25 * (72 / 22 - 72 / 47))
+    assert model.master_ps(0, 50) - model.master_ps(0, 38) == pytest.approx(4 * 25 * (72 / 22 - 72 / 34))
+    assert model.master_ps(0, 38) - model.master_ps(0, 0) == pytest.approx(4 * 25 * (72 / 34 - 1))
 
 
 def test_walk_step_large_coarse_step():

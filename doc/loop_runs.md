@@ -8,7 +8,7 @@ Segment 1, the slave and the detector's reference path are each driven through `
 
 The bench measures only what the step needs, with every segment driven as in the loop (`segdrv` loaded by a replica). The walk points (14 segment runs) give the tap as the logic's walk and landing vote choose it, with one more run where the landing vote needs (late tap, fine 0). The lock code, the first code that reads late above one that reads early, is then found by halving the codes between an early and a late point, with 64 standing for a code above the range as in the logic's fine search. The model gets the codes from three below the lock code to two above the start, run settled.
 
-Those window codes are run first, in one deck, around a guess of the lock code. The guess draws the fine part through the walk's own codes (0, 25 and 50 at tap 0, and 50, 57 and 63 at tap 9) on the hyperbola of a starved stage, and falls back to straight lines where the points do not bend that way. The halving then starts from the closest early and late codes that the window gives, so a good guess leaves it nothing to run, and a poor one costs a few more settled runs and a second window deck for the codes still missing. Both give the lock code of the halving over the whole bracket as long as the settled decisions rise once with the code, as they do for a segment whose delay rises with the code. Where the window's decisions fall back somewhere, the halving keeps the whole bracket. At tt (run loop-tt-after, schematic) the guess was the lock code itself (tap 1, code 35), so the bench ran the walk deck, the landing point and one window deck of 11 codes. Before, it ran five halving points, each its own ngspice process, and 8 more window codes.
+Those window codes are run first, in one deck, around a guess of the lock code. The guess draws the fine part through the walk's own codes (0, 38 and 50 at tap 0, and 50, 57 and 63 at tap 9) on the hyperbola of a starved stage, and falls back to straight lines where the points do not bend that way. The halving then starts from the closest early and late codes that the window gives, so a good guess leaves it nothing to run, and a poor one costs a few more settled runs and a second window deck for the codes still missing. Both give the lock code of the halving over the whole bracket as long as the settled decisions rise once with the code, as they do for a segment whose delay rises with the code. Where the window's decisions fall back somewhere, the halving keeps the whole bracket. At tt (run loop-tt-after, schematic) the guess was the lock code itself (tap 1, code 35), so the bench ran the walk deck, the landing point and one window deck of 11 codes. Before, it ran five halving points, each its own ngspice process, and 8 more window codes.
 
 ## Checks and figures
 

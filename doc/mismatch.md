@@ -12,7 +12,7 @@ The clock runs at 800 MHz and starts high, so the measured rising edge follows a
 
 The master is what the detector sees: the replica of segment four against the reference replica, one period later. The search follows the loop:
 
-1. The walk raises the tap at the walk code (50) until the master is late. It starts at tap 1, because at tt tap 0 is early at code 50 by about five codes.
+1. The walk raises the tap at the walk code (50) until the master is late. It starts at tap 1, because on the schematic at tt tap 0 is early at code 50 by about five codes. Where tap 1 is late down to code 0 and no early point has been seen, code 50 of tap 0 is read, and if that is late too, tap 0 is the late tap and step 2 reads its codes. The extracted segment locks on tap 0 at tt.
 2. Code 25 of the late tap is read. If it is early, the lock lies between codes 25 and 50. Otherwise code 0 decides, as the loop's read at code 0 does.
 3. Inside the bracket the next code is interpolated on 1/(95 − code). A code whose master lies within one fine step of the target is the sample's lock, with the fine step taken on 1/(75 − code) as before, since the DAC's current falls by one of its 75 units a code.
 4. With mismatch off, the nominal circuit starts from the sample's code, jumps to the code that the sample's curve puts nearest the target, and takes the code nearest its own crossing. In every sample of runs mm-20-l12 and mm-20-klu it found tap 1, code 37. Before the bias mirror was lengthened (run mm-20) it found code 36 with its crossing near half way to code 37, and at 10 ps some samples took code 37, whose nominal errors differed by 0.1 ps rising and 0.8 ps falling.
@@ -157,3 +157,17 @@ A sample takes 3 runs to lock (4 in three samples) and the nominal circuit 2 or 
 | mm-20-klu | KLU with `itl1=200`, search on 1/(95 − code), runs ended at the clock's edge, five vectors saved | 171 (93 sample, 78 nominal) | 13.5 |
 
 Samples 1 and 2 alone, run twice in turn on each bench (`--samples 2`), took 79.1 and 73.1 CPU seconds on the earlier bench and 46.6 and 54.5 on this one, a third less. The same 30 samples took 22.7 CPU minutes in run mm-20-l12 and about 26 in the sign-off run of CI, so the machine's load alone moves the figure by half. The 12 CPU minutes aimed at in CI are not shown to be reached. The clock's leading half period is a third of every run, the nominal circuit costs nearly as much as the sample, and the first operating point of every sample goes through gmin stepping. Runs mm-20 and earlier are described under Time step and in the attempts above.
+
+## On the extracted segment
+
+The bench was run once with the extracted segment (`signoff sim signoff/macrostrobe.toml mismatch --corner tt -j 6`, run xmm30-tt, in a copy of the project whose configuration gives `seg` its layout key, so the five segments are the extracted layout and every other block its schematic). Before the search learnt to read tap 0 as the late tap, every sample stopped on "the master is late at tap 0 code 50 and at the tap above, code 0" (first run on the extracted segment, loop-run notes). With it, every sample locked on tap 0 at codes 42 to 46 in 6 to 8 runs, and the nominal circuit at code 45 (code 44 from four samples' codes, where its crossing lies near half way).
+
+| Figure | Schematic (sign-off run of CI at 7693f95) | Extracted (xmm30-tt) |
+|---|---|---|
+| `quarter_mismatch`, 3σ of the worse edge's mismatch part | −14.18 ps | −16.63 ps, missed |
+| rising edge: nominal error, mismatch σ | | 4.23 to 4.64 ps, 4.24 ps |
+| falling edge: nominal error, mismatch σ | | 33.9 to 35.6 ps, 4.86 ps |
+| CPU for 30 samples | 15.2 min | 61.4 min (user plus system) |
+
+The row misses on the extracted line by 1.6 ps. The lock moved from tap 1, code 35 to tap 0, code 45, where each fine stage runs on less DAC current, so a given mismatch of current moves its delay further, and the falling edge now carries a nominal error of 34 to 36 ps against a quarter of the master, which the loop's step run did not show (13.1 ps falling at tt on the extracted segment) and which has not been explained yet. The extracted run costs four times the schematic's CPU: each sample took 6 to 8 runs against about 3, and each run simulates 481 extracted transistors of the segment with 1069 wiring capacitors, against about 275 devices on the schematic, because the DAC's unit legs and multi-finger devices come out as separate devices. No design change has been tried on this row for the extracted line; it is the first record of it.
+

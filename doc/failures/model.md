@@ -111,6 +111,19 @@ The loop bench now runs every point of its lock search and its model window for 
 
 The real fix is a fine stage whose tails do not kick, as the stop device of attempt 8 in the segment's failure notes showed. It would also end the slow settling after a code step at the high codes.
 
+## Walk step on the extracted segment
+
+With the extracted segment in all five places, the model bench at ss (run xmodel-ss, `signoff sim signoff/macrostrobe.toml model --corner ss -j 1` in a copy of the project whose configuration gives `seg` its layout key) gave a largest walk step of 0.452 T against the row's 0.45. The step was the climb from (tap 0, fine 25) to (tap 0, fine 50): the starved stage's delay bends up towards the walk code, so that climb moved the master by 0.452 T while the one from code 0 to code 25 moved it by 0.078 T. On the schematic at tt the same split gave 0.335 and 0.115 T. The walk's extra point moved to code 38 (`WALK_FINE_LOW`), which splits the climb into 0.28 and 0.26 T on the extracted tables at ss and 0.24 and 0.21 T on the schematic's at tt.
+
+| Run | Segment | Corner | `walk_step` | Lock time, 533 and 800 MHz | Lock at 800 MHz |
+|---|---|---|---|---|---|
+| xmodel-ss, point at code 25 | extracted | ss | 0.452 T, missed | 1244, 1188 | tap 0, code 33 |
+| xmodel-ss-w38, point at code 38 | extracted | ss | 0.291 T | 1244, 1148 | tap 0, code 33 |
+| model-tt-l1, point at code 25 | schematic | tt | 0.335 T | 1268, 1260 | tap 1, code 36 |
+| model-tt-w38, point at code 38 | schematic | tt | 0.281 T | 1268, 1260 | tap 1, code 36 |
+
+The largest step left on the extracted tables at ss is the tap step from tap 1 to tap 2, 0.446 T at 800 MHz, which the walk takes only where the crossing lies above tap 2; tap 0's and tap 1's steps are about 35 ps a segment longer than the later taps' (136.5 and 139.5 ps against 97.1 to 105.8 ps), and on the schematic at tt the first two tap steps are also the largest (0.281 and 0.272 T against 0.185 to 0.203 T). The logic bench gave 0 failures in 29 cases with the one listed miss and the same lock cycles (1356 and 1244), and the walk fault still failed three of its cases on a copy of the project.
+
 ## Stops that ngspice dropped or reported as errors
 
 The first deck that ended each offset run on its first load after the shift register filled paused on `stop when time > 12.5n`. From the second run on, ngspice printed "command 'stop' would set breakpoint in the past, ignored", because it sets a stop on the time as a breakpoint against the time at which the run before had paused, so those runs went to the end and their `resume` lines started fresh runs (plain ngspice on the bench's detector deck at tt). The offset still came out at 1.875 ps, which is why the warning, and not the figure, showed the fault. The deck now reads the elapsed time off a ramp source of its own (`velapsed`, 1 V a nanosecond, connected to nothing else), and a unit test holds the four stops of every run.
