@@ -1,6 +1,9 @@
-* reference bias for the block benches: iref on the bench's vdd, outputs ib1 to ib5, trims set as at bring-up
+* reference bias for the block benches: iref at the bench's supply level, outputs ib1 to ib5, trims set as at bring-up
 
-xbias_iref bias_en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 bias_ib1 ib2 ib3 ib4 ib5 vdd 0 iref
+* The reference has a supply of its own, so that the trim search can run with
+* the bench's other supplies at 0 V (bias_quiet below).
+xbias_iref bias_en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 bias_ib1 ib2 ib3 ib4 ib5 bias_vdd 0 iref
+vbias_vdd bias_vdd 0 dc {vdd}
 vbias_en bias_en 0 dc {vdd}
 
 * trims, reset codes until the search alters them
@@ -54,6 +57,19 @@ let bias_now = v(bias_temper)
 set bias_corner = "$&bias_now"
 let bias_now = v(vdd)
 set bias_supply = "$&bias_now"
+
+* A bench may list its supply sources in bias_quiet, set in a control block
+* before this include. They stay at 0 V through the search, so each op solves
+* the reference and the fine-stage diodes on its outputs with the rest of the
+* bench dead: an op at -40 C of the path bench took 1270 Newton iterations
+* (2.0 s) live and 413 (0.6 s) quiet, and ib1 came out the same to seven
+* digits. The diodes carry the same current either way, since nothing but a
+* mirror gate shares their node.
+if $?bias_quiet
+  foreach bias_source $bias_quiet
+    alter $bias_source dc = 0
+  end
+end
 
 * TC trim: the code with the smallest departure from 25 C at -40 and 125 C
 * The iref bench picks its code the same way and then reports that code's error
@@ -161,7 +177,12 @@ alter vti3 dc = $&bias_level
 let bias_level = (floor($bias_pick / 16) % 2) * $bias_supply
 alter vti4 dc = $&bias_level
 
-* back to the corner temperature, checked on the B source
+* back to the corner temperature with the bench's supplies on, checked on the B source
+if $?bias_quiet
+  foreach bias_source $bias_quiet
+    alter $bias_source dc = $bias_supply
+  end
+end
 option temp=$bias_corner
 op
 let bias_now = v(bias_temper)

@@ -6,6 +6,11 @@ macrostrobe harmonic check bench: segment 2's replica samples the detector refer
 .include ../cells/rep.sp
 .include ../cells/segdrv.sp
 .include ../cells/harm.sp
+
+* reference at its bring-up trims, searched with the bench's supply at 0 V
+.control
+set bias_quiet = ( vsup )
+.endc
 .include bias.inc
 
 .param tper=1.25n

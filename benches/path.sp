@@ -7,6 +7,11 @@ macrostrobe path bench: pad to sampler inputs through rx, the slave's drive, sla
 .include ../cells/segdrv.sp
 .include ../cells/obuf.sp
 .include sampler_load.sp
+
+* reference at its bring-up trims, searched with the bench's supply at 0 V
+.control
+set bias_quiet = ( vvdd )
+.endc
 .include bias.inc
 
 .param rate_mhz=800

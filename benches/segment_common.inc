@@ -4,7 +4,11 @@ vsup vdd 0 {vdd}
 * the segment under test on its own supply, for its power
 vseg vdds 0 {vdd}
 
-* reference at the trims that bring-up sets, ib1 to the segment under test
+* reference at the trims that bring-up sets, ib1 to the segment under test,
+* searched with both bench supplies at 0 V
+.control
+set bias_quiet = ( vsup vseg )
+.endc
 .include bias.inc
 
 * unused reference outputs, each on a copy of the fine stage's bias diode

@@ -2,6 +2,7 @@
 """Places and routes dll_ctrl with the stock flow and prints its slack, violations and power."""
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -32,6 +33,10 @@ ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__viola
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 # OpenSTA reports a corner without constrained paths as about 1e30
 NO_PATH_NS = 1e3
+# The flow bench's own folder, and the digest of its inputs that it leaves there
+BENCH_WORK = ROOT / "build" / "flow"
+STAMP = "inputs.sha256"
+CONVERT = "read_slang {rtl} --top {top}; proc; opt_clean; write_verilog {netlist}"
 
 
 class ReportError(Exception):
@@ -117,7 +122,7 @@ def run(command, log, cwd, env=None):
     return log.read_text()
 
 
-def build(work, cores, activity_vcd, activity_scope):
+def build(work, cores, activity_vcd, activity_scope, reuse=False):
     for variable in ("FLOW_HOME", "PDK_ROOT"):
         if not os.environ.get(variable):
             fail(f"{variable} is not set")
@@ -129,6 +134,7 @@ def build(work, cores, activity_vcd, activity_scope):
     # Fresh build, so that no old result can be read
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
+    digest = inputs_digest()
 
     # Activity of a tracking run, made here unless one is given
     if activity_vcd is None:
@@ -150,16 +156,16 @@ def build(work, cores, activity_vcd, activity_scope):
 
     # SystemVerilog to plain Verilog for the flow
     netlist = work / f"{DESIGN}.v"
-    run(["yosys", "-q", "-p",
-         f"read_slang {RTL} --top {DESIGN}; proc; opt_clean; write_verilog {netlist}"],
+    run(["yosys", "-q", "-p", CONVERT.format(rtl=RTL, top=DESIGN, netlist=netlist)],
         work / "convert.log", cwd=work)
 
-    # Stock flow
+    # Stock flow, or the flow bench's layout where it was routed from the same inputs
     env = dict(os.environ, DLL_BUILD_DIR=str(work), DLL_FLOW_DIR=str(FLOW_DIR))
-    run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
-         f"WORK_HOME={work}", f"NUM_CORES={cores}"],
-        work / "flow.log", cwd=work, env=env)
     results = work / "results" / PLATFORM / DESIGN / "base"
+    if not (reuse and copy_bench_layout(work, digest)):
+        run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+             f"WORK_HOME={work}", f"NUM_CORES={cores}"],
+            work / "flow.log", cwd=work, env=env)
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
             fail(f"the flow left no {name}")
@@ -178,7 +184,59 @@ def build(work, cores, activity_vcd, activity_scope):
     route_metrics = work / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
     if not route_metrics.is_file():
         fail("the flow left no routing metrics")
+    (work / STAMP).write_text(digest + "\n")
     return reports, json.loads(route_metrics.read_text())
+
+
+def inputs_digest():
+    """Digest of all that the routed layout depends on: the RTL, the constraints,
+    the flow's configuration, the conversion, the flow's and kit's folders and
+    the tools' versions. The activity is not among them: it sets power only."""
+    digest = hashlib.sha256()
+    for path in (RTL, SDC, FLOW_DIR / "config.mk"):
+        if not path.is_file():
+            fail(f"{path} is missing")
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    digest.update(CONVERT.encode() + b"\0")
+    for variable in ("FLOW_HOME", "PDK_ROOT"):
+        digest.update(os.environ.get(variable, "").encode() + b"\0")
+    for command in (["openroad", "-version"], ["yosys", "-V"]):
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            fail(f"{command[0]}: {error}")
+        digest.update(done.stdout.encode() + b"\0")
+    return digest.hexdigest()
+
+
+BENCH_FILES = (Path("results") / PLATFORM / DESIGN / "base" / "6_final.odb",
+               Path("results") / PLATFORM / DESIGN / "base" / "6_final.spef",
+               Path("logs") / PLATFORM / DESIGN / "base" / "5_2_route.json")
+
+
+def copy_bench_layout(work, digest):
+    """Copies the flow bench's routed layout into work when the bench left the
+    same digest of its inputs. The flow is deterministic (in one run of CI
+    both routes gave the same database at every stage after synthesis), so this
+    is the layout that routing would give again. The digest is read again after
+    the copy, so a bench that reran meanwhile is never half copied. Returns
+    whether the layout was copied; otherwise work is left for a flow of its own."""
+    stamp = BENCH_WORK / STAMP
+    try:
+        if stamp.read_text().strip() != digest:
+            return False
+        for name in BENCH_FILES:
+            (work / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(BENCH_WORK / name, work / name)
+        if stamp.read_text().strip() != digest:
+            raise OSError("the flow bench's folder changed during the copy")
+    except OSError:
+        for name in BENCH_FILES:
+            (work / name).unlink(missing_ok=True)
+        return False
+    (work / "flow.log").write_text(f"routed layout copied from {BENCH_WORK}, inputs {digest}\n")
+    print(f"layout: copied from the flow bench's {BENCH_WORK} (inputs {digest[:12]})", flush=True)
+    return True
 
 
 def main():
@@ -201,7 +259,7 @@ def main():
         work = ROOT / "build" / "flow"
     power_vcd = args.power_vcd.resolve() if args.power_vcd is not None else None
 
-    reports, metrics = build(work, args.cores, power_vcd, args.power_scope)
+    reports, metrics = build(work, args.cores, power_vcd, args.power_scope, reuse=args.power_vcd is not None)
     try:
         setup = {c: parse_figure(reports[c], "setup_slack_ns") for c in ("slow", "fast")}
         hold = {c: parse_figure(reports[c], "hold_slack_ns") for c in ("slow", "fast")}

@@ -64,13 +64,21 @@ def model_bench(run_dir):
     vdd = corner_vdd()
     bias = start_run(run_dir, vdd)
     tap_ps, fine_ps = measure_tables(run_dir, vdd, bias)
+    emit("tap0_fine0_ps", fine_ps[0][0])
+    emit("coarse_step_ps", (tap_ps[-1] - tap_ps[0]) / (TAPS - 1))
+    rising = fine_monotonic(fine_ps)
+    emit("fine_monotonic", rising)
+    if not rising:
+        # The logic's fine search halves on a table that rises with the code, so
+        # a model of the loop on any other table says nothing. The bench ends
+        # here, and every row on its later figures fails for want of them.
+        (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "fine_ps": fine_ps, **bias}, indent=1))
+        note("the fine table does not rise with every code, so no model case runs")
+        return []
     offset = measure_offset(run_dir, vdd)
     (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "fine_ps": fine_ps, "offset_ps": offset,
                                                      **bias}, indent=1))
-    emit("tap0_fine0_ps", fine_ps[0][0])
-    emit("coarse_step_ps", (tap_ps[-1] - tap_ps[0]) / (TAPS - 1))
     emit("detector_offset_ps", offset)
-    emit("fine_monotonic", fine_monotonic(fine_ps))
 
     def model(case):
         return LoopModel(tap_ps, fine_ps, period_ps(case["rate_mhz"]), offset, duty=case.get("duty", 0.5),

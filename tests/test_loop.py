@@ -685,3 +685,47 @@ def test_model_from_the_preset_steps_down_to_the_lock(tmp_path):
     assert tl.first_move(codes) == -1 and min(codes) >= lock - 1
     assert all(record["slave"] in range(64) for record in records)
     assert tl.held_lock(records) is not None
+
+
+def model_bench_on(monkeypatch, tmp_path, fine_ps, tap_ps):
+    """Runs the model bench on given tables, with the offset search and the
+    model cases replaced by records of their calls."""
+    calls = []
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(macrostrobe, "start_run", lambda run_dir, vdd: {"trim_i_code": 16, "trim_tc_code": 8,
+                                                                         "ib_ua": 9.8})
+    monkeypatch.setattr(macrostrobe, "measure_tables", lambda run_dir, vdd, bias: (tap_ps, fine_ps))
+
+    def offset(run_dir, vdd):
+        calls.append("offset")
+        raise RuntimeError("the offset search ran")
+
+    monkeypatch.setattr(macrostrobe, "measure_offset", offset)
+    return calls
+
+
+def test_model_bench_stops_after_a_fine_table_that_does_not_rise(monkeypatch, tmp_path, capsys):
+    tap_ps = [300.0 + 70 * tap for tap in range(loop_model.TAPS)]
+    fine_ps = {tap: [tap_ps[tap] + 5.0 * code for code in range(loop_model.CODES)]
+               for tap in loop_model.MEASURED_FINE_TAPS}
+    first = loop_model.MEASURED_FINE_TAPS[0]
+    fine_ps[first][32] = fine_ps[first][31] - 1.0
+    calls = model_bench_on(monkeypatch, tmp_path, fine_ps, tap_ps)
+    assert macrostrobe.model_bench(tmp_path) == []
+    printed = capsys.readouterr()
+    assert "fine_monotonic = 0" in printed.out
+    assert "coarse_step_ps = 70" in printed.out
+    assert "walk_step_max_frac" not in printed.out and "detector_offset_ps" not in printed.out
+    assert "fine table does not rise" in printed.err
+    assert calls == []
+
+
+def test_model_bench_goes_on_after_a_rising_fine_table(monkeypatch, tmp_path, capsys):
+    tap_ps = [300.0 + 70 * tap for tap in range(loop_model.TAPS)]
+    fine_ps = {tap: [tap_ps[tap] + 5.0 * code for code in range(loop_model.CODES)]
+               for tap in loop_model.MEASURED_FINE_TAPS}
+    calls = model_bench_on(monkeypatch, tmp_path, fine_ps, tap_ps)
+    with pytest.raises(RuntimeError, match="offset search ran"):
+        macrostrobe.model_bench(tmp_path)
+    assert "fine_monotonic = 1" in capsys.readouterr().out
+    assert calls == ["offset"]

@@ -198,3 +198,68 @@ def test_annotation_stops_at_logic_and_takes_delay_cells(tmp_path):
     assert "set nand3/Y 0.1 0.5" in lines and "set hold9/X 0.2 0" in lines and "set late_reg/Q 0.2 0" in lines
     assert not any(line.startswith("set ") and "absent" in line for line in lines)
     assert "activity_nets = 2" in lines and "activity_buffered_pins = 1" in lines
+
+
+def bench_folder(root, digest, files=run_flow.BENCH_FILES):
+    for name in files:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"contents of {name.name}")
+    (root / run_flow.STAMP).write_text(digest + "\n")
+
+
+def test_layout_copied_on_equal_inputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_flow, "BENCH_WORK", tmp_path / "bench")
+    bench_folder(tmp_path / "bench", "a" * 64)
+    work = tmp_path / "power"
+    assert run_flow.copy_bench_layout(work, "a" * 64)
+    for name in run_flow.BENCH_FILES:
+        assert (work / name).read_text() == f"contents of {name.name}"
+
+
+def test_layout_not_copied_on_other_inputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_flow, "BENCH_WORK", tmp_path / "bench")
+    bench_folder(tmp_path / "bench", "a" * 64)
+    work = tmp_path / "power"
+    assert not run_flow.copy_bench_layout(work, "b" * 64)
+    assert not any((work / name).exists() for name in run_flow.BENCH_FILES)
+
+
+def test_layout_not_copied_without_stamp_or_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_flow, "BENCH_WORK", tmp_path / "bench")
+    work = tmp_path / "power"
+    assert not run_flow.copy_bench_layout(work, "a" * 64)
+    # a stamp with a file missing, as in a bench folder being rebuilt
+    bench_folder(tmp_path / "bench", "a" * 64, files=run_flow.BENCH_FILES[:2])
+    assert not run_flow.copy_bench_layout(work, "a" * 64)
+    assert not any((work / name).exists() for name in run_flow.BENCH_FILES)
+
+
+def test_layout_not_copied_when_stamp_changes(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_flow, "BENCH_WORK", tmp_path / "bench")
+    bench_folder(tmp_path / "bench", "a" * 64)
+    copy = run_flow.shutil.copyfile
+
+    def copy_then_restamp(source, target):
+        copy(source, target)
+        (tmp_path / "bench" / run_flow.STAMP).write_text("c" * 64 + "\n")
+
+    monkeypatch.setattr(run_flow.shutil, "copyfile", copy_then_restamp)
+    work = tmp_path / "power"
+    assert not run_flow.copy_bench_layout(work, "a" * 64)
+    assert not any((work / name).exists() for name in run_flow.BENCH_FILES)
+
+
+def test_digest_follows_configuration(tmp_path, monkeypatch):
+    config = tmp_path / "config.mk"
+    config.write_text("export CORE_UTILIZATION = 45\n")
+    monkeypatch.setattr(run_flow, "FLOW_DIR", tmp_path)
+    sdc = tmp_path / "dll_ctrl.sdc"
+    sdc.write_text("set period 10\n")
+    monkeypatch.setattr(run_flow, "SDC", sdc)
+    first = run_flow.inputs_digest()
+    assert first == run_flow.inputs_digest()
+    config.write_text("export CORE_UTILIZATION = 35\n")
+    assert run_flow.inputs_digest() != first
+    sdc.unlink()
+    with pytest.raises(SystemExit):
+        run_flow.inputs_digest()
