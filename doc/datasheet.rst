@@ -129,7 +129,7 @@ The codes are from the bias include's search in the segment, model and loop benc
 Power
 -----
 
-Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, sign-off run of CI at commit 7693f95, locked window 345.8 to 385.8 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
+Each block's power is its supply's average over the locked window of the loop bench's step run at tt, 800 MHz, with sixteen samplers and 200 fF of route (schematic, sign-off run of CI at commit 677e029, locked window 235.8 to 265.9 ns). The logic's power is OpenSTA's ``report_power`` on the routed logic at the typical corner, with the switching of the same run's logic (a VCD of ``dll_ctrl``). Their sum is the loop bench's ``power_mw``.
 
 .. list-table::
    :header-rows: 1
@@ -140,43 +140,43 @@ Each block's power is its supply's average over the locked window of the loop be
    * - rx
      - 0.52 mW
      - 0.6 mW
-   * - five segments (1.03 to 1.04 mW each)
-     - 5.17 mW
+   * - five segments (1.00 mW each)
+     - 5.01 mW
      - 2.8 mW
    * - code registers
-     - 0.18 mW
+     - 0.19 mW
      - 0.8 mW with pd and div8
    * - pd
      - 0.23 mW
      -
    * - div8
-     - 0.18 mW
+     - 0.19 mW
      -
    * - replicas, drive copies and dummy loads
      - 0.85 mW
      - 0.3 mW
    * - obuf, samplers and route
-     - 1.75 mW
+     - 1.76 mW
      - 1.5 mW
    * - harm
-     - 0.19 mW
+     - 0.18 mW
      -
    * - iref
      - 0.13 mW
      - 0.2 mW
    * - tap, code and trim drivers
-     - 0.002 mW
+     - 0.004 mW
      - 0.2 mW
    * - logic (flow, this run's switching)
-     - 1.05 mW
+     - 1.33 mW
      - 1.4 mW
    * - total
-     - 10.26 mW
+     - 10.40 mW
      - 7.8 mW, limit 10 mW
 
-In the loop, one segment draws 1.03 to 1.04 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1, code 50 draws 924.6 uW at -40 C and 964.4 uW at 125 C (same CI run, schematic). The specification's 10 mW is not met, by 0.26 mW. The attempts are in the notes on power.
+In the loop, one segment draws 1.00 mW at its lock codes (tap 1, codes 37 and 38). In the segment bench at tt, 800 MHz, one segment at tap 1, code 50 draws 912.3 uW at -40 C and 951.2 uW at 125 C (same CI run, schematic). The specification's 10 mW is not met, by 0.40 mW. The logic's share rose from 1.05 mW (CI run at commit 7693f95) to 1.33 mW with the three-cycle updates, whose word register and vote add logic (the logic flow's failure notes). The attempts are in the notes on power.
 
 Results
 -------
 
-The README holds the results table, with every row's limit, figure, run and status. The delay segment is drawn (layout/seg.tcl) and takes 131.4 by 104.3 um, 13,698 um2 by the sign-off figure of the segment configuration, of which the fine stage is 7,913 um2 and the coarse line 1,113 um2. Five segments come to 0.068 mm2. The other analog blocks are not drawn, so their area is not known yet. The logic takes 19,117 um2 of die (9,266 um2 in 1084 cells) in the flow's sky130hd run of the same CI run.
+The README holds the results table, with every row's limit, figure, run and status. The delay segment is drawn (layout/seg.tcl) and takes 131.4 by 104.3 um, 13,698 um2 by the sign-off figure of the segment configuration, of which the fine stage is 7,913 um2 and the coarse line 1,113 um2. Five segments come to 0.068 mm2. The other analog blocks are not drawn, so their area is not known yet. The logic takes 19,887 um2 of die (9,747 um2 in 1144 cells) in the flow's sky130hd run of the CI run at commit 677e029.

@@ -20,58 +20,58 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-Every figure is from the schematic, since no block is drawn yet, unless it says model. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 7693f95 (`signoff run signoff/macrostrobe.toml`), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 44.9 minutes on eight cores and 205.9 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows, and a second run at commit 0ca6b38 gave the same figures in 53.6 minutes and 235.7 CPU minutes. Both configurations ended at SIGNOFF OPEN, and all four planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on its extracted layout: 279.4 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing. Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 677e029 (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 49.2 minutes on eight cores and 227.3 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The loop's configuration ended at SIGNOFF OPEN and the segment's at SIGNOFF PASS, and all five planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Segment delay, tap 0 fine 0 | ≤ 280 ps | 212.7 ps | ss, 125 °C | segment bench | met |
-| Segment delay, tap 9 fine 63 | ≥ 510 ps | 987.8 ps | ff, -40 °C | segment bench | met |
-| Fine range in coarse steps | ≥ 3 | 3.91 | ss, 125 °C | segment bench | met |
-| Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.018 LSB | ss | carry bench | met |
-| Rise minus fall, one segment (project) | ≤ 3 ps | 10.86 ps (4.5 to 10.9 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | -14.18 ps (mismatch part of the worse edge, mean -1.34, σ 4.28) | tt, 30 samples | mismatch bench, 10 ps step | met |
+| Segment delay, tap 0 fine 0 | ≤ 280 ps | 279.4 ps extracted; 208.7 ps on the schematic | ss, 125 °C | segment benches | met |
+| Segment delay, tap 9 fine 63 | ≥ 510 ps | 953.0 ps | ff, -40 °C | segment bench | met |
+| Fine range in coarse steps | ≥ 3 | 4.04 | ss, 125 °C | segment bench | met |
+| Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.051 LSB | tt | carry bench | met |
+| Rise minus fall, one segment (project) | ≤ 3 ps | 11.14 ps (4.6 to 11.1 over the corners) | ss, -40 °C | segment bench | missed |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | -14.72 ps (mismatch part of the worse edge, mean -1.11, σ 4.53) | tt, 30 samples | mismatch bench, 10 ps step | met |
 | Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
-| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 11.31 ps (tt 7.28, ss 10.43) | ff, falling edge | loop bench, step run | met |
+| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 13.65 ps (tt 9.38, ss 11.21) | ff, falling edge | loop bench, step run | met |
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
-| Codes, model against transistors (project) | ≤ 1 code | 0 | tt, ss, ff | loop bench, step run | met |
-| Power, 800 MHz | ≤ 10 mW | 10.26 mW (9.20 analog, 1.05 logic) | tt | loop bench, step run | missed |
-| Duty at the samplers | 46 to 54% | 48.10% (46.81% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
-| Insertion delay, rx and obuf | report | 378.4 to 617.8 ps | ff to ss | path bench | reported |
+| Codes, model against transistors (project) | ≤ 1 code | 1 (0 at ss and ff) | tt | loop bench, step run | met |
+| Power, 800 MHz | ≤ 10 mW | 10.40 mW (9.07 analog, 1.33 logic) | tt | loop bench, step run | missed |
+| Duty at the samplers | 46 to 54% | 48.04% (46.81% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
+| Insertion delay, rx and obuf | report | 378.1 to 617.4 ps | ff to ss | path bench | reported |
 | Reference over temperature, after TC trim | ≤ 3% | 1.76% | ss | iref bench | met |
 | Reference settling from enable | ≤ 500 ns | 249.0 ns | ss | iref bench | met |
-| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1428 | ff | model bench | met |
-| Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1340 | ff | model bench | met |
+| Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1316 | ff | model bench | met |
+| Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1260 | tt | model bench | met |
 | Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
-| Walk step, largest master move (project) | ≤ 0.45 T | 0.355 T | ss | model bench | met |
-| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 6.35 ps | ss | model bench | met |
+| Walk step, largest master move (project) | ≤ 0.45 T | 0.281 T | tt | model bench | met |
+| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 7.95 ps | ss | model bench | met |
 | Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
-| Word change to ctl_clk rise (project) | ≥ 2 ns | 5.22 ns (5.11 ns at the ss_cold crossing) | ff | wordgap bench | met |
-| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.5 ps (1.49 to 2.5; 5.33 ps at the ss_cold crossing) | tt | codestep bench | missed |
+| Word change to ctl_clk rise (project) | ≥ 2 ns | 9.00 ns (8.90 ns at the ss_cold crossing) | ff | wordgap bench | met |
+| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.4 ps (1.4 to 2.4; 5.33 ps at the ss_cold crossing) | tt | codestep bench | missed |
 | Logic bench | 0 failures, ≥ 6 cases | 0 failures in 29 cases, one listed miss | | cocotb and Icarus | met |
-| Logic setup and hold slack, routed | ≥ 0 ns | 1.028 and 0.162 ns, 0 violations, 1084 cells | slow and fast | flow, sky130hd, 5% derate | met |
+| Logic setup and hold slack, routed | ≥ 0 ns | 0.651 and 0.161 ns, 0 violations, 1144 cells | slow and fast | flow, sky130hd, 5% derate | met |
 
-The rows still missed stand in `signoff/pending` with their figures and the notes that hold their attempts. The segment rows' CI figures are schematic figures, and the segment's own configuration waits for its layout.
+The rows still missed stand in `signoff/pending` with their figures and the notes that hold their attempts.
 
 ### Power by block
 
 | Block | Power at tt, 800 MHz |
 |---|---|
 | rx | 0.52 mW |
-| five segments | 5.17 mW (1.03 to 1.04 mW each) |
-| code registers | 0.18 mW |
+| five segments | 5.01 mW (1.00 mW each) |
+| code registers | 0.19 mW |
 | pd | 0.23 mW |
-| div8 | 0.18 mW |
+| div8 | 0.19 mW |
 | replicas, drive copies and dummy loads | 0.85 mW |
-| obuf, samplers and route | 1.75 mW |
-| harm | 0.19 mW |
+| obuf, samplers and route | 1.76 mW |
+| harm | 0.18 mW |
 | iref | 0.13 mW |
-| tap, code and trim drivers | 0.002 mW |
-| logic (flow, with the run's own switching) | 1.05 mW |
-| total | 10.26 mW |
+| tap, code and trim drivers | 0.004 mW |
+| logic (flow, with the run's own switching) | 1.33 mW |
+| total | 10.40 mW |
 
-These are averages over the locked window of the tt step run of the loop bench in the CI run above (schematic), each from its block's own supply. One segment in the loop draws 1.03 to 1.04 mW at its lock codes (tap 1, codes 34 and 35). In the segment bench at tt, 800 MHz, one segment at tap 1 and code 50 draws 924.6 µW at -40 °C and 964.4 µW at 125 °C (`power_uw`, CI run).
+These are averages over the locked window (235.8 to 265.9 ns) of the tt step run of the loop bench in the CI run above (schematic), each from its block's own supply. One segment in the loop draws 1.00 mW at its lock codes (tap 1, codes 37 and 38). In the segment bench at tt, 800 MHz, one segment at tap 1 and code 50 draws 912.3 µW at -40 °C and 951.2 µW at 125 °C (`power_uw`, CI run). The logic's 1.33 mW is OpenSTA's power on the flow bench's routed logic with the switching of the step run.
 
-The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen. The model runs from the same preset. At every corner both runs took the same code in every logic cycle, and the slave stayed at the centre of the master's dither. In the CI run the transistor run took 22.2, 21.0 and 27.4 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. At ff about 5 minutes of that is the operating point, where dynamic gmin stepping fails before true gmin stepping finishes (loop-run notes).
+The loop bench's step run starts five codes above the model's lock code, with the codes preset at reset, and stops one update after the logic's own `locked` has risen; an update takes three logic cycles. The model runs from the same preset. At every corner both runs took the same code in every logic cycle up to the first reversal, and the slave stayed at the centre of the master's dither. In the CI run the transistor run took 21.0, 21.8 and 29.3 CPU minutes at tt, ss and ff, against a budget of 20 and a limit of 30. At ff about 6 minutes of that is the operating point, where dynamic gmin stepping fails before true gmin stepping finishes (loop-run notes).
 
 ## Layout
 

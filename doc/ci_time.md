@@ -4,6 +4,60 @@
 
 CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eight cores, so that a two-core machine still finishes inside 120 minutes. `signoff run` runs every bench at every corner it names, and each planted fault reruns the bench of its row at every corner.
 
+The sign-off run of CI on a clean clone at commit 677e029 took 227.3 CPU minutes (225.2 user, 2.2 system) and 49.2 minutes of wall time on eight cores. The run at commit 20c4914, before the cuts of the next section, took 233.4 CPU minutes (231.0 user, 2.4 system) and 49.8 minutes, and the run at commit 8feac3d 212.5 CPU minutes. The budget is missed by 67 minutes. Both runs ended at SIGNOFF OPEN for the loop's configuration and SIGNOFF PASS for the segment's, with every figure of 677e029 equal to that of 20c4914 except the segment and carry figures that the next section lists. The table gives each bench's share, as the wall time of each of its simulations (first to last file of its run folder), summed; eight simulations shared eight cores, so each one's wall time is close to its CPU time.
+
+| Bench | Runs in CI | CI minutes at 677e029 | at 20c4914 | at 7693f95 |
+|---|---|---|---|---|
+| loop | tt, ss, ff | 88.6 (tt 26.3, ss 26.5, ff 35.8) | 89.0 (tt 30.3, ss 25.4, ff 33.4) | 88.2 |
+| harm | tt, ss, ff | 19.1 | 21.7 | 12.9 |
+| mismatch | 30 samples at tt | 18.7 | 18.4 | 15.2 |
+| codestep | tt, ss, ff | 18.3 | 17.6 | 14.7 |
+| model | tt, ss, ff | 17.5 | 16.0 | 13.8 |
+| wordgap | tt, ss, ff | 13.6 | 11.2 | 9.5 |
+| segment | three corners at both temperature ends | 12.9 | 13.0 | 12.1 |
+| path | three corners at both rates | 6.5 | 9.0 | 8.3 |
+| flow | once, on two cores | 6.2 | 5.9 | 5.1 |
+| iref | tt, ss, ff | 2.2 | 1.9 | |
+| carry | tt, ss, ff | 2.0 | 2.6 | |
+| logic | once | 0.2 | 0.2 | |
+| faults | model, carry and iref benches at three corners, logic bench once | 8.6 of wall (model 4.4 of it) | 10.7 of wall | |
+
+At 677e029 the loop bench at tt took 5.1 minutes before the transistor deck (bias, detector offset, walk, lock search), 1.1 for the operating point, 20.0 for the transient and 4 s for the logic's power, and its transistor CPU (`loop_cpu_min`) came to 21.0, 21.8 and 29.3 minutes at tt, ss and ff. The transient at tt took 28,972 time points and 127,446 Newton iterations (4.4 a point) for 266 ns in the run at 20c4914, on 15,579 equations, with 71% of its time in device evaluation. At ff the operating point alone took 6.1 minutes.
+
+Two runs of one CI on this machine differ by about 15% (section "Earlier rounds"), and the run at 677e029 shows it again: the word-gap bench did not change between the two runs and took 13.6 minutes against 11.2, and the model bench 17.5 against 16.0. Part of it is the sharing itself. One deck (the carry bench at tt, plain ngspice with the sign-off run's deck and cells) took 37.3 CPU seconds alone and 42.6 to 45.0 seconds, 43.7 on average, as one of eight copies run side by side, 17% more.
+
+## Third round of cuts
+
+Three cuts went in at commit 677e029. Each was measured bench by bench before the run of CI above.
+
+**The reference's trim search with the bench dead.** The search in the bias include solves about 35 operating points, sixteen of them at -40 °C. An operating point at -40 °C of the path bench's circuit at tt took 1270 Newton iterations (2.0 s) in dynamic gmin stepping, against 37 at 125 °C and 63 at 25 °C, and it took as many from a solution at -40 °C as from the nodesets, so the cost lies in the circuit at -40 °C and not in the guess. The reference now has a supply of its own in the include, and a bench lists its other supplies in `bias_quiet`; they stay at 0 V through the search and come back before the include's last operating point, at the corner's temperature, which gives `ib_ua`. Each operating point then solves the reference and the fine-stage diodes on its outputs, with the rest of the bench dead: 413 iterations (0.6 s) for the same point, and the same ib1 to seven digits, since nothing but a mirror gate shares a diode's node. The search alone in the path bench at tt (plain ngspice, another simulation beside it) took 47.4 CPU seconds before and 22.7 after. Whole decks of the sign-off run, before and after, run side by side as eight processes (plain ngspice without the sign-off run's ngspice settings, so with the kit's model checks), took these CPU seconds:
+
+| Deck at tt | Before | After |
+|---|---|---|
+| harm | 291.1 | 251.3 |
+| codestep | 295.8 | 282.0 |
+| carry | 45.3 | 37.3 |
+| segment, -40 °C | 122.6 | 118.4 |
+
+The trim codes and `ib_ua` came out the same in every bench (`signoff sim` of the path, segment, carry, harm and codestep benches at tt, runs path-tt-quiet, segment-tt-quiet, carry-tt-quiet, harm-tt-quiet and codestep-tt-quiet, schematic). The path, harm and codestep figures are the same to the printed digit. The segment and carry figures moved by up to 0.03 ps, where the transients start from operating points that the solver reaches from another place: at tt and 125 °C `edge_skew_ps` went from 7.182 to 7.159 ps, `fine_range_ps` from 338.145 to 338.19 ps and `fine_step_max_ps` from 27.673 to 27.695 ps; at -40 °C `edge_skew_ps` from 7.5468 to 7.545 ps and `fine_span_steps` from 5.8073 to 5.8075; and `carry_dnl_lsb` from -0.05139 to -0.05145 LSB. The minimum and maximum delays and the power did not move. In the CI run at 677e029 `edge_skew` came out 11.136 ps at ss and -40 °C against 11.1357 before.
+
+**The model bench ends at a fine table that does not rise.** The logic's fine search halves on a table that rises with the code, so a model of the loop on any other table says nothing. The bench now prints `fine_monotonic` = 0 and stops before the detector offset and the model's cases, and every row on its later figures fails for want of them. Only the MSB-leg fault meets such a table. Its model bench at tt (`signoff sim` on a copy of the project with the fault's patch, run model-tt-msbfault) took 190.4 CPU seconds and printed `fine_monotonic` = 0, against 271 s of wall time for the same run in CI at 20c4914. In CI at 677e029 the fault's three model runs took 197, 244 and 315 s.
+
+**The loop's logic power on the flow bench's layout.** The flow bench and the loop bench's power run routed the same netlist twice in every run of CI, 5.1 minutes of wall at tt and about 6.5 CPU minutes on two cores. The flow is deterministic: in the run of CI at 20c4914 both routes gave the same database at every stage after synthesis (the sha1 column of the flow's own log). `flow/run_flow.py` now leaves a digest of the layout's inputs (RTL, constraints, the flow's configuration, the conversion, the flow's and kit's folders and the tools' versions) in the flow bench's folder, and the power run copies the bench's routed layout when the digest is the same, reading the digest again after the copy, and routes on its own otherwise. On the tt dump of the CI run at 20c4914 the power run then took 2.65 s and gave 1.3300 mW, as its own route had. In CI at 677e029 the loop's power run took the bench's layout and gave `power_mw` = 10.4005 mW, as at 20c4914.
+
+Together the three cuts come to about 15 CPU minutes by the bench runs above (about 7 in the trim search over the deck benches, 4 in the fault's model runs and 5 in the loop's power run at tt), which the noise between the two runs of CI mostly hid: 227.3 against 233.4.
+
+## What the budget still needs
+
+The budget is missed by 67 minutes, and the cuts made so far, of a bench's own deck, cannot bring it: three rounds have cut 298.1 to about 210 to 235, depending on the run. The loop's three transients alone take about 62 minutes and the operating point at ff 6, and the length of a run is now set by the plan's own step run (five codes down, two reversals and one update held, three logic cycles an update, about 270 to 300 ns). What is left are structural changes, none of them made yet:
+
+- The operating point of the loop at ff (6 minutes) and of every deck at -40 °C, where Newton fails even from a neighbouring solution. A circuit whose nodes are all defined at -40 °C (the detector's retiming flop has internal nodes at 1e-12 V there) may converge directly.
+- The loop bench measures its tables, the detector offset and the lock window again at every corner, about 5 minutes a corner, which the model bench measures too (its detector offset alone is 80 s a corner in each).
+- Eight simulations side by side cost 17% more CPU than one alone on this machine.
+- The harm bench (19 minutes) and the code-step bench (18 minutes) run a search and a 290 ns transient at every corner.
+
+## Earlier rounds
+
 The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes (203.8 user, 2.1 system) and 44.9 minutes of wall time on eight cores, against 298.1 and 63.0 at commit 06537f8. The budget is still missed by 46 minutes. A second run at commit 0ca6b38, which differs only in the carry bench's figures being read from an include of their own, took 235.7 CPU minutes (233.4 user, 2.4 system) and 53.6 minutes of wall time, with every figure the same. Each bench came out 10 to 20% slower than in the first run (the loop's transistor runs 25.2, 23.9 and 32.2 minutes), so two runs of one CI on this machine differ by about 15%. The table gives each bench's share from that run, as the wall time of each of its simulations (first to last file of its run folder). Eight simulations shared eight cores, so each one's wall time is close to its CPU time, and the column adds up to 204 of the 205.9 minutes.
 
 | Bench | Runs in CI | CI minutes at 7693f95 | CI minutes at 06537f8 |
@@ -27,13 +81,11 @@ The sign-off run of CI on a clean clone at commit 7693f95 took 205.9 CPU minutes
 
 The loop's three step runs are now 43% of CI. They cost about 3.7 CPU seconds a simulated nanosecond over 386 ns each, plus the operating point (about 5 minutes at ff, where dynamic gmin stepping fails first), and tolerances do not bring that down (loop-run notes, Cost of the deck). The length of a run is set by the logic: a code an update of four logic cycles, five codes to come down, two reversals for `locked` and one update held. What is left to win elsewhere is small against the 46 minutes: the reference's trim search, which every deck bench runs at its corner (20 to 38 s a run, mostly operating points at -40 °C in gmin stepping), and the model bench's fault rerun. The flow's routing is another: its detailed routing takes about 3.7 of the flow's 5.6 CPU minutes, and a run of the flow at 35% core utilisation in place of 45% (`python3 flow/run_flow.py` on a copy of the project) took 7.2 CPU minutes, so the utilisation stays.
 
-## What the budget still needs
+Two rounds of cuts have been made against the budget. The first cut each bench's own deck (solver, saved vectors, stop times, searches and the faults' benches) and took CI from 298.1 to 205.9 CPU minutes. The second tried the loop deck's tolerances, its operating point at ff and the flow's core utilisation, and none of them cut the time (loop-run notes, Cost of the deck). At 7693f95 the remaining 46 minutes or more could not come from the benches' decks alone, because the three loop step runs take about 70 CPU minutes and the other benches are at their step limits with their searches already narrowed.
 
-Two rounds of cuts have been made against the budget. The first cut each bench's own deck (solver, saved vectors, stop times, searches and the faults' benches) and took CI from 298.1 to 205.9 CPU minutes. The second tried the loop deck's tolerances, its operating point at ff and the flow's core utilisation, and none of them cut the time (loop-run notes, Cost of the deck). The remaining 46 minutes or more cannot come from the benches' decks alone, because the three loop step runs take about 70 CPU minutes and the other benches are at their step limits with their searches already narrowed.
+We also timed the model bench at tt (`signoff sim` of the model bench, 2.4 CPU minutes, schematic) to see what its MSB-leg fault could save if the bench stopped after a fine table that does not rise. The table takes 100 s of the 145, the detector offset 28 s and the model's Icarus cases 16 s, so stopping there would save about 3.5 CPU minutes of CI and lose every model figure of a run whose table fails. That was not done then (it is done now, in the third round).
 
-We also timed the model bench at tt (`signoff sim` of the model bench, 2.4 CPU minutes, schematic) to see what its MSB-leg fault could save if the bench stopped after a fine table that does not rise. The table takes 100 s of the 145, the detector offset 28 s and the model's Icarus cases 16 s, so stopping there would save about 3.5 CPU minutes of CI and lose every model figure of a run whose table fails. That was not done.
-
-The length of a step run is what the budget needs to shrink. It is set by the logic: after every code change three words are skipped, because the first word loaded after the change still holds decisions made on the old codes, and the sequencer reads the registered vote a cycle after the first clean word. So an update takes four logic cycles (40 ns at 800 MHz), and the run needs five updates down, two reversals and one held update after the release of reset. The design review's other remedy for the registered vote, a word load moved earlier so that fewer words are skipped (its row L12), is a change to the detector's timing, the logic and the model's word pipeline. A shorter update would also shorten the lock from reset. It has not been tried, so CI stays over its budget until it is.
+The length of a step run is what the budget needs to shrink. It is set by the logic: after every code change three words are skipped, because the first word loaded after the change still holds decisions made on the old codes, and the sequencer reads the registered vote a cycle after the first clean word. So an update takes four logic cycles (40 ns at 800 MHz), and the run needs five updates down, two reversals and one held update after the release of reset. The design review's other remedy for the registered vote, a word load moved earlier so that fewer words are skipped (its row L12), is a change to the detector's timing, the logic and the model's word pipeline. A shorter update would also shorten the lock from reset. It was made at commit 3e7d16e (three logic cycles an update), and the step runs now stop at about 266 to 296 ns (loop-run notes, Step runs with three-cycle updates).
 
 ## Bench CPU time
 
@@ -122,7 +174,7 @@ This takes over the solver change first made on an older base (commit 05f7c74). 
 
 ### Reference trim search
 
-The search in the bias include stays on the default solver. A probe of the segment deck at tt and −40 °C ran the search on KLU with the same trims and `ib_ua` (9.62533 µA) but no faster (20.7 against 19.4 CPU seconds), since the operating points spend their time in device evaluation too. The iref bench's transient on KLU took 0.65 CPU minutes against 0.61 and was left as it was. A cheaper search needs operating points at −40 °C that converge without gmin stepping, or a narrower TC search, in the bias include that the harm bench and the model share.
+The search in the bias include stays on the default solver. A probe of the segment deck at tt and −40 °C ran the search on KLU with the same trims and `ib_ua` (9.62533 µA) but no faster (20.7 against 19.4 CPU seconds), since the operating points spend their time in device evaluation too. The iref bench's transient on KLU took 0.65 CPU minutes against 0.61 and was left as it was. A cheaper search needs operating points at −40 °C that converge without gmin stepping, or a narrower TC search, in the bias include that the harm bench and the model share. The third round made each operating point cheaper instead, by keeping the rest of the bench at 0 V through the search (section "Third round of cuts").
 
 ### Mismatch bench
 

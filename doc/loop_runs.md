@@ -68,6 +68,8 @@ With the word loaded one input cycle after the ctl_clk rise and the vote taken s
 
 The loop locked at every corner, the model and the transistors took the same code in every logic cycle up to the first reversal, and the slave held still over the locked window (`dither_*_slave_codes` = 0), the master dithering over two codes. At tt the transistors reversed one code below the model, the row's limit. The runs stop 80 to 90 ns earlier than with four-cycle updates, and the transistor runs took 2 to 4 CPU minutes less a corner. The bench CPU at tt includes the flow's power run.
 
+The sign-off run of CI on a clean clone at commit 677e029 gave the same lock codes, code trajectories and lock and stop times at every corner, and quarter errors within 0.01 ps of those runs (tt 9.38 ps, rising 4.76 to 5.19 and falling 8.08 to 9.38; ss 11.21 ps; ff 13.65 ps, rising 6.86 to 7.59 and falling 12.23 to 13.65), 0% agreement with lock codes 1, 0 and 0 apart, and `power_mw` = 10.40 mW at tt (9.07 analog and 1.33 logic, the logic's power on the flow bench's routed layout). Its transistor runs took 21.0, 21.8 and 29.3 CPU minutes (`loop_cpu_min`), the operating point at ff about 6 of them.
+
 ## First run on the extracted segment
 
 Once the segment was drawn we ran the whole sign-off of the loop configuration once with the extracted segment in all five places (`signoff run signoff/macrostrobe.toml --only spec` in a copy of the project at commit 8feac3d, whose configuration gave `seg` its layout key, extracted layout for the segment and schematic for every other block, `segdrv` and `seg_input_load` still with their estimated wire loads). The committed configuration still simulates the segment's schematic, because two rows broke.
