@@ -35,7 +35,7 @@ The delay segment is drawn, and its own configuration (`signoff run signoff/segm
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
 | Codes, model against transistors (project) | ≤ 1 code | 1 (0 at ss and ff) | tt | loop bench, step run | met |
 | Power, 800 MHz | ≤ 10 mW | 10.40 mW (9.07 analog, 1.33 logic) | tt | loop bench, step run | missed |
-| Duty at the samplers | 46 to 54% | 48.04% (46.81% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
+| Duty at the samplers | 46 to 54% | 48.04% (46.74% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
 | Insertion delay, rx and obuf | report | 378.1 to 617.4 ps | ff to ss | path bench | reported |
 | Reference over temperature, after TC trim | ≤ 3% | 1.76% | ss | iref bench | met |
 | Reference settling from enable | ≤ 500 ns | 249.0 ns | ss | iref bench | met |
@@ -46,7 +46,7 @@ The delay segment is drawn, and its own configuration (`signoff run signoff/segm
 | Fine step at the 800 MHz lock (project) | ≤ 8 ps | 7.95 ps | ss | model bench | met |
 | Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
 | Word change to ctl_clk rise (project) | ≥ 2 ns | 9.00 ns (8.90 ns at the ss_cold crossing) | ff | wordgap bench | met |
-| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.4 ps (1.4 to 2.4; 5.33 ps at the ss_cold crossing) | tt | codestep bench | missed |
+| Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.4 ps (1.4 to 2.4; 5.08 ps at the ss_cold crossing) | tt | codestep bench | missed |
 | Logic bench | 0 failures, ≥ 6 cases | 0 failures in 29 cases, one listed miss | | cocotb and Icarus | met |
 | Logic setup and hold slack, routed | ≥ 0 ns | 0.651 and 0.161 ns, 0 violations, 1144 cells | slow and fast | flow, sky130hd, 5% derate | met |
 
