@@ -224,7 +224,7 @@ The design as it stood after the corners was reviewed by reading its fine stage,
    * - 36
      - CI took 167.6 CPU minutes on eight cores, against the 160 that leave a two-core machine inside 120 minutes, and the step run of row 29 adds to it.
      - CI may not land on a two-core machine
-     - The loop bench finds the lock code with a few segment runs instead of whole tables, the step run is preset at reset and stops one update after lock, and the mismatch bench's lock search is cheaper. Later, updates of three logic cycles, the reference's trim search with the bench's own supplies at 0 V, a model bench that stops at a fine table that does not rise, and the loop's logic power on the flow bench's routed layout. Each bench's CPU minutes are kept in the notes on CI time. Still open: CI took 227.3 CPU minutes at commit 677e029 (``ci_cpu_time`` in ``signoff/pending``).
+     - The loop bench finds the lock code with a few segment runs instead of whole tables, the step run is preset at reset and stops one update after lock, and the mismatch bench's lock search is cheaper. Later, updates of three logic cycles, the reference's trim search with the bench's own supplies at 0 V, a model bench that stops at a fine table that does not rise, and the loop's logic power on the flow bench's routed layout. Each bench's CPU minutes are kept in the notes on CI time. Still open: CI took 211.4 to 227.3 CPU minutes at commits 677e029 and ab3bcad (``ci_cpu_time`` in ``signoff/pending``).
      - CI's CPU time in each closing note.
    * - 37
      - Cold start at ss, 800 MHz. A slave that only steps one code an update when the two codes differ by more than one would need 52 updates from code 0 while ``locked`` is already high.

@@ -4,7 +4,7 @@
 
 CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eight cores, so that a two-core machine still finishes inside 120 minutes. `signoff run` runs every bench at every corner it names, and each planted fault reruns the bench of its row at every corner.
 
-The sign-off run of CI on a clean clone at commit 677e029 took 227.3 CPU minutes (225.2 user, 2.2 system) and 49.2 minutes of wall time on eight cores. The run at commit 20c4914, before the cuts of the next section, took 233.4 CPU minutes (231.0 user, 2.4 system) and 49.8 minutes, and the run at commit 8feac3d 212.5 CPU minutes. The budget is missed by 67 minutes. Both runs ended at SIGNOFF OPEN for the loop's configuration and SIGNOFF PASS for the segment's, with every figure of 677e029 equal to that of 20c4914 except the segment and carry figures that the next section lists. The table gives each bench's share, as the wall time of each of its simulations (first to last file of its run folder), summed; eight simulations shared eight cores, so each one's wall time is close to its CPU time.
+The sign-off run of CI on a clean clone at commit 677e029 took 227.3 CPU minutes (225.2 user, 2.2 system) and 49.2 minutes of wall time on eight cores. The run at commit 20c4914, before the cuts of the next section, took 233.4 CPU minutes (231.0 user, 2.4 system) and 49.8 minutes, and the run at commit 8feac3d 212.5 CPU minutes. A third run at commit ab3bcad, whose benches are those of 677e029 (only notes and the pending list changed), took 211.4 CPU minutes (209.2 user, 2.2 system) and 45.8 minutes of wall time, with the same verdicts and figures. The budget is missed by 51 to 67 minutes. The runs ended at SIGNOFF OPEN for the loop's configuration and SIGNOFF PASS for the segment's, with every figure of 677e029 equal to that of 20c4914 except the segment and carry figures that the next section lists. The table gives each bench's share, as the wall time of each of its simulations (first to last file of its run folder), summed; eight simulations shared eight cores, so each one's wall time is close to its CPU time.
 
 | Bench | Runs in CI | CI minutes at 677e029 | at 20c4914 | at 7693f95 |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ Together the three cuts come to about 15 CPU minutes by the bench runs above (ab
 
 ## What the budget still needs
 
-The budget is missed by 67 minutes, and the cuts made so far, of a bench's own deck, cannot bring it: three rounds have cut 298.1 to about 210 to 235, depending on the run. The loop's three transients alone take about 62 minutes and the operating point at ff 6, and the length of a run is now set by the plan's own step run (five codes down, two reversals and one update held, three logic cycles an update, about 270 to 300 ns). What is left are structural changes, none of them made yet:
+The budget is missed by 51 to 67 minutes, and the cuts made so far, of a bench's own deck, cannot bring it: three rounds have cut 298.1 to about 210 to 235, depending on the run. The loop's three transients alone take about 62 minutes and the operating point at ff 6, and the length of a run is now set by the plan's own step run (five codes down, two reversals and one update held, three logic cycles an update, about 270 to 300 ns). What is left are structural changes, none of them made yet:
 
 - The operating point of the loop at ff (6 minutes) and of every deck at -40 °C, where Newton fails even from a neighbouring solution. A circuit whose nodes are all defined at -40 °C (the detector's retiming flop has internal nodes at 1e-12 V there) may converge directly.
 - The loop bench measures its tables, the detector offset and the lock window again at every corner, about 5 minutes a corner, which the model bench measures too (its detector offset alone is 80 s a corner in each).
