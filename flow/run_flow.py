@@ -256,7 +256,7 @@ def main():
         (ROOT / "build").mkdir(exist_ok=True)
         work = Path(tempfile.mkdtemp(prefix="flow-power-", dir=ROOT / "build"))
     else:
-        work = ROOT / "build" / "flow"
+        work = BENCH_WORK
     power_vcd = args.power_vcd.resolve() if args.power_vcd is not None else None
 
     reports, metrics = build(work, args.cores, power_vcd, args.power_scope, reuse=args.power_vcd is not None)

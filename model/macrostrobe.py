@@ -68,16 +68,16 @@ def model_bench(run_dir):
     emit("coarse_step_ps", (tap_ps[-1] - tap_ps[0]) / (TAPS - 1))
     rising = fine_monotonic(fine_ps)
     emit("fine_monotonic", rising)
+    tables = {"tap_ps": tap_ps, "fine_ps": fine_ps, **bias}
     if not rising:
         # The logic's fine search halves on a table that rises with the code, so
         # a model of the loop on any other table says nothing. The bench ends
         # here, and every row on its later figures fails for want of them.
-        (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "fine_ps": fine_ps, **bias}, indent=1))
+        (run_dir / "tables.json").write_text(json.dumps(tables, indent=1))
         note("the fine table does not rise with every code, so no model case runs")
         return []
     offset = measure_offset(run_dir, vdd)
-    (run_dir / "tables.json").write_text(json.dumps({"tap_ps": tap_ps, "fine_ps": fine_ps, "offset_ps": offset,
-                                                     **bias}, indent=1))
+    (run_dir / "tables.json").write_text(json.dumps({**tables, "offset_ps": offset}, indent=1))
     emit("detector_offset_ps", offset)
 
     def model(case):
