@@ -39,7 +39,8 @@ crossings:
 	  done; \
 	done
 
-# segment layout, build/gds/seg.gds, with the fine stage, the line and the coarse cells on their own
+# segment layout, build/gds/seg.gds, with the fine stage, the line and the coarse cells on their own,
+# and its merged extraction, build/pex/seg.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	mkdir -p build/gds
@@ -48,6 +49,10 @@ layout:
 	  || { tail -20 build/layout.log; exit 1; }
 	@grep -i "^error\|seg:" build/layout.log || true
 	test -s build/gds/seg.gds -a -s build/gds/seg_fine.gds -a -s build/gds/seg_line.gds
+	rm -f build/pex/seg.magic.spice build/pex/seg.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/extract.log 2>&1 \
+	  || { tail -20 build/extract.log; exit 1; }
+	python3 layout/set_mult.py build/pex/seg.magic.spice build/pex/seg.spice
 
 clean:
 	rm -rf build
