@@ -93,10 +93,11 @@ xisoc vn vnc vss sky130_fd_pr__res_high_po w=0.35 l=1.08
 xcapc vss vnc vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * input complement
-* Sized so that comp rises about as fast as the segment input does. A sharper
-* comp edge shortened the complement ramp at code 0 only and made rise minus
-* fall move by 9 ps over the code.
-xcompp comp in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+* Sized so that comp rises about as fast as the segment input does once the
+* drawn wiring is on it (6.3 fF on comp, more than the gates it drives). At 3 um
+* the drawn segment's falling edge at tap 0, code 0 was 16 ps slower than its
+* rising edge at ss, 125 C.
+xcompp comp in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=0.754 as=1.508 pd=0.58 ps=6.36
 xcompn comp in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * true ramp, falls when in rises
@@ -139,7 +140,10 @@ xtwin vdd sensec vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * The pull-up takes the true path and the pull-down the complement path, and
 * each is off before the other turns on, so out floats for the length of a
 * ramp. The pull-up width sets rise minus fall (about 11 ps a micron at ss).
-xoutp out gate vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=2 ad=0.653 as=1.305 pd=0.58 ps=5.66
-xoutn out sensec vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+* Both are sized for the drawn load on out: 6.5 fF of wiring and 14 um of gates
+* in the first coarse cell. xgaten keeps its 3 um, as a wider one slowed the
+* falling edge more than it sped the rising one.
+xoutp out gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xoutn out sensec vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
 
 .ends seg_fine

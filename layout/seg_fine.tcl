@@ -121,10 +121,12 @@ proc seg_fine::gatepad {channel px yc net} {
 
 # a device and its mirror image about xc, each with its own nets and gate
 # The right one is placed at x with its pad outside. Returns its right edge.
+# A width of two values gives the left and the right one their own.
 proc seg_fine::mirror {channel kind xc x y face w l nf nets gate} {
     set width [expr {0.29 * ($nf + 1) + $nf * $l + 0.725}]
-    set right [mos $channel $kind $x $y $face $w $l $nf [lindex $nets 1] [lindex $gate 1] right]
-    mos $channel $kind [expr {2 * $xc - $x - $width}] $y $face $w $l $nf [lindex $nets 0] [lindex $gate 0] left
+    if {[llength $w] == 1} {set w [list $w $w]}
+    set right [mos $channel $kind $x $y $face [lindex $w 1] $l $nf [lindex $nets 1] [lindex $gate 1] right]
+    mos $channel $kind [expr {2 * $xc - $x - $width}] $y $face [lindex $w 0] $l $nf [lindex $nets 0] [lindex $gate 0] left
     return $right
 }
 
@@ -496,7 +498,7 @@ proc seg_fine::build {} {
     set slots {{tailt tailc senset sensec out} {gate} {in.l comp.r} {vnt vnc} {rampt rampc comp.l in.r}}
     set base [expr {$yn + 0.6}]
     set yp [expr {[channel ramps $base $slots] + 0.3}]
-    set ytapp [expr {$yp + 3.0}]
+    set ytapp [expr {$yp + 3.75}]
     set top [expr {$ytapp + 0.6}]
     set rails [dict create vss [expr {$ytapn - 0.205}] vdd [expr {$ytapp + 0.205}]]
     tap ramps nlvt 0.0 $width $ytapn 1 vss none
@@ -507,7 +509,7 @@ proc seg_fine::build {} {
     mos ramps nlvt [expr {$xc - 0.4}] $yn 1 1.4 0.15 1 {vss comp.r} in.l left
     set x [expr {$xc + 1.455}]
     foreach spec {
-        {3 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}
+        {{3 5} 0.15 2 {{vss gate vss} {vss out vss}} {senset sensec}}
         {1 0.15 1 {{vss senset} {sensec vss}} {comp.l in.r}}
         {0.42 0.15 1 {{vss senset} {sensec vss}} {rampt rampc}}
         {1.5 0.15 1 {{tailt rampt} {rampc tailc}} {in.l comp.r}}
@@ -517,8 +519,8 @@ proc seg_fine::build {} {
         set x [expr {[mirror ramps nlvt $xc $x $yn 1 $w $l $nf $nets $gate] + 0.4}]
     }
 
-    mos ramps pfet [expr {$xc - 2.02}] $yp -1 4.5 0.15 2 {vdd out vdd} gate left
-    mos ramps pfet [expr {$xc + 0.125}] $yp -1 3 0.15 2 {vdd comp.r vdd} in.r left
+    mos ramps pfet [expr {$xc - 2.02}] $yp -1 6 0.15 2 {vdd out vdd} gate left
+    mos ramps pfet [expr {$xc + 0.125}] $yp -1 5.2 0.15 2 {vdd comp.r vdd} in.r left
     set x [expr {$xc + 3.1}]
     foreach spec {
         {2 0.15 1 {{vdd gate} {vdd vdd}} {senset sensec}}
