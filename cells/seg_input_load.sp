@@ -3,25 +3,29 @@
 * the complement inverter, the true ramp's precharge and input devices, its
 * steering pfet and the complement sense node's helper. The tail is left out,
 * so the Miller charge of the input nfet is slightly above the real input's,
-* whose source sits on the tail.
+* whose source sits on the tail. The capacitors are the drawn segment's, from
+* its merged extraction: in, comp, rampt, tailt and sensec.
 .subckt seg_input_load in vdd vss
 
+* input wiring, the whole extracted capacitance of in, every coupling taken to vss
+cin in vss 7.03f
+
 * complement inverter
-xcompp comp in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=0.58 ps=4.16
+xcompp comp in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=0.754 as=1.508 pd=0.58 ps=6.36
 xcompn comp in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-ccomp comp vss 2f
+ccomp comp vss 6.44f
 
 * true ramp
 xpre ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 xin ramp in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsteer steer in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cramp ramp vss 1f
-csteer steer vss 1f
+cramp ramp vss 1.91f
+csteer steer vss 2.5f
 * weak ties, so the nodes a copied gate leaves open have a level at the operating point
 rsteer steer vss 1meg
 
 * helper on the complement sense node
 xhelp sense in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-csense sense vss 1f
+csense sense vss 2.81f
 rsense sense vdd 1meg
 .ends seg_input_load

@@ -24,9 +24,13 @@ xrn2 rmid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=2 ad=1.305 as=2.
 xrp1 out turn vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=0.58 ps=10.16
 xrp2 out vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
-* wiring, as in cell 0
-cfout fout vss 1.0f
-crout out vss 1.0f
-cturn turn vss 0.3f
+* wiring, from the drawn segment's merged extraction
+* Each value is the whole extracted capacitance of the matching net of cell 0,
+* every coupling taken to vss.
+cfout fout vss 4.11f
+crout out vss 3.15f
+cturn turn vss 3.59f
+* ret1 is held high by cell 1 at tap 0, so its 4.57 fF hangs on the supply
+cret1 vdd vss 4.57f
 
 .ends segdrv
