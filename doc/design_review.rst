@@ -256,3 +256,88 @@ The design as it stood after the corners was reviewed by reading its fine stage,
      - breaks model agreement and lock placement
      - Two words are skipped after every code change, the force included. The word register loads one input cycle after the ctl_clk rise, three before the code registers' edge, so the second word loaded after a change is the first made wholly on the new codes and the vote reads it straight from the word: an update takes three logic cycles and the worst lock from reset is 1504 input cycles (four logic cycles and 1688 with a registered vote and three skipped words). The model's word pipeline follows each segment's settling after the code register's edge, fitted to that run.
      - logic cases ``first_update_after_force_towards_lock`` and ``skipped_words_hold_the_old_sign``; ``loop`` bench at every corner (first correction towards lock).
+
+Review of the drawn segment
+---------------------------
+
+The design was reviewed again once the segment was drawn, by reading the cells, benches, logic and layout scripts with single-corner runs on the drawn segment and a whole CI run on a clean clone. Rows 43 to 51 are its findings and rows 52 to 56 come from a second reading of the changes it asked for; in that review's own table they are D1 to D14, in the same order. Rows 43, 46, 47 and 49 to 51 and rows 54 to 56 are mended with the loop on the extracted segment and the model at its rate, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 43
+     - Every figure of the loop's configuration comes from the segment's schematic, which lost its estimated wire loads when the segment was drawn, against 1,102 fF of drawn wiring. A trial of the loop on the extracted segment missed ``quarter_mismatch`` (-16.63 ps) and the walk step.
+     - figures describe no silicon
+     - Mended later: the segment gets its layout key and the merged extraction in the loop's configuration, so every bench and the loop simulate it in all five places. Until then the README names every figure of the schematic as such, and ``extracted_loop`` stays in ``signoff/pending``.
+     - The loop's configuration at tt, ss and ff on the extracted segment (not run yet).
+   * - 44
+     - Minimum segment delay at ss. With the segment driven by a schematic output cell and loaded by a dummy input, both without wiring, the row read 279.4 ps against 280. Between extracted neighbours it read 286.9 ps at 125 °C. The fine stage's output ``fwd0`` carries 6.5 fF and ``comp`` 6.3 fF, which the stage was not sized for. With resistance extracted the bench had given 332.1 ps at -40 °C, on a network with branches of 5 to 49 GΩ that no drawn shape has.
+     - breaks ``segment_delay_min``
+     - The segment bench drives the segment from an extracted segment and loads it with one and its replica. The fine stage's comp inverter and output pair were resized for the drawn wiring (the fine-stage layout failure notes, Minimum delay between extracted neighbours). The resistance run is judged on its total, its nonphysical branches set aside, and sign-off stays on capacitance.
+     - ``segment_min`` bench of ``signoff/segment.toml`` on the merged extraction at every corner and both temperature ends; the recorded RC run at ss (segment budget, Resistance).
+   * - 45
+     - ``segdrv`` kept 1.0, 1.0 and 0.3 fF where the drawn cell 0 has 3.15, 3.59 and 4.57 fF on ``out``, ``turn`` and ``ret1``, and ``seg_input_load`` had none of the drawn ``in`` and ``comp`` wiring. Segment 1 and the slave got sharper edges than segments 2 to 4, and segment 4 and the slave less load.
+     - breaks equal drives on the drawn line
+     - Both cells carry the merged extraction's capacitance on their matching nets, each capacitor with a comment naming the net it copies, every coupling taken to ground.
+     - The slave's edges against the master's in the loop bench (quarter error, both edges) on the extracted segment, with row 43 (not run yet).
+   * - 46
+     - From five codes above the lock both runs of the loop bench are late for four updates, and the comparison stops at the first reversal, so ``agreement_pct`` can read only 0% or 20%.
+     - the agreement row tests little
+     - Mended later: the comparison over the approach stays, and the two runs' dither centres over a locked window of two updates after ``locked`` are compared too. The figure is the larger.
+     - Unit tests of the measure; the loop bench at every corner (not built yet).
+   * - 47
+     - Typical corner, 800 MHz: 10.40 mW against 10 on the wire-free segment. Each fine stage holds about 0.38 mW whatever it does, through the dump and the steered tail between ramps.
+     - breaks ``power``
+     - Mended later, after the specification stands: the steered tail gated off once its ramp is sensed, no dump current, and the harmonic check switched off after the walk. ``power`` stays pending with its three recorded attempts.
+     - Loop bench power by block on the extracted segment (not run yet).
+   * - 48
+     - Signoff's extraction of the segment gives 484 devices where the schematic has 276 groups of parallel devices, so the loop and the mismatch bench on it take about twice and four times the CPU.
+     - CI may not land on a smaller machine
+     - ``make layout`` writes the project's own extraction with Magic's ``ext2spice merge aggressive`` and ``cthresh 0``, and gives each merged device ``mult`` equal to its multiplier, since the kit's mismatch scales with sqrt(l·w·mult). The segment configuration names it as the segment's ``extracted``.
+     - ``tests/test_set_mult.py``; the segment bench and the mismatch bench on both extractions (segment budget, Extraction).
+   * - 49
+     - At 533 MHz the model locks two to four codes away from the transistors, since every table of the model is measured settled at 800 MHz.
+     - the model is off at the low end of the range
+     - Mended later: the tables are measured at the rate the model runs, and the 533 MHz lock code is checked against the transistor master line settled at that rate.
+     - Model bench at every corner (not built yet).
+   * - 50
+     - The mismatch bench reads every edge within two cycles of the operating point, before the fine stage's tail bias has settled, so its nominal lock lands four codes away from the settled loop's and its figure is of a state the locked line never holds.
+     - ``quarter_mismatch`` is not of the locked line
+     - Mended later: each sample's lock and edges come from the settled line, started from the settled nominal's bias nodes, then area goes to the sources that dominate.
+     - Mismatch bench against the loop bench at tt, within one code and 2 ps (not run yet).
+   * - 51
+     - The loop deck's operating point at ff, preset for 533 MHz, found no solution after 45 CPU minutes.
+     - the loop bench may fail CI at ff
+     - Mended later: the deck gets a start that does not hang on the nodes that fail to converge.
+     - The operating point at ff at both presets, recorded (not run yet).
+   * - 52
+     - The drive and load capacitors of row 45 land while the loop's configuration still simulates the schematic, where ``quarter_mismatch`` was met by 0.28 ps.
+     - a met row can turn red
+     - A met row that these capacitors push past its limit goes into ``signoff/pending`` with its figure and row 50 as its reason.
+     - The mismatch bench of the loop's configuration after row 45 (mismatch notes, Drive and load of the drawn segment).
+   * - 53
+     - A test of the resistance run that allows each li1 or poly run 5% lets two runs of 4.5% add about 24 ps.
+     - hides a miss
+     - The RC run is judged on its total against 280 ps at ss at both temperature ends.
+     - The recorded RC run (segment budget, Resistance).
+   * - 54
+     - Mismatch samples settled over ten cycles cost about five short runs each, which CI cannot take over 30 samples.
+     - CI time
+     - Mended later with row 50: each run starts from the settled nominal's bias nodes, shown on a few samples to give the settled edges within 1 ps.
+     - CI's CPU by bench (not run yet).
+   * - 55
+     - A comparison of the model over the whole run turns reversals one code apart, which the lock-code row allows, into 40%.
+     - a false failure
+     - Mended later with row 46: the approach cycle by cycle and the locked window by dither centres.
+     - Unit tests of the measure (not built yet).
+   * - 56
+     - The 9.98 mW of the review's trial on the extracted segment came before the capacitors of row 45, about 0.13 mW more.
+     - margin of ``power``
+     - Mended later: ``power`` stays pending until a run on the finished netlist passes.
+     - Loop bench power at tt (not run yet).

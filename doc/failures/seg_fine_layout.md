@@ -83,3 +83,48 @@ The cluster's ports are on metal3 at the top edge of the cell, which is 88.98 by
 | `out` | 46.38 to 46.78 µm | 88.40 to 88.80 µm |
 | `vdd` | 0.00 to 0.40 µm | 88.40 to 88.80 µm |
 | `vss` | 88.58 to 88.98 µm | 88.40 to 88.80 µm |
+
+## Minimum delay between extracted neighbours
+
+The segment bench (`segment_min`) drives the segment from an extracted segment and loads it with another and its replica, as the line does. The first run of it, on the merged extraction at commit 8505c0a, read 271.7 ps at ss and -40 °C and 286.9 ps at 125 °C on the falling edge, against the specification's 280 ps (`signoff sim signoff/segment.toml segment --corner ss`, extracted layout). The unwired neighbours of the earlier bench had hidden 7.5 ps of it.
+
+The cause is the stage's wiring on the fast path, which its output pair and comp inverter were never sized for. We removed every capacitor touching one group of nets from the extracted netlist of that run and reran its deck with plain ngspice at ss and 125 °C. The table gives how much faster the segment became.
+
+| Nets stripped | Wiring | Rise, fall saved |
+|---|---|---|
+| `comp` | 6.27 fF | 5.2, 28.7 ps |
+| `fwd0` | 6.50 fF | 17.2, 13.7 ps |
+| `in` | 6.91 fF | 14.5, 18.1 ps |
+| `senset`, `sensec` | 2.76, 2.77 fF | 15.6, 17.7 ps |
+| `rampt`, `rampc` | 1.91, 1.92 fF | 11.7, 13.2 ps |
+| `turn` of cell 0 | 3.59 fF | 10.1, 8.6 ps |
+| `out` | 3.15 fF | 5.0, 5.3 ps |
+| `gate` | 1.96 fF | 6.1, 2.1 ps |
+
+`comp` holds most of the falling edge and `fwd0` the most of both, so we resized the comp inverter's pfet and the output pair on the same extracted netlist (ss, 125 °C, the same deck) before drawing anything.
+
+| Sizes (µm) | Rise, fall |
+|---|---|
+| As drawn: comp pfet 3, output pfet 4.5, output nfet 3 | 270.6, 286.9 ps |
+| Comp pfet 4.5 | 272.5, 274.5 ps |
+| Comp pfet 4.5, comp nfet 2.1 | 273.5, 276.9 ps |
+| Output nfet 4.5 alone | 273.8, 280.2 ps |
+| Comp pfet 4.5, output pfet 6 | 261.9, 277.9 ps |
+| Comp pfet 4.5, output pfet 6, output nfet 4.5 | 264.5, 270.1 ps |
+| Comp pfet 5.2, output pfet 6, output nfet 4.5 | 265.5, 267.1 ps |
+| The same with sense pfets of 2.5 | 270.2, 272.0 ps |
+| Comp pfet 5.2, output pfet 6, output nfet 5 | 266.6, 266.1 ps |
+| The same with output pfet 6.8 | 262.4, 267.6 ps |
+| The same with the pull-up nfet of 5 | 266.2, 269.6 ps |
+
+These trials keep the wiring of the old layout, so a wider device drawn later adds some of its own. We took the comp pfet of 5.2 µm, the output pfet of 6 µm and the output nfet of 5 µm, each in two fingers, since it balances the two edges and the larger output pfet only moves the gain between them. The pull-up nfet stays at 3 µm. In the layout the mirror procedure now takes a width for each side, because the comp inverter's pfet no longer matches the pfet it faces.
+
+The drawn result passed DRC, LVS and the row (`signoff run signoff/segment.toml` at commit 8254eff, SIGNOFF PASS, extracted layout). The worse edge at ss is 254.9 ps at -40 °C and 267.6 ps at 125 °C, so it won back 16.9 and 19.3 ps and leaves 12.4 ps to the limit. The fast nets now carry `in` 7.03, `fwd0` 6.85, `comp` 6.44, `turn` of cell 0 3.59, `out` 3.15, `senset` and `sensec` 2.76 and 2.81 fF. The same run at the other corners follows.
+
+| Corner | −40 °C rise, fall | 125 °C rise, fall |
+|---|---|---|
+| ss | 254.9, 251.5 ps | 267.6, 267.2 ps |
+| tt | 204.0, 203.9 ps | 226.0, 227.4 ps |
+| ff | 184.2, 186.4 ps | 203.2, 204.4 ps |
+
+The segment takes 13,797 µm² by the same run, 99 µm² more than before.
