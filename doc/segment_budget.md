@@ -53,12 +53,31 @@ Two sensitivities help when the fine stage changes. An extra 5 fF on `fwd0` adds
 
 ## Extraction
 
-The segment is drawn (layout/seg.tcl, `make layout`), and the segment configuration judges the row on Magic's capacitance-only extraction of it. The schematic cells no longer carry estimated wire loads. In the sign-off run of the segment configuration (`signoff run signoff/segment.toml`, `segment_min` bench at its 5 ps step, extracted layout) the worse edge is the falling one at every corner:
+The segment is drawn (layout/seg.tcl, `make layout`), and the segment configuration judges the row on a capacitance-only extraction of it. The schematic cells no longer carry estimated wire loads.
+
+`make layout` writes the project's own extraction, `build/pex/seg.spice`. Magic extracts the GDS with `ext2spice merge aggressive` and `cthresh 0`, so each group of parallel devices appears once with a multiplier and every capacitor is kept, and `layout/set_mult.py` gives each merged device `mult` equal to its multiplier, since the kit's mismatch scales with sqrt(l·w·mult). It holds 276 devices, 109 of them merged, where signoff's own extraction of the same GDS holds 484, and both hold the same 1,426 capacitors. The segment configuration names it as the segment's `extracted`, and signoff matches it against the schematic before every run.
+
+The two extractions give the same delays. One run of the segment bench at ss on each (`signoff sim segment --corner ss -j 3` at commit 8505c0a, on a copy of the segment configuration without `extracted` for signoff's own) follows.
+
+| Figure | Merged, −40 °C | Signoff's, −40 °C | Merged, 125 °C | Signoff's, 125 °C |
+|---|---|---|---|---|
+| Current and TC trims | 27, 6 | 27, 6 | 27, 6 | 27, 6 |
+| Rise | 261.77 ps | 261.71 ps | 270.60 ps | 270.52 ps |
+| Fall | 271.75 ps | 271.65 ps | 286.93 ps | 286.85 ps |
+| CPU of the run, both temperatures | 4.2 min | 7.0 min | | |
+
+Every delay agrees within 0.1 ps. The CPU minutes include the extraction and the netgen match that signoff runs in both cases. These figures are of the layout before the fine stage was resized.
+
+## Bench
+
+The `segment_min` bench drives the segment from an extracted segment and loads it with another and its replica, with `seg_input_load` and 5 fF of route after the last one, as the line has it. The worse edge of the sign-off run of the segment configuration at commit 8254eff (`signoff run signoff/segment.toml`, extracted layout) is 267.6 ps at ss and 125 °C, 12.4 ps under the specification's 280 ps.
 
 | Corner | −40 °C rising, falling | 125 °C rising, falling |
 |---|---|---|
-| tt | 204.2, 212.3 | 224.9, 235.5 |
-| ss | 254.2, 265.0 | 264.0, 279.4 |
-| ff | 183.2, 188.6 | 201.7, 208.7 |
+| tt | 204.0, 203.9 | 226.0, 227.4 |
+| ss | 254.9, 251.5 | 267.6, 267.2 |
+| ff | 184.2, 186.4 | 203.2, 204.4 |
 
-So the extracted segment meets the specification's 280 ps by 0.6 ps at ss and 125 °C, where the schematic with its estimated wire loads gave 212.7 ps. Extraction added 31%, more than the 10 to 25% this budget assumed. The same bench at a 2.5 ps step gave 279.2 ps, so the figure holds at its step. Most of the increase is in the fine stage. The extracted coarse line with the schematic fine stage gave 228.3 ps there (segment bench at ss in a copy of the project, coarse-cell layout notes), so the line takes about 16 ps of the 67 ps and the fine stage the rest. Its fast path carries 6.9 fF of wiring on `in` and 6.3 fF on `comp`, which the complement inverter was never sized for, and 1.9 to 2.8 fF on each ramp, tail and sense node (the fine-stage layout failure notes). The coarse cells carry 3.4 to 3.8 fF on each forward and return net and 3.6 fF on the turn net of cell 0 (the coarse-cell layout failure notes). A larger complement inverter and a shorter `comp` wire are where the margin can come from.
+Extraction adds about 26% to the schematic's 212.7 ps, more than the 10 to 25% this budget assumed. The fine stage's comp inverter and output pair were resized for the drawn wiring to get there (the fine-stage layout failure notes, Minimum delay between extracted neighbours). Before that, with the unwired neighbours of the earlier bench, the row read 279.4 ps, and between extracted neighbours 286.9 ps.
+
+`segdrv` and `seg_input_load` stand in for a segment's output and input where the line has no drawn segment (segment 1's drive, segment 4's load and the slave's). They carry the merged extraction's capacitance on their matching nets, every coupling taken to ground: 4.11 fF on cell 0's forward output, 3.15 fF on `out`, 3.59 fF on `turn` and 4.57 fF on `ret1` in `segdrv`, and 7.03 fF on `in`, 6.44 fF on `comp`, 1.91 fF on the ramp, 2.5 fF on the tail and 2.81 fF on the sense node in `seg_input_load`.
