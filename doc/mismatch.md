@@ -171,3 +171,16 @@ The bench was run once with the extracted segment (`signoff sim signoff/macrostr
 
 The row misses on the extracted line by 1.6 ps. The lock moved from tap 1, code 35 to tap 0, code 45, where each fine stage runs on less DAC current, so a given mismatch of current moves its delay further, and the falling edge now carries a nominal error of 34 to 36 ps against a quarter of the master, which the loop's step run did not show (13.1 ps falling at tt on the extracted segment) and which has not been explained yet. The extracted run costs four times the schematic's CPU: each sample took 6 to 8 runs against about 3, and each run simulates 481 extracted transistors of the segment with 1069 wiring capacitors, against about 275 devices on the schematic, because the DAC's unit legs and multi-finger devices come out as separate devices. No design change has been tried on this row for the extracted line; it is the first record of it.
 
+
+## Drive and load of the drawn segment
+
+Two changes for the drawn segment reached this bench while the loop's configuration still simulates the segment's schematic: the fine stage's comp inverter and output pair grew for the drawn wiring (5.2 µm comp pfet, 6 and 5 µm output pair), and `segdrv` and `seg_input_load` took the merged extraction's capacitance on their matching nets. The bench at tt on the schematic (`signoff sim signoff/macrostrobe.toml mismatch -j 3` at commit e9cb55b, 30 samples, 20.0 CPU minutes) then read the row at −15.35 ps against ±15, from −14.72 ps before.
+
+| Figure | Before | After |
+|---|---|---|
+| Row, 3σ of the worse edge's mismatch | −14.72 ps (σ 4.53, CI run at commit 677e029) | −15.35 ps (ends −9.90 and 7.13 ps, σ 4.67) |
+| Nominal lock | tap 1, code 37 (CI run at commit 7693f95) | tap 1, code 41 |
+| Nominal errors, rising and falling | 4.22 and 13.96 ps (the same) | 9.69 and 25.15 ps |
+| Mismatch σ, rising and falling | | 3.82 and 3.80 ps |
+
+The row's σ grew from 4.53 to 4.67 ps, which 30 samples cannot tell from no change. The nominal lock moved up four codes, since the resized fine stage is faster at a given code, and the nominal errors grew. This run does not separate the share of the resizing from that of the capacitors, with which the slave sees a drawn segment's drive and load while the master's segments 2 and 3 are still schematics without wiring. The row goes into `signoff/pending` with this figure. It is mended on the extracted segment in all five places, with each sample read on the settled line (the design review, Review of the drawn segment, row 50).
