@@ -77,7 +77,7 @@ The loop bench's step run starts five codes above the model's lock code, with th
 
 ![layout](doc/layout.png)
 
-The delay segment is the one drawn block: `layout/seg.tcl` draws it in Magic on the kit's layers, and `make layout` writes `build/gds/seg.gds`. The fine stage (lower left) holds the common-centroid DAC with its decoupling MIM, the bias pair, the tail filters and, at its top edge, the two mirrored ramps with the output pair. The ten coarse cells sit in a row above it, each with its forward row below a shared vdd rail and its return row mirrored above, so that the forward and return NANDs are drawn alike. The segment takes 131.4 by 104.3 µm, 13,698 µm² by the sign-off figure, of which the fine stage is 7,913 µm² and the coarse line 1,113 µm². It passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen (275 devices), and its capacitance-only extraction carries 1102 fF of wiring (sign-off run of the segment configuration). The plot is drawn from the GDS by `layout/plot_layout.py`.
+The delay segment is the one drawn block: `layout/seg.tcl` draws it in Magic on the kit's layers, and `make layout` writes `build/gds/seg.gds`. The fine stage (lower left) holds the common-centroid DAC with its decoupling MIM, the bias pair, the tail filters and, at its top edge, the two mirrored ramps with the output pair. The ten coarse cells sit in a row above it, each with its forward row below a shared vdd rail and its return row mirrored above, so that the forward and return NANDs are drawn alike. The segment takes 131.4 by 105.0 µm, 13,797 µm² by the sign-off figure, of which the fine stage is 7,979 µm² and the coarse line 1,113 µm². It passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen (275 devices), and its capacitance-only extraction carries 1090 fF of wiring (sign-off run of the segment configuration at commit e9cb55b). The plot is drawn from the GDS by `layout/plot_layout.py`.
 
 ## Set-up and use
 
