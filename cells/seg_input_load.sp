@@ -13,12 +13,14 @@ cin in vss 7.03f
 * complement inverter
 xcompp comp in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 nf=2 ad=0.754 as=1.508 pd=0.58 ps=6.36
 xcompn comp in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* wiring of the fine stage's comp net
 ccomp comp vss 6.44f
 
 * true ramp
 xpre ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
 xin ramp in vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsteer steer in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wiring of rampt and of tailt, the steered tail's drain
 cramp ramp vss 1.91f
 csteer steer vss 2.5f
 * weak ties, so the nodes a copied gate leaves open have a level at the operating point
@@ -26,6 +28,7 @@ rsteer steer vss 1meg
 
 * helper on the complement sense node
 xhelp sense in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wiring of sensec
 csense sense vss 2.81f
 rsense sense vdd 1meg
 .ends seg_input_load
