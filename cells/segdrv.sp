@@ -13,9 +13,9 @@ xfp1 fout in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.01
 xfp2 fout vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * turn-around NAND, enabled
-xtn1 turn in tmid vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=2 ad=0.3625 as=0.725 pd=0.58 ps=3.66
-xtn2 tmid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 nf=2 ad=1.087 as=2.175 pd=0.58 ps=8.66
-xtp1 turn in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xtn1 turn in tmid vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 nf=2 ad=0.4785 as=0.957 pd=0.58 ps=4.46
+xtn2 tmid vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+xtp1 turn in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xtp2 turn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * return NAND, rin held high
@@ -29,8 +29,8 @@ xrp2 out vdd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=
 * every coupling taken to vss.
 cfout fout vss 4.11f
 crout out vss 3.15f
-cturn turn vss 3.59f
-* ret1 is held high by cell 1 at tap 0, so its 4.57 fF hangs on the supply
-cret1 vdd vss 4.57f
+cturn turn vss 3.85f
+* ret1 is held high by cell 1 at tap 0, so its 4.61 fF hangs on the supply
+cret1 vdd vss 4.61f
 
 .ends segdrv

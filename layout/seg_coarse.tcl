@@ -516,7 +516,7 @@ coarse_cell seg_coarse_feed \
 # Its 5 um forward nfet has four fingers, as a third of it is off the grid.
 coarse_cell seg_coarse_out \
     {{1.75 1} {5 4} {3.5 2} {0.42 1}} \
-    {{2.5 2} {7.5 4} {6 4} {0.42 1}} \
+    {{3.3 2} {10 5} {8 4} {0.42 1}} \
     {{4 2} {9 5} {9 5} {8 4}} \
     {} 1
 
