@@ -179,4 +179,4 @@ In the loop, one segment draws 1.00 mW at its lock codes (tap 1, codes 37 and 38
 Results
 -------
 
-The README holds the results table, with every row's limit, figure, run and status. The delay segment is drawn (layout/seg.tcl) and takes 131.4 by 105.0 um, 13,797 um2 by the sign-off figure of the segment configuration, of which the fine stage is 7,979 um2 and the coarse line 1,113 um2. Five segments come to 0.069 mm2. The other analog blocks are not drawn, so their area is not known yet. The logic takes 19,887 um2 of die (9,747 um2 in 1144 cells) in the flow's sky130hd run of the CI run at commit 677e029.
+The README holds the results table, with every row's limit, figure, run and status. The delay segment is drawn (layout/seg.tcl) and takes 131.8 by 105.0 um, 13,843 um2 by the sign-off figure of the segment configuration, of which the fine stage is 7,979 um2 and the coarse line 1,119 um2. Five segments come to 0.069 mm2. The other analog blocks are not drawn, so their area is not known yet. The logic takes 19,887 um2 of die (9,747 um2 in 1144 cells) in the flow's sky130hd run of the CI run at commit 677e029.

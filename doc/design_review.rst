@@ -279,10 +279,10 @@ The design was reviewed again once the segment was drawn, by reading the cells, 
    * - 44
      - Minimum segment delay at ss. With the segment driven by a schematic output cell and loaded by a dummy input, both without wiring, the row read 279.4 ps against 280. Between extracted neighbours it read 286.9 ps at 125 °C. The fine stage's output ``fwd0`` carries 6.5 fF and ``comp`` 6.3 fF, which the stage was not sized for. With resistance extracted the bench had given 332.1 ps at -40 °C, on a network with branches of 5 to 49 GΩ that no drawn shape has.
      - breaks ``segment_delay_min``
-     - The segment bench drives the segment from an extracted segment and loads it with one and its replica. The fine stage's comp inverter and output pair were resized for the drawn wiring (the fine-stage layout failure notes, Minimum delay between extracted neighbours). The resistance run is judged on its total, its nonphysical branches set aside, and sign-off stays on capacitance.
+     - The segment bench drives the segment from an extracted segment and loads it with one and its replica. The fine stage's comp inverter and output pair and cell 0's turn-around NAND were resized for the drawn wiring, and the row reads 263.0 ps at ss (the fine-stage layout failure notes, Minimum delay between extracted neighbours). The resistance run is judged on its total, its nonphysical branches set aside, and sign-off stays on capacitance.
      - ``segment_min`` bench of ``signoff/segment.toml`` on the merged extraction at every corner and both temperature ends; the recorded RC run at ss (segment budget, Resistance).
    * - 45
-     - ``segdrv`` kept 1.0, 1.0 and 0.3 fF where the drawn cell 0 has 3.15, 3.59 and 4.57 fF on ``out``, ``turn`` and ``ret1``, and ``seg_input_load`` had none of the drawn ``in`` and ``comp`` wiring. Segment 1 and the slave got sharper edges than segments 2 to 4, and segment 4 and the slave less load.
+     - ``segdrv`` kept 1.0, 1.0 and 0.3 fF where the drawn cell 0 had 3.15, 3.59 and 4.57 fF on ``out``, ``turn`` and ``ret1``, and ``seg_input_load`` had none of the drawn ``in`` and ``comp`` wiring. Segment 1 and the slave got sharper edges than segments 2 to 4, and segment 4 and the slave less load.
      - breaks equal drives on the drawn line
      - Both cells carry the merged extraction's capacitance on their matching nets, each capacitor with a comment naming the net it copies, every coupling taken to ground.
      - The slave's edges against the master's in the loop bench (quarter error, both edges) on the extracted segment, with row 43 (not run yet).

@@ -20,11 +20,11 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 267.6 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit e9cb55b). The rows of the segment bench at ss that name commit e9cb55b come from `signoff sim signoff/macrostrobe.toml segment --corner ss` there, on the schematic, and the mismatch row from the mismatch bench at that commit. Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 677e029 (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 49.2 minutes on eight cores and 227.3 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The loop's configuration ended at SIGNOFF OPEN and the segment's at SIGNOFF PASS, and all five planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5). The rows of the segment bench at ss that name commit e9cb55b come from `signoff sim signoff/macrostrobe.toml segment --corner ss` there, on the schematic, and the mismatch row from the mismatch bench at that commit. Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 677e029 (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 49.2 minutes on eight cores and 227.3 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The loop's configuration ended at SIGNOFF OPEN and the segment's at SIGNOFF PASS, and all five planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| Segment delay, tap 0 fine 0 | ≤ 280 ps | 267.6 ps extracted; 210.6 ps on the schematic (e9cb55b) | ss, 125 °C | segment benches | met |
+| Segment delay, tap 0 fine 0 | ≤ 280 ps | 263.0 ps extracted (0f1d8a5); 210.6 ps on the schematic (e9cb55b) | ss, 125 °C | segment benches | met |
 | Segment delay, tap 9 fine 63 | ≥ 510 ps | 953.0 ps | ff, -40 °C | segment bench | met |
 | Fine range in coarse steps | ≥ 3 | 4.04 | ss, 125 °C | segment bench | met |
 | Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.051 LSB | tt | carry bench | met |
@@ -77,7 +77,7 @@ The loop bench's step run starts five codes above the model's lock code, with th
 
 ![layout](doc/layout.png)
 
-The delay segment is the one drawn block: `layout/seg.tcl` draws it in Magic on the kit's layers, and `make layout` writes `build/gds/seg.gds`. The fine stage (lower left) holds the common-centroid DAC with its decoupling MIM, the bias pair, the tail filters and, at its top edge, the two mirrored ramps with the output pair. The ten coarse cells sit in a row above it, each with its forward row below a shared vdd rail and its return row mirrored above, so that the forward and return NANDs are drawn alike. The segment takes 131.4 by 105.0 µm, 13,797 µm² by the sign-off figure, of which the fine stage is 7,979 µm² and the coarse line 1,113 µm². It passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen (275 devices), and its capacitance-only extraction carries 1090 fF of wiring (sign-off run of the segment configuration at commit e9cb55b). The plot is drawn from the GDS by `layout/plot_layout.py`.
+The delay segment is the one drawn block: `layout/seg.tcl` draws it in Magic on the kit's layers, and `make layout` writes `build/gds/seg.gds`. The fine stage (lower left) holds the common-centroid DAC with its decoupling MIM, the bias pair, the tail filters and, at its top edge, the two mirrored ramps with the output pair. The ten coarse cells sit in a row above it, each with its forward row below a shared vdd rail and its return row mirrored above, so that the forward and return NANDs are drawn alike. The segment takes 131.8 by 105.0 µm, 13,843 µm² by the sign-off figure, of which the fine stage is 7,979 µm² and the coarse line 1,119 µm². It passes DRC in the kit's KLayout deck and in Magic's full rules and matches its schematic in netgen (275 devices), and its capacitance-only extraction carries 1092 fF of wiring (sign-off run of the segment configuration at commit 0f1d8a5). The plot is drawn from the GDS by `layout/plot_layout.py`.
 
 ## Set-up and use
 

@@ -169,7 +169,7 @@ The bench was run once with the extracted segment (`signoff sim signoff/macrostr
 | falling edge: nominal error, mismatch σ | | 33.9 to 35.6 ps, 4.86 ps |
 | CPU for 30 samples | 15.2 min | 61.4 min (user plus system) |
 
-The row misses on the extracted line by 1.6 ps. The lock moved from tap 1, code 35 to tap 0, code 45, where each fine stage runs on less DAC current, so a given mismatch of current moves its delay further, and the falling edge now carries a nominal error of 34 to 36 ps against a quarter of the master, which the loop's step run did not show (13.1 ps falling at tt on the extracted segment) and which has not been explained yet. The extracted run costs four times the schematic's CPU: each sample took 6 to 8 runs against about 3, and each run simulates 481 extracted transistors of the segment with 1069 wiring capacitors, against about 275 devices on the schematic, because the DAC's unit legs and multi-finger devices come out as separate devices. No design change has been tried on this row for the extracted line; it is the first record of it.
+The row misses on the extracted line by 1.6 ps. The lock moved from tap 1, code 35 to tap 0, code 45, where each fine stage runs on less DAC current, so a given mismatch of current moves its delay further, and the falling edge now carries a nominal error of 34 to 36 ps against a quarter of the master, which the loop's step run did not show (13.1 ps falling at tt on the extracted segment) and which has not been explained yet. The extracted run costs four times the schematic's CPU: each sample took 6 to 8 runs against about 3, and each run simulates 481 extracted transistors of the segment with 1069 wiring capacitors, against about 275 devices on the schematic, because the DAC's unit legs and multi-finger devices come out as separate devices. No design change has been tried on this row for the extracted line; it is the first record of it. A second run at commit 8505c0a on the project's merged extraction gave 20.19 ps, with each edge's σ within sampling of this run's (the segment budget, Extraction).
 
 
 ## Drive and load of the drawn segment

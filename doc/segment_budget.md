@@ -68,16 +68,28 @@ The two extractions give the same delays. One run of the segment bench at ss on 
 
 Every delay agrees within 0.1 ps. The CPU minutes include the extraction and the netgen match that signoff runs in both cases. These figures are of the layout before the fine stage was resized.
 
+The mismatch bench tells the two apart no better. One run at tt on each, 30 samples, in copies of the loop's configuration that give `seg` its layout (so the five segments are extracted and every other block is its schematic), at commit 8505c0a, follows. The nominal circuit has mismatch off, and at the same code the two extractions differ by at most 0.03 ps.
+
+| Figure | Merged | Signoff's |
+|---|---|---|
+| Nominal lock | tap 0, code 45 | tap 0, code 45 |
+| Nominal errors at code 45, rising and falling | 4.64, 35.61 ps | 4.64, 35.59 ps |
+| Mismatch σ, rising and falling | 4.68, 5.49 ps | 4.24, 4.86 ps |
+| `quarter_mismatch`, 3σ | 20.19 ps | −16.63 ps |
+| CPU of the run | 41.9 min | 66.0 min |
+
+The ratios of the σ, 1.10 and 1.13, lie well inside the 0.69 to 1.45 that two sets of 30 independent samples allow at 95%, and the draws are independent in effect, since the same seed falls on different device lists (their sample-by-sample correlation is −0.01 and 0.08). Both runs miss the row, so the miss belongs to the extracted line and not to the extraction. The merged netlist saves a third of the CPU here, less than on the segment bench, because each sample still takes 6 to 8 runs on the extracted line.
+
 ## Bench
 
-The `segment_min` bench drives the segment from an extracted segment and loads it with another and its replica, with `seg_input_load` and 5 fF of route after the last one, as the line has it. The worse edge of the sign-off run of the segment configuration at commit 8254eff (`signoff run signoff/segment.toml`, extracted layout) is 267.6 ps at ss and 125 °C, 12.4 ps under the specification's 280 ps.
+The `segment_min` bench drives the segment from an extracted segment and loads it with another and its replica, with `seg_input_load` and 5 fF of route after the last one, as the line has it. The worse edge of the sign-off run of the segment configuration at commit 0f1d8a5 (`signoff run signoff/segment.toml`, extracted layout) is 263.0 ps at ss and 125 °C, 17.0 ps under the specification's 280 ps. Halving the bench's 5 ps step moved it by 0.18 ps, to 262.8 ps (the same deck at ss and 125 °C with plain ngspice).
 
 | Corner | −40 °C rising, falling | 125 °C rising, falling |
 |---|---|---|
-| tt | 204.0, 203.9 | 226.0, 227.4 |
-| ss | 254.9, 251.5 | 267.6, 267.2 |
-| ff | 184.2, 186.4 | 203.2, 204.4 |
+| tt | 202.3, 199.0 | 223.0, 223.8 |
+| ss | 252.7, 244.5 | 263.0, 262.1 |
+| ff | 182.9, 182.4 | 201.4, 201.7 |
 
-Extraction adds about 26% to the schematic's 212.7 ps, more than the 10 to 25% this budget assumed. The fine stage's comp inverter and output pair were resized for the drawn wiring to get there (the fine-stage layout failure notes, Minimum delay between extracted neighbours). Before that, with the unwired neighbours of the earlier bench, the row read 279.4 ps, and between extracted neighbours 286.9 ps.
+Extraction adds about 25% to the schematic's 210.6 ps (segment bench at ss at commit e9cb55b), at the top of the 10 to 25% this budget assumed. The fine stage's comp inverter and output pair and cell 0's turn-around NAND were resized for the drawn wiring to get there (the fine-stage layout failure notes, Minimum delay between extracted neighbours). Before that, with the unwired neighbours of the earlier bench, the row read 279.4 ps, and between extracted neighbours 286.9 ps.
 
-`segdrv` and `seg_input_load` stand in for a segment's output and input where the line has no drawn segment (segment 1's drive, segment 4's load and the slave's). They carry the merged extraction's capacitance on their matching nets, every coupling taken to ground: 4.11 fF on cell 0's forward output, 3.15 fF on `out`, 3.59 fF on `turn` and 4.57 fF on `ret1` in `segdrv`, and 7.03 fF on `in`, 6.44 fF on `comp`, 1.91 fF on the ramp, 2.5 fF on the tail and 2.81 fF on the sense node in `seg_input_load`.
+`segdrv` and `seg_input_load` stand in for a segment's output and input where the line has no drawn segment (segment 1's drive, segment 4's load and the slave's). They carry the merged extraction's capacitance on their matching nets, every coupling taken to ground: 4.11 fF on cell 0's forward output, 3.15 fF on `out`, 3.85 fF on `turn` and 4.61 fF on `ret1` in `segdrv`, and 7.03 fF on `in`, 6.44 fF on `comp`, 1.91 fF on the ramp, 2.5 fF on the tail and 2.81 fF on the sense node in `seg_input_load`.

@@ -128,3 +128,28 @@ The drawn result passed DRC, LVS and the row (`signoff run signoff/segment.toml`
 | ff | 184.2, 186.4 ps | 203.2, 204.4 ps |
 
 The segment takes 13,797 µm² by the same run, 99 µm² more than before.
+
+The first attempt left 2.6 ps short of a 15 ps margin at 125 °C, so we looked past the fine stage. The same kind of trial on the extracted netlist of commit e9cb55b (ss, 125 °C, 267.6 and 267.2 ps as drawn) scaled one group of devices at a time.
+
+| Devices scaled | Rise, fall |
+|---|---|
+| Sense pfets, 3 to 4 µm | 273.9, 263.6 ps |
+| Output pfet, 6 to 7 µm | 262.4, 269.1 ps |
+| Ramp input nfets, 1.5 to 2 µm | 266.9, 266.8 ps |
+| Comp pfet, 5.2 to 6.2 µm | 269.2, 264.1 ps |
+| Cell 0's turn-around pfet and input nfet, a third wider | 264.0, 261.6 ps |
+| The same, half as wide again | 263.8, 260.1 ps |
+| The same, a third wider, with its hinb nfet | 261.7, 261.5 ps |
+| A third wider with the ramp input nfets of 2 µm | 263.1, 261.1 ps |
+
+Cell 0's turn net carries 3.6 fF of wiring and 9 µm of return pfet, and its NAND was sized before the wiring was known. A third more width on all three of its devices (input nfet 3.3 µm, hinb nfet 10 µm, pfet 8 µm) speeds both edges by 6 ps, though it adds 2.8 µm of gate to `fwd0`. `segdrv` copies cell 0, so it took the same sizes. In the layout the hinb nfet takes five fingers of 2 µm, which makes cell 0 and the segment 0.44 µm wider.
+
+The second attempt passed DRC, LVS and the row (`signoff run signoff/segment.toml` at commit 0f1d8a5, SIGNOFF PASS, extracted layout). The worse edge at ss is 252.7 ps at -40 °C and 263.0 ps at 125 °C, 27.3 and 17.0 ps under the limit, so 19.1 and 23.9 ps are won back from the first run between extracted neighbours. Cell 0's turn net now carries 3.85 fF and `fwd0` 6.99 fF.
+
+| Corner | −40 °C rise, fall | 125 °C rise, fall |
+|---|---|---|
+| ss | 252.7, 244.5 ps | 263.0, 262.1 ps |
+| tt | 202.3, 199.0 ps | 223.0, 223.8 ps |
+| ff | 182.9, 182.4 ps | 201.4, 201.7 ps |
+
+The segment takes 13,843 µm² by the same run.
