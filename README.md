@@ -20,7 +20,7 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5). The rows of the segment bench at ss that name commit e9cb55b come from `signoff sim signoff/macrostrobe.toml segment --corner ss` there, on the schematic, and the mismatch row from the mismatch bench at that commit. Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 677e029 (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 49.2 minutes on eight cores and 227.3 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The loop's configuration ended at SIGNOFF OPEN and the segment's at SIGNOFF PASS, and all five planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5). The rows of the segment bench at ss that name commit e9cb55b come from `signoff sim signoff/macrostrobe.toml segment --corner ss` there, on the schematic, and the mismatch row from the mismatch bench at commit 0f1d8a5. Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit 677e029 (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 49.2 minutes on eight cores and 227.3 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The loop's configuration ended at SIGNOFF OPEN and the segment's at SIGNOFF PASS, and all five planted faults were caught. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The delay segment is drawn, and its own configuration (`signoff run signoff/segm
 | Fine range in coarse steps | ≥ 3 | 4.04 | ss, 125 °C | segment bench | met |
 | Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.051 LSB | tt | carry bench | met |
 | Rise minus fall, one segment (project) | ≤ 3 ps | 16.64 ps at ss (e9cb55b); 11.14 ps before the fine stage's resizing (4.6 to 11.1 over the corners) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | -15.35 ps (mismatch part of the worse edge, σ 4.67, e9cb55b) | tt, 30 samples | mismatch bench, 10 ps step | missed |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | -15.27 ps (mismatch part of the worse edge, σ 4.50, 0f1d8a5) | tt, 30 samples | mismatch bench, 10 ps step | missed |
 | Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
 | Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 13.65 ps (tt 9.38, ss 11.21) | ff, falling edge | loop bench, step run | met |
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
