@@ -280,7 +280,7 @@ The design was reviewed again once the segment was drawn, by reading the cells, 
      - Minimum segment delay at ss. With the segment driven by a schematic output cell and loaded by a dummy input, both without wiring, the row read 279.4 ps against 280. Between extracted neighbours it read 286.9 ps at 125 °C. The fine stage's output ``fwd0`` carries 6.5 fF and ``comp`` 6.3 fF, which the stage was not sized for. With resistance extracted the bench had given 332.1 ps at -40 °C, on a network with branches of 5 to 49 GΩ that no drawn shape has.
      - breaks ``segment_delay_min``
      - The segment bench drives the segment from an extracted segment and loads it with one and its replica. The fine stage's comp inverter and output pair and cell 0's turn-around NAND were resized for the drawn wiring, and the row reads 263.0 ps at ss (the fine-stage layout failure notes, Minimum delay between extracted neighbours). The resistance run is judged on its total, its nonphysical branches set aside, and sign-off stays on capacitance.
-     - ``segment_min`` bench of ``signoff/segment.toml`` on the merged extraction at every corner and both temperature ends; the recorded RC run at ss (segment budget, Resistance).
+     - ``segment_min`` bench of ``signoff/segment.toml`` on the merged extraction at every corner and both temperature ends. The recorded RC run at ss gave 342.8 ps, over the limit, so moving the supply contacts and the gate connections to metal stays in ``signoff/pending`` (segment budget, Resistance).
    * - 45
      - ``segdrv`` kept 1.0, 1.0 and 0.3 fF where the drawn cell 0 had 3.15, 3.59 and 4.57 fF on ``out``, ``turn`` and ``ret1``, and ``seg_input_load`` had none of the drawn ``in`` and ``comp`` wiring. Segment 1 and the slave got sharper edges than segments 2 to 4, and segment 4 and the slave less load.
      - breaks equal drives on the drawn line
@@ -325,7 +325,7 @@ The design was reviewed again once the segment was drawn, by reading the cells, 
      - A test of the resistance run that allows each li1 or poly run 5% lets two runs of 4.5% add about 24 ps.
      - hides a miss
      - The RC run is judged on its total against 280 ps at ss at both temperature ends.
-     - The recorded RC run (segment budget, Resistance).
+     - The recorded RC run, 342.8 ps at ss and -40 °C against 280 (segment budget, Resistance; ``segment_resistance`` in ``signoff/pending``).
    * - 54
      - Mismatch samples settled over ten cycles cost about five short runs each, which CI cannot take over 30 samples.
      - CI time

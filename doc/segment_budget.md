@@ -93,3 +93,45 @@ The `segment_min` bench drives the segment from an extracted segment and loads i
 Extraction adds about 25% to the schematic's 210.6 ps (segment bench at ss at commit e9cb55b), at the top of the 10 to 25% this budget assumed. The fine stage's comp inverter and output pair and cell 0's turn-around NAND were resized for the drawn wiring to get there (the fine-stage layout failure notes, Minimum delay between extracted neighbours). Before that, with the unwired neighbours of the earlier bench, the row read 279.4 ps, and between extracted neighbours 286.9 ps.
 
 `segdrv` and `seg_input_load` stand in for a segment's output and input where the line has no drawn segment (segment 1's drive, segment 4's load and the slave's). They carry the merged extraction's capacitance on their matching nets, every coupling taken to ground: 4.11 fF on cell 0's forward output, 3.15 fF on `out`, 3.85 fF on `turn` and 4.61 fF on `ret1` in `segdrv`, and 7.03 fF on `in`, 6.44 fF on `comp`, 1.91 fF on the ramp, 2.5 fF on the tail and 2.81 fF on the sense node in `seg_input_load`.
+
+## Resistance
+
+Sign-off judges the row on capacitance only. Once, outside CI, the segment bench was run at ss with resistance extracted as well (a copy of the segment configuration in which the segment has `parasitics = "rc"` in place of `extracted`, at commit e9cb55b, before cell 0's turn-around NAND grew). signoff then runs Magic's `extresist` on the layout, which gives a network of 29,268 resistors, and reduces it by star-mesh elimination of internal nodes to 10,730 resistors per segment. The bench holds three segments.
+
+The reduced network holds branches of up to 48.6 GΩ on `vp` and 14.6 GΩ on `vss`, and 1 to 37 kΩ on `fwd0`, which no drawn shape has. Each is a mesh branch left where a node between one low and several high resistances was eliminated, and it lies in parallel with the real path. Between every pair of nodes that the two networks share, the reduced network's effective resistance agrees with Magic's within 4e-6 on each of 22 nets checked, so the network is exact as a whole and no branch may be shorted. Magic's own network holds no resistor above 85 kΩ, and none of 1 kΩ or more on the fast path. Its largest fast-path elements are the gate connections, one poly contact (152 Ω) and a poly strap and finger, 0.4 to 0.67 kΩ each, which sum to 0.66 to 1.0 kΩ from a driver to its farthest gate.
+
+| Net | Worst path, driver to gate | Farthest gate |
+|---|---|---|
+| `in`, from the port | 662 Ω | comp pfet |
+| `comp` | 735 Ω | complement steering pfet |
+| `rampt`, `rampc` | 786 Ω | sense pfet |
+| `senset`, `sensec` | 786 Ω | pull-up gate pfet, twin |
+| `gate` | 866 Ω | output pfet |
+| `fwd0` | 820 Ω | cell 0's turn-around pfet |
+| `turn` of cell 0 | 1002 Ω | cell 0's return pfet |
+
+These figures were read on the layout of commit 8505c0a, and the paths were measured against the drawn shapes in the GDS: each element matches its layer's sheet resistance times its squares, plus its contacts.
+
+The result misses by far. With resistance the worse edge at ss is 342.8 ps at −40 °C and 338.8 ps at 125 °C, 63 ps over the specification's 280 ps, where capacitance alone gives 254.9 and 267.6 ps on the same layout. The reference found the same trims in both (current 27, TC 6). The run took 107.4 CPU minutes, most of it the reference's trim search on three segments of about 10,700 resistors each.
+
+| ss, commit e9cb55b | −40 °C rise, fall | 125 °C rise, fall |
+|---|---|---|
+| Capacitance only | 254.9, 251.5 ps | 267.6, 267.2 ps |
+| Resistance and capacitance | 342.8, 330.3 ps | 338.8, 332.4 ps |
+
+To see where the 88 ps at −40 °C go, the deck of that run was copied with the trims fixed at the codes it found, and the resistors of one group of nets in the three segments were shorted at a time (every piece of a net joined into one node, plain ngspice, one core each). Shorting every net gives back the capacitance-only delays to 0.1 ps.
+
+| Nets shorted | Rise, fall | Rise, fall saved |
+|---|---|---|
+| None | 342.8, 330.3 ps | |
+| `vdd` | 306.5, 305.7 ps | 36.3, 24.6 ps |
+| `vss` | 327.8, 311.8 ps | 15.0, 18.5 ps |
+| `vdd` and `vss` | 290.9, 286.8 ps | 51.9, 43.5 ps |
+| Coarse-line nets on the fast path (`fwd0`, `fwd1`, `out`, `ret1`, cell 0's internal nets) | 322.6, 310.5 ps | 20.2, 19.8 ps |
+| Fine-stage fast nets (`in`, `comp`, ramps, tails, sense nodes, `gate`) | 328.1, 315.4 ps | 14.7, 14.9 ps |
+| Every signal net | 308.3, 296.0 ps | 34.5, 34.3 ps |
+| Bias nets (`ibias`, `vp`, `vn`, DAC legs) | 342.9, 330.7 ps | none |
+
+The supplies hold about 60% of the increase. In Magic's network a source reaches its rail through the diffusion contacts (585 Ω a cut on p+, 185 Ω on n+) and then through li1: the fine stage's source columns of fingers up to 3 µm run in li1 along the finger, and every source stripe of the coarse cells runs in li1 to its rail. The signal share is the gate connections, one poly contact and a poly strap and finger to each gate, 0.66 to 1.0 kΩ from a driver to its farthest gate.
+
+One change was tried. With metal1 along every source column of the fine stage, on the layout of commit 0f1d8a5, the capacitance-only delay grew by 1.2 ps at ss and 125 °C and the delay with resistance came to 339.0 and 323.3 ps at −40 °C and 333.6 and 327.3 ps at 125 °C, rise and fall. Against the 0f1d8a5 layout's own capacitance-only figures that is an increase of 85.0 and 77.5 ps at −40 °C and 69.4 and 63.9 ps at 125 °C, about 2 ps less than before, so the change was dropped. Bringing the minimum delay with resistance under 280 ps needs more than 60 ps, so the supply contacts and stripes of both the fine stage and the coarse cells, and the fast path's gate connections, must move to metal with more contacts. That is not done yet and is listed in `signoff/pending`; sign-off stays on capacitance.
