@@ -129,3 +129,7 @@ The largest step left on the extracted tables at ss is the tap step from tap 1 t
 The first deck that ended each offset run on its first load after the shift register filled paused on `stop when time > 12.5n`. From the second run on, ngspice printed "command 'stop' would set breakpoint in the past, ignored", because it sets a stop on the time as a breakpoint against the time at which the run before had paused, so those runs went to the end and their `resume` lines started fresh runs (plain ngspice on the bench's detector deck at tt). The offset still came out at 1.875 ps, which is why the warning, and not the figure, showed the fault. The deck now reads the elapsed time off a ramp source of its own (`velapsed`, 1 V a nanosecond, connected to nothing else), and a unit test holds the four stops of every run.
 
 Two more things turned up in the same decks. A bare `>` in a control line is a redirection, so `let decision = v(w0)[...] > 0.9` wrote a file named `0.9` and left the decision at the word's level; the deck uses `gt`, and a unit test fails on a bare `>` outside a `stop` line. Under every met condition of a segment run, ngspice reported the pause with the operating point's last error message ("Too many iterations without convergence", left from the first try before gmin stepping) where it otherwise prints "pause requested". The log reader now takes the line straight after a met condition as the pause's own report, and still fails on the same message anywhere else.
+
+## Fine step at the ss lock after the drawn sizes
+
+The sign-off run of CI at commit a4284ad read `fine_step_at_lock` at 8.11 ps against 8 at ss, where the run at commit 677e029 had read 7.95 ps (model bench, schematic). The lock at 800 MHz is tap 0, code 48 in both. Between the two the fine stage's comp inverter and output pair and cell 0's turn-around NAND were resized for the drawn wiring, which the schematic does not carry, and the step at code 48 grew by 2%. Code 48 is high in the DAC, where the 1/I law gives the largest steps. No change was made for it here: the walk points and the lock window are to be designed again from the extracted tables once the loop's configuration simulates the extracted segment, and the row stands in `signoff/pending` until then.
