@@ -132,6 +132,25 @@ To see where the 88 ps at −40 °C go, the deck of that run was copied with the
 | Every signal net | 308.3, 296.0 ps | 34.5, 34.3 ps |
 | Bias nets (`ibias`, `vp`, `vn`, DAC legs) | 342.9, 330.7 ps | none |
 
+With the supplies shorted as well (290.9 and 286.8 ps), shorting one signal net more gives each net's own share of the rest:
+
+| Net | Rise, fall saved |
+|---|---|
+| `turn` of cell 0 | 9.5, 3.9 ps |
+| `gate` | 4.9, 0.2 ps |
+| `tailt`, `tailc` | 4.7, 0 ps and 0, 3.9 ps |
+| cell 0's turn-around stack node | 4.6, 0.2 ps |
+| `fwd0` | 4.0, 4.5 ps |
+| `out` | 2.7, 4.0 ps |
+| `senset`, `sensec` | 2.5, 0.2 ps and 0, 3.7 ps |
+| `rampt`, `rampc` | 2.2, 0 ps and 0, 2.1 ps |
+| cell 0's return stack node | 0.3, 7.4 ps |
+| `in` | 1.0, 3.1 ps |
+| `comp` | 0, 2.3 ps |
+| `fwd1`, `ret1`, cell 0's forward stack node | none |
+
+Cell 0's `turn` is the largest single net: its poly strap runs along the five fingers of the return pfet and reaches 1.0 kΩ at the far finger.
+
 The supplies hold about 60% of the increase. In Magic's network a source reaches its rail through the diffusion contacts (585 Ω a cut on p+, 185 Ω on n+) and then through li1: the fine stage's source columns of fingers up to 3 µm run in li1 along the finger, and every source stripe of the coarse cells runs in li1 to its rail. The signal share is the gate connections, one poly contact and a poly strap and finger to each gate, 0.66 to 1.0 kΩ from a driver to its farthest gate.
 
 One change was tried. With metal1 along every source column of the fine stage, on the layout of commit 0f1d8a5, the capacitance-only delay grew by 1.2 ps at ss and 125 °C and the delay with resistance came to 339.0 and 323.3 ps at −40 °C and 333.6 and 327.3 ps at 125 °C, rise and fall. Against the 0f1d8a5 layout's own capacitance-only figures that is an increase of 85.0 and 77.5 ps at −40 °C and 69.4 and 63.9 ps at 125 °C, about 2 ps less than before, so the change was dropped. Bringing the minimum delay with resistance under 280 ps needs more than 60 ps, so the supply contacts and stripes of both the fine stage and the coarse cells, and the fast path's gate connections, must move to metal with more contacts. That is not done yet and is listed in `signoff/pending`; sign-off stays on capacitance.
