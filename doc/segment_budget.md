@@ -151,6 +151,6 @@ With the supplies shorted as well (290.9 and 286.8 ps), shorting one signal net 
 
 Cell 0's `turn` is the largest single net: its poly strap runs along the five fingers of the return pfet and reaches 1.0 kΩ at the far finger.
 
-The supplies hold about 60% of the increase. In Magic's network a source reaches its rail through the diffusion contacts (585 Ω a cut on p+, 185 Ω on n+) and then through li1: the fine stage's source columns of fingers up to 3 µm run in li1 along the finger, and every source stripe of the coarse cells runs in li1 to its rail. The signal share is the gate connections, one poly contact and a poly strap and finger to each gate, 0.66 to 1.0 kΩ from a driver to its farthest gate.
+The supplies hold about 60% of the increase, and at 125 °C the split is much the same (40.0 and 35.1 ps for the supplies, 30.4 and 29.4 ps for the signal nets). The segment's supply pins sit at the right end of the line, where the bench feeds them, and the sources of the fast path lie 130 to 440 Ω from them in Magic's network. For the output pfet 276 Ω of its 343 Ω is one element between the metal1 rail and the source, at an li1 strap with eight contacts, a value that was not checked against the drawn shape. A supply grid over the segment would feed the rails along their length, so part of this share belongs to the way the lone segment is fed. In Magic's network a source reaches its rail through the diffusion contacts (585 Ω a cut on p+, 185 Ω on n+) and then through li1: the fine stage's source columns of fingers up to 3 µm run in li1 along the finger, and every source stripe of the coarse cells runs in li1 to its rail. The signal share is the gate connections, one poly contact and a poly strap and finger to each gate, 0.66 to 1.0 kΩ from a driver to its farthest gate.
 
 One change was tried. With metal1 along every source column of the fine stage, on the layout of commit 0f1d8a5, the capacitance-only delay grew by 1.2 ps at ss and 125 °C and the delay with resistance came to 339.0 and 323.3 ps at −40 °C and 333.6 and 327.3 ps at 125 °C, rise and fall. Against the 0f1d8a5 layout's own capacitance-only figures that is an increase of 85.0 and 77.5 ps at −40 °C and 69.4 and 63.9 ps at 125 °C, about 2 ps less than before, so the change was dropped. Bringing the minimum delay with resistance under 280 ps needs more than 60 ps, so the supply contacts and stripes of both the fine stage and the coarse cells, and the fast path's gate connections, must move to metal with more contacts. That is not done yet and is listed in `signoff/pending`; sign-off stays on capacitance.
