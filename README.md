@@ -20,7 +20,7 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5).  Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit a4284ad (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 58.1 minutes on eight cores, two simulations outside it sharing the machine for part of it, and 245.1 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The segment's configuration ended at SIGNOFF PASS and all five planted faults were caught. The loop's configuration ended at SIGNOFF FAIL there, because `fine_step_at_lock` came out 8.11 ps and was not yet listed; it now stands in `signoff/pending`. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5).  Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit a4284ad (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 58.1 minutes on eight cores, two simulations outside it sharing the machine for part of it, and 245.1 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The segment's configuration ended at SIGNOFF PASS and all five planted faults were caught. The loop's configuration ended at SIGNOFF FAIL there, because `fine_step_at_lock` came out 8.11 ps and was not yet listed. With it in `signoff/pending`, CI on a clean clone at commit a8ac03a gave the same figures and ended at SIGNOFF OPEN and SIGNOFF PASS, in 55.7 minutes of wall and 231.1 CPU minutes. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|

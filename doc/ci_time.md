@@ -4,7 +4,7 @@
 
 CI must fit in 160 CPU minutes (user plus system of `time bash .ci/run`) on eight cores, so that a two-core machine still finishes inside 120 minutes. `signoff run` runs every bench at every corner it names, and each planted fault reruns the bench of its row at every corner.
 
-The sign-off run of CI on a clean clone at commit a4284ad, with the drawn drive and load capacitors and the fine stage and cell 0 resized for the drawn wiring, took 245.1 CPU minutes (243.0 user, 2.1 system) and 58.1 minutes of wall time on eight cores. Two single-thread simulations outside CI shared the machine for its first 25 minutes, so its wall time is longer than an idle machine gives. The loop's transistor runs took 21.5, 23.7 and 32.4 CPU minutes at tt, ss and ff, 6 more at ff than at 677e029, and the loop's configuration spent 48.7 minutes of wall in its benches and 6.9 in its faults. The sign-off run of CI on a clean clone at commit 677e029 took 227.3 CPU minutes (225.2 user, 2.2 system) and 49.2 minutes of wall time on eight cores. The run at commit 20c4914, before the cuts of the next section, took 233.4 CPU minutes (231.0 user, 2.4 system) and 49.8 minutes, and the run at commit 8feac3d 212.5 CPU minutes. A third run at commit ab3bcad, whose benches are those of 677e029 (only notes and the pending list changed), took 211.4 CPU minutes (209.2 user, 2.2 system) and 45.8 minutes of wall time, with the same verdicts and figures. The budget is missed by 51 to 67 minutes. The runs ended at SIGNOFF OPEN for the loop's configuration and SIGNOFF PASS for the segment's, with every figure of 677e029 equal to that of 20c4914 except the segment and carry figures that the next section lists. The table gives each bench's share, as the wall time of each of its simulations (first to last file of its run folder), summed; eight simulations shared eight cores, so each one's wall time is close to its CPU time.
+The sign-off run of CI on a clean clone at commit a8ac03a, the same benches as the run below with `fine_step_at_lock` listed in `signoff/pending`, took 231.1 CPU minutes (229.2 user, 1.9 system) and 55.7 minutes of wall time on eight cores, with nothing else on the machine after its first five minutes. It ended at SIGNOFF OPEN for the loop's configuration and SIGNOFF PASS for the segment's, with the same figures as the run below. The loop's transistor runs took 20.4, 22.1 and 30.9 CPU minutes at tt, ss and ff, and the loop's configuration spent 45.0 minutes of wall in its benches and 8.1 in its faults. The run at commit a4284ad, with the drawn drive and load capacitors and the fine stage and cell 0 resized for the drawn wiring, took 245.1 CPU minutes (243.0 user, 2.1 system) and 58.1 minutes of wall time on eight cores. Two single-thread simulations outside CI shared the machine for its first 25 minutes, so its wall time is longer than an idle machine gives. The loop's transistor runs took 21.5, 23.7 and 32.4 CPU minutes at tt, ss and ff, 6 more at ff than at 677e029, and the loop's configuration spent 48.7 minutes of wall in its benches and 6.9 in its faults. The sign-off run of CI on a clean clone at commit 677e029 took 227.3 CPU minutes (225.2 user, 2.2 system) and 49.2 minutes of wall time on eight cores. The run at commit 20c4914, before the cuts of the next section, took 233.4 CPU minutes (231.0 user, 2.4 system) and 49.8 minutes, and the run at commit 8feac3d 212.5 CPU minutes. A third run at commit ab3bcad, whose benches are those of 677e029 (only notes and the pending list changed), took 211.4 CPU minutes (209.2 user, 2.2 system) and 45.8 minutes of wall time, with the same verdicts and figures. The budget is missed by 51 to 67 minutes. The runs ended at SIGNOFF OPEN for the loop's configuration and SIGNOFF PASS for the segment's, with every figure of 677e029 equal to that of 20c4914 except the segment and carry figures that the next section lists. The table gives each bench's share, as the wall time of each of its simulations (first to last file of its run folder), summed; eight simulations shared eight cores, so each one's wall time is close to its CPU time.
 
 | Bench | Runs in CI | CI minutes at 677e029 | at 20c4914 | at 7693f95 |
 |---|---|---|---|---|
