@@ -122,7 +122,7 @@ xfp2 fout hin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 
 * turn-around NAND
 * The pfet is 2.4 times the nfet so that turn rises about as fast as it falls.
-* A third wider than the line's first cut, for the drawn turn net (3.6 fF): the
+* A third wider than the line's first cut, for the drawn turn net (3.85 fF): the
 * minimum delay at ss gained about 6 ps for the 2.8 um of gate it adds to fwd0.
 xtn1 turn fin tmid vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.15 nf=2 ad=0.4785 as=0.957 pd=0.58 ps=4.46
 xtn2 tmid hinb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16

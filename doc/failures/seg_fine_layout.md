@@ -144,12 +144,4 @@ The first attempt left 2.6 ps short of a 15 ps margin at 125 °C, so we looked p
 
 Cell 0's turn net carries 3.6 fF of wiring and 9 µm of return pfet, and its NAND was sized before the wiring was known. A third more width on all three of its devices (input nfet 3.3 µm, hinb nfet 10 µm, pfet 8 µm) speeds both edges by 6 ps, though it adds 2.8 µm of gate to `fwd0`. `segdrv` copies cell 0, so it took the same sizes. In the layout the hinb nfet takes five fingers of 2 µm, which makes cell 0 and the segment 0.44 µm wider.
 
-The second attempt passed DRC, LVS and the row (`signoff run signoff/segment.toml` at commit 0f1d8a5, SIGNOFF PASS, extracted layout). The worse edge at ss is 252.7 ps at -40 °C and 263.0 ps at 125 °C, 27.3 and 17.0 ps under the limit, so 19.1 and 23.9 ps are won back from the first run between extracted neighbours. Cell 0's turn net now carries 3.85 fF and `fwd0` 6.99 fF.
-
-| Corner | −40 °C rise, fall | 125 °C rise, fall |
-|---|---|---|
-| ss | 252.7, 244.5 ps | 263.0, 262.1 ps |
-| tt | 202.3, 199.0 ps | 223.0, 223.8 ps |
-| ff | 182.9, 182.4 ps | 201.4, 201.7 ps |
-
-The segment takes 13,843 µm² by the same run.
+The second attempt passed DRC, LVS and the row (`signoff run signoff/segment.toml` at commit 0f1d8a5, SIGNOFF PASS, extracted layout). The worse edge at ss is 252.7 ps at -40 °C and 263.0 ps at 125 °C, 27.3 and 17.0 ps under the limit, so 19.1 and 23.9 ps are won back from the first run between extracted neighbours. Cell 0's turn net now carries 3.85 fF and `fwd0` 6.99 fF. The figures at every corner are in the segment budget, Bench, and the segment takes 13,843 µm² by the same run.
