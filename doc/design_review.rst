@@ -341,3 +341,21 @@ The design was reviewed again once the segment was drawn, by reading the cells, 
      - margin of ``power``
      - Mended later: ``power`` stays pending until a run on the finished netlist passes.
      - Loop bench power at tt (not run yet).
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 57
+     - ``seg_input_load`` held its open drains with ideal 1 MΩ resistors.
+     - breaks the rule on ideal elements
+     - Drains on their own sources, at most 0.13 ps on the driver.
+     - ``tests/test_cells_ideal.py``; the segment's failure notes.

@@ -275,3 +275,19 @@ The mismatch bench missed its row by 0.84 ps with this stage, and a sensitivity 
 ### Code register start in the code-step bench
 
 A run of the code-step bench on KLU showed the bench's code register leaving its operating point at code 63, not at the first code (40), for about its first 7 ns at ff on the default solver, and at tt on KLU. The operating point picks the register's latch states, since nothing holds them. At ff this is what set `outside_40_41_ps` (1.77 ps against 0.08 ps with the latches held at code 40 by `.ic` lines), while `outside_ps`, the row's figure, stayed at 2.2 ps because it comes from the carry 31 to 32 (codestep runs at tt, ss and ff on a copy of the bench, schematic). The committed bench does not hold the latches yet, so its pair figure at ff reads the start-up as well as the code step.
+
+## Ideal ties in the dummy input
+
+`seg_input_load` held two ideal 1 MΩ resistors, from the steering pfet's drain to vss and from the helper's drain to vdd, so that the drains its copied gates leave open had a level at the operating point. The specification allows no ideal element in the IP's blocks, and a drawn dummy could not carry them. The unit test `tests/test_cells_ideal.py`, which reads every subcircuit in `cells/` for ideal elements, failed on the two resistors. Both drains now sit on their own sources, because an open drain floated 0.22 V above vdd (steer) and 0.14 V below vss (sense) at tt.
+
+The choice came from a probe deck outside the project's benches (`signoff sim` of a temporary configuration at tt, ss and ff, schematic, ideal 9.8 µA bias to each fine stage): five segments at tap 0 and code 0 at 800 MHz, each driven as in the segment bench and loaded by a replica, 5 fF of route on its output and on the replica's, and by a real next segment (tap 0, code 40, itself loaded as in the line) or by one form of the dummy. The table gives the 14th rising and falling delays in ps.
+
+| Load | tt | ss | ff |
+|---|---|---|---|
+| real next segment | 155.83 / 151.76 | 199.26 / 195.36 | 128.14 / 126.00 |
+| dummy with the 1 MΩ ties | 160.79 / 155.77 | 205.31 / 200.70 | 132.14 / 129.14 |
+| dummy with open drains | 160.81 / 155.83 | 205.34 / 200.77 | 132.16 / 129.18 |
+| dummy with drains following comp through kit nfets | 160.79 / 155.86 | 205.31 / 200.77 | 132.15 / 129.23 |
+| dummy with drains on their sources (now) | 160.90 / 155.82 | 205.44 / 200.79 | 132.23 / 129.17 |
+
+Every form of the dummy loads its driver 3.1 to 6.2 ps more than a real next segment. Tying the drains moves that by at most 0.13 ps.
