@@ -1,9 +1,11 @@
-macrostrobe iref bench: temperature error after TC trim, bring-up current code, settling from enable and after a trim step
+macrostrobe iref bench: temperature error after TC trim, bring-up current code, settling from enable, after a trim step and from a supply ramp
 
 .include ../cells/iref.sp
 .include ../cells/seg.sp
 
-vsup vdd 0 {vdd}
+* Each static source carries a PWL of its reset level, which the start-up run
+* turns into a ramp from 0 V.
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 * enable through 50 ohm, low at the start of the transient, rising at 100 ns
 ven enp 0 dc {vdd} pwl(0 0 100n 0 100.08n {vdd})
@@ -11,14 +13,14 @@ ren enp en 50
 
 * trims at reset codes (current 16, TC 8), current code stepped to 17 at 2.1 us
 vti0 ti0 0 dc 0 pwl(0 0 2.1u 0 2.1001u {vdd})
-vti1 ti1 0 dc 0
-vti2 ti2 0 dc 0
-vti3 ti3 0 dc 0
-vti4 ti4 0 dc {vdd}
-vtt0 tt0 0 dc 0
-vtt1 tt1 0 dc 0
-vtt2 tt2 0 dc 0
-vtt3 tt3 0 dc {vdd}
+vti1 ti1 0 dc 0 pwl(0 0 1 0)
+vti2 ti2 0 dc 0 pwl(0 0 1 0)
+vti3 ti3 0 dc 0 pwl(0 0 1 0)
+vti4 ti4 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vtt0 tt0 0 dc 0 pwl(0 0 1 0)
+vtt1 tt1 0 dc 0 pwl(0 0 1 0)
+vtt2 tt2 0 dc 0 pwl(0 0 1 0)
+vtt3 tt3 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 xdut en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 ib1 ib2 ib3 ib4 ib5 vdd 0 iref
 
@@ -26,7 +28,7 @@ xdut en ti0 ti1 ti2 ti3 ti4 tt0 tt1 tt2 tt3 ib1 ib2 ib3 ib4 ib5 vdd 0 iref
 * The fine stage stands in for its segment, because the search's ops took 5 s
 * each with five whole segments and 0.4 s with their fine stages. The stages
 * have their own supply, so power_uw is the reference's alone.
-vload vdd_load 0 {vdd}
+vload vdd_load 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vfine_in fine_in 0 0
 vmeas ib1 ib1m 0
 xfine1 fine_in fine_out1 0 0 0 0 0 0 ib1m vdd_load 0 seg_fine
@@ -231,6 +233,45 @@ else
   echo "trim_step_ns = $&trim_step_ns"
 end
 
+* start-up from a supply ramp at the corner's test codes
+* Every supply, en and each trim line that is high ramp from 0 V together in
+* 100 ns, as at power-on with rst_n held low, and the run starts from the
+* operating point with every source at 0 V.
+alter @vsup[pwl] = [ 0 0 100n $supplyv ]
+alter @vload[pwl] = [ 0 0 100n $supplyv ]
+alter @ven[pwl] = [ 0 0 100n $supplyv 1 $supplyv ]
+let level = (floor($pick / 1) % 2) * $supplyv
+set levelv = "$&level"
+alter @vti0[pwl] = [ 0 0 100n $levelv 1 $levelv ]
+let level = (floor($pick / 2) % 2) * $supplyv
+set levelv = "$&level"
+alter @vti1[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($pick / 4) % 2) * $supplyv
+set levelv = "$&level"
+alter @vti2[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($pick / 8) % 2) * $supplyv
+set levelv = "$&level"
+alter @vti3[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($pick / 16) % 2) * $supplyv
+set levelv = "$&level"
+alter @vti4[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($bestcode / 1) % 2) * $supplyv
+set levelv = "$&level"
+alter @vtt0[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($bestcode / 2) % 2) * $supplyv
+set levelv = "$&level"
+alter @vtt1[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($bestcode / 4) % 2) * $supplyv
+set levelv = "$&level"
+alter @vtt2[pwl] = [ 0 0 100n $levelv ]
+let level = (floor($bestcode / 8) % 2) * $supplyv
+set levelv = "$&level"
+alter @vtt3[pwl] = [ 0 0 100n $levelv ]
+tran 1n 10u 0 5n
+let startup_signal = i(vmeas)
+let startup_from = 100n
 .endc
+
+.include startup.inc
 
 .end
