@@ -85,7 +85,7 @@ The register bus of ``dll_ctrl`` is synchronous to ctl_clk, and read data appear
      - 0
    * - 5
      - STATUS
-     - bit 0 locked, bit 1 out_of_range, bits 7:4 state (0 idle, 1 wait, 2 trim, 3 walk, 4 fine, 5 track, 6 stop)
+     - bit 0 locked, bit 1 out_of_range, bits 7:4 state (0 idle, 1 wait, 2 trim, 3 walk, 4 fine, 5 track, 6 stop, 7 land)
      - 0
    * - 6
      - SLAVE
@@ -97,8 +97,8 @@ Writing run = 0 sends the sequencer to idle, clears ``locked`` and turns the ref
 Bring-up
 --------
 
-1. Apply the supply. The reference's always-on bias branch settles with the supply (the iref bench gives the time from a 10 us supply ramp at tt as 5.1 us after vdd reaches 1.8 V, schematic).
-2. Release rst_n with the strobe clock running. The sequencer starts by itself (CTRL.run resets to 1) and locks within 2000 input cycles.
+1. Apply the supply. The reference starts with it, and ib1 comes within 1% of its final value at most 5.7 us after vdd reaches its final value, worst at ss and -40 C (3.6 us at tt, 4.1 us at ss and 3.1 us at ff). The slow part is the always-on branch, whose small current has to pull the generator node down from the supply. These are the iref bench's ``startup_us`` with every supply, en and the trim lines ramped from 0 V together in 100 ns at the bench's own trim codes (schematic, ``signoff sim`` at commit 50ec1df, at the ss_cold crossing for -40 C).
+2. Hold rst_n low for at least 5.7 us after vdd reaches its final value, then release it with the strobe clock running. A walk started earlier meets a low fine current, the harmonic check reads the master above one period, and ``out_of_range`` is raised. The sequencer starts by itself (CTRL.run resets to 1) and locks within 2000 input cycles.
 3. Read STATUS until ``locked`` is set. If ``out_of_range`` is set, the clock is outside the lock range or the trims are wrong.
 4. For bring-up or test, write TAP and FINE and then CTRL with force set to start tracking from those codes.
 

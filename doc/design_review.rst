@@ -359,3 +359,8 @@ Findings after the reviews
      - breaks the rule on ideal elements
      - Drains on their own sources, at most 0.13 ps on the driver.
      - ``tests/test_cells_ideal.py``; the segment's failure notes.
+   * - 58
+     - Bring-up named no wait before rst_n. A walk started as the supply settled met ib1 at 30% of its value (ss, -40 C) and raised ``out_of_range``.
+     - no lock at power-on
+     - rst_n held low 5.7 us after the supply.
+     - iref bench, ``startup_us``.
