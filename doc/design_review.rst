@@ -357,7 +357,7 @@ Findings after the reviews
    * - 57
      - ``seg_input_load`` held its open drains with ideal 1 MΩ resistors.
      - breaks the rule on ideal elements
-     - Drains on their own sources, at most 0.13 ps on the driver.
+     - Drains follow comp through weak kit nfets, leaving the tt loop's codes as they were.
      - ``tests/test_cells_ideal.py``; the segment's failure notes.
    * - 58
      - Bring-up named no wait before rst_n. A walk started as the supply settled met ib1 at 30% of its value (ss, -40 C) and raised ``out_of_range``.

@@ -92,7 +92,7 @@ The `segment_min` bench drives the segment from an extracted segment and loads i
 
 Extraction adds about 25% to the schematic's 210.6 ps (segment bench at ss at commit e9cb55b), at the top of the 10 to 25% this budget assumed. The fine stage's comp inverter and output pair and cell 0's turn-around NAND were resized for the drawn wiring to get there (the fine-stage layout failure notes, Minimum delay between extracted neighbours). Before that, with the unwired neighbours of the earlier bench, the row read 279.4 ps, and between extracted neighbours 286.9 ps.
 
-`segdrv` and `seg_input_load` stand in for a segment's output and input where the line has no drawn segment (segment 1's drive, segment 4's load and the slave's). They carry the merged extraction's capacitance on their matching nets, every coupling taken to ground: 4.11 fF on cell 0's forward output, 3.15 fF on `out`, 3.85 fF on `turn` and 4.61 fF on `ret1` in `segdrv`, and 7.03 fF on `in`, 6.44 fF on `comp` and 1.91 fF on the ramp in `seg_input_load`, whose steering and helper drains sit on their sources.
+`segdrv` and `seg_input_load` stand in for a segment's output and input where the line has no drawn segment (segment 1's drive, segment 4's load and the slave's). They carry the merged extraction's capacitance on their matching nets, every coupling taken to ground: 4.11 fF on cell 0's forward output, 3.15 fF on `out`, 3.85 fF on `turn` and 4.61 fF on `ret1` in `segdrv`, and 7.03 fF on `in`, 6.44 fF on `comp`, 1.91 fF on the ramp, 2.5 fF on the tail and 2.81 fF on the sense node in `seg_input_load`.
 
 ## Resistance
 

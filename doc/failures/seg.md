@@ -278,16 +278,18 @@ A run of the code-step bench on KLU showed the bench's code register leaving its
 
 ## Ideal ties in the dummy input
 
-`seg_input_load` held two ideal 1 MΩ resistors, from the steering pfet's drain to vss and from the helper's drain to vdd, so that the drains its copied gates leave open had a level at the operating point. The specification allows no ideal element in the IP's blocks, and a drawn dummy could not carry them. The unit test `tests/test_cells_ideal.py`, which reads every subcircuit in `cells/` for ideal elements, failed on the two resistors. Both drains now sit on their own sources, because an open drain floated 0.22 V above vdd (steer) and 0.14 V below vss (sense) at tt.
+`seg_input_load` held two ideal 1 MΩ resistors, from the steering pfet's drain to vss and from the helper's drain to vdd, so that the drains its copied gates leave open had a level at the operating point. The specification allows no ideal element in the IP's blocks, and a drawn dummy could not carry them. The unit test `tests/test_cells_ideal.py`, which reads every subcircuit in `cells/` for ideal elements, failed on the two resistors. Each drain now follows `comp` through a 0.42/1 nfet whose gate is on vdd, as the stage's `tailt` and `sensec` follow the input's complement. Left open, the drains floated 0.22 V above vdd (steer) and 0.14 V below vss (sense) at tt.
 
-The choice came from a probe deck outside the project's benches (`signoff sim` of a temporary configuration at tt, ss and ff, schematic, ideal 9.8 µA bias to each fine stage): five segments at tap 0 and code 0 at 800 MHz, each driven as in the segment bench and loaded by a replica, 5 fF of route on its output and on the replica's, and by a real next segment (tap 0, code 40, itself loaded as in the line) or by one form of the dummy. The table gives the 14th rising and falling delays in ps.
+A probe deck outside the project's benches compared the forms (`signoff sim` of a temporary configuration at tt, ss and ff, schematic, ideal 9.8 µA bias to each fine stage). Five segments at tap 0 and code 0 ran at 800 MHz, each driven as in the segment bench and loaded by a replica, 5 fF of route on its output and on the replica's, and either a real next segment (tap 0, code 40, itself loaded as in the line) or one form of the dummy. The table gives the 14th rising and falling delays in ps.
 
 | Load | tt | ss | ff |
 |---|---|---|---|
 | real next segment | 155.83 / 151.76 | 199.26 / 195.36 | 128.14 / 126.00 |
 | dummy with the 1 MΩ ties | 160.79 / 155.77 | 205.31 / 200.70 | 132.14 / 129.14 |
 | dummy with open drains | 160.81 / 155.83 | 205.34 / 200.77 | 132.16 / 129.18 |
-| dummy with drains following comp through kit nfets | 160.79 / 155.86 | 205.31 / 200.77 | 132.15 / 129.23 |
-| dummy with drains on their sources (now) | 160.90 / 155.82 | 205.44 / 200.79 | 132.23 / 129.17 |
+| dummy with drains following comp (now) | 160.79 / 155.86 | 205.31 / 200.77 | 132.15 / 129.23 |
+| dummy with drains on their sources (attempt 1) | 160.90 / 155.82 | 205.44 / 200.79 | 132.23 / 129.17 |
 
-Every form of the dummy loads its driver 3.1 to 6.2 ps more than a real next segment. Tying the drains moves that by at most 0.13 ps.
+Attempt 1 tied both drains to their own sources. In the sign-off run of CI on a clean clone at commit 33d891f it broke `lock_code_agreement` at tt (2 codes against 1), with every other row as before. The model's tables come from a segment loaded by `seg_input_load`, and its rising table rose by 0.12 ps a segment. That put the model's master at tap 1, code 35 at 1252.03 ps, 0.16 ps above the detector's threshold (1250 ps plus its 1.875 ps offset), so the model's lock moved from code 36 to 35 and its first reversal from 35 to 34, while the transistors still reversed at 36. Loop runs at tt of the three other forms (`signoff sim signoff/macrostrobe.toml loop --corner tt` on copies of commit 33d891f, schematic) put that master at 1251.56 ps (1 MΩ ties), 1251.65 ps (open) and 1251.55 ps (following comp), and gave the transistors and the model the same codes in every logic cycle as the 1 MΩ ties, reversing at 36 and 35 (1 code apart). Quarter errors were 10.22, 10.25 and 10.32 ps.
+
+Every form of the dummy loads its driver 3.1 to 6.2 ps more than a real next segment. The model's tables carry that excess in each of the four master segments, while the transistor line has it only in segment 4, about 12 to 15 ps on the master at tt. The runs above put the line's master 13 to 26 ps below the model's at codes 36 and 37, so `lock_code_agreement` sits at its limit at tt.
