@@ -20,30 +20,30 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5).  Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit a4284ad (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). That CI run took 58.1 minutes on eight cores, two simulations outside it sharing the machine for part of it, and 245.1 CPU minutes (user plus system of `time bash .ci/run`), against the 160 that CI allows (`ci_cpu_time` in `signoff/pending`). The segment's configuration ended at SIGNOFF PASS and all five planted faults were caught. The loop's configuration ended at SIGNOFF FAIL there, because `fine_step_at_lock` came out 8.11 ps and was not yet listed. With it in `signoff/pending`, CI on a clean clone at commit a8ac03a gave the same figures and ended at SIGNOFF OPEN and SIGNOFF PASS, in 55.7 minutes of wall and 231.1 CPU minutes. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5).  Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit fb6dd6e (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). The segment's configuration ended at SIGNOFF PASS there and all five planted faults were caught. The loop's configuration ended at SIGNOFF FAIL only because `quarter_mismatch`, met in that run, still stood in `signoff/pending`. The run took 84.3 minutes on eight cores and 399.0 CPU minutes (user plus system of `time bash .ci/run`), against the 60 and 160 that CI allows (`ci_wall_time` and `ci_cpu_time` in `signoff/pending`), on a machine where the same loop run took 1.45 times the CPU of the earlier runs. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
 | Segment delay, tap 0 fine 0 | ≤ 280 ps | 263.0 ps extracted (0f1d8a5); 207.8 ps on the schematic | ss, 125 °C | segment benches | met |
-| Segment delay, tap 9 fine 63 | ≥ 510 ps | 959.5 ps | ff, -40 °C | segment bench | met |
+| Segment delay, tap 9 fine 63 | ≥ 510 ps | 959.4 ps | ff, -40 °C | segment bench | met |
 | Fine range in coarse steps | ≥ 3 | 4.01 | ss, 125 °C | segment bench | met |
-| Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.038 LSB | tt | carry bench | met |
-| Rise minus fall, one segment (project) | ≤ 3 ps | 20.77 ps (7.7 to 20.8 over the corners; 4.6 to 11.1 before the resizing for the drawn wiring) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | -15.27 ps (mismatch part of the worse edge, σ 4.50) | tt, 30 samples | mismatch bench, 10 ps step | missed |
+| Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.037 LSB | tt | carry bench | met |
+| Rise minus fall, one segment (project) | ≤ 3 ps | 20.74 ps (7.7 to 20.7 over the corners; 4.6 to 11.1 before the resizing for the drawn wiring) | ss, -40 °C | segment bench | missed |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | 12.22 ps (mismatch part of the worse edge, σ 3.97) | tt, 30 samples | mismatch bench, 10 ps step | met |
 | Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
-| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 10.30 ps (tt 10.22, ff 10.29) | ss | loop bench, step run | met |
+| Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 10.50 ps (tt 10.32, ss 10.07) | ff | loop bench, step run | met |
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
 | Codes, model against transistors (project) | ≤ 1 code | 1 (0 at ss and ff) | tt | loop bench, step run | met |
-| Power, 800 MHz | ≤ 10 mW | 10.75 mW (10.40 before the drawn drive and load and the resizing) | tt | loop bench, step run | missed |
-| Duty at the samplers | 46 to 54% | 47.00% (46.74% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
-| Insertion delay, rx and obuf | report | 385.4 to 630.0 ps | ff to ss | path bench | reported |
+| Power, 800 MHz | ≤ 10 mW | 10.82 mW (10.40 before the drawn drive and load and the resizing) | tt | loop bench, step run | missed |
+| Duty at the samplers | 46 to 54% | 46.99% (46.74% at the ss_cold crossing) | tt, 800 MHz | path bench | met |
+| Insertion delay, rx and obuf | report | 385.3 to 629.8 ps | ff to ss | path bench | reported |
 | Reference over temperature, after TC trim | ≤ 3% | 1.76% | ss | iref bench | met |
 | Reference settling from enable | ≤ 500 ns | 249.0 ns | ss | iref bench | met |
 | Lock from reset, 533 MHz (model) | ≤ 2000 cycles | 1292 | ff | model bench | met |
 | Lock from reset, 800 MHz (model) | ≤ 2000 cycles | 1268 | ff | model bench | met |
 | Out-of-range flag (model) | raised | raised below and above the range, at 46% and 54% duty | every corner | model bench | met |
 | Walk step, largest master move (project) | ≤ 0.45 T | 0.299 T | tt | model bench | met |
-| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 8.11 ps | ss | model bench | missed |
+| Fine step at the 800 MHz lock (project) | ≤ 8 ps | 8.10 ps | ss | model bench | missed |
 | Harmonic check, below, above, at 46/54% duty, slower line, just above T (project) | right | right | tt, ss, ff and the four crossings | harm bench | met |
 | Word change to ctl_clk rise (project) | ≥ 2 ns | 9.00 ns (8.90 ns at the ss_cold crossing) | ff | wordgap bench | met |
 | Code step at the lock codes and carries (project) | ≤ 1 ps outside | 2.4 ps (1.4 to 2.4; 5.08 ps at the ss_cold crossing) | tt | codestep bench | missed |

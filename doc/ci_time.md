@@ -26,6 +26,12 @@ At 677e029 the loop bench at tt took 5.1 minutes before the transistor deck (bia
 
 Two runs of one CI on this machine differ by about 15% (section "Earlier rounds"), and the run at 677e029 shows it again: the word-gap bench did not change between the two runs and took 13.6 minutes against 11.2, and the model bench 17.5 against 16.0. Part of it is the sharing itself. One deck (the carry bench at tt, plain ngspice with the sign-off run's deck and cells) took 37.3 CPU seconds alone and 42.6 to 45.0 seconds, 43.7 on average, as one of eight copies run side by side, 17% more.
 
+## Runs on a slower machine
+
+Two later sign-off runs of CI on a clean clone, with an empty HOME and nothing else on the machine, took much longer than the runs above: 301.3 CPU minutes (298.6 user, 2.7 system) and 67.3 minutes of wall at commit 33d891f, and 399.0 CPU minutes (396.1 user, 3.0 system) and 84.3 minutes of wall at commit fb6dd6e. Their benches differ from a8ac03a's only in the dummy segment input and in the iref bench's start-up run, which adds about half a CPU minute a corner. The loop's transistor runs took 22.3, 26.4 and 39.3 CPU minutes at tt, ss and ff at 33d891f and 32.3, 34.7 and 48.3 at fb6dd6e, and the loop at ff alone held 58.2 minutes of wall in the second run.
+
+The machine itself is slower and noisier than before. The loop bench at tt with the cells of a8ac03a, run as one of three side by side, took 29.6 CPU minutes for its transistor run against 20.4 in CI at a8ac03a. The carry deck at tt, run four at a time with four forms of the dummy input, took 24.9 to 33.1 s of transient analysis for the same 6468 time points and 17,413 to 17,541 Newton iterations (ngspice's `rusage` on copies of the run folders). The sums of each bench's run times at fb6dd6e, in minutes, were: loop 142.4, harm 40.2, mismatch 39.4, codestep 36.0, segment 34.5, model 25.6, wordgap 21.1, path 15.5, flow 7.6, iref 4.0 and carry 3.9.
+
 ## Third round of cuts
 
 Three cuts went in at commit 677e029. Each was measured bench by bench before the run of CI above.

@@ -176,11 +176,13 @@ The row misses on the extracted line by 1.6 ps. The lock moved from tap 1, code 
 
 Two changes for the drawn segment reached this bench while the loop's configuration still simulates the segment's schematic: the fine stage's comp inverter and output pair grew for the drawn wiring (5.2 µm comp pfet, 6 and 5 µm output pair), and `segdrv` and `seg_input_load` took the merged extraction's capacitance on their matching nets. The bench at tt on the schematic (`signoff sim signoff/macrostrobe.toml mismatch -j 3` at commit e9cb55b, 30 samples, 20.0 CPU minutes) then read the row at −15.35 ps against ±15, from −14.72 ps before.
 
-| Figure | Before | At e9cb55b | At 0f1d8a5 |
-|---|---|---|---|
-| Row, 3σ of the worse edge's mismatch | −14.72 ps (σ 4.53, CI run at commit 677e029) | −15.35 ps (ends −9.90 and 7.13 ps, σ 4.67) | −15.27 ps (ends −9.60 and 7.19 ps, σ 4.50) |
-| Nominal lock | tap 1, code 37 (CI run at commit 7693f95) | tap 1, code 41 | tap 1, code 40 |
-| Nominal errors, rising and falling | 4.22 and 13.96 ps (the same) | 9.69 and 25.15 ps | 9.33 and 21.56 ps |
-| Mismatch σ, rising and falling | | 3.82 and 3.80 ps | 3.70 and 3.67 ps |
+| Figure | Before | At e9cb55b | At 0f1d8a5 | At fb6dd6e |
+|---|---|---|---|---|
+| Row, 3σ of the worse edge's mismatch | −14.72 ps (σ 4.53, CI run at commit 677e029) | −15.35 ps (ends −9.90 and 7.13 ps, σ 4.67) | −15.27 ps (ends −9.60 and 7.19 ps, σ 4.50) | 12.22 ps (ends −11.60 and 12.22 ps, σ 3.97) |
+| Nominal lock | tap 1, code 37 (CI run at commit 7693f95) | tap 1, code 41 | tap 1, code 40 | tap 1, code 40 |
+| Nominal errors, rising and falling | 4.22 and 13.96 ps (the same) | 9.69 and 25.15 ps | 9.33 and 21.56 ps | 9.31 and 21.64 ps |
+| Mismatch σ, rising and falling | | 3.82 and 3.80 ps | 3.70 and 3.67 ps | 2.91 and 3.65 ps |
 
 The row's σ grew from 4.53 to 4.67 ps, which 30 samples cannot tell from no change. The nominal lock moved up four codes, since the resized fine stage is faster at a given code, and the nominal errors grew. This run does not separate the share of the resizing from that of the capacitors, with which the slave sees a drawn segment's drive and load while the master's segments 2 and 3 are still schematics without wiring. Cell 0's turn-around NAND then grew by a third, in the segment and in `segdrv`, and the same bench at commit 0f1d8a5 (`-j 2`, 22.1 CPU minutes) read −15.27 ps. The row goes into `signoff/pending` with that figure. It is mended on the extracted segment in all five places, with each sample read on the settled line (the design review, Review of the drawn segment, row 50).
+
+The dummy segment input's open drains then came to follow `comp` through weak nfets, in place of two ideal resistors. In the sign-off run of CI at commit fb6dd6e the row read 12.22 ps and was met, and it left `signoff/pending`. The nominal lock and the nominal errors stayed within 0.1 ps of the run at 0f1d8a5, but the samples' own locks moved: six samples locked at code 41 against two in the run at 33d891f, and none at 38 or 42 against three. A neighbouring code moves a sample by up to 3.4 ps (under Results above), which is of the size of the change in σ. With the drains tied to their sources instead (CI at commit 33d891f) the samples kept their codes and the row read −15.27 ps again.

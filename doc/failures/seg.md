@@ -290,6 +290,6 @@ A probe deck outside the project's benches compared the forms (`signoff sim` of 
 | dummy with drains following comp (now) | 160.79 / 155.86 | 205.31 / 200.77 | 132.15 / 129.23 |
 | dummy with drains on their sources (attempt 1) | 160.90 / 155.82 | 205.44 / 200.79 | 132.23 / 129.17 |
 
-Attempt 1 tied both drains to their own sources. In the sign-off run of CI on a clean clone at commit 33d891f it broke `lock_code_agreement` at tt (2 codes against 1), with every other row as before. The model's tables come from a segment loaded by `seg_input_load`, and its rising table rose by 0.12 ps a segment. That put the model's master at tap 1, code 35 at 1252.03 ps, 0.16 ps above the detector's threshold (1250 ps plus its 1.875 ps offset), so the model's lock moved from code 36 to 35 and its first reversal from 35 to 34, while the transistors still reversed at 36. Loop runs at tt of the three other forms (`signoff sim signoff/macrostrobe.toml loop --corner tt` on copies of commit 33d891f, schematic) put that master at 1251.56 ps (1 MΩ ties), 1251.65 ps (open) and 1251.55 ps (following comp), and gave the transistors and the model the same codes in every logic cycle as the 1 MΩ ties, reversing at 36 and 35 (1 code apart). Quarter errors were 10.22, 10.25 and 10.32 ps.
+Attempt 1 tied both drains to their own sources. In the sign-off run of CI on a clean clone at commit 33d891f it broke `lock_code_agreement` at tt (2 codes against 1), with every other row as before. The model's tables come from a segment loaded by `seg_input_load`, and its rising table rose by 0.12 ps a segment. That put the model's master at tap 1, code 35 at 1252.03 ps, 0.16 ps above the detector's threshold (1250 ps plus its 1.875 ps offset), so the model's lock moved from code 36 to 35 and its first reversal from 35 to 34, while the transistors still reversed at 36. Loop runs at tt of the three other forms (`signoff sim signoff/macrostrobe.toml loop --corner tt` on copies of commit 33d891f, schematic) put that master at 1251.56 ps (1 MΩ ties), 1251.65 ps (open) and 1251.55 ps (following comp), and gave the transistors and the model the same codes in every logic cycle as the 1 MΩ ties, reversing at 36 and 35 (1 code apart). Quarter errors were 10.22, 10.25 and 10.32 ps. In the sign-off run of CI at commit fb6dd6e, with the drains following comp, every met row held, `quarter_mismatch` came inside its limit (the mismatch notes), and power at tt rose by 0.07 mW to 10.82 mW, the switching of the copied drains.
 
 Every form of the dummy loads its driver 3.1 to 6.2 ps more than a real next segment. The model's tables carry that excess in each of the four master segments, while the transistor line has it only in segment 4, about 12 to 15 ps on the master at tt. The runs above put the line's master 13 to 26 ps below the model's at codes 36 and 37, so `lock_code_agreement` sits at its limit at tt.
