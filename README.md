@@ -20,7 +20,7 @@ Each `segdrv` is a copy of a segment's output stage with a segment's load, so ev
 
 ![lock](doc/lock_transient.png) ![tuning](doc/tuning_curves.png)
 
-The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5).  Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit fb6dd6e (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). The segment's configuration ended at SIGNOFF PASS there and all five planted faults were caught. The loop's configuration ended at SIGNOFF FAIL only because `quarter_mismatch`, met in that run, still stood in `signoff/pending`. The run took 84.3 minutes on eight cores and 399.0 CPU minutes (user plus system of `time bash .ci/run`), against the 60 and 160 that CI allows (`ci_wall_time` and `ci_cpu_time` in `signoff/pending`), on a machine where the same loop run took 1.45 times the CPU of the earlier runs. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
+The delay segment is drawn, and its own configuration (`signoff run signoff/segment.toml`) judges the minimum segment delay on the project's merged extraction of its layout, with the segment driven and loaded by extracted segments as the line has it: 263.0 ps at ss and 125 °C against 280, with DRC, LVS and extraction passing (segment configuration at commit 0f1d8a5).  Every other figure is from the schematic, since the loop's configuration still simulates the segment's schematic in its five places (the `extracted_loop` row of `signoff/pending`), unless it says model or extracted. Each is the worst over the corners tt, ss and ff (and over both temperature ends or both rates where the row has them), from the sign-off run of CI on a clean clone at commit fb6dd6e (`signoff run` on both configurations), unless a crossing is named (`make crossings`, doc/crossings.md). The segment's configuration ended at SIGNOFF PASS there and all five planted faults were caught. The loop's configuration ended at SIGNOFF FAIL only because `quarter_mismatch`, met in that run, still stood in `signoff/pending`. The run took 84.3 minutes on eight cores and 399.0 CPU minutes (user plus system of `time bash .ci/run`), against the 60 and 160 that CI allows (`ci_wall_time` and `ci_cpu_time` in `signoff/pending`), on a machine where the same loop run took 1.45 times the CPU of the earlier runs. With that row removed, CI on a clean clone at commit fd1f37f gave the same figures and ended at SIGNOFF OPEN and SIGNOFF PASS, in 63.7 minutes of wall and 331.3 CPU minutes. The loop runs are described in the loop-run notes and the CPU time by bench in the notes on CI time.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|

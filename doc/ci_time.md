@@ -28,7 +28,7 @@ Two runs of one CI on this machine differ by about 15% (section "Earlier rounds"
 
 ## Runs on a slower machine
 
-Two later sign-off runs of CI on a clean clone, with an empty HOME and nothing else on the machine, took much longer than the runs above: 301.3 CPU minutes (298.6 user, 2.7 system) and 67.3 minutes of wall at commit 33d891f, and 399.0 CPU minutes (396.1 user, 3.0 system) and 84.3 minutes of wall at commit fb6dd6e. Their benches differ from a8ac03a's only in the dummy segment input and in the iref bench's start-up run, which adds about half a CPU minute a corner. The loop's transistor runs took 22.3, 26.4 and 39.3 CPU minutes at tt, ss and ff at 33d891f and 32.3, 34.7 and 48.3 at fb6dd6e, and the loop at ff alone held 58.2 minutes of wall in the second run.
+Two later sign-off runs of CI on a clean clone, with an empty HOME and nothing else on the machine, took much longer than the runs above: 301.3 CPU minutes (298.6 user, 2.7 system) and 67.3 minutes of wall at commit 33d891f, and 399.0 CPU minutes (396.1 user, 3.0 system) and 84.3 minutes of wall at commit fb6dd6e. Their benches differ from a8ac03a's only in the dummy segment input and in the iref bench's start-up run, which adds about half a CPU minute a corner. The loop's transistor runs took 22.3, 26.4 and 39.3 CPU minutes at tt, ss and ff at 33d891f and 32.3, 34.7 and 48.3 at fb6dd6e, and the loop at ff alone held 58.2 minutes of wall in the second run. A third run at commit fd1f37f, whose benches are those of fb6dd6e, took 331.3 CPU minutes (328.7 user, 2.6 system) and 63.7 minutes of wall with the same figures, its loop runs 28.0, 29.4 and 38.9 CPU minutes at tt, ss and ff.
 
 The machine itself is slower and noisier than before. The loop bench at tt with the cells of a8ac03a, run as one of three side by side, took 29.6 CPU minutes for its transistor run against 20.4 in CI at a8ac03a. The carry deck at tt, run four at a time with four forms of the dummy input, took 24.9 to 33.1 s of transient analysis for the same 6468 time points and 17,413 to 17,541 Newton iterations (ngspice's `rusage` on copies of the run folders). The sums of each bench's run times at fb6dd6e, in minutes, were: loop 142.4, harm 40.2, mismatch 39.4, codestep 36.0, segment 34.5, model 25.6, wordgap 21.1, path 15.5, flow 7.6, iref 4.0 and carry 3.9.
 
