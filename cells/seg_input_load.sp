@@ -2,7 +2,7 @@
 * four and on the slave. Every gate of the fine stage on its input is copied:
 * the complement inverter, the true ramp's precharge and input devices, its
 * steering pfet and the complement sense node's helper. The tail is left out,
-* so the Miller charge of the input nfet is slightly above the real input's,
+* so the Miller charge of the input nfet is above the real input's,
 * whose source sits on the tail. The capacitors are the drawn segment's, from
 * its merged extraction: in, comp, rampt, tailt and sensec.
 .subckt seg_input_load in vdd vss
