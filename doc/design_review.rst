@@ -364,3 +364,8 @@ Findings after the reviews
      - no lock at power-on
      - rst_n held low 5.7 us after the supply.
      - iref bench, ``startup_us``.
+   * - 59
+     - The results table read ``quarter_mismatch`` as met from the schematic; the extracted segment gives 20.19 ps.
+     - a missed row read as met
+     - The row gives both figures and its status names the miss.
+     - Mismatch bench, merged extraction, 8505c0a.

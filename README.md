@@ -29,7 +29,7 @@ The delay segment is drawn, and its own configuration (`signoff run signoff/segm
 | Fine range in coarse steps | ≥ 3 | 4.01 | ss, 125 °C | segment bench | met |
 | Fine step across the DAC's top carry, code 31 to 32 (project) | within ±0.5 LSB | -0.037 LSB | tt | carry bench | met |
 | Rise minus fall, one segment (project) | ≤ 3 ps | 20.74 ps (7.7 to 20.7 over the corners; 4.6 to 11.1 before the resizing for the drawn wiring) | ss, -40 °C | segment bench | missed |
-| Quarter error from mismatch, 3σ | ≤ 15 ps | 12.22 ps (mismatch part of the worse edge, σ 3.97) | tt, 30 samples | mismatch bench, 10 ps step | met |
+| Quarter error from mismatch, 3σ | ≤ 15 ps | 12.22 ps on the schematic (mismatch part of the worse edge, σ 3.97); 20.19 ps on the extracted segment, commit 8505c0a | tt, 30 samples | mismatch bench, 10 ps step | met on the schematic, missed on the extracted segment (`extracted_loop`) |
 | Loop lock on transistors | locked | locked at tt, ss and ff | 800 MHz | loop bench, step run | met |
 | Quarter-cycle error, 800 MHz, both edges | ≤ 20 ps | 10.50 ps (tt 10.32, ss 10.07) | ff | loop bench, step run | met |
 | Model against transistors | ≤ 20% | 0% over a five-code step | tt, ss, ff | loop bench, step run | met |
